@@ -1,0 +1,158 @@
+hbm: 2 kV HBM on PAD_P, four zaps, the whole IP unpowered
+* Architecture, Benches: 100 pF charged to +-2 kV (.ic), 1.5 kohm, and a series 1.36 uH for a
+* 2 ns 10-90 % rise (2.2 L / R); decay 150 ns. {zap} picks the polarity and the grounded rail:
+*   1: +pad to VSS   2: -pad to VSS   3: +pad to VDD   4: -pad to VDD
+* The grounded rail sits on 1 mohm to the tester's ground, the other on 1 Gohm (floating).
+* The IP is unpowered (no source on VDD). Pins as an unpowered chip has them:
+*   PAD_N   floating, with its pad fixture only (the link partner is unpowered too);
+*   VCM     on 2 pF to VSS (its decoupling; the common-mode source is off);
+*   IREF    on 1 pF and 1 Gohm to VSS (the reference source is off and high-impedance);
+*   TRIM2..0 on 100 fF and 1 Gohm to VSS each (the unpowered register that drives them);
+*   OUT_P/N on 20 fF to VSS each.
+* Figures (all over the whole 1 us run, zap and tail):
+*   vgs_peak_v    peak |Vgs| of either input transistor of the buffer. The pair's gates are the
+*                 secondary stage's GATE_P/GATE_N, its sources the TAIL net, its drains OUT_N/OUT_P
+*                 and its bulk VSS (a source-coupled pair; the probes are the top cell's nets).
+*   vox_peak_v    peak gate-to-any-terminal voltage over every sg13_lv device: the pair (as above)
+*                 and rx_term's six trim switches (gate GkB, drain NPk/NNk, source and well on VCM).
+*   vrev_peak_v   peak reverse voltage over every ladder and clamp junction: for each ladder node
+*                 (PAD, N2, N3, RX of both legs) and each GATE, node - VSS (the NMOS junction) and
+*                 VDD - node (the PMOS junction), taken at the ladder node (the reverse junction
+*                 carries no current, so it sees the node, not the far side of the Ron model);
+*                 and VDD - VSS for the clamp (and every device across the rails).
+*   vrail_peak_v  peak |VDD - VSS|.
+*   vrail_late_v  peak |VDD - VSS| from 200 ns (the end of the clamp's on-time at the shortest tau
+*                 plus margin, more than 1.3 HBM decays) to 1 us: a late rise shows here.
+*   ton_ns        time the clamp gate (xdut.xc.cg, against VSS) stays above half of its peak.
+* Peaks and the on-time are taken from vectors (vecmax, and a mean over a uniform 0.25 ns grid),
+* not .meas, so no figure can keep an old value.
+.include ../ip/genpadrx.sp
+.include ../models/pad.sp
+
+.param zap=1
+.param vhbm={(zap == 1 || zap == 3) ? 2000 : -2000}
+
+Xdut PAD_P PAD_N OUT_P OUT_N VCM IREF TRIM2 TRIM1 TRIM0 VDD VSS genpadrx
+Xpadp PAD_P VSS pad
+Xpadn PAD_N VSS pad
+Cvcm VCM VSS 2p
+Ciref IREF VSS 1p
+Riref IREF VSS 1e9
+Ct2 TRIM2 VSS 100f
+Rt2 TRIM2 VSS 1e9
+Ct1 TRIM1 VSS 100f
+Rt1 TRIM1 VSS 1e9
+Ct0 TRIM0 VSS 100f
+Rt0 TRIM0 VSS 1e9
+Cop OUT_P VSS 20f
+Con OUT_N VSS 20f
+
+* rail grounding: 1 mohm on the grounded rail, 1 Gohm on the floating one
+Rgvss VSS 0 {zap <= 2 ? 1e-3 : 1e9}
+Rgvdd VDD 0 {zap >= 3 ? 1e-3 : 1e9}
+
+* HBM network
+Chbm HV 0 100p ic={vhbm}
+Lhbm HV HL 1.36u
+Rhbm HL PAD_P 1.5k
+
+.control
+save v(VDD) v(VSS) v(PAD_P) v(PAD_N) v(xdut.rx_p) v(xdut.rx_n) v(xdut.xlp.n2) v(xdut.xlp.n3)
++ v(xdut.xln.n2) v(xdut.xln.n3) v(xdut.gate_p) v(xdut.gate_n) v(xdut.tail) v(OUT_P) v(OUT_N) v(VCM)
++ v(xdut.xt.np0) v(xdut.xt.np1) v(xdut.xt.np2) v(xdut.xt.nn0) v(xdut.xt.nn1) v(xdut.xt.nn2)
++ v(xdut.xt.g0b) v(xdut.xt.g1b) v(xdut.xt.g2b) v(xdut.xc.cg)
+tran 0.25n 1u 0 0.25n uic
+* the buffer's pair: gate, source (TAIL), drain (OUT_N for the P gate, OUT_P for the N gate), bulk VSS
+let gp = v(xdut.gate_p)
+let gn = v(xdut.gate_n)
+let vs = v(xdut.tail)
+let vgs_pk = vecmax(abs(gp - vs))
+let t = vecmax(abs(gn - vs))
+let vgs_pk = (vgs_pk + t + abs(vgs_pk - t)) / 2
+let vox = vgs_pk
+let t = vecmax(abs(gp - v(OUT_N)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(gn - v(OUT_P)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(gp - v(VSS)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(gn - v(VSS)))
+let vox = (vox + t + abs(vox - t)) / 2
+* rx_term's trim switches: gate to drain, gate to source and well (both VCM)
+let t = vecmax(abs(v(xdut.xt.g0b) - v(xdut.xt.np0)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g1b) - v(xdut.xt.np1)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g2b) - v(xdut.xt.np2)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g0b) - v(xdut.xt.nn0)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g1b) - v(xdut.xt.nn1)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g2b) - v(xdut.xt.nn2)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g0b) - v(VCM)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g1b) - v(VCM)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g2b) - v(VCM)))
+let vox = (vox + t + abs(vox - t)) / 2
+* reverse junction stress: NMOS side node - VSS, PMOS side VDD - node, clamp VDD - VSS
+let vrev = vecmax(v(VDD) - v(VSS))
+let t = vecmax(v(PAD_P) - v(VSS))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(VDD) - v(PAD_P))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.xlp.n2) - v(VSS))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(VDD) - v(xdut.xlp.n2))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.xlp.n3) - v(VSS))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(VDD) - v(xdut.xlp.n3))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.rx_p) - v(VSS))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(VDD) - v(xdut.rx_p))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(gp - v(VSS))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(VDD) - gp)
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(PAD_N) - v(VSS))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(VDD) - v(PAD_N))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.xln.n2) - v(VSS))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(VDD) - v(xdut.xln.n2))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.xln.n3) - v(VSS))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(VDD) - v(xdut.xln.n3))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.rx_n) - v(VSS))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(VDD) - v(xdut.rx_n))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(gn - v(VSS))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(VDD) - gn)
+let vrev = (vrev + t + abs(vrev - t)) / 2
+* rails
+let vrail = v(VDD) - v(VSS)
+let vrail_pk = vecmax(abs(vrail))
+let vcg = v(xdut.xc.cg) - v(VSS)
+echo "vgs_peak_v = $&vgs_pk"
+echo "vox_peak_v = $&vox"
+echo "vrev_peak_v = $&vrev"
+echo "vrail_peak_v = $&vrail_pk"
+* late rail and clamp on-time on a uniform 0.25 ns grid over the 1 us run (4001 points)
+linearize vrail vcg
+let vrail_late = vecmax(abs(vrail) * (time gt 200e-9))
+let half = vecmax(vcg) / 2
+let ton = mean(vcg gt half) * 1000
+echo "vrail_late_v = $&vrail_late"
+echo "ton_ns = $&ton"
+.endc
+.end

@@ -1,0 +1,24 @@
+* cml_buffer: resistor-loaded sg13_lv source-coupled pair, the receiver's first gain stage.
+* INP/INN come from the ladder's last node behind the secondary stage at VCM = 0.8 V; TAIL goes to
+* tail_mirror (about 1.0 mA). OUTP rises when INP rises. Outputs see 20 fF a side in the benches.
+*
+* Bias (char/pair_vgs.sp, ss 0 C, Vds 0.4 V, source 0.18 V above the bulk): at 15 uA/um an L 0.18 um
+* device needs Vgs 0.58 V with gm/Id 11.8; L 0.20 um sits between that and L 0.24 (0.555 V, 11.1).
+* At 0.5 mA a side over 36 um (14 uA/um) the pair's Vgs stays below 0.62 V at ss_0c, so the tail node
+* holds >= 0.15 V with the inputs at 0.8 V (design-review R1, R2).
+* Gain: gm R = (about 9 to 10 x 0.5 mA) x 560 ohm = 2.5 to 2.8 with rds; 500 ohm gave only 1.96 at
+* ff_105c (bcs loads, low gm/Id hot), so the loads went to 560 ohm, spending bandwidth margin.
+* Bandwidth: 560 ohm x (20 fF load + about 15 fF drain, Cgd and wiring) gives a pole near 8 GHz.
+* Offset (design-review R11, Avt 3.9 mV um, dL 2 nm a device): W L = 7.2 um2 gives 1.45 mV of Vth a
+* device, dL/L = 1 % gives 0.9 mV at gm/Id 11.5; with the loads' share about 2.5 mV for the pair.
+.subckt cml_buffer INP INN OUTP OUTN TAIL VDD VSS
+* Pair, each side its own instance so that mismatch draws them apart. W 36 um, L 0.20 um (see above);
+* four 9 um fingers share the drains, which halves the drain junction on the outputs.
+XM1 OUTN INP TAIL VSS sg13_lv_nmos w=36u l=0.20u ng=4
+XM2 OUTP INN TAIL VSS sg13_lv_nmos w=36u l=0.20u ng=4
+* Loads: 560 ohm rppd (260 ohm/sq x 6.2/3 sq + 2 x 11.7 ohm heads); w 3 um, 18.6 um2 for matching
+* (R11: >= 2 um wide, >= 10 um2); 0.5 mA x 560 ohm = 0.28 V single-ended swing, output CM 0.92 V at
+* tt and 0.78 V at ss_0c (wcs), which leaves the pair 0.5 V of Vds.
+XRL1 VDD OUTN VSS rppd w=3u l=6.2u
+XRL2 VDD OUTP VSS rppd w=3u l=6.2u
+.ends cml_buffer

@@ -1,0 +1,39 @@
+* esd_ladder: one leg's distributed ESD ladder, the level above the drawn core. The pad node is
+* the first ladder node; the core's Tk are the junction sides of the sections, each behind a Ron
+* model; three lumped line segments join the ladder nodes PAD, N2, N3 and RX. The pad's own
+* capacitance is the bench's fixture (models/pad.sp), not part of this cell.
+.include ../models/line_segment.sp
+.include ../models/diode_ron.sp
+.include ../models/esd_junction.sp
+.include ../models/ladder_values.sp
+
+.subckt esd_ladder PAD RX GATE VDD VSS
+XCORE T1 T2 T3 T4 RX GATE GN GP GS VDD VSS esd_ladder_core
+* the artificial line: PAD -> N2 -> N3 -> RX, L from the sizing tool, Q = 10 at 8 GHz
+XL1 PAD N2 line_segment l={lad_l1}
+XL2 N2 N3 line_segment l={lad_l2}
+XL3 N3 RX line_segment l={lad_l3}
+* section on-resistances: 330 ohm um over the NMOS edge, 480 ohm um over the PMOS edge
+XR1 PAD T1 diode_ron rn={330e-6/lad_wn1} rp={480e-6/lad_wp1}
+XR2 N2 T2 diode_ron rn={330e-6/lad_wn2} rp={480e-6/lad_wp2}
+XR3 N3 T3 diode_ron rn={330e-6/lad_wn3} rp={480e-6/lad_wp3}
+XR4 RX T4 diode_ron rn={330e-6/lad_wn4} rp={480e-6/lad_wp4}
+* each section junction's high-current forward law, from the kit's ESD diode data (models/esd_junction.sp)
+XJN1 T1 VSS esd_dn w={lad_wn1}
+XJP1 T1 VDD esd_dp w={lad_wp1}
+XJN2 T2 VSS esd_dn w={lad_wn2}
+XJP2 T2 VDD esd_dp w={lad_wp2}
+XJN3 T3 VSS esd_dn w={lad_wn3}
+XJP3 T3 VDD esd_dp w={lad_wp3}
+XJN4 T4 VSS esd_dn w={lad_wn4}
+XJP4 T4 VDD esd_dp w={lad_wp4}
+* secondary diodes (N 10 um, P 20 um in the core): GATE -> GN meets the N diode, GATE -> GP the P diode
+XRGN GATE GN diode_ron rn={330e-6/10e-6} rp={330e-6/10e-6}
+XRGP GATE GP diode_ron rn={480e-6/20e-6} rp={480e-6/20e-6}
+* the string VDD -> GS -> GATE conducts A -> B only; two 10 um P+ diodes in series
+XRGS VDD GS diode_ron rn={2*480e-6/10e-6} rp={2*480e-6/10e-6}
+* and their high-current forward laws, as for the sections
+XJNS GN VSS esd_dn w=10u
+XJPS GP VDD esd_dp w=20u
+XJS GS GATE esd_dp w=10u nser=2
+.ends esd_ladder

@@ -1,0 +1,45 @@
+* esd_ladder_core: the drawn core of one leg's distributed ESD ladder and its secondary stage.
+* Four dual-diode sections; at each Tk (the junction side of section k, behind its Ron model):
+*   - a gate-grounded sg13_hv_nmos, drain = Tk, gate = source = bulk = VSS: its N+/p-well drain
+*     junction is the diode from VSS to the pad (pad negative);
+*   - a gate-tied sg13_hv_pmos, drain = Tk, gate = source = bulk = VDD: its P+/n-well drain
+*     junction is the diode from the pad to VDD (pad positive).
+* Widths are total device widths from models/ladder_values.sp (lad_wn1..4, lad_wp1..4), split in
+* an even number of fingers of about 5 um (shared drains, as drawn). Minimum L (0.45 um N, 0.40 um P):
+* the devices never switch, a short gate keeps the cell small and PSP's junction resistance
+* (5000 ohm x L / W in the kit's card) low; off leakage at ff 105 C is 19 pA/um (N at 0.8 V) and
+* 27 pA/um (P at 0.52 V), 20 nA a leg.
+* Secondary stage at the thin gate:
+*   - Rs, rppd RX -> GATE, about 75 ohm: with the small diodes it divides the residual pad
+*     voltage away from the gate;
+*   - a small dual diode whose NMOS drain is GN and PMOS drain is GP (Ron models GATE->GN, GATE->GP
+*     in the level above);
+*   - a string of two P+/n-well diodes from GS (anode; Ron model from VDD in the level above) to
+*     GATE (cathode): GATE cannot fall more than two diode drops below VDD (zap 4, review R7).
+* Junction areas and perimeters: the kit's MOS subcircuits compute as/ad/ps/pd from w, ng when
+* as = 0 (sg13g2_moshv_mod.lib), so every drain diode here has area and perimeter.
+.subckt esd_ladder_core T1 T2 T3 T4 RX GATE GN GP GS VDD VSS
+* section 1, pad side: at least half the edge (the pad-side node takes most of the HBM current)
+XN1 T1 VSS VSS VSS sg13_hv_nmos w={lad_wn1} l=0.45u ng={2*max(1,floor(lad_wn1/10u+0.5))}
+XP1 T1 VDD VDD VDD sg13_hv_pmos w={lad_wp1} l=0.40u ng={2*max(1,floor(lad_wp1/10u+0.5))}
+* sections 2 and 3: the line's middle nodes
+XN2 T2 VSS VSS VSS sg13_hv_nmos w={lad_wn2} l=0.45u ng={2*max(1,floor(lad_wn2/10u+0.5))}
+XP2 T2 VDD VDD VDD sg13_hv_pmos w={lad_wp2} l=0.40u ng={2*max(1,floor(lad_wp2/10u+0.5))}
+XN3 T3 VSS VSS VSS sg13_hv_nmos w={lad_wn3} l=0.45u ng={2*max(1,floor(lad_wn3/10u+0.5))}
+XP3 T3 VDD VDD VDD sg13_hv_pmos w={lad_wp3} l=0.40u ng={2*max(1,floor(lad_wp3/10u+0.5))}
+* section 4, line end (RX): lighter, the gate's capacitance behind Rs is absorbed here
+XN4 T4 VSS VSS VSS sg13_hv_nmos w={lad_wn4} l=0.45u ng={2*max(1,floor(lad_wn4/10u+0.5))}
+XP4 T4 VDD VDD VDD sg13_hv_pmos w={lad_wp4} l=0.40u ng={2*max(1,floor(lad_wp4/10u+0.5))}
+* Rs: 4 um wide (>= 2 um; tens of mA in a zap), l = 0.9 um for about 76 ohm (260 ohm/sq plus 35 ohm um a head)
+XRS RX GATE VSS rppd w=4u l=0.9u
+* secondary dual diode: N 10 um, P 20 um (the P side takes zaps 1 and 3, where the gate rides on a
+* rail already 2 V up: 20 um keeps GATE - VSS near 3 V); 4 to 7 fF on the gate; tens of mA
+* through Rs
+XNS GN VSS VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XPS GP VDD VDD VDD sg13_hv_pmos w=20u l=0.40u ng=4
+* two-diode string GS -> GATE: each PMOS's gate, source and bulk tie to its own n-well; 10 um each
+* for the ~40 mA of zap 4. In use it sits 0.52 V forward (VDD 1.32 V, gate at 0.8 V): at ff 105 C
+* it carries 0.8 uA a leg from VDD through Rs to the pad (open item: fewer um or a third diode)
+XPD1 GS MID MID MID sg13_hv_pmos w=10u l=0.40u ng=2
+XPD2 MID GATE GATE GATE sg13_hv_pmos w=10u l=0.40u ng=2
+.ends esd_ladder_core

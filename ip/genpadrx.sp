@@ -1,0 +1,19 @@
+* genpadrx: the receive pad front end, top level (.included by the decks; not a drawn cell).
+* Per leg a four-node distributed ESD ladder that is also a 50 ohm artificial line, with the
+* secondary stage at the thin gate; a trimmed 100 ohm termination with its centre tap on VCM; a
+* resistor-loaded CML buffer and its tail mirror; one RC rail clamp for the pair of pads.
+.include esd_ladder.sp
+
+.subckt genpadrx PAD_P PAD_N OUT_P OUT_N VCM IREF TRIM2 TRIM1 TRIM0 VDD VSS
+* P leg and N leg: the same cell (the N leg is drawn mirrored).
+XLP PAD_P RX_P GATE_P VDD VSS esd_ladder
+XLN PAD_N RX_N GATE_N VDD VSS esd_ladder
+* 2 x 50 ohm to the centre tap at the line end; trim code on TRIM2..0 (100 nominal).
+XT RX_P RX_N VCM TRIM2 TRIM1 TRIM0 VDD VSS rx_term
+* The buffer sees the gates behind the secondary stage's Rs.
+XB GATE_P GATE_N OUT_P OUT_N TAIL VDD VSS cml_buffer
+* 1:10 from the bench's 100 uA reference.
+XM IREF TAIL VSS tail_mirror
+* One rail clamp across VDD and VSS for both legs.
+XC VDD VSS rail_clamp
+.ends genpadrx
