@@ -13,6 +13,10 @@ XM iref tailm vss tail_mirror
 CLP outp vss 20f
 CLN outn vss 20f
 
+* Hints for the operating point: without them Newton fails first and gmin stepping drives the
+* mirror's level-shift rppd past its vmax (hundreds of warnings), though it converges.
+.nodeset v(iref)=0.85 v(tailb)=0.3 v(outp)=0.92 v(outn)=0.92
+
 .control
 save v(outp) v(outn) v(tailb) i(VIT) i(VINP) i(VINN)
 op

@@ -12,6 +12,10 @@ XM iref tail vss tail_mirror
 CLP outp vss 20f
 CLN outn vss 20f
 
+* Hints for the operating point: without them Newton fails first and gmin stepping drives the
+* mirror's level-shift rppd past its vmax (hundreds of warnings), though it converges.
+.nodeset v(iref)=0.85 v(tail)=0.3 v(outp)=0.92 v(outn)=0.92
+
 .control
 save v(outp) v(outn)
 op

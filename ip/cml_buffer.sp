@@ -6,7 +6,7 @@
 * device needs Vgs 0.58 V with gm/Id 11.8; L 0.20 um sits between that and L 0.24 (0.555 V, 11.1).
 * At 0.5 mA a side over 36 um (14 uA/um) the pair's Vgs stays below 0.62 V at ss_0c, so the tail node
 * holds >= 0.15 V with the inputs at 0.8 V (design-review R1, R2).
-* Gain: gm R = (about 9 to 10 x 0.5 mA) x 560 ohm = 2.5 to 2.8 with rds; 500 ohm gave only 1.96 at
+* Gain: gm R = (gm/Id about 9 to 12 x 0.5 mA) x 560 ohm = 2.5 to 2.8 with rds; 500 ohm gave only 1.96 at
 * ff_105c (bcs loads, low gm/Id hot), so the loads went to 560 ohm, spending bandwidth margin.
 * Bandwidth: 560 ohm x (20 fF load + about 15 fF drain, Cgd and wiring) gives a pole near 8 GHz.
 * Offset (design-review R11, Avt 3.9 mV um, dL 2 nm a device): W L = 7.2 um2 gives 1.45 mV of Vth a

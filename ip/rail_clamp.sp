@@ -16,10 +16,11 @@
 *   inverter flips back by VDD = 1.0 V. The ramp draws about C dV/dt (20 to 100 uA).
 * Hold: sized by the release after a 10 ns power-up at ff, 0 C, wcs, where R times the hold's
 *   conductance is largest. It then keeps the clamp on only while the rail is high: see the HBM note.
-* HBM note (scratch deck, 1.33 A, 150 ns decay into VDD): the clamp is fully on for about 0.35 to
-*   0.39 us; as the current decays CG falls below VDD, the hold weakens, RC creeps up and the rail
-*   rises late (5.4 V at tt, 5.5 V at ss_105c, by 1 us). A CG-gated hold that lets go at 1.32 V
-*   cannot also hold through the decay: open, reported on the issue.
+* HBM note (scratch deck, 1.33 A peak, 2 ns rise, 150 ns decay into VDD, unpowered): the rail is
+*   1.95 V (tt) and 2.23 V (ss_105c) at 10 ns, 2.58 V for 0.2 ns at the start at ss_105c. CG stays
+*   within 0.3 V of VDD to 0.24 us (tt) and 0.26 us (ss_105c, 0.16 us with bcs passives), then the
+*   hold weakens with CG, RC creeps up and the rail rises late: 5.4 V tt, 5.5 V ss_105c, 7.7 V
+*   ss_105c bcs. A CG-gated hold that lets go at 1.32 V cannot also hold through the decay: open.
 .subckt rail_clamp VDD VSS
 * R: rppd 1 um x 160 um, 159 squares x 260 ohm = 41.4 kohm (37 k bcs, 45 k wcs); 60 uA max at 2.5 V
 XR1 VDD RC VSS rppd w=1u l=160u

@@ -20,7 +20,11 @@
 *   6     110        21.50    46.5              -7.0 %
 *   7     111        22.25    44.9             -10.1 %
 * The span covers the rppd sheet's +-10 % (bcs 234, wcs 286 ohm/sq) about code 100 with a step in hand.
-* Simulated values (tt, DC and 8 GHz) are in the buffer helper's report and the sparam bench.
+* Simulated, one side, Re Z (ohm) at DC / at 8 GHz (Im Z at 8 GHz):
+*   code   tt (1.2 V 27 C)         ss_0c (wcs)             ff_105c (bcs)
+*   000    58.9 / 56.3 (-6.5)      64.1 / 60.7 (-7.6)      54.0 / 51.9 (-5.6)
+*   100    50.0 / 49.2 (-2.7)      54.8 / 53.7 (-3.3)      45.4 / 44.8 (-2.2)
+*   111    44.9 / 44.9 (-0.7)      49.5 / 49.4 (-1.0)      40.6 / 40.6 (-0.5)
 *
 * rppd: 260 ohm/sq plus 35 ohm um a head: R = 260 l/w + 70 um/w.
 .subckt rx_term INP INN VCM TRIM2 TRIM1 TRIM0 VDD VSS

@@ -1,0 +1,76 @@
+# Characterisation: one-device decks
+
+The decks in char/ run with `make char` (each names its corner in its model lines; the figures are
+the "name = value" lines of build/char/NAME.log). The figures below are from `make char` run in this
+session, on the kit ihp-sg13g2 under $PDK_ROOT. They were run before the blocks they size, as the
+design review asks (R1, R6, R9), and again after.
+
+## Clamp device width (design-review R9): char/clamp_ion.sp (ss, 105 C) and char/clamp_ioff.sp (ff, 105 C)
+
+sg13_hv_nmos, drain current per um of width at Vgs = Vds = 2.5 V (ss, 105 C), and off current per um at
+Vds = 1.32 V, Vgs = 0 (ff, 105 C). W_min carries 1.33 A at 2.5 V; W_max leaks the clamp's 1.5 uA budget.
+
+| L (um) | I_on (mA/um), ss 105 C | W_min (mm) | I_off (nA/um), ff 105 C | W_max (mm) |
+|---|---|---|---|---|
+| 0.45 | 0.265 | 5.02 | 0.0204 | 73.4 |
+| 0.50 | 0.237 | 5.60 | 0.0099 | 151.6 |
+| 0.60 | 0.199 | 6.67 | 0.0050 | 299.5 |
+| 0.80 | 0.153 | 8.71 | 0.0040 | 377.5 |
+
+The window is wide: the review's estimate of 0.15 to 0.5 nA/um off current was about ten times the
+kit's figure at L 0.45 um. The clamp uses 6.0 mm at L 0.45 um (W_min plus 20 %).
+
+## Ladder junctions at HBM current (design-review R6): char/junction_iv.sp (tt, 27 C)
+
+Forward drop of one 100 um sg13_hv drain junction (20 fingers of 5 um, minimum L), as the MOS card
+models it, and with the section's Ron model (3.3 ohm N, 4.8 ohm P) added:
+
+| device | 1 mA | 100 mA | 1.33 A | dV/dI at 1.4 A | 1.33 A with Ron |
+|---|---|---|---|---|---|
+| hv NMOS drain (N+/p-well) | 0.66 V | 4.64 V | 16.2 V | 5.7 ohm | 20.6 V |
+| hv PMOS drain (P+/n-well) | 0.70 V | 6.30 V | 13.9 V | 2.3 ohm | 20.3 V |
+
+What PSP does above IMAX (2.0 mA hv NMOS, 2.45 mA hv PMOS, per instance): JUNCAP2 turns linear there,
+and the card's RF body network (rjundo = 5000 ohm x L / W, rbulko and rwello = 0.002 ng / W, in the
+model used at rfmode = 0) puts roughly 4 kohm um in series with the junction, against 330 and 480
+ohm um for the kit's ESD diodes. Writing the instance otherwise (one finger, m copies, rfmode) moves
+the drop by less than 20 %. The bare MOS cards thus fail the HBM rows by a wide margin (vgs_peak_v
+6.4 to 6.8 V in all four zaps, in a scratch whole-IP run at tt).
+
+The HBM bench therefore judges the ladder on a high-current model outside the drawn core, as the
+architecture's Budgets ask for the on-resistance: models/esd_junction.sp gives each section junction
+the forward law of the kit's ESD diodes (sg13g2_esd.lib, diodevss_mod and diodevdd_mod: saturation
+current, ideality and high-injection knee per um of edge, no capacitance), and models/diode_ron.sp
+its 330 / 480 ohm um. char/esd_junction_iv.sp, 100 um of edge, tt 27 C:
+
+| section model | 1 mA | 100 mA | 1.33 A |
+|---|---|---|---|
+| N+/p-well law + Ron 3.3 ohm | 0.83 V | 1.33 V | 5.53 V |
+| P+/n-well law + Ron 4.8 ohm | 0.84 V | 1.45 V | 7.45 V |
+
+This is a modelling choice, written down in docs/failures.md and in the README: the HBM figures are
+as good as the kit's ESD diode data is for the drawn MOS junctions, and no better.
+
+## Ladder capacitance (sizing-tool input): char/junction_cap.sp (tt, 27 C, 8 GHz)
+
+| junction | bias | capacitance |
+|---|---|---|
+| hv NMOS drain, gate grounded | 0.8 V reverse | 0.386 fF per um of width |
+| hv PMOS drain, gate tied | 0.4 V reverse | 0.327 fF per um of width |
+
+The plan's 0.6 fF/um was high; the sizing tool takes these two numbers (Makefile, SIZING_ARGS).
+
+## Buffer pair (design-review R1): char/pair_vgs.sp (ss, 0 C, Vds 0.4 V, W 10 um)
+
+| L (um) | Vgs at 15 uA/um | gm/Id | Vgs, source 0.18 V up | gm/Id there |
+|---|---|---|---|---|
+| 0.18 | 0.562 V | 11.8 | 0.582 V | 11.8 |
+| 0.24 | 0.535 V | 11.2 | 0.555 V | 11.1 |
+| 0.30 | 0.523 V | 10.6 | 0.544 V | 10.5 |
+
+The pair runs at L 0.20 um and 14 uA/um: Vgs(in) 0.563 V at ss_0c (budget 0.62 V), gm/Id near 12.
+
+## The receiver's load (sizing-tool input): char/rx_load.sp (tt, 27 C, trim code 100)
+
+Y(f) at RX, differential mode, of one side of the termination, the secondary stage and the buffer's
+gate: at 8 GHz 44.2 ohm in parallel with 92.7 fF. `make models/rx_load.csv` writes the tool's table.
