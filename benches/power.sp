@@ -23,16 +23,21 @@ Vt0 TRIM0 0 0
 Cop OUT_P 0 20f
 Con OUT_N 0 20f
 
+* Hints for the operating point (without them Newton fails at some corners and ngspice falls back to
+* gmin or source stepping, or to a transient operating point): the mirror, tail, outputs, clamp gate.
+.nodeset v(IREF)=0.85 v(xdut.tail)=0.3 v(OUT_P)=0.92 v(OUT_N)=0.92 v(xdut.xc.cg)=0
+
 .control
 set noaskquit
 save vdd vdd#branch vref#branch xdut.xc.cg
-tran 10n 3u
-meas tran idd avg i(vdd) from=2.5u to=3u
-meas tran iref avg i(vref) from=2.5u to=3u
-meas tran vsup avg v(vdd) from=2.5u to=3u
-meas tran cgmax max v(xdut.xc.cg) from=2.5u to=3u
+* on a uniform 10 ns grid (tran's own step is at most 10 ns) points 250 to 300 are 2.5 to 3 us
+tran 10n 3u 0 10n
+linearize
+let idd = mean(i(vdd)[250,300])
+let iref = mean(i(vref)[250,300])
+let vsup = mean(v(vdd)[250,300])
 let p = -(idd + iref) * vsup * 1000
-let vcg = cgmax * 1000
+let vcg = vecmax(v(xdut.xc.cg)[250,300]) * 1000
 echo "power_mw = $&p"
 echo "vclampgate_mv = $&vcg"
 .endc

@@ -22,6 +22,10 @@ Vt0 TRIM0 0 0
 Cop OUT_P 0 20f
 Con OUT_N 0 20f
 
+* Hints for the operating point (without them Newton fails at some corners and ngspice falls back to
+* gmin or source stepping, or to a transient operating point): the mirror, tail, outputs, clamp gate.
+.nodeset v(IREF)=0.85 v(xdut.tail)=0.3 v(OUT_P)=0.92 v(OUT_N)=0.92 v(xdut.xc.cg)=0
+
 .control
 set noaskquit
 save out_p out_n xdut.tail xdut.xc.cg vdd#branch
@@ -31,8 +35,7 @@ let vtail = v(xdut.tail)
 echo "itail_ua = $&itail"
 echo "vtail_v = $&vtail"
 tran 1p 38.1n 25.3n 2p
-meas tran cgmax max v(xdut.xc.cg)
-let vcg = cgmax * 1000
+let vcg = vecmax(v(xdut.xc.cg)) * 1000
 echo "vclampgate_mv = $&vcg"
 wrdata prbs_out.txt v(out_p)-v(out_n)
 .endc

@@ -33,6 +33,10 @@ Ett2 TT2 0 VDD 0 0
 Ett1 TT1 0 VDD 0 0
 Ett0 TT0 0 VDD 0 0
 
+* Hints for the operating point (without them Newton fails at some corners and ngspice falls back to
+* gmin or source stepping, or to a transient operating point): the mirror, tail, outputs, clamp gate.
+.nodeset v(IREF)=0.85 v(xdut.tail)=0.3 v(OUT_P)=0.92 v(OUT_N)=0.92 v(xdut.xc.cg)=0
+
 .control
 set noaskquit
 op
@@ -51,6 +55,8 @@ let sdd12 = (s_1_1 - s_1_2 - s_2_1 + s_2_2) / 2
 let rl12 = -db(sdd12)
 let rlmin12 = vecmin(rl12)
 echo "rl_min_12g_db = $&rlmin12"
+* the curve, for the datasheet's plot (docs/plots.py)
+wrdata sparam_rl.txt rl12
 
 * Insertion loss: the ports as the prbs bench's sources (50 ohm each, antiphase), 2 V open circuit
 * differential, so a matched lossless line end would see 1 V between RX_P and RX_N.

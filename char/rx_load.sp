@@ -17,15 +17,17 @@ rx_load: the receiver's admittance Y(f) at the line end RX, the sizing tool's lo
 .include @ROOT@/ip/cml_buffer.sp
 .include @ROOT@/ip/tail_mirror.sp
 
-XCP T1P T2P T3P T4P RX_P GATE_P GNP GPP GSP VDD 0 esd_ladder_core
-XCN T1N T2N T3N T4N RX_N GATE_N GNN GPN GSN VDD 0 esd_ladder_core
-* the secondary's Ron models, as in ip/esd_ladder.sp (10 um diodes)
+XCP T1P T2P T3P T4P RX_P GATE_P GNP GPP GSP GVP VDD 0 esd_ladder_core
+XCN T1N T2N T3N T4N RX_N GATE_N GNN GPN GSN GVN VDD 0 esd_ladder_core
+* the secondary's Ron models, as in ip/esd_ladder.sp (N 10 um, P 20 um, each string 2 x 20 um of edge)
 XRGNP GATE_P GNP diode_ron rn=33 rp=33
-XRGPP GATE_P GPP diode_ron rn=48 rp=48
-XRGSP VDD GSP diode_ron rn=96 rp=96
+XRGPP GATE_P GPP diode_ron rn=24 rp=24
+XRGSP VDD GSP diode_ron rn=48 rp=48
+XRGVP GATE_P GVP diode_ron rn=48 rp=48
 XRGNN GATE_N GNN diode_ron rn=33 rp=33
-XRGPN GATE_N GPN diode_ron rn=48 rp=48
-XRGSN VDD GSN diode_ron rn=96 rp=96
+XRGPN GATE_N GPN diode_ron rn=24 rp=24
+XRGSN VDD GSN diode_ron rn=48 rp=48
+XRGVN GATE_N GVN diode_ron rn=48 rp=48
 * the open primaries' junction sides, held at the common mode for the operating point only
 R1P T1P VCM 1g
 R2P T2P VCM 1g

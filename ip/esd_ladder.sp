@@ -8,7 +8,7 @@
 .include ../models/ladder_values.sp
 
 .subckt esd_ladder PAD RX GATE VDD VSS
-XCORE T1 T2 T3 T4 RX GATE GN GP GS VDD VSS esd_ladder_core
+XCORE T1 T2 T3 T4 RX GATE GN GP GS GV VDD VSS esd_ladder_core
 * the artificial line: PAD -> N2 -> N3 -> RX, L from the sizing tool, Q = 10 at 8 GHz
 XL1 PAD N2 line_segment l={lad_l1}
 XL2 N2 N3 line_segment l={lad_l2}
@@ -30,10 +30,13 @@ XJP4 T4 VDD esd_dp w={lad_wp4}
 * secondary diodes (N 10 um, P 20 um in the core): GATE -> GN meets the N diode, GATE -> GP the P diode
 XRGN GATE GN diode_ron rn={330e-6/10e-6} rp={330e-6/10e-6}
 XRGP GATE GP diode_ron rn={480e-6/20e-6} rp={480e-6/20e-6}
-* the string VDD -> GS -> GATE conducts A -> B only; two 10 um P+ diodes in series
-XRGS VDD GS diode_ron rn={2*480e-6/10e-6} rp={2*480e-6/10e-6}
+* the string VDD -> GS -> GATE conducts A -> B only; two P+ diodes of 20 um edge in series
+XRGS VDD GS diode_ron rn={2*480e-6/20e-6} rp={2*480e-6/20e-6}
+* the string GATE -> GV -> VSS, the same: two P+ diodes of 20 um edge in series
+XRGV GATE GV diode_ron rn={2*480e-6/20e-6} rp={2*480e-6/20e-6}
 * and their high-current forward laws, as for the sections
 XJNS GN VSS esd_dn w=10u
 XJPS GP VDD esd_dp w=20u
-XJS GS GATE esd_dp w=10u nser=2
+XJS GS GATE esd_dp w=20u nser=2
+XJV GV VSS esd_dp w=20u nser=2
 .ends esd_ladder

@@ -16,9 +16,18 @@
 *     in the level above);
 *   - a string of two P+/n-well diodes from GS (anode; Ron model from VDD in the level above) to
 *     GATE (cathode): GATE cannot fall more than two diode drops below VDD (zap 4, review R7).
+*     Each is an sg13_hv_pmos with source and drain both on the anode (P+) and gate and bulk on
+*     its own n-well (the cathode): with drain = source no channel current can flow in either
+*     direction, and with gate = bulk the gate sits in depletion, adding little capacitance. A PMOS
+*     whose gate, source and bulk tie to its n-well and whose drain is the anode is a diode-connected
+*     transistor instead: its channel conducts at 0.26 V a device (0.8 uA a leg at ff 105 C).
+*   - a string of two P+/n-well diodes from GV (anode; Ron model from GATE in the level above) to
+*     VSS (the last n-well on VSS), built the same way: GATE cannot rise more than two diode drops
+*     above VSS. In zap 1 (+pad to VSS) the dual diode alone holds GATE one drop above a rail that
+*     is 2 to 3 V up, and the pair's gate-to-bulk (VSS) reached 3.5 V (tt) to 4.0 V (ss_105c bcs).
 * Junction areas and perimeters: the kit's MOS subcircuits compute as/ad/ps/pd from w, ng when
 * as = 0 (sg13g2_moshv_mod.lib), so every drain diode here has area and perimeter.
-.subckt esd_ladder_core T1 T2 T3 T4 RX GATE GN GP GS VDD VSS
+.subckt esd_ladder_core T1 T2 T3 T4 RX GATE GN GP GS GV VDD VSS
 * section 1, pad side: at least half the edge (the pad-side node takes most of the HBM current)
 XN1 T1 VSS VSS VSS sg13_hv_nmos w={lad_wn1} l=0.45u ng={2*max(1,floor(lad_wn1/10u+0.5))}
 XP1 T1 VDD VDD VDD sg13_hv_pmos w={lad_wp1} l=0.40u ng={2*max(1,floor(lad_wp1/10u+0.5))}
@@ -37,9 +46,16 @@ XRS RX GATE VSS rppd w=4u l=0.9u
 * through Rs
 XNS GN VSS VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
 XPS GP VDD VDD VDD sg13_hv_pmos w=20u l=0.40u ng=4
-* two-diode string GS -> GATE: each PMOS's gate, source and bulk tie to its own n-well; 10 um each
-* for the ~40 mA of zap 4. In use it sits 0.52 V forward (VDD 1.32 V, gate at 0.8 V): at ff 105 C
-* it carries 0.8 uA a leg from VDD through Rs to the pad (open item: fewer um or a third diode)
-XPD1 GS MID MID MID sg13_hv_pmos w=10u l=0.40u ng=2
-XPD2 MID GATE GATE GATE sg13_hv_pmos w=10u l=0.40u ng=2
+* two-diode string GS -> GATE: source = drain = anode, gate = bulk = n-well (cathode), so only the
+* junctions conduct. w 10 um in 2 fingers: 20 um of P+ edge (both sides of each finger), as the Ron
+* and forward-law models in esd_ladder.sp assume; 10 um of edge let VDD - GATE reach 3.06 V in zap 4
+* at ss_105c bcs, 20 um holds 2.66 V. In use it sits 0.52 V forward (VDD 1.32 V, gate at 0.8 V):
+* 0.2 nA a leg at ff 105 C; 5 fF on the gate at 8 GHz (tt)
+XPD1 GS MID GS MID sg13_hv_pmos w=10u l=0.40u ng=2
+XPD2 MID GATE MID GATE sg13_hv_pmos w=10u l=0.40u ng=2
+* two-diode string GV -> VSS, the same devices: 20 um of P+ edge holds the pair's gate to 2.66 V
+* above VSS in zap 1 at ss_105c bcs (10 um: 3.05 V) while the rail peaks at 3.1 V. In use it sits
+* 0.8 V forward: 8 nA a leg at ff 105 C (16 nA at 0.85 V); 11 fF on the gate at 8 GHz (tt)
+XPV1 GV MV GV MV sg13_hv_pmos w=10u l=0.40u ng=2
+XPV2 MV VSS MV VSS sg13_hv_pmos w=10u l=0.40u ng=2
 .ends esd_ladder_core

@@ -8,6 +8,11 @@
 * a small switch keeps the off-leg drain capacitance, which sits at the far end of the leg and
 * conducts at 8 GHz, small. The switch wells are tied to VCM (no body effect, and their junctions sit on
 * the AC ground). One sg13_hv inverter a bit drives both sides (TRIMk high -> gate low -> leg on).
+* The inverter runs from VSS to VCM, not to VDD: an off switch's gate sits on its own source and well
+* (Vgs = 0, off: the lv PMOS's Vth is about -0.4 V), an on switch's gate on VSS (Vgs = -0.8 V). So no
+* switch gate is ever tied to VDD: in HBM zap 4 (-pad to VDD) VDD is the high rail and RX is pulled
+* below VSS, and a gate held at VDD saw 3.15 V (tt) to 3.36 V (ss_105c bcs) to its drain on RX within
+* the zap's first 10 ns; from VCM's side the unpowered inverter lets the gate follow the termination.
 *
 * Conductance steps are binary and uniform: G = 17.0 mS + code x 0.75 mS a side (tt, by design):
 *   code  TRIM2..0   G (mS)   R a side (ohm)   vs code 100
@@ -54,11 +59,15 @@ XMN1 NN1 G1B VCM VCM sg13_lv_pmos w=22u l=0.13u ng=4
 XRN2 INN NN2 VSS rppd w=2u l=1.6u
 XMN2 NN2 G2B VCM VCM sg13_lv_pmos w=44u l=0.13u ng=8
 
-* --- Trim drivers: one sg13_hv inverter a bit (across the rails, so hv); a static load, minimum size.
+* --- Trim drivers: one sg13_hv inverter a bit, VCM to VSS (its gate sees TRIMk at VDD, so hv); a
+* static load, minimum size. The PMOS pulls the gate up to VCM with Vgs = -0.8 V (TRIMk low), which
+* only has to outrun the NMOS's off leakage (code 000 reads 60.6 ohm at 8 GHz at ss_0c, as with a
+* VDD-high driver); with TRIMk high its Vgs is VDD - VCM = +0.28 to +0.52 V, off. Its n-well sits
+* on VCM with its source. No device now uses the VDD pin; it stays for the Ports table's order.
 XI0N G0B TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XI0P G0B TRIM0 VDD VDD sg13_hv_pmos w=2u l=0.45u
+XI0P G0B TRIM0 VCM VCM sg13_hv_pmos w=2u l=0.45u
 XI1N G1B TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XI1P G1B TRIM1 VDD VDD sg13_hv_pmos w=2u l=0.45u
+XI1P G1B TRIM1 VCM VCM sg13_hv_pmos w=2u l=0.45u
 XI2N G2B TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XI2P G2B TRIM2 VDD VDD sg13_hv_pmos w=2u l=0.45u
+XI2P G2B TRIM2 VCM VCM sg13_hv_pmos w=2u l=0.45u
 .ends rx_term
