@@ -15,10 +15,10 @@ PAD_P ---+--Ron--+         +         +         +      |
          |  Ron--o--[L1]---o--[L2]---o--[L3]---o------+--- rx_term: 50 ohm to VCM, 3 trim bits
        Cpad  D1  |   D2    |   D3    |   D4    |      |
     (fixture)    (dual diodes, esd_ladder_core)       +--Rs--+ GATE --> cml_buffer --> OUT_P/OUT_N
-                                                        Ds + Dstring (secondary, in the core)
+                                                        Ds + two strings (secondary, in the core)
 Ron, and each junction's high-current law: models outside the drawn core (models/).
 [L] line_segment: L with R = 2 pi 8 GHz L / 10 (Q = 10 at 8 GHz), outside the drawn core.
-rail_clamp: VDD -- R --+-- C -- VSS, hv inverter, rail-gated hold, 6 mm hv NMOS VDD->VSS.
+rail_clamp: VDD -- R --+-- C -- VSS, hv inverter, gate kick, rail-gated hold, 10 mm hv NMOS VDD->VSS.
 tail_mirror (hv): IREF 100 uA -> 1:10 -> TAIL.
 ```
 
@@ -26,17 +26,59 @@ tail_mirror (hv): IREF 100 uA -> 1:10 -> TAIL.
 |---|---|
 | genpadrx (ip/genpadrx.sp, the top, .included by the decks) | PAD_P PAD_N OUT_P OUT_N VCM IREF TRIM2 TRIM1 TRIM0 VDD VSS |
 | esd_ladder (ip/esd_ladder.sp, the level above the core) | PAD RX GATE VDD VSS |
-| esd_ladder_core (ip/esd_ladder_core.sp, leaf) | T1 T2 T3 T4 RX GATE GN GP GS VDD VSS |
+| esd_ladder_core (ip/esd_ladder_core.sp, leaf) | T1 T2 T3 T4 RX GATE GN GP GS GV VDD VSS |
 | rail_clamp (ip/rail_clamp.sp, leaf) | VDD VSS |
 | rx_term (ip/rx_term.sp, leaf) | INP INN VCM TRIM2 TRIM1 TRIM0 VDD VSS |
 | cml_buffer (ip/cml_buffer.sp, leaf) | INP INN OUTP OUTN TAIL VDD VSS |
 | tail_mirror (ip/tail_mirror.sp, leaf) | IREF TAIL VSS |
 | line_segment, diode_ron, esd_dn / esd_dp, pad (models/) | models outside the drawn cells |
 
-The core has three ports beyond the plan's (GN, GP, GS): the secondary stage's diodes get their own
-on-resistance and high-current models, as the primaries do (second review, case 1).
+The core has four ports beyond the plan's (GN, GP, GS, GV): the secondary stage's diodes get their own
+on-resistance and high-current models, as the primaries do (second review, case 1). GV is a second
+two-diode string, GATE to VSS, that holds the pair's gate to its bulk in zap 1.
 
-RESULTS_TABLE
+## Results
+
+From `signoff run signoff/genpadrx.toml` in this session (kind models; every corner: tt, ss_0c,
+ss_105c, ff_105c and the project's cross corners ff_0c_wcs and ss_105c_bcs). Every figure is
+**schematic**: no block is drawn or extracted yet, while the specification binds the rows with the
+ladder and clamp extracted (on the pending list). Worst is the worst over the corners (and zaps).
+The verdict of that run: SIGNOFF OPEN, the model's row being the only binding row open.
+
+| row | limit | worst (where) | best | state |
+|---|---|---|---|---|
+| return loss, 0.1 to 8 GHz | >= 10 dB | 18.96 dB (ss_105c) | 22.11 dB (tt) | met, schematic |
+| return loss to 12 GHz (stretch) | >= 10 dB | 8.94 dB (ff_105c) | 10.06 dB (ss_0c) | missed, schematic |
+| eye height, PRBS7 10 Gb/s, 100 mV | >= 150 mV | 168.5 mV (ss_105c_bcs) | 244.4 mV | met, schematic |
+| eye width | >= 0.6 UI | 0.981 UI (ss_0c) | 0.991 UI | met, schematic |
+| HBM peak Vgs, four zaps | <= 3.0 V | 1.50 V (ss_0c, zap 1) | 0.60 V | met, schematic, on the ESD junction models |
+| leakage, 1.32 V, 105 C | <= 2 uA | 0.274 uA (ff_105c) | 0.048 uA | met, schematic |
+| clamp current in a 1 us ramp | <= 1 mA | 0.084 mA (ss_0c) | 0.050 mA | met, schematic |
+| offset sigma, 30 fixed seeds, tt | <= 5 mV | 2.25 mV | | met, schematic |
+| power, tt | <= 6 mW | 1.31 mW | | met, schematic |
+| model eye error, tt | <= 15 % | not measured: no model yet | | open (pending) |
+| HBM thin-oxide stress, every sg13_lv device (project) | <= 3.0 V | 2.36 V (ss_0c, zap 4) | 0.88 V | met, schematic |
+| HBM reverse stress, ladder and clamp (project) | <= 5.0 V | 4.11 V (ss_105c, zap 4) | 2.02 V | met, schematic |
+| clamp release after a 10 ns power-up (project) | <= 2 uA | 0.216 uA (ff_105c) | 0.0004 uA | met, schematic |
+| rail during a zap (project, stretch) | <= 2.5 V | 2.18 V (ss_105c_bcs, zap 4) | 0.08 V | met, schematic |
+| pair bias, tail current, clamp gate quiet, buffer gain and bandwidth (project) | see signoff/genpadrx.toml | | | met, schematic |
+
+Other figures, from `signoff sim signoff/genpadrx.toml BENCH --corner tt` (schematic): insertion loss
+at 8 GHz -2.1 dB (sparam); termination at 8 GHz 56.2, 49.1 and 44.9 ohm for codes 000, 100 and 111
+(sparam); buffer gain 8.5 dB, bandwidth 7.95 GHz, Cin 66 fF a side (buffer); tail 990 uA (prbs).
+
+![return loss at tt](docs/rl_tt.png) ![eye at tt](docs/eye_tt.png)
+
+The two plots are drawn by docs/plots.py (`make plots`) from the tt runs of `make`.
+
+### How HBM is judged
+
+The kit's MOS cards cannot carry HBM current through the ladder's drain junctions (JUNCAP2 turns
+linear above about 2 mA and the card's RF body network adds about 4 kohm um): on those cards alone
+the HBM rows fail (vgs_peak_v 6.4 to 6.8 V in a scratch run at tt, against 3.0 V). The ladder's junctions are therefore given their high-current
+forward law from the kit's ESD diode data, outside the drawn core (models/esd_junction.sp), with the
+plan's on-resistance models (models/diode_ron.sp); docs/characterisation.md has both curves. The
+HBM figures above hold as far as that data holds for the drawn MOS junctions.
 
 ## Commands
 

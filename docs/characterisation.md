@@ -18,7 +18,8 @@ Vds = 1.32 V, Vgs = 0 (ff, 105 C). W_min carries 1.33 A at 2.5 V; W_max leaks th
 | 0.80 | 0.153 | 8.71 | 0.0040 | 377.5 |
 
 The window is wide: the review's estimate of 0.15 to 0.5 nA/um off current was about ten times the
-kit's figure at L 0.45 um. The clamp uses 6.0 mm at L 0.45 um (W_min plus 20 %).
+kit's figure at L 0.45 um. The clamp's first cut used 6.0 mm at L 0.45 um (W_min plus 20 %); it
+now uses 10 mm, for the rail's first-nanosecond peak (ip/rail_clamp.sp), and leaks about 0.2 uA at ff_105c.
 
 ## Ladder junctions at HBM current (design-review R6): char/junction_iv.sp (tt, 27 C)
 

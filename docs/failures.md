@@ -5,64 +5,89 @@ schematic unless a scratch deck is named.
 
 ## Ladder and secondary stage
 
-1. **The MOS junctions cannot carry HBM current in the kit's models.** With the ladder as planned,
-   a scratch whole-IP HBM run at tt read vgs_peak_v 6.4 to 6.8 V in all four zaps (row 3.0 V).
-   Cause: PSP's JUNCAP2 turns linear above IMAX (about 2 mA an instance) and the card's RF body
-   network (rjundo = 5000 ohm x L / W, rwello = 0.002 ng / W) puts about 4 kohm um in series: 16 V at
-   1.33 A for 100 um (char/junction_iv.sp). No way of writing the instance (one finger, m copies,
-   rfmode) moved it by more than 20 %. Fix: the HBM figures are judged on each junction's high-current
-   forward law from the kit's ESD diode data, outside the drawn core (models/esd_junction.sp), with
-   the on-resistance models of the plan (models/diode_ron.sp); see docs/characterisation.md. With ideal
-   diodes in place of the junctions the same scratch run read about 1.1 V.
-2. **The junction I-V deck first showed 27 V of reverse breakdown.** Cause: the current sources were
-   written the wrong way round. Fix: `IN dn 0` and `IP 0 dp`.
-3. **`.param ln=` failed with "Undefined parameter [l]".** Cause: `ln` is an ngspice function. Fix:
-   another name.
-4. **A 10 um secondary P diode let GATE - VSS reach 3.08 V in zap 1** (scratch run, ideal diodes).
-   Fix: 20 um.
-5. **The two-diode string leaked 0.8 uA a leg at ff_105c, 1.32 V** (leak bench), against the ladders'
-   0.3 uA budget: it sits 0.52 V forward in use. See the entry on its fix below, if any.
-6. **The plan's diode capacitance per um was high.** char/junction_cap.sp gives 0.386 fF/um (hv NMOS
-   drain at 0.8 V) and 0.327 fF/um (hv PMOS drain at 0.4 V reverse) against the plan's 0.6; the sizing
-   tool takes the measured figures, and the same 480 fF buys 563 um of NMOS and 804 um of PMOS edge a leg.
-7. **The sizing tool's first --write gave 1 um devices.** Cause: a stray 1e-6 in the conversion from
-   capacitance to edge (F over F per um is already um). Fix: removed; the test that compares the
-   committed values with a fresh --write now guards the file.
+- **The MOS junctions cannot carry HBM current in the kit's models.** With the ladder as planned,
+  a scratch whole-IP HBM run at tt read vgs_peak_v 6.4 to 6.8 V in all four zaps (row 3.0 V).
+  Cause: PSP's JUNCAP2 turns linear above IMAX (about 2 mA an instance) and the card's RF body
+  network (rjundo = 5000 ohm x L / W, rwello = 0.002 ng / W) puts about 4 kohm um in series: 16 V at
+  1.33 A for 100 um (char/junction_iv.sp). No way of writing the instance (one finger, m copies,
+  rfmode) moved it by more than 20 %. Fix: the HBM figures are judged on each junction's high-current
+  forward law from the kit's ESD diode data, outside the drawn core (models/esd_junction.sp), with
+  the on-resistance models of the plan (models/diode_ron.sp); see docs/characterisation.md. With ideal
+  diodes in place of the junctions the same scratch run read about 1.1 V.
+- **The junction I-V deck first showed 27 V of reverse breakdown.** Cause: the current sources were
+  written the wrong way round. Fix: `IN dn 0` and `IP 0 dp`.
+- **`.param ln=` failed with "Undefined parameter [l]".** Cause: `ln` is an ngspice function. Fix:
+  another name.
+- **A 10 um secondary P diode let GATE - VSS reach 3.08 V in zap 1** (scratch run, ideal diodes).
+  Fix: 20 um.
+- **The two-diode string leaked 0.8 uA a leg at ff_105c, 1.32 V** (leak bench), against the ladders'
+  0.3 uA budget. Cause: each "diode" was a PMOS with gate, source and bulk on its n-well and drain on
+  the anode, a diode-connected transistor whose channel conducts at 0.26 V a device. Fix: source and
+  drain both on the anode, gate and bulk on the n-well, so only the junctions conduct: the ladders and
+  secondary now leak 0.06 uA at ff_105c (scratch copy of the leak bench without the clamp).
+- **The plan's diode capacitance per um was high.** char/junction_cap.sp gives 0.386 fF/um (hv NMOS
+  drain at 0.8 V) and 0.327 fF/um (hv PMOS drain at 0.4 V reverse) against the plan's 0.6; the sizing
+  tool takes the measured figures, and the same 480 fF buys 563 um of NMOS and 804 um of PMOS edge a leg.
+- **The sizing tool's first --write gave 1 um devices.** Cause: a stray 1e-6 in the conversion from
+  capacitance to edge (F over F per um is already um). Fix: removed; the test that compares the
+  committed values with a fresh --write now guards the file.
 
 ## Rail clamp
 
-8. **A single inverter tripping at 0.3 VDD cannot lift the clamp gate.** A trip near 0.3 VDD needs a
-   PMOS about 100 times weaker than the NMOS; with 4u/1u against 200u the rail reached 5.6 V at 2 ns
-   (scratch, ss_105c), the gate lifted only through its own gate-drain capacitance. Fix: PMOS 400u,
-   NMOS 1500u, trip 0.43 to 0.49 VDD; the ramp still draws only the capacitor's charging current,
-   because the PMOS cannot lift the 20 pF gate while VDD is below 0.6 V.
-9. **A three-inverter driver starts in the off state.** Its first node starts at 0, the second goes
-   high and holds the clamp gate low; the rail reached 7.4 V at 1.5 ns (scratch). Fix: one stage.
-10. **A hold gated by the clamp gate has almost no window.** 2u/1u, 4u/1u and 1.2u/2u latch after a
-    10 ns power-up at ff, 0 C, wcs; 1u/2u lets go only after 0.73 us. 1u/3u lets go, but then cannot
-    hold through the HBM decay: as the current falls, the gate falls below VDD, the hold weakens, the
-    RC node creeps up and the rail rises late (5.3 V in zap 1 at tt, whole-IP hbm bench). See the
-    entry on its fix below, if any.
+- **A single inverter tripping at 0.3 VDD cannot lift the clamp gate.** A trip near 0.3 VDD needs a
+  PMOS about 100 times weaker than the NMOS; with 4u/1u against 200u the rail reached 5.6 V at 2 ns
+  (scratch, ss_105c), the gate lifted only through its own gate-drain capacitance. Fix: PMOS 400u,
+  NMOS 1500u, trip 0.43 to 0.49 VDD; the ramp still draws only the capacitor's charging current,
+  because the PMOS cannot lift the 20 pF gate while VDD is below 0.6 V.
+- **A three-inverter driver starts in the off state.** Its first node starts at 0, the second goes
+  high and holds the clamp gate low; the rail reached 7.4 V at 1.5 ns (scratch). Fix: one stage.
+- **A hold gated by the clamp gate has almost no window.** 2u/1u, 4u/1u and 1.2u/2u latch after a
+  10 ns power-up at ff, 0 C, wcs; 1u/2u lets go only after 0.73 us. 1u/3u lets go, but then cannot
+  hold through the HBM decay: as the current falls, the gate falls below VDD, the hold weakens, the
+  RC node creeps up and the rail rises late (5.3 V in zap 1 at tt, whole-IP hbm bench). Fix: a
+  rail-level hold (two hv NMOS in series: one gated by a PMOS-diode detector of the rail, one by a
+  second, PMOS-strong inverter on RC), so the clamp regulates the rail near 1.75 to 2.15 V in the
+  tail and lets go after a power-up to 1.32 V (up to 1.45 V at ff_105c).
+- **The detector hold in series with the CG-gated one still let go** as CG fell to near the clamp's
+  threshold in the tail (rail 3.1 to 3.4 V late, scratch, tt). Fix: gate the series device by EN.
+- **A detector with a VDD-gated pull-down drew 0.6 uA at ff_105c.** Fix: its pull-down gated by EN,
+  so nothing flows at DC once the clamp is released.
+- **A stronger hold (XME 4 um, XMD 10 um) latched after a power-up at ff_105c**, RC at 0.64 VDD and
+  93 uA drawn, the main PMOS in subthreshold balancing R. Fix: 2 um and 4 um.
+- **The rail overshot to 3.2 V in the zap's first 0.2 ns at ss_105c** (vox 3.97 V): CG lagged the
+  edge. A 1000 um inverter PMOS brought it only to 2.98 V. Fix: a 15 pF MIM from VDD to CG (the kick)
+  and a 10 mm clamp: 2.15 V.
+- **The kick made the ramp fail** (3.2 mA at ff_0c_wcs): coupling lifted CG before the inverter's
+  NMOS turns on. Fix: a 5.3 kohm rppd bleed from CG to VSS: 0.083 mA.
 
 ## Termination, buffer and mirror
 
-11. **500 ohm loads gave a gain of 1.96 at ff_105c.** Cause: best-case resistors and lower gm/Id hot.
-    Fix: 560 ohm loads, spending bandwidth margin.
-12. **A plain hv diode mirror came out 7 % short at ss_0c** (640 um / 2 um; 13 % at 320 um). Cause:
-    the reference at Vds 0.9 V against a tail at 0.24 V, so their drain-induced threshold shifts
-    differ. Fix: a 5 kohm level shift in the reference's drain, so both sit near the same Vds.
-13. **A shorter or wider tail (L 1 um, 128 um a unit) read +7 to +30 % at ff_105c.** Cause: its lower
-    Vgs under the fixed 0.5 V shift starved the reference of Vds. Fix: L 2 um, 64 um a unit.
-14. **The operating point fell back to gmin stepping with rppd "vmax" warnings.** Fix: .nodeset on
-    IREF, TAIL and the outputs in the buffer and offset benches.
+- **500 ohm loads gave a gain of 1.96 at ff_105c.** Cause: best-case resistors and lower gm/Id hot.
+  Fix: 560 ohm loads, spending bandwidth margin.
+- **A plain hv diode mirror came out 7 % short at ss_0c** (640 um / 2 um; 13 % at 320 um). Cause:
+  the reference at Vds 0.9 V against a tail at 0.24 V, so their drain-induced threshold shifts
+  differ. Fix: a 5 kohm level shift in the reference's drain, so both sit near the same Vds.
+- **A shorter or wider tail (L 1 um, 128 um a unit) read +7 to +30 % at ff_105c.** Cause: its lower
+  Vgs under the fixed 0.5 V shift starved the reference of Vds. Fix: L 2 um, 64 um a unit.
+- **The operating point fell back to gmin stepping with rppd "vmax" warnings.** Fix: .nodeset on
+  IREF, TAIL and the outputs in the buffer and offset benches.
+
+- **An off trim switch's gate sat at VDD in zap 4** while RX was pulled below VSS: 3.15 V (tt) to
+  3.36 V (ss_105c_bcs) gate to drain in the first 10 ns. Fix: the trim inverters run from VCM, so an
+  off switch's gate sits on its source (Vgs 0) and an on switch's at VSS; 0.76 V or less now.
+- **The pair's gate to bulk reached 3.5 to 4.0 V in zap 1**: the secondary's P diode held the gate
+  one drop above a rail 2.6 to 3.2 V up. Fix: a two-diode string GATE to VSS (GV, 20 um of edge):
+  2.5 to 2.66 V; 11 fF on the gate, 8 nA a leg at ff_105c.
+- **The VDD-to-GATE string was too weak in zap 4** (10 um of edge, 96 ohm: VDD - GATE 3.06 V at
+  ss_105c_bcs). Fix: 20 um of edge, 2.66 V.
 
 ## Benches
 
-15. **`meas` prints its own "name = value" line, which signoff reads as a figure.** Fix: figures are
-    computed with vector operations (vecmax, mean over a linearised window, interpolation) and echoed.
-16. **In .control, `>` is an output redirection**, so `let a = b > c` wrote a file. Fix: `gt`.
-17. **Vectors made with `let` vanish once the next analysis opens a new plot.** Fix: echo each figure
-    in the plot that made it.
-18. **ngspice's control language has no sum().** Fix: mean() over a fixed index range of a linearised
-    vector (power bench).
-19. **Two `signoff sim` runs of the same bench at once collide.** Fix: each worker its own --out.
+- **`meas` prints its own "name = value" line, which signoff reads as a figure.** Fix: figures are
+  computed with vector operations (vecmax, mean over a linearised window, interpolation) and echoed.
+- **In .control, `>` is an output redirection**, so `let a = b > c` wrote a file. Fix: `gt`.
+- **Vectors made with `let` vanish once the next analysis opens a new plot.** Fix: echo each figure
+  in the plot that made it.
+- **ngspice's control language has no sum().** Fix: mean() over a fixed index range of a linearised
+  vector (power bench).
+- **Two `signoff sim` runs of the same bench at once collide.** Fix: each worker its own --out.

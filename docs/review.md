@@ -13,12 +13,27 @@ handled, or why it is still open. "signoff" means `signoff run signoff/genpadrx.
 | R4 | the trim switches' capacitance at 8 GHz | switches at 27 % of their leg (ip/rx_term.sp); sparam prints rterm000/100/111_8g_ohm; the tool takes rx_term's Y(f) (char/rx_load.sp) | handled |
 | R5 | a powered bench measuring the clamp | powered transients start from .op; rows clamp_quiet_sparam, _prbs, _power, _leak hold the clamp gate below 50 mV | handled |
 | R6 | the HBM figure on a junction model that cannot carry 1 A | char/junction_iv.sp (the MOS cards drop 14 to 16 V at 1.33 A for 100 um); models/esd_junction.sp and models/diode_ron.sp from the kit's ESD diode data; the hbm bench prints vgs_peak_v | handled as a model decision (docs/characterisation.md) |
-| R7 | zap 4 and the other thin-oxide devices | the VDD-to-GATE string in the secondary; trim drivers and mirror in sg13_hv; hbm prints vox_peak_v over every sg13_lv device; row hbm_vox | see signoff/pending |
-| R8 | one RC and one inverter cannot hold through the zap and stay off in the ramp | trigger and hold apart (ip/rail_clamp.sp); hbm prints vrail_late_v and ton_ns; ramp to 5 us; release bench and clamp_release row | see signoff/pending |
+| R7 | zap 4 and the other thin-oxide devices | the VDD-to-GATE string in the secondary; trim drivers and mirror in sg13_hv; a GATE-to-VSS string for zap 1; trim gates driven between VCM and VSS; hbm prints vox_peak_v over every sg13_lv device; row hbm_vox (worst 2.36 V, ss_0c, zap 4, signoff run) | handled |
+| R8 | one RC and one inverter cannot hold through the zap and stay off in the ramp | trigger and hold apart (ip/rail_clamp.sp); a rail-level hold that regulates the rail near 1.75 to 2.15 V in the HBM tail and lets go after a power-up; hbm prints vrail_late_v and ton_ns; ramp to 5 us; release bench and clamp_release row (worst 0.22 uA, ff_105c) | handled; the release margin is thin: a 10 ns power-up at ff_105c lets go up to 1.45 V and latches at 1.50 V (clamp alone, scratch) |
 | R9 | the clamp's width squeezed | char/clamp_ion.sp and char/clamp_ioff.sp: W_min 5.0 mm, W_max 73 mm at L 0.45 um; 6.0 mm used; leakage row at every corner | handled |
-| R10 | the ladder's hv devices past breakdown | hbm prints vrev_peak_v over every ladder node and the rails; row hbm_vrev | see signoff/pending |
+| R10 | the ladder's hv devices past breakdown | hbm prints vrev_peak_v over every ladder node and the rails; row hbm_vrev (worst 4.11 V, ss_105c, zap 4) | handled |
 | R11 | the offset target at the budgeted pair | W L 7.2 um2, gm/Id near 12, 3 x 6.2 um loads; offset row, 30 fixed-seed samples (sigma 2.25 mV at tt) | handled |
 | R12 | segment inductance from the wrong section count | the sizing tool from the load end with the load's Y(f) and the node capacitances (genpadrx/sizing.py); its tests; sparam at every corner | handled |
 | S1 | the secondary diodes had no series resistance in the HBM bench | the secondary's diodes on their own core ports (GN, GP, GS) with Ron models and the ESD forward law, as for the primaries (ip/esd_ladder.sp) | fixed |
-| S2 | the clamp can latch after a fast power-up at fast, cold silicon | the project's corner ff_0c_wcs (ff, 1.32 V, 0 C, wcs passives): clamp_release and every other row run there; and ss_105c_bcs for HBM where the hold is weakest | fixed (see signoff/pending for the HBM rows) |
+| S2 | the clamp can latch after a fast power-up at fast, cold silicon | the project's corner ff_0c_wcs (ff, 1.32 V, 0 C, wcs passives): clamp_release and every other row run there; and ss_105c_bcs for HBM where the hold is weakest | fixed |
 | S3 | the sizing tool did not choose the capacitances; the pad node unmatched | --cdiode: the tool chooses the split (at least half at T1) and L1..L3 together for the least return loss over the band (20.5 dB ideal at 8 GHz); test_section_method_review_example reproduces the case's 11.3 dB for the section method alone | fixed |
+
+## Where the design departs from the plan
+
+- The ladder core has four more ports (GN, GP, GS, GV): the secondary's diodes get Ron and ESD
+  junction models (S1), and a second two-diode string holds the gate to VSS in zap 1.
+- Every junction of the ladder and secondary gets a high-current forward law from the kit's ESD diode
+  data beside its Ron model (R6; docs/characterisation.md): the MOS cards alone cannot carry HBM.
+- The trim spans +17.6 % to -10.1 % about code 100 (uniform binary conductance steps of 0.75 mS with
+  code 100 at 50 ohm cannot be symmetric); the span covers the rppd sheet's +-10 %.
+- The trim inverters run from VCM, not VDD; rx_term's VDD pin is kept for the port order.
+- The clamp's inverter trips at 0.43 to 0.49 VDD, not near 0.3 VDD: a 0.3 VDD trip needs a PMOS too
+  weak to lift the clamp gate in a zap; the ramp still draws under 0.1 mA at every corner.
+- The clamp is 10 mm (plan: 5 to 8 mm) with a 15 pF gate kick, for the zap's first-nanosecond peak.
+- The tail mirror's output sits near the edge of saturation at ss_0c (Vdsat 0.23 V, tail 0.24 V); the
+  tail current holds within -2.9 to +1.3 % by a matched-Vds reference, not by a 0.1 V Vdsat.
