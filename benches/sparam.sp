@@ -2,23 +2,10 @@ sparam: differential return loss at the pads, insertion loss, pair bias and term
 * Architecture, Benches: .sp with ports at the 0.8 V common mode (design-review R3: ports default to
 * dc 0, which would bias the pads at 0.39 V and turn the pair off); Sdd11 = (S11 - S12 - S21 + S22)/2.
 * The supply is {vdd}; IREF 100 uA from its own source at {vdd}; trim code 100; 20 fF on each output.
-.include ../ip/genpadrx.sp
-.include ../models/pad.sp
+.include powered_ip.inc
 
-Xdut PAD_P PAD_N OUT_P OUT_N VCM IREF TRIM2 TRIM1 TRIM0 VDD 0 genpadrx
-Xpadp PAD_P 0 pad
-Xpadn PAD_N 0 pad
-Vdd VDD 0 {vdd}
-Vcm VCM 0 0.8
-Vref VREF 0 {vdd}
-Iref VREF IREF 100u
-Vt2 TRIM2 0 {vdd}
-Vt1 TRIM1 0 0
-Vt0 TRIM0 0 0
-Cop OUT_P 0 20f
-Con OUT_N 0 20f
-* RF ports at the common mode (for sp) and, for the insertion loss, the prbs bench's sources: 50 ohm
-* in antiphase, 1 V open circuit differential (ac 0.5 each), so the matched line end sees 0.5 V.
+* RF ports at the common mode (each a 50 ohm source); for the insertion loss they are driven as the
+* prbs bench's sources, ac 1 each in antiphase: 2 V open circuit differential, 1 V at a matched end.
 V1 PAD_P 0 dc 0.8 ac 1 portnum 1 z0 50
 V2 PAD_N 0 dc 0.8 ac 1 portnum 2 z0 50
 
@@ -32,10 +19,6 @@ Vtn TN 0 0.8
 Ett2 TT2 0 VDD 0 0
 Ett1 TT1 0 VDD 0 0
 Ett0 TT0 0 VDD 0 0
-
-* Hints for the operating point (without them Newton fails at some corners and ngspice falls back to
-* gmin or source stepping, or to a transient operating point): the mirror, tail, outputs, clamp gate.
-.nodeset v(IREF)=0.85 v(xdut.tail)=0.3 v(OUT_P)=0.92 v(OUT_N)=0.92 v(xdut.xc.cg)=0
 
 .control
 set noaskquit
