@@ -20,7 +20,7 @@ SIZING_ARGS := --cdiode 480f --cfixed 50f,10f,10f,10f --t1-min 0.5 --tk-min 0.08
 	--load models/rx_load.csv --fmin 0.1e9 --fmax 8e9 --z0 50 --q 10 \
 	--cn-per-um 0.386f --cp-per-um 0.327f --np-ratio 0.7
 
-.PHONY: all size test pytest signoff char benches-tt load plots
+.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare
 
 # The main job: size the ladder, then every bench at tt, then the results table.
 all: size benches-tt
@@ -72,3 +72,13 @@ build/char/rx_load.log: ip/esd_ladder.sp ip/rx_term.sp ip/cml_buffer.sp ip/tail_
 # The README's plots, from the tt runs that `make` leaves in build/signoff.
 plots:
 	$(PYTHON) docs/plots.py
+
+# The HBM bench at tt on the bare MOS cards: a copy of the design with the ladder's ESD junction
+# models (the XJ lines of ip/esd_ladder.sp) taken out, to show what the cards alone give (design-
+# review R6; docs/characterisation.md). A recorded miss, not a gate: it fails the HBM rows.
+hbm-bare:
+	rm -rf build/bare && mkdir -p build/bare
+	cp -r ip models benches signoff build/bare/
+	sed -i '/^XJ/d' build/bare/ip/esd_ladder.sp
+	! grep -q esd_dn build/bare/ip/esd_ladder.sp
+	cd build/bare && $(SIGNOFF) sim signoff/genpadrx.toml hbm --corner tt | tee hbm.txt

@@ -75,7 +75,8 @@ The two plots are drawn by docs/plots.py (`make plots`) from the tt runs of `mak
 
 The kit's MOS cards cannot carry HBM current through the ladder's drain junctions (JUNCAP2 turns
 linear above about 2 mA and the card's RF body network adds about 4 kohm um): on those cards alone
-the HBM rows fail (vgs_peak_v 6.4 to 6.8 V in a scratch run at tt, against 3.0 V). The ladder's junctions are therefore given their high-current
+the HBM rows fail (`make hbm-bare`, tt, schematic: vgs_peak_v 4.8 to 5.2 V, vox_peak_v up to 6.8 V,
+vrev_peak_v up to 11.5 V over the four zaps). The ladder's junctions are therefore given their high-current
 forward law from the kit's ESD diode data, outside the drawn core (models/esd_junction.sp), with the
 plan's on-resistance models (models/diode_ron.sp); docs/characterisation.md has both curves. The
 HBM figures above hold as far as that data holds for the drawn MOS junctions.

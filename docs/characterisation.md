@@ -35,8 +35,10 @@ What PSP does above IMAX (2.0 mA hv NMOS, 2.45 mA hv PMOS, per instance): JUNCAP
 and the card's RF body network (rjundo = 5000 ohm x L / W, rbulko and rwello = 0.002 ng / W, in the
 model used at rfmode = 0) puts roughly 4 kohm um in series with the junction, against 330 and 480
 ohm um for the kit's ESD diodes. Writing the instance otherwise (one finger, m copies, rfmode) moves
-the drop by less than 20 %. The bare MOS cards thus fail the HBM rows by a wide margin (vgs_peak_v
-6.4 to 6.8 V in all four zaps, in a scratch whole-IP run at tt).
+the drop by less than 20 %. The bare MOS cards thus fail the HBM rows by a wide margin: `make
+hbm-bare` (the hbm bench at tt on a copy of the design without the junction models below) reads
+vgs_peak_v 4.84 to 5.24 V, vox_peak_v 5.24 to 6.75 V and vrev_peak_v 8.5 to 11.5 V over the four zaps
+(a scratch run on the first-cut ladder read vgs_peak_v 6.4 to 6.8 V).
 
 The HBM bench therefore judges the ladder on a high-current model outside the drawn core, as the
 architecture's Budgets ask for the on-resistance: models/esd_junction.sp gives each section junction
