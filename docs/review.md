@@ -1,7 +1,7 @@
 # Review table
 
 The findings of the design review of the plan (R1 to R12, in the design review's own words kept short)
-and the cases of a second review of the plan (S1 to S3), each with the test or run that shows it
+and the cases of a second review of the plan (S1 to S3; written up in doc/design_review.rst), each with the test or run that shows it
 handled, or why it is still open. "signoff" means `signoff run signoff/genpadrx.toml` (every corner);
 "tt" means `signoff sim signoff/genpadrx.toml BENCH --corner tt`. Everything here is on the schematic.
 
