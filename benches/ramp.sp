@@ -1,20 +1,26 @@
-ramp: rail_clamp alone, VDD from 0 to {vdd} in 1 us, held to 5 us
-* Architecture, Benches: uic, so that every node starts at 0 V, as at a real power-up. The clamp
-* must stay off in the ramp (peak current, design-review R8) and be off at its end (5 us).
+ramp: rail_clamp alone, VDD from 0 to {vdd} in {trise}, held to 5 us (the ramp and release benches)
+* Architecture, Benches: uic, so that every node starts at 0 V, as at a real power-up.
+* ramp (trise 1 us, the default): the clamp must stay off in the ramp (iclamp_peak_ma, design-review
+* R8) and be off at its end (iclamp_end_ua, 5 us).
+* release (trise 10 ns, set by the clamp_release row): a fast power-up fires the RC trigger and the
+* hold keeps RC low while the clamp conducts; with the supply stiff at {vdd} the hold must give way,
+* so that the clamp's current 5 us later (iclamp_5us_ua) is leakage only.
 .include ../ip/rail_clamp.sp
+.param trise=1u
 
 Xdut VDD 0 rail_clamp
-Vdd VDD 0 pwl(0 0 1u {vdd} 5u {vdd})
+Vdd VDD 0 pwl(0 0 {trise} {vdd} 5u {vdd})
 
 .control
 set noaskquit
 save vdd#branch
-* steps bounded by count: at most 2 ns, at least 2500 points; the run ends at 5 us
-tran 2n 5u 0 2n uic
+* steps bounded by count: at most 1 ns, at least 5000 points; the run ends at 5 us
+tran 1n 5u 0 1n uic
 let idraw = -i(vdd)
 let ipk = vecmax(idraw) * 1000
 let ie = idraw[length(idraw) - 1] * 1e6
 echo "iclamp_peak_ma = $&ipk"
 echo "iclamp_end_ua = $&ie"
+echo "iclamp_5us_ua = $&ie"
 .endc
 .end
