@@ -8,7 +8,7 @@
 * an even number of fingers of about 5 um (shared drains, as drawn). Minimum L (0.45 um N, 0.40 um P):
 * the devices never switch, a short gate keeps the cell small and PSP's junction resistance
 * (5000 ohm x L / W in the kit's card) low; off leakage at ff 105 C is 19 pA/um (N at 0.8 V) and
-* 27 pA/um (P at 0.52 V), 20 nA a leg.
+* 27 pA/um (P at 0.52 V): about 30 nA a leg at the widths the sizing tool now sets (563 um N, 803 um P).
 * Secondary stage at the thin gate:
 *   - Rs, rppd RX -> GATE, about 75 ohm: with the small diodes it divides the residual pad
 *     voltage away from the gate;
@@ -36,7 +36,8 @@ XN2 T2 VSS VSS VSS sg13_hv_nmos w={lad_wn2} l=0.45u ng={2*max(1,floor(lad_wn2/10
 XP2 T2 VDD VDD VDD sg13_hv_pmos w={lad_wp2} l=0.40u ng={2*max(1,floor(lad_wp2/10u+0.5))}
 XN3 T3 VSS VSS VSS sg13_hv_nmos w={lad_wn3} l=0.45u ng={2*max(1,floor(lad_wn3/10u+0.5))}
 XP3 T3 VDD VDD VDD sg13_hv_pmos w={lad_wp3} l=0.40u ng={2*max(1,floor(lad_wp3/10u+0.5))}
-* section 4, line end (RX): lighter, the gate's capacitance behind Rs is absorbed here
+* section 4, line end (RX): its share, with the gate's capacitance behind Rs absorbed here, set by the
+* sizing tool (heavier than sections 2 and 3, lighter than section 1)
 XN4 T4 VSS VSS VSS sg13_hv_nmos w={lad_wn4} l=0.45u ng={2*max(1,floor(lad_wn4/10u+0.5))}
 XP4 T4 VDD VDD VDD sg13_hv_pmos w={lad_wp4} l=0.40u ng={2*max(1,floor(lad_wp4/10u+0.5))}
 * Rs: 4 um wide (>= 2 um; tens of mA in a zap), l = 0.9 um for about 76 ohm (260 ohm/sq plus 35 ohm um a head)
