@@ -60,7 +60,7 @@ schematic unless a scratch deck is named.
 - **The kick made the ramp fail** (3.2 mA at ff_0c_wcs): coupling lifted CG before the inverter's
   NMOS turns on. Fix: a 5.3 kohm rppd bleed from CG to VSS: 0.083 mA.
 
-## Termination, buffer and mirror
+## Termination, buffer and mirror, and the thin-oxide fixes of zaps 1 and 4
 
 - **500 ohm loads gave a gain of 1.96 at ff_105c.** Cause: best-case resistors and lower gm/Id hot.
   Fix: 560 ohm loads, spending bandwidth margin.
