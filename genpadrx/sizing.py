@@ -15,6 +15,7 @@ Two ways to size it:
   the four nodes (at least ``--t1-min`` of it at the pad node, where the ESD current enters) and
   the three inductors together, starting from the section method, so that the least return loss
   over ``--fmin`` to ``--fmax`` is as large as it can be (L1 then also compensates the pad node).
+  Each segment stays within 150 pH and ``--l-max`` (default 700 pH, the segment budget).
 
 ``--write`` emits the .params that ip/esd_ladder.sp includes: each section's NMOS and PMOS diode
 width (from the capacitance per um of edge of each, and the NMOS to PMOS edge ratio) and the three
@@ -34,7 +35,7 @@ import numpy as np
 
 #: The line segments' Q is specified at 8 GHz whatever band is sized (specification: "a Q of 10 at 8 GHz").
 Q_FREQ = 8e9
-#: Segment inductance budget (architecture, Budgets: segments).
+#: Segment inductance budget (architecture, Budgets: segments); --l-max sets another upper bound.
 L_MIN, L_MAX = 150e-12, 700e-12
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -207,11 +208,12 @@ def worst_gamma(caps, inds, load, q, z0, freqs) -> float:
     return float(np.max(np.abs(reflection(input_impedance(freqs, caps, inds, load, q), z0))))
 
 
-def optimise(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q):
+def optimise(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q, l_max=L_MAX):
     """The diode split and the inductors that minimise the worst |S11| over the band.
 
     Variables: the shares of the diode capacitance at nodes 2..4 (node 1 takes the rest, at least
-    t1_min) and L1..L3 within the segment budget. Deterministic: Nelder-Mead from fixed starts.
+    t1_min) and L1..L3 within the segment budget, L_MIN to l_max (700 pH unless --l-max sets
+    another). Deterministic: Nelder-Mead from fixed starts.
     """
     from scipy.optimize import minimize
 
@@ -234,7 +236,7 @@ def optimise(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q):
         for share in np.abs(x[: n - 1]):
             penalty += max(0.0, tk_min - share) * 10
         for l_h in inds:
-            penalty += max(0.0, L_MIN - l_h) / L_MIN * 10 + max(0.0, l_h - L_MAX) / L_MAX * 10
+            penalty += max(0.0, L_MIN - l_h) / L_MIN * 10 + max(0.0, l_h - l_max) / l_max * 10
         return worst_gamma(caps, inds, load, q, z0, freqs) + penalty
 
     best = None
@@ -243,7 +245,7 @@ def optimise(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q):
             rest = np.maximum(tk_min, (1 - t1_share) * np.array(tail[: n - 1]) / sum(tail[: n - 1]))
             caps0 = [cfixed[0] + t1_share * cdiode] + [cfixed[k + 1] + rest[k] * cdiode for k in range(n - 1)]
             try:
-                inds0 = [min(max(l_h, L_MIN), L_MAX) for l_h in section_method(caps0, load, fmax, q)]
+                inds0 = [min(max(l_h, L_MIN), l_max) for l_h in section_method(caps0, load, fmax, q)]
             except InputError:
                 inds0 = [300e-12] * (n - 1)
             x0 = np.concatenate([rest, np.array(inds0) * 1e12])
@@ -253,7 +255,7 @@ def optimise(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q):
                 best = result
     c1, caps, inds = unpack(best.x)
     shares_ok = all(share >= tk_min * (1 - 1e-3) for share in np.abs(best.x[: n - 1]))
-    if not shares_ok or c1 < t1_min * cdiode * (1 - 1e-3) or any(l_h < L_MIN * 0.999 or l_h > L_MAX * 1.001 for l_h in inds):
+    if not shares_ok or c1 < t1_min * cdiode * (1 - 1e-3) or any(l_h < L_MIN * 0.999 or l_h > l_max * 1.001 for l_h in inds):
         raise InputError("no split and inductors within the budgets were found")
     diode = [c1] + [caps[k] - cfixed[k] for k in range(1, n)]
     return diode, caps, inds
@@ -285,6 +287,7 @@ def build_parser():
     p.add_argument("--cfixed", default="0,0,0,0", help="fixed parasitics at each node with --cdiode (pad, wiring): 50f,10f,10f,10f")
     p.add_argument("--t1-min", default="0.5", help="least share of the diode capacitance at the pad node (default 0.5)")
     p.add_argument("--tk-min", default="0.08", help="least share at each other node, so that every section protects (default 0.08)")
+    p.add_argument("--l-max", default="700p", help="largest segment inductance with --cdiode (default 700p, the segment budget)")
     p.add_argument("--load", default="50", help="the line end's load: a resistance, or a CSV of freq_hz,re_y_s,im_y_s")
     p.add_argument("--fmax", default="8e9", help="the band's top, where the sections are set (default 8e9)")
     p.add_argument("--fmin", default="0.1e9", help="the band's bottom for |S11| (default 0.1e9)")
@@ -336,7 +339,10 @@ def run(argv) -> int:
             raise InputError(f"--t1-min must lie between 0 and 1, not {t1_min:g}")
         if not 0 <= tk_min or t1_min + tk_min * (len(cfixed) - 1) > 1:
             raise InputError(f"--tk-min {tk_min:g} on {len(cfixed) - 1} nodes leaves no room for --t1-min {t1_min:g}")
-        diode, caps, inds = optimise(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q)
+        l_max = parse_value(args.l_max)
+        if l_max <= L_MIN:
+            raise InputError(f"--l-max {l_max:g} H must lie above the least segment, {L_MIN:g} H")
+        diode, caps, inds = optimise(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q, l_max)
 
     freqs = band(fmin, fmax)
     gamma = reflection(input_impedance(freqs, caps, inds, load, q), z0)

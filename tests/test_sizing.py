@@ -48,7 +48,7 @@ def test_uniform_ladder_of_image_sections_matches():
 
 
 def test_section_method_review_example():
-    """The second review's example (230, 140, 140, 150 fF on 50 ohm at 8 GHz): the section method alone
+    """The design review's S3 example (230, 140, 140, 150 fF on 50 ohm at 8 GHz): the section method alone
     gives L of about 328, 262 and 232 pH from the load end and leaves the pad node unmatched (|S11| 0.27)."""
     caps = [230e-15, 140e-15, 140e-15, 150e-15]
     load = sizing.Load(resistance=50.0)
@@ -68,6 +68,38 @@ def test_joint_split_meets_the_design_margin():
     assert sizing.return_loss_db(np.max(np.abs(gamma))) >= 15
 
 
+def test_l_max_sets_the_segment_budget():
+    """--l-max is the segments' upper bound. A heavy ladder (900 fF of diode and 100 fF fixed a node on
+    50 ohm, sized to 4 GHz) wants more than 700 pH: at the default budget L1 and L2 stop at 700 pH,
+    with 1 nH the tool uses it and the least return loss rises (13.4 to 16.7 dB)."""
+    load = sizing.Load(resistance=50.0)
+    band = sizing.band(1e8, 4e9)
+
+    def sized(**budget):
+        _, caps, inds = sizing.optimise(900e-15, [100e-15] * 4, 0.5, 0.08, load, 1e8, 4e9, 50.0, 10.0, **budget)
+        gamma = sizing.reflection(sizing.input_impedance(band, caps, inds, load, 10.0), 50.0)
+        return inds, sizing.return_loss_db(np.max(np.abs(gamma)))
+
+    assert sizing.L_MAX == pytest.approx(700e-12)
+    inds_700, rl_700 = sized()
+    inds_1n, rl_1n = sized(l_max=1e-9)
+    assert max(inds_700) == pytest.approx(700e-12, rel=2e-3)
+    assert max(inds_1n) > 750e-12 and max(inds_1n) <= 1e-9 * 1.001
+    assert rl_1n > rl_700 + 2
+
+
+def test_l_max_by_command_default_is_the_budget():
+    """The command's --l-max defaults to 700p: naming it changes nothing in the written values."""
+    args = ["--cdiode", "900f", "--cfixed", "100f,100f,100f,100f", "--fmax", "4e9",
+            "--cn-per-um", "0.386f", "--cp-per-um", "0.327f"]
+    plain = tool(*args)
+    named = tool(*args, "--l-max", "700p")
+    wider = tool(*args, "--l-max", "1n")
+    assert plain.returncode == named.returncode == wider.returncode == 0, plain.stderr + wider.stderr
+    assert plain.stdout == named.stdout
+    assert wider.stdout != plain.stdout
+
+
 @pytest.mark.parametrize("args, says", [
     (["--cnodes", "230f,14x0f,140f"], "cannot read the number"),
     (["--cnodes", ""], "no node capacitances"),
@@ -80,6 +112,8 @@ def test_joint_split_meets_the_design_margin():
     (["--cnodes", "230f,140f", "--load", "nofile.csv"], "neither a resistance nor a file"),
     (["--cnodes", "1,2"], "missing scale"),
     (["--cnodes", "1f", "--bogus"], "unrecognized arguments"),
+    (["--cdiode", "480f", "--l-max", "100p"], "--l-max"),
+    (["--cdiode", "480f", "--l-max", "1x"], "cannot read the number"),
 ])
 def test_garbled_input_exits_2_with_one_line(args, says):
     run = tool(*args)

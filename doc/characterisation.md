@@ -96,24 +96,28 @@ recorded here and not kept as a corner.
 
 `signoff extract signoff/esd_ladder_core.toml esd_ladder_core` (capacitance only), each tap's capacitors
 summed (to VDD, VSS and the neighbouring taps), with the widths of models/ladder_values.sp as now written
-and the core as now drawn:
+(sized over 0.1 to 12 GHz with 35 % of the diode capacitance at the pad node; doc/failures.md, the 12 GHz
+stretch) and the core as now drawn:
 
 | node | extracted wiring (fF) | tap link (models/tap_wire.sp) | pad | node total | the tool's --cfixed |
 |---|---|---|---|---|---|
-| 1 (T1) | 99.1 | 3.9 | 40 | 143.0 | 144 |
-| 2 (T2) | 30.6 | 2.6 | | 33.2 | 33 |
-| 3 (T3) | 33.4 | 2.6 | | 36.0 | 40 |
-| 4 (T4, RX, GATE) | 70.0 + 0.8 + 3.6 | 2.6 | | 77.0 | 77 |
+| 1 (T1) | 81.2 | 3.9 | 40 | 125.1 | 125 |
+| 2 (T2) | 65.6 | 2.6 | | 68.2 | 88 |
+| 3 (T3) | 44.9 | 2.6 | | 47.5 | 44 |
+| 4 (T4, RX, GATE) | 61.4 + 0.8 + 3.6 | 2.6 | | 68.4 | 54 |
 
-The wiring is about 0.13 to 0.16 fF per um of diode width, some 40 % of the junctions' own capacitance,
-most of it between each finger's Metal1 drain and its neighbours' sources inside the kit's device (at an
-earlier drawing, 63.6 of T1's 108.8 fF went to VDD and 38.7 to VSS); a drawing pass that took the Metal2
-strips and landing pads off the drains moved T1 by 3 %, and drawing each device as one slot of 20 um
-fingers by 8 % (doc/failures.md). The tool's inputs were taken from the drawing at the previous widths
-(143.8, 33.0, 40.0, 76.8 fF, rounded) and the core redrawn at the widths they give; the new extraction reads
-within 1 fF of them at nodes 1, 2 and 4 and 4 fF under them at node 3. The tool's optimum is flat: one more
-pass on the new figures (143, 33, 36, 77 fF) gives 15.89 dB ideal against 15.82 dB, but a split up to 40 %
-away at nodes 2 and 3, so the iteration stops here; with the inputs above the tool reaches 15.82 dB ideal
-at tt.
+The wiring follows each tap's width, about 0.14 fF per um of diode width and some 15 fF a tap besides (the
+width's part some 40 % of the junctions' own capacitance), most of it between each finger's Metal1 drain
+and its neighbours' sources inside the kit's device (at an earlier drawing, 63.6 of T1's 108.8 fF went to
+VDD and 38.7 to VSS); a drawing pass that took the Metal2 strips and landing pads off the drains moved T1
+by 3 %, and drawing each device as one slot of 20 um fingers by 8 % (doc/failures.md). The tool's inputs
+were taken from the core drawn at its first split at 12 GHz (T1 80.9, T2 85.7, T3 41.5, T4 47.1 fF, 124.8,
+88.3, 44.1 and 54.1 fF a node, rounded) and the core redrawn at the widths they give. The tool's optimum
+is flat, and its split moves wherever the inputs move: the new extraction reads within 1 fF at node 1 but
+20 fF under at node 2 and 14 fF over at node 4, and one more pass on it (125, 68, 48, 68 fF) would move
+about 75 fF of diode from node 4 to node 3. So the iteration stops here. On the drawn figures the tool's
+model at the written widths and inductors reads 12.33 dB to 8 GHz and 11.32 dB to 12 GHz at tt, against
+the 12.23 dB it printed over the whole band; the simulated figures are those of the extraction itself
+(doc/failures.md).
 
 The return loss with both drawn cells extracted is in the README (signoff run).

@@ -13,7 +13,7 @@ every bench of the IP simulates their extraction.
 
 | cell | size (make layout) | budget (architecture, Budgets) | row on the block alone |
 |---|---|---|---|
-| esd_ladder_core | 65.2 x 68.2 um = 4451 um2 | 80 x 80 um a leg | core_leak: one core's leakage at 1.32 V, 105 C |
+| esd_ladder_core | 65.2 x 70.8 um = 4620 um2 | 80 x 80 um a leg | core_leak: one core's leakage at 1.32 V, 105 C |
 | rail_clamp | 222.0 x 131.0 um = 29082 um2 | 0.03 mm2 | ramp_current: the clamp's peak current in a 1 us ramp |
 
 The three line segments of each leg are inductors outside the drawn core (models/line_segment.sp), and the
@@ -56,11 +56,11 @@ prints each rating and stops below 1.33 A (or below a slot's share of it):
 
 | cell | path | rating at the pulse rule (make layout) |
 |---|---|---|
-| esd_ladder_core | T1 (18.9 um of TopMetal1, its Via1..4 and TopVia1 cuts, a polarity) | 1.38 A |
-| esd_ladder_core | T4 / T3 / T2, each against its section's share (width over section 1's) | 0.90 / 0.36 / 0.31 A for 0.87 / 0.24 / 0.22 A |
+| esd_ladder_core | T1 (14.2 um of TopMetal1, its Via1..4 and TopVia1 cuts, a polarity) | 1.38 A |
+| esd_ladder_core | T4 / T3 / T2, each against its section's share (width over section 1's) | 0.96 / 0.59 / 1.01 A for 0.93 / 0.57 / 0.97 A |
 | esd_ladder_core | VDD and VSS rails (TopMetal2 and the stack over the rings) | 5.38 A each |
-| esd_ladder_core | each tie ring's stack, column 1 (least) | 2.00 A for its 1.33 A share |
-| esd_ladder_core | each tie ring's contacts under the stack, column 1 (least) | 2.83 A for its 1.33 A share |
+| esd_ladder_core | each tie ring's stack, column 4 (least) | 1.00 A for its 0.93 A share |
+| esd_ladder_core | each tie ring's contacts under the stack, column 4 (least) | 1.54 A for its 0.93 A share |
 | rail_clamp | VDD and VSS straps | 9.15 A each |
 | rail_clamp | comb: 35 VDD Metal4 stripes of 2 um (least) / 36 VSS Metal3 stripes | 1.40 / 1.44 A |
 | rail_clamp | array Metal1 stripes, Via1, contacts | 3.27, 18.0, 42.0 A |
@@ -76,7 +76,7 @@ ties grown by 20 um, so an N+ area that touches the halo anywhere passes, howeve
 layout/lu_distance.py measures the farthest point of N+ active outside an n-well from the nearest substrate
 tie, with the kit's own layer derivations (its docstring names them), and prints lu_max_um; its tests
 (tests/test_lu_distance.py) draw their own layouts with known answers. Each analog configuration runs it as
-a command bench with the row lu_distance <= 20 um: esd_ladder_core 9.95 um, rail_clamp 11.61 um (signoff run
+a command bench with the row lu_distance <= 20 um: esd_ladder_core 7.61 um, rail_clamp 11.61 um (signoff run
 of each configuration). The row 'lu_b_halo' of signoff/pending keeps the kit's rule open as a tool item.
 
 ## Wide-line spacing
