@@ -9,23 +9,27 @@ OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 CHAR_DECKS := $(wildcard char/*.sp)
 CHAR_LOGS := $(patsubst char/%.sp,build/char/%.log,$(CHAR_DECKS))
 
-BENCHES := sparam prbs hbm zap_powered leak ramp release release_os release_search clamp_loop offset power buffer
+BENCHES := sparam prbs hbm zap_powered leak ramp release release_os release_search clamp_loop offset power buffer model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The ladder's sizing inputs: the total diode capacitance of a leg; the fixed capacitance at each ladder
 # node, which is the pad (40 fF, node 1), the link from the node to the core's tap (models/tap_wire.sp:
 # 3.9 fF at node 1, 2.6 fF at the others) and what the capacitance-only extraction of the drawn core puts
-# on its tap (`signoff extract signoff/esd_ladder_core.toml`, summed over each tap's capacitors: T1 99.9,
-# T2 30.4, T3 37.4, T4 69.8 fF, with RX and GATE's 4.4 fF on node 4, at the previous widths), rounded to
+# on its tap (`signoff extract signoff/esd_ladder_core.toml`, summed over each tap's capacitors: T1 80.9,
+# T2 85.7, T3 41.5, T4 47.1 fF, with RX and GATE's 4.4 fF on node 4, with the core drawn at the first split
+# that the tool gave for this band), rounded to
 # 1 fF; the receiver's load Y(f) at trim code 100 (models/rx_load.csv, from char/rx_load.sp); and the
-# diodes' capacitance per um of edge (doc/characterisation.md, char/junction_cap.sp at tt). The extraction
-# of the core drawn at the widths that these inputs give reads within 4 fF of them at every node
-# (doc/characterisation.md).
-SIZING_ARGS := --cdiode 480f --cfixed 144f,33f,40f,77f --t1-min 0.5 --tk-min 0.08 \
-	--load models/rx_load.csv --fmin 0.1e9 --fmax 8e9 --z0 50 --q 10 \
+# diodes' capacitance per um of edge (doc/characterisation.md, char/junction_cap.sp at tt). The band is
+# the stretch row's, 0.1 to 12 GHz, with 35 % of the diode capacitance at the pad node: at half, the tool
+# held the whole band to 11 dB only, at 35 % to 12.2 dB (doc/failures.md, the 12 GHz stretch). The
+# optimum is flat: the core drawn at these widths extracts to 125, 68, 48 and 68 fF a node (20 fF under
+# at node 2, 14 fF over at node 4), on which the tool's model reads 11.3 dB to 12 GHz, and one more pass
+# only moves the split between nodes 3 and 4 again, so the re-sizing stops here (doc/characterisation.md).
+SIZING_ARGS := --cdiode 480f --cfixed 125f,88f,44f,54f --t1-min 0.35 --tk-min 0.08 \
+	--load models/rx_load.csv --fmin 0.1e9 --fmax 12e9 --z0 50 --q 10 \
 	--cn-per-um 0.386f --cp-per-um 0.327f --np-ratio 0.7
 
-.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare
+.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners
 
 # The drawn cells (layout/draw.py with the kit's PCells): build/layout/CELL.gds, never committed.
 # `make layout CELLS=esd_ladder_core` draws one cell.
@@ -35,6 +39,12 @@ CELLS ?= esd_ladder_core,rail_clamp
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd out=build/layout -rd cells=$(CELLS)
 
+# The line-segment inductors' area estimate on paper (layout/inductors.py, the kit's inductor2 PCell):
+# prints the datasheet's Area table; writes no file.
+.PHONY: inductors
+inductors:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/inductors.py
+
 # The main job: size the ladder, draw the two cells, then every bench at tt, then the results table.
 all: size layout benches-tt
 
@@ -42,7 +52,7 @@ size:
 	$(PYTHON) -m genpadrx.sizing $(SIZING_ARGS) --write models/ladder_values.sp
 
 benches-tt: layout
-	@for b in $(BENCHES); do echo "== $$b at tt"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
+	@for b in $(BENCHES); do echo "== $$b at tt"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt --out build/signoff/genpadrx.sim.$$b || exit 1; done
 	@echo "== results at tt (signoff sim, schematic)"
 	@for b in $(BENCHES); do cat build/signoff/genpadrx.sim.$$b/spec/table.md 2>/dev/null; done
 
@@ -83,9 +93,15 @@ models/rx_load.csv: build/char/rx_load.log
 	  awk 'NF == 3 && $$1 + 0 > 0 { printf "%.6e,%.6e,%.6e\n", $$1, $$2, $$3 }' build/char/rx_load.txt; } > $@
 build/char/rx_load.log: ip/esd_ladder.sp ip/rx_term.sp ip/cml_buffer.sp ip/tail_mirror.sp ip/esd_ladder_core.sp models/diode_ron.sp
 
-# The README's plots, from the tt runs that `make test` (signoff run) leaves in build/signoff/genpadrx.
-plots:
+# The README's and the datasheet's plots (doc/plots.py): from the runs that `make test` (signoff run)
+# leaves in build/signoff/genpadrx, one HBM zap at tt that writes its waveforms, and the drawn cells.
+HBM_WAVE := build/plots_hbm/spec/hbm/tt_zap_1.0/hbm_wave.txt
+plots: $(HBM_WAVE)
 	$(PYTHON) doc/plots.py
+$(HBM_WAVE): benches/hbm.sp build/layout/esd_ladder_core.gds build/layout/rail_clamp.gds
+	$(SIGNOFF) sim $(CONFIG) hbm --corner tt --at zap=1 --out build/plots_hbm
+build/layout/%.gds:
+	$(MAKE) layout
 
 # The HBM bench at tt on the bare MOS cards: a copy of the design with the ladder's ESD junction
 # models (the XJ lines of ip/esd_ladder.sp) taken out, to show what the cards alone give (design-
@@ -97,3 +113,16 @@ hbm-bare: layout
 	sed -i '/^XJ/d' build/bare/ip/esd_ladder.sp
 	! grep -q esd_dn build/bare/ip/esd_ladder.sp
 	cd build/bare && $(SIGNOFF) sim signoff/genpadrx.toml hbm --corner tt | tee hbm.txt
+
+# The real-number model at every corner (signoff runs its bench at tt alone, where its rows stand): the
+# model's parameters from each corner's block runs, and its eye against the transistors'. About 10
+# minutes a corner on one core each; the results are recorded in doc/datasheet.md.
+ALL_CORNERS := tt,ss_0c,ss_105c,ff_105c,ff_0c_wcs,ss_105c_bcs
+model-corners: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(ALL_CORNERS) -j 6 --out build/model-corners
+
+# The self-check's test case (tests/test_rnm.py): the parameters that the model's bench writes at tt,
+# copied from its run (a generated file, committed with this generator).
+tests/cases/rnm_params_tt.svh: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model-tt
+	cp build/model-tt/spec/model/tt/rnm_params.svh $@
