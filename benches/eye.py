@@ -22,7 +22,10 @@ STEP = 1e-12  # resampling grid
 
 
 def load(path):
-    data = np.loadtxt(path)
+    try:
+        data = np.loadtxt(path)
+    except ValueError:  # text where numbers should be: exit with a message, not a traceback
+        raise SystemExit(f"eye.py: {path} holds no waveform") from None
     if data.ndim != 2 or data.shape[1] < 2 or len(data) < 100:
         raise SystemExit(f"eye.py: {path} holds no waveform")
     return data[:, 0], data[:, 1]
@@ -44,8 +47,11 @@ def eye(t, v):
     # Delay of the front end: the circular shift that best correlates output and pattern.
     spectrum = np.fft.irfft(np.fft.rfft(wave - wave.mean()) * np.conj(np.fft.rfft(ideal)), n=len(wave))
     delay = int(np.argmax(spectrum))
-    if spectrum[delay] <= 0:
-        raise SystemExit("eye.py: output does not follow the pattern")
+    # A PRBS's correlation off its peak is slightly negative, so an inverted output still has a
+    # positive maximum (there, its height reads about minus the true one while its width reads as
+    # good): the peak must also outweigh the deepest trough.
+    if spectrum[delay] <= max(0.0, -spectrum.min()):
+        raise SystemExit("eye.py: output does not follow the pattern (flat or inverted)")
     aligned = np.roll(wave, -delay)  # aligned[i] belongs with ideal[i]
     heights = []
     for phase in range(n_ui):

@@ -15,7 +15,8 @@ hbm: 2 kV HBM on PAD_P, four zaps, the whole IP unpowered; or powered ({powered}
 * operating point (a supply step would fire the clamp). The HBM capacitor is then the equivalent
 * uncharged 100 pF behind a {vhbm} step of 100 ps (the 1.36 uH sets the current's 2 ns rise), so the
 * network is the same. (A 10 ps step stopped ngspice at 0.1 ps, 'timestep too small', at ss_0c zap 2
-* after the ladder's re-size; at tt zap 1 both steps give the same figures to 4 digits.) With {powered} = 0 every powered element is a 0 V source behind 1 Tohm or
+* after an earlier re-size of the ladder; at tt zap 1 both steps give the same figures to 4 digits.)
+* With {powered} = 0 every powered element is a 0 V source behind 1 Tohm or
 * a 0 A source, and the run is the unpowered one above (uic, the capacitor charged by .ic).
 * Figures (all over the whole 1 us run, zap and tail):
 *   vgs_peak_v    peak |Vgs| of either input transistor of the buffer. The pair's gates are the
@@ -97,6 +98,7 @@ if powered > 0.5
 else
   tran 0.25n 1u 0 0.25n uic
 end
+wrdata hbm_wave.txt v(PAD_P) v(xdut.gate_p)-v(xdut.tail) v(xdut.gate_p)-v(xdut.vssc) v(xdut.vddp)-v(xdut.vssp) v(xdut.xc.cg)-v(xdut.vssc)
 * the buffer's pair: gate, source (TAIL), drain (OUT_N for the P gate, OUT_P for the N gate), bulk
 * (the buffer's local VSS, the clamp's node VSSC)
 let gp = v(xdut.gate_p)
