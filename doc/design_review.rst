@@ -1,100 +1,251 @@
-Second review of the plan: cases that held
-==========================================
+Review table
+============
 
-Three cases came from a second reading of the plan and the specification, with nothing simulated.
-Each held for the plan as written; each is now a row, a corner or a test of the project, and the
-project's review table (doc/review.md) lists them as S1 to S3 beside the first review's findings.
+Every finding of the design review (*genpadrx: design review of the plan*), each with its failing case
+in one line, its severity, the fix (or why there is none) and the test or run that covers it: R1 to R12
+from its review of the plan, and C1 to C8 from its section "Review of the first cut (as built), before
+the core is drawn". S1 to S3 are three cases of a second reading of the plan and the specification,
+with nothing simulated, that held for the plan as written; this table is their only record.
 
-1. Secondary diodes without series resistance
----------------------------------------------
+Severity: the first cut's review grades each case. The plan's review grades none, but each of its
+three readings stopped at five serious faults, so R1 to R12 read "serious" with the reading that found
+them (O: ordinary operation; L: limits, errors and mode changes; B: the budgets). S1 to S3 were not
+graded. A "departure" is where the design as built departs from the plan's fix.
 
-Only the four ladder sections had on-resistance models; the secondary stage's diodes and its string sat
-on bare junctions in the HBM bench, which flatter the gate voltage. They now come out of the ladder core
-on their own ports (GN, GP, GS and, for the string added for zap 1, GV), each with an on-resistance
-model scaled by its edge and the same high-current junction law as the primaries.
-
-2. A clamp that latches after a fast power-up at fast, cold silicon
--------------------------------------------------------------------
-
-The clamp's hold against its RC is strongest with fast transistors, cold, at the highest supply and with
-high resistors, a point that none of the specification's corners reaches. The project adds a corner of
-its own there (ff_0c_wcs: ff, 1.32 V, 0 C, wcs passives) on which every row runs, the clamp's release
-row among them, and another at slow transistors with low passives (ss_105c_bcs), where the hold is
-weakest and the time constant shortest, for HBM.
-
-3. A sizing tool that did not choose the capacitances
------------------------------------------------------
-
-The planned tool took every node capacitance as given and set only the inductors from the load end,
-leaving the heavy pad node unmatched (11.3 dB for the case's example, reproduced by a test). The tool
-now takes the total diode capacitance and the fixed parasitics and chooses the split (at least half at
-the pad node) and the three inductors together for the least return loss over the band.
-
-Review of the first cut: C1 to C8
-=================================
-
-The review of the first cut as built (design review, its last section) found eight failing cases. Each is
-listed here with its severity, what was done, and the run or test that covers it. "signoff run" is
-``signoff run signoff/genpadrx.toml`` (every corner: tt, ss_0c, ss_105c, ff_105c and the project's
-ff_0c_wcs, ss_105c_bcs), on the capacitance-only extraction of both drawn cells unless said.
+"signoff run" is ``signoff run signoff/genpadrx.toml``: every corner (tt, ss_0c, ss_105c, ff_105c and
+the project's ff_0c_wcs and ss_105c_bcs) on the capacitance-only extraction of both drawn cells, unless
+a row says otherwise. Bench and row names are those of the sign-off configuration and its limits; a
+bench that "prints" a figure without a named row has no row that judges it. The tests under tests/ run
+in CI (``make test`` runs pytest first); the one-device decks under char/ run by ``make char``,
+outside CI.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 8 40 47
+   :widths: 4 22 7 35 32
 
    * - id
+     - failing case
      - severity
      - fix
      - covered by
+   * - R1
+     - The buffer's gate far above its budget: gain 2.5 from 200 ohm needs W 60 to 80 um (150 to 210 fF
+       of gate, not 35) and leaves the tail node at 0.02 to 0.10 V at ss_0c.
+     - serious (O, B)
+     - Pair at L 0.20 um, W 36 um, 1 mA tail, 560 ohm loads (ip/cml_buffer.sp): Vgs(in) 0.563 V at ss_0c
+       against the 0.62 V budget (char/pair_vgs.sp; *Characterisation*, section "Buffer pair"); the
+       gate's real load goes to the sizing tool through models/rx_load.csv.
+     - Bench buffer at every corner prints gain_db, f3db_ghz, cin_ff and vtail_v; rows buffer_gain
+       (>= 6.02 dB) and buffer_bandwidth (>= 5 GHz). Bench prbs prints vtail_v.
+   * - R2
+     - The tail mirror in triode at ss_0c (V(TAIL) 0.07 to 0.10 V against 0.15 V), so the tail current
+       follows VCM, not IREF.
+     - serious (O)
+     - A reference with a level-shifted drain (ip/tail_mirror.sp). Departure: the tail holds by the
+       matched Vds, not by the plan's 0.1 V Vdsat (Vdsat 0.23 V against a 0.24 V tail node at ss_0c); the
+       tail current stays within -2.9 to +1.3 %.
+     - Row tail_current (prbs.itail_ua within 900 to 1100 uA) at every corner.
+   * - R3
+     - The sparam bench's ports at dc 0: the pads at 0.39 V, the pair off, return loss about 19 dB where
+       it is 12 to 14 dB (a false pass), and no insertion loss.
+     - serious (O)
+     - Sparam ports at dc 0.8; insertion loss from an .ac driven by the prbs sources.
+     - Row pair_bias (sparam.id_pair_ua within 400 to 600 uA) at every corner; bench sparam prints
+       il_8g_db.
+   * - R4
+     - The trim switches' capacitance (30 to 125 fF on each off leg) puts every code at 44 to 45 ohm at
+       8 GHz.
+     - serious (O)
+     - Switches at 27 % of their leg (ip/rx_term.sp); the sizing tool takes rx_term's Y(f) at code 100
+       (char/rx_load.sp). Departure: the trim spans +17.6 % to -10.1 % about code 100 (uniform binary
+       steps of 0.75 mS with code 100 at 50 ohm cannot be symmetric), which covers the rppd sheet's
+       +-10 %.
+     - Bench sparam at every corner prints rterm000_8g_ohm, rterm100_8g_ohm and rterm111_8g_ohm.
+   * - R5
+     - A powered deck that starts from a supply step fires the RC clamp (0.15 to 0.3 A for 0.1 to
+       0.35 us), so the bench measures the clamp, not the IP.
+     - serious (O)
+     - Powered transients start from .op and print the clamp gate.
+     - Rows clamp_quiet_sparam, clamp_quiet_prbs, clamp_quiet_power and clamp_quiet_leak (clamp gate
+       below 50 mV).
+   * - R6
+     - The HBM figure rests on PSP junctions with no series resistance: a peak Vgs of 3.3 to 5.5 V where
+       the schematic alone reads about 1.3 V.
+     - serious (L)
+     - Each section's on-resistance as a model outside the drawn core (models/diode_ron.sp) and a
+       high-current forward law on every ladder and secondary junction (models/esd_junction.sp), both
+       from the kit's ESD diode data, since the MOS cards drop 14 to 16 V at 1.33 A for 100 um
+       (char/junction_iv.sp). A model decision (*Characterisation*, section "Ladder junctions at HBM
+       current").
+     - Bench hbm prints vgs_peak_v; row hbm_vgs (<= 3.0 V, zaps 1 to 4) at every corner.
+       char/junction_iv.sp (make char).
+   * - R7
+     - In zap 4 (-pad to VDD) the pair's gate to drain holds the rail plus a diode drop (>= 3.3 V), and
+       the off trim switches and the tail mirror the same, while Vgs reads about 1 V.
+     - serious (L)
+     - A VDD-to-GATE two-diode string in the secondary stage; trim drivers and mirror in sg13_hv; a
+       GATE-to-VSS string for zap 1; the trim gates driven between VCM and VSS. Departure: the trim
+       inverters run from VCM, not VDD; rx_term keeps its VDD pin for the port order.
+     - Bench hbm prints vox_peak_v over every sg13_lv device; row hbm_vox (<= 3.0 V): worst 2.39 V
+       (ss_0c, zap 4, signoff run).
+   * - R8
+     - One RC and one inverter cannot both hold through the zap (at 71 ns on-time 0.83 A still flows and
+       the rail runs away) and stay off in the ramp (about 27 mA at tau 500 ns).
+     - serious (L, B)
+     - Trigger and hold apart (ip/rail_clamp.sp): a rail-level hold that regulates the rail near 1.75 to
+       2.15 V in the HBM tail and lets go after a power-up. Departure: the first cut's inverter tripped
+       at 0.43 to 0.49 VDD, not near 0.3 VDD (a 0.3 VDD trip needs a PMOS too weak to lift the clamp gate
+       in a zap); its PMOS is now 240 um (C3), which lowers the trip somewhat (not measured alone). The
+       first cut's thin release margin is C2.
+     - Bench hbm prints vrail_late_v and ton_ns; the ramp bench runs to 5 us, row ramp_current: worst
+       0.0885 mA (ss_0c, signoff run); row clamp_release (<= 2 uA): worst 0.22 uA (ff_105c).
+   * - R9
+     - The clamp's width squeezed from both sides: 6 to 8 mm to carry 1.33 A at ss_105c, while 6 mm leaks
+       1 to 3 uA against 2 uA at ff_105c.
+     - serious (L, B)
+     - W_min 5.0 mm and W_max 73 mm at L 0.45 um from char/clamp_ion.sp and char/clamp_ioff.sp
+       (*Characterisation*, section "Clamp device width"); 10 mm used. Departure: the plan said 5 to
+       8 mm; the 10 mm with a 15 pF gate kick are for the zap's first-nanosecond peak.
+     - char/clamp_ion.sp and char/clamp_ioff.sp (make char); row leakage (<= 2 uA at 1.32 V, 105 C) and
+       bench hbm at every corner.
+   * - R10
+     - In zap 1 the reverse NMOS at T1 holds 5.1 to 9.4 V against the 5.3 V hv BVDSS, which the cards
+       (breakdown near 10 V, no snapback) cannot show.
+     - serious (L)
+     - The plan's fix: primary diodes sized so that T1 stays within 2.0 V of its rail, the rail at 2.5 V.
+       Departure: the ladder as built (sized to 12 GHz, 35 % at T1; S3) holds the pad 2.54 to 2.68 V
+       beyond its local rail in zaps 1 and 4 (the 8 GHz ladder 2.32 V at tt), so the reverse stress is
+       held by the row itself, not by that margin.
+     - Bench hbm prints vrev_peak_v over every ladder node and the rails; row hbm_vrev (<= 5.0 V): worst
+       4.54 V (ss_105c, zap 4, signoff run); hbm_pwr_vrev 4.69 V (ss_0c, zap 1).
+   * - R11
+     - The offset target cannot close at the budgeted pair: sigma about 5.2 mV at W 14 um, L 0.13 um (Avt
+       3.9 mV um, 2 nm of L mismatch).
+     - serious (B)
+     - Pair W L 7.2 um2, gm/Id near 12; loads 3 x 6.2 um.
+     - Row offset (sigma of 30 fixed-seed samples, <= 5 mV): 2.25 mV at tt (signoff run; the buffer
+       alone, on its schematic, as the README's Results state).
+   * - R12
+     - The segment inductance came from the wrong section count and ignored the heavy end nodes: 187 pH
+       falls to 12.5 dB with the real end loads.
+     - serious (B)
+     - The sizing tool (genpadrx/sizing.py) takes the node capacitances and the load's Y(f) and sets each
+       segment from the load end.
+     - tests/test_sizing.py (closed-form cases); bench sparam at every corner (row return_loss).
+   * - S1
+     - The secondary stage's diodes and string sat on bare junctions in the HBM bench, which flatters the
+       gate voltage.
+     - not graded
+     - The secondary's diodes and strings on their own core ports (GN, GP, GS, and GV for the zap 1
+       string), each with an on-resistance model scaled by its edge and the primaries' high-current
+       junction law (ip/esd_ladder.sp). Departure: the ladder core has these four more ports.
+     - No row or test isolates it; bench hbm (rows hbm_vgs, hbm_vox, hbm_vrev) simulates ip/esd_ladder.sp
+       with these models.
+   * - S2
+     - The clamp can latch after a fast power-up at fast, cold silicon with high supply and high
+       resistors, where its hold is strongest, a point that no corner of the specification reaches.
+     - not graded
+     - The project's corner ff_0c_wcs (ff, 1.32 V, 0 C, wcs passives), and ss_105c_bcs (ss, 1.08 V,
+       105 C, bcs passives), where the hold is weakest and the time constant shortest, for HBM.
+     - Every row at both corners (signoff run), row clamp_release among them.
+   * - S3
+     - The planned sizing tool took every node capacitance as given and set only the inductors, leaving
+       the heavy pad node unmatched (11.3 dB for the case's example).
+     - not graded
+     - --cdiode: the tool chooses the split (at least a set share at T1) and L1 to L3 together for the
+       least return loss over the band. Sized to 8 GHz with half at T1 it read 15.82 dB ideal at tt; the
+       ladder as built is sized to 12 GHz with 35 % at T1 (a departure from the plan's half, for the
+       12 GHz stretch; the plan's purpose for it, the reverse stress under 5.0 V, still holds: hbm_vrev
+       4.54 V; the pad side reaches 2.54 to 2.68 V beyond its local rail in zaps 1 and 4, as the 8 GHz
+       ladder did 2.32 V at tt, past the plan's 2.0 V: the budget's figure is missed, its purpose held),
+       12.2 dB ideal over 0.1 to 12 GHz (*Failures*, section "The 12 GHz stretch").
+     - tests/test_sizing.py: test_section_method_review_example reproduces the case for the section
+       method alone (a reflection of 0.27); test_joint_split_meets_the_design_margin holds 15 dB to 8 GHz
+       with the joint split.
    * - C1
+     - A zap into PAD_P with VDD on at 1.32 V through 2 nH: RC starts at VDD, CG peaks at 0.18 V and the
+       clamp stays off (tt: rail 3.59 V, pad 5.10 V, gate to bulk 2.88 V).
      - high
      - The clamp fires from the powered state: a 40 ohm rppd in the inverter NMOS's source lets the gate
        kick lift CG while that NMOS is on, and an edge trigger (a 20 ns RC on VDD driving a PMOS that
        turns on an NMOS pulling RC) hands the clamp to the hold once the edge is past (ip/rail_clamp.sp).
      - The powered zap (benches/hbm.sp with powered = 1: VDD 1.32 V through 2 nH and 0.1 ohm, from .op,
        +-2 kV into PAD_P, pads on 50 ohm at 0.8 V); rows hbm_pwr_vox (<= 3.0 V) and hbm_pwr_vrev
-       (<= 5.0 V) at every corner (signoff sim zap_powered, after its source edge went to 100 ps). Worst: hbm_pwr_vox 2.64 V and hbm_pwr_vrev 4.52 V (ss_0c, zap 1); as built the first cut read rail 3.6 V, pad 5.1 V, gate to bulk 2.9 V at tt.
+       (<= 5.0 V) at every corner (signoff run, the source edge at 100 ps). Worst: hbm_pwr_vox 2.66 V
+       and hbm_pwr_vrev 4.69 V (ss_0c, zap 1); as built the first cut read rail 3.6 V,
+       pad 5.1 V, gate to bulk 2.9 V at tt.
    * - C2
+     - A 10 ns power-up to 1.50 V at ff_105c latches the hold, drawing hundreds of mA; an LDO's 10 %
+       overshoot on 1.32 V reaches 1.45 V.
      - medium
      - The hold's detector NMOS halved (4 to 2 um), so the hold lets go from a higher supply.
      - Row clamp_release_overshoot (0 to 1.45 V in 10 ns, settling to 1.32 V over 100 ns; <= 2 uA at
-       5 us) at every corner; benches/release_search.sp prints the highest supply that still lets go
-       (a bisection, within 21 mV) with the stretch row clamp_release_max (aim 1.6 V). Worst: 0.220 uA (ff_105c); the highest supply that lets go reads 1.64 V (ff_105c) to 2.03 V (ss_0c), against 1.45 V to 1.50 V as built at ff_105c.
+       5 us) at every corner; benches/release_search.sp prints the highest supply that still lets go (a
+       bisection, within 21 mV) with the stretch row clamp_release_max (aim 1.6 V). Worst: 0.220 uA
+       (ff_105c); the highest supply that lets go reads 1.64 V (ff_105c) to 2.03 V (ss_0c), against
+       1.45 V to 1.50 V as built at ff_105c.
    * - C3
+     - The hold is a regulating loop (the rail near 1.75 to 2.15 V in the HBM tail) whose stability no
+       bench showed.
      - medium
-     - The inverter's PMOS narrowed from 400 to 240 um: its current into CG followed the rail (a second integrator beside the rail's capacitance) and the recovery rang back over the settled value; the clamp device keeps 10 um fingers (20 um ones rang once more). doc/failures.md has the attempts.
-     - benches/clamp_loop.sp (the clamp alone regulating a rail fed 0.4, 0.8, then 0.2 A with 1 ns
-       edges, 10 pF or 1 nF on the rail) prints each step's overshoot and the excursions beyond +-10 mV
-       of the settled value; row clamp_loop_rings (<= 2) at every corner. Worst: 2 (1 nF at tt, ss_0c, ff_0c_wcs, ss_105c_bcs: the dip and the hold's slow tail, no overshoot); 1 at every corner with 10 pF.
+     - The inverter's PMOS narrowed from 400 to 240 um: its current into CG followed the rail (a second
+       integrator beside the rail's capacitance) and the recovery rang back over the settled value; the
+       clamp device keeps 10 um fingers (20 um ones rang once more). *Design failures*, section "Clamp
+       fingers and the hold loop", has the attempts.
+     - benches/clamp_loop.sp (the clamp alone regulating a rail fed 0.4, 0.8, then 0.2 A with 1 ns edges,
+       10 pF or 1 nF on the rail) prints each step's overshoot and the excursions beyond +-10 mV of the
+       settled value; row clamp_loop_rings (<= 2) at every corner. Worst: 2 (1 nF at tt, ss_0c,
+       ff_0c_wcs, ss_105c_bcs: the dip and the hold's slow tail, no overshoot); 1 at every corner with
+       10 pF.
    * - C4
+     - No schematic carried estimated wire loads, while the sizing tool budgeted 10 fF at each ladder
+       node and beside the pad, and the eye had 12 % margin at ss_105c_bcs.
      - high
      - Every net of rx_term, cml_buffer and tail_mirror carries an estimated wiring capacitor with its
        length and the kit's per-um figures; the links between the core's taps and the line segments are
        models/tap_wire.sp; the drawn cells take their extraction; the sizing tool's --cfixed holds the
-       extracted tap capacitance (Makefile, doc/characterisation.md).
-     - Every bench of signoff run (the estimates are in the netlists); the core's extraction within
-       2.5 fF of the tool's inputs (doc/characterisation.md).
+       extracted tap capacitance (Makefile; *Characterisation*, section "The drawn core's wiring on the
+       ladder nodes").
+     - Every bench of signoff run (the estimates are in the netlists); the core as now drawn extracts
+       within 1 fF of the tool's input at node 1, 20 fF under at node 2 and 14 fF over at node 4 (the
+       tool's optimum is flat and the re-sizing stopped there; *Characterisation*, the same section).
    * - C5
+     - The HBM bench had no bus resistance: zap 1's vox was 2.36 V against 3.0 V, so 0.48 ohm of bus at
+       1.33 A takes the whole margin.
      - high
      - models/bus.sp: the VDD and VSS straps between the supply pads, each core and the clamp as
-       resistances from the floorplan (doc/floorplan.md: TopMetal2, 40 um, 14.5 mohm/sq at its maximum;
-       0.10 ohm on the worst zap path); the top cell puts each block on its local rails.
+       resistances from the floorplan (*Floorplan and supply buses*: TopMetal2, 40 um, 14.5 mohm/sq at
+       its maximum; 0.10 ohm on the worst zap path); the top cell puts each block on its local rails.
      - hbm and the powered zap read every stress on the local rails (rows hbm_vgs, hbm_vox, hbm_vrev,
-       hbm_pwr_vox, hbm_pwr_vrev, signoff run). Worst: hbm_vox 2.38 V (ss_0c, zap 4), hbm_vrev 4.28 V (ss_105c, zap 4), hbm_pwr_vox 2.64 V (ss_0c, zap 1).
+       hbm_pwr_vox, hbm_pwr_vrev, signoff run). Worst: hbm_vox 2.39 V (ss_0c, zap 4), hbm_vrev 4.54 V
+       (ss_105c, zap 4), hbm_pwr_vox 2.66 V (ss_0c, zap 1).
    * - C6
+     - The fast, hot, low-supply crossing (ff, 105 C, 1.08 V, bcs passives) was never run.
      - medium
      - None needed: no block missed a row or stopped working at ff, 105 C, 1.08 V with bcs passives.
-     - Each block's shortest bench once there, outside CI (doc/characterisation.md, the crossing): the
-       least margin is the buffer's gain, 6.53 dB against 6.02 dB.
+     - Each block's shortest bench once there, outside CI (*Characterisation*, section "The fast, hot,
+       low-supply crossing"): the least margin is the buffer's gain, 6.53 dB against 6.02 dB. Run on the
+       ladder sized to 8 GHz and not repeated on the ladder sized to 12 GHz (the buffer, mirror and
+       clamp benches there do not hold the ladder).
    * - C7
+     - The kit's LU.b, as signoff runs it, passes a long N+ area that touches a tie's halo (a 100 um x
+       2 um bar with one tie at its end passes).
      - medium
      - layout/lu_distance.py measures the farthest point of N+ active in p-well from a substrate tie in
        each drawn cell; the kit's LU.b stays open as a 'tool:' row (lu_b_halo).
      - tests/test_lu_distance.py (a 30 um bar reads 30 um and fails; two bars in both orders; a missing,
        cut or garbled GDS fails); the row lu_distance (<= 20 um) in each analog configuration:
-       esd_ladder_core 9.95 um, rail_clamp 11.61 um.
+       esd_ladder_core 7.61 um, rail_clamp 11.61 um.
    * - C8
+     - benches/eye.py and benches/prbs7.py, the project's own measurement, had no tests, and the review
+       table was split in two records, one without severity.
      - low
-     - Open: the tests of benches/eye.py and benches/prbs7.py, and the one review table, come with the
-       next issue (the model and the datasheet).
-     - Not yet covered.
+     - Known-answer tests of both scripts, and this one table (the plan's review table folded in). The
+       tests found two faults in eye.py, both mended there: an inverted output passed its correlation
+       check (its height read -200 mV and its width 1.0 UI; it now exits), and a text file stopped it
+       with a traceback rather than a message.
+     - Done by tests/test_eye.py (a synthetic PRBS7 output on an uneven grid reads its known height and
+       width; twice the amplitude reads twice the height; 20 ps of spread crossings take 0.2 UI off the
+       width; an inverted or flat output, a missing, short or garbled file fail with a message),
+       tests/test_prbs7.py (the 127-bit maximal-length sequence; the PWL pair's levels, antiphase and
+       25 ps edges; benches/prbs7.inc as generated) and this table.

@@ -4,7 +4,7 @@ genpadrx is the receive pad front end of a 10 Gb/s chip-to-chip link on IHP SG13
 1.32 V, 0 to 105 C). Per leg, a four-node distributed ESD ladder is also a 50 ohm artificial line;
 an RC rail clamp, a trimmed 100 ohm termination with its centre tap on the 0.8 V common mode, and a
 resistor-loaded CML buffer complete it. The ladder protects the buffer's thin-oxide input to 2 kV HBM
-while it holds the differential return loss at or below -10 dB to 8 GHz. It is hand-written SPICE at
+while it holds the differential return loss at or below -10 dB to 8 GHz (and, as built, to 12 GHz). It is hand-written SPICE at
 transistor level on sg13_lv and sg13_hv devices, rppd and cap_cmim; the ladder core and the rail clamp are
 drawn by one klayout.db script (layout/draw.py), DRC and LVS clean, and every bench simulates their
 capacitance-only extraction.
@@ -38,52 +38,55 @@ bus: the VDD and VSS straps from the supply pads to each core and the clamp (mod
 | line_segment, diode_ron, esd_dn / esd_dp, pad, tap_wire, bus (models/) | models outside the drawn cells |
 
 The core has four ports beyond the plan's (GN, GP, GS, GV): the secondary stage's diodes get their own
-on-resistance and high-current models, as the primaries do (second review, case 1). GV is a second
+on-resistance and high-current models, as the primaries do (design review, S1). GV is a second
 two-diode string, GATE to VSS, that holds the pair's gate to its bulk in zap 1.
 
 ## Results
 
 From `signoff run signoff/genpadrx.toml` in this session (kind models; every corner: tt, ss_0c, ss_105c,
-ff_105c and the project's cross corners ff_0c_wcs and ss_105c_bcs), on the final netlists and benches,
-except the two powered-zap rows: in that run the powered zap stopped at ss_0c, zap 2 ('timestep too
-small' at 0.1 ps, on the HBM source's 10 ps step); with a 100 ps step (benches/hbm.sp; the same figures at
-tt) they come from `signoff sim signoff/genpadrx.toml zap_powered` at every corner.
-Tag **extracted**: every bench simulates the capacitance-only extraction of both drawn cells, the ladder
-core and the rail clamp, as the specification binds the rows; rx_term, cml_buffer and tail_mirror are
-not drawn and stay schematics with estimated wire loads, which is why signoff's own table says "on the
-schematic" for the rows that they take part in ("met" alone where the clamp or the ladders stand alone).
-Worst is the worst over the corners (and zaps or conditions). The model's row is the only binding row
-open (the model comes with the next issue).
+ff_105c and the project's cross corners ff_0c_wcs and ss_105c_bcs), on the final netlists and benches:
+**SIGNOFF PASS** (25 of 25 rows, both planted faults caught). Tag **extracted**: every bench simulates
+the capacitance-only extraction of both drawn cells, the ladder core and the rail clamp, as the
+specification binds the rows; rx_term, cml_buffer and tail_mirror are not drawn and stay schematics with
+estimated wire loads, which is why signoff's own table says "on the schematic" for the rows that they take
+part in ("met" alone where the clamp or the ladders stand alone). Tag **model**: the real-number model.
+Worst is the worst over the corners (and zaps or conditions).
 
 | row | limit | worst (where) | tt | state |
 |---|---|---|---|---|
-| return loss, 0.1 to 8 GHz | >= 10 dB | 14.83 dB (ff_105c) | 16.23 dB | met, extracted |
-| return loss to 12 GHz (stretch) | >= 10 dB | 4.42 dB (ss_105c_bcs) | 4.75 dB | missed, extracted (pending) |
-| eye height, PRBS7 10 Gb/s, 100 mV | >= 150 mV | 166.1 mV (ss_105c_bcs) | 209.4 mV | met, extracted |
-| eye width | >= 0.6 UI | 0.976 UI (ss_0c) | 0.984 UI | met, extracted |
-| HBM peak Vgs, four zaps | <= 3.0 V | 1.46 V (ss_0c, zap 1) | 1.39 V | met, extracted, on the ESD junction models |
-| leakage, 1.32 V, 105 C | <= 2 uA | 0.322 uA (ff_0c_wcs) | 0.139 uA | met, extracted |
+| return loss, 0.1 to 8 GHz | >= 10 dB | 13.47 dB (ss_105c) | 15.12 dB | met, extracted |
+| return loss to 12 GHz (stretch) | >= 10 dB | 11.78 dB (ff_105c) | 12.73 dB | met, extracted |
+| eye height, PRBS7 10 Gb/s, 100 mV | >= 150 mV | 164.2 mV (ss_105c_bcs) | 208.0 mV | met, extracted |
+| eye width | >= 0.6 UI | 0.977 UI (ss_0c) | 0.985 UI | met, extracted |
+| HBM peak Vgs, four zaps | <= 3.0 V | 1.48 V (ss_0c, zap 1) | 1.40 V | met, extracted, on the ESD junction models |
+| leakage, 1.32 V, 105 C | <= 2 uA | 0.324 uA (ff_0c_wcs) | 0.141 uA | met, extracted |
 | clamp current in a 1 us ramp | <= 1 mA | 0.0885 mA (ss_0c) | 0.0718 mA | met, extracted |
 | offset sigma, 30 fixed seeds, tt | <= 5 mV | 2.25 mV | | met (the buffer alone: schematic) |
 | power, tt | <= 6 mW | 1.31 mW | | met, extracted |
-| model eye error, tt | <= 15 % | not measured: no model yet | | open (pending) |
-| HBM thin-oxide stress, every sg13_lv device (project) | <= 3.0 V | 2.38 V (ss_0c, zap 4) | 2.33 V | met, extracted |
-| HBM reverse stress, ladder and clamp (project) | <= 5.0 V | 4.28 V (ss_105c, zap 4) | 4.05 V | met, extracted |
-| powered zap, thin-oxide stress (project, design review C1) | <= 3.0 V | 2.64 V (ss_0c, zap 1) | 2.63 V | met, extracted (signoff sim) |
-| powered zap, reverse stress (project, C1) | <= 5.0 V | 4.52 V (ss_0c, zap 1) | 4.47 V | met, extracted (signoff sim) |
+| model eye error, tt | <= 15 % | 0.18 % (model 208.3 mV, transistors 208.0 mV) | | met, model against extracted |
+| model eye height, tt (project; the model fault's row) | >= 150 mV | 208.3 mV | | met, model |
+| HBM thin-oxide stress, every sg13_lv device (project) | <= 3.0 V | 2.39 V (ss_0c, zap 4) | 2.34 V | met, extracted |
+| HBM reverse stress, ladder and clamp (project) | <= 5.0 V | 4.54 V (ss_105c, zap 4) | 4.32 V | met, extracted |
+| powered zap, thin-oxide stress (project, design review C1) | <= 3.0 V | 2.66 V (ss_0c, zap 1) | 2.65 V | met, extracted |
+| powered zap, reverse stress (project, C1) | <= 5.0 V | 4.69 V (ss_0c, zap 1) | 4.63 V | met, extracted |
 | clamp release after a 10 ns power-up to 1.32 V (project) | <= 2 uA | 0.220 uA (ff_105c) | 0.0006 uA | met, extracted |
 | the same with an overshoot to 1.45 V (project, C2) | <= 2 uA | 0.220 uA (ff_105c) | 0.0006 uA | met, extracted |
 | highest supply that still lets go (project, C2, stretch) | >= 1.6 V | 1.641 V (ff_105c) | 1.894 V | met, extracted |
-| hold loop: excursions beyond +-10 mV after a current step (project, C3) | <= 2 | 2 (1 nF at tt, ss_0c, ff_0c_wcs, ss_105c_bcs) | 1 (10 pF), 2 (1 nF) | met, extracted |
+| hold loop: excursions beyond +-10 mV after a current step (project, C3) | <= 2 | 2 (1 nF) | 1 (10 pF), 2 (1 nF) | met, extracted |
 | rail during a zap (project, stretch) | <= 2.5 V | 2.34 V (ss_105c_bcs, zap 1) | 2.19 V | met, extracted |
 | pair bias, tail current, clamp gate quiet, buffer gain and bandwidth (project) | see signoff/genpadrx.toml | buffer gain 6.40 dB (ss_105c_bcs) against 6.02 | 8.47 dB | met |
 
-Other figures, from the same run (extracted cells): insertion loss at 8 GHz -1.44 to -2.20 dB over the
-corners (sparam), -1.79 dB at tt; termination at 8 GHz 55.9, 49.0 and 44.8 ohm for codes 000, 100 and 111
+Planted faults (the same run): the clamp's RC resistor ten times too long is caught by ramp_current
+(897 mA at ff_0c_wcs); the buffer's loads halved is caught by model_eye_height (129.8 mV at tt). The
+model at every corner (`make model-corners`) is in the datasheet.
+
+Other figures, from the same run (extracted cells): insertion loss at 8 GHz -1.26 to -1.89 dB over the
+corners (sparam), -1.55 dB at tt; termination at 8 GHz 55.9, 49.0 and 44.8 ohm for codes 000, 100 and 111
 at tt (sparam); buffer gain 8.47 dB and bandwidth 7.49 GHz at tt (buffer); tail 990 uA at tt (prbs). The
 highest supply that still lets go reads 1.64 (ff_105c) to 2.03 V (ss_0c), and the clamp regulates the rail
 in the HBM tail near 2.01 (ff_0c_wcs) to 2.34 V (ss_105c_bcs) (hbm, zap 1). The drawn cells' own rows are
-in Layout below.
+in Layout below. The ladder is sized for the 12 GHz stretch (0.1 to 12 GHz, 35 % of the diode
+capacitance at the pad node); doc/failures.md records the three attempts.
 
 ![return loss at tt](doc/rl_tt.png) ![eye at tt](doc/eye_tt.png)
 
@@ -93,11 +96,27 @@ The two plots are drawn by doc/plots.py (`make plots`) from the tt runs of that 
 
 The kit's MOS cards cannot carry HBM current through the ladder's drain junctions (JUNCAP2 turns
 linear above about 2 mA and the card's RF body network adds about 4 kohm um): on those cards alone
-the HBM rows fail (`make hbm-bare`, tt, both drawn cells extracted: vgs_peak_v 2.58 to 3.59 V, vox_peak_v
-up to 5.14 V, vrev_peak_v up to 9.23 V over the four zaps). The ladder's junctions are therefore given their high-current
+the HBM rows fail (`make hbm-bare`, tt, both drawn cells extracted: vgs_peak_v 2.72 to 3.77 V, vox_peak_v
+up to 5.33 V, vrev_peak_v up to 9.53 V over the four zaps). The ladder's junctions are therefore given their high-current
 forward law from the kit's ESD diode data, outside the drawn core (models/esd_junction.sp), with the
 plan's on-resistance models (models/diode_ron.sp); doc/characterisation.md has both curves. The
 HBM figures above hold as far as that data holds for the drawn MOS junctions.
+
+## The real-number model
+
+model/genpadrx_rnm.sv is a real-number SystemVerilog model of the front end, from each pad's 50 ohm
+source (open-circuit voltage) to the buffer's outputs: per leg the pad and the gate held by the ladder
+and the secondary stage (a level and a slope on either side of the common mode, from a DC sweep), the
+source-to-gate transfer as a gain, a delay and poles (a real pole and a complex pair at tt), and the
+buffer as a tanh limit at its tail current times its load followed by its own delay and pole. Its
+parameters are never typed in: the command bench `model` (benches/model.py) runs the block decks
+benches/model_front.sp and benches/model_buffer.sp at the corner on the sign-off netlists (both drawn
+cells extracted), fits them (genpadrx/polefit.py, genpadrx/holdfit.py), runs the model's self-checking
+testbench (model/genpadrx_rnm_tb.sv) and the model on the prbs bench's PRBS7 in Icarus Verilog
+(model/genpadrx_rnm_prbs.sv), runs the prbs deck on the transistors, and prints both eyes. Icarus, not
+Verilator: the model's real-valued ports and the testbenches' delays run as written, with no C++ build a
+run; `.ci/run` installs Debian's iverilog, and the model runs in it (12.0) and in this machine's 13.0.
+The datasheet (doc/datasheet.md) lists its equations and parameters.
 
 ## Layout
 
@@ -110,7 +129,7 @@ the extraction leaves out.
 
 | cell | area (make layout) | budget | row on the block alone (signoff run of its configuration) |
 |---|---|---|---|
-| esd_ladder_core (one a leg) | 65.2 x 68.2 um = 4451 um2 | 80 x 80 um | core_leak 0.042 uA at ff_105c; lu_distance 9.95 um |
+| esd_ladder_core (one a leg) | 65.2 x 70.8 um = 4620 um2 | 80 x 80 um | core_leak 0.043 uA at ff_105c; lu_distance 7.61 um |
 | rail_clamp | 222.0 x 131.0 um = 29082 um2 | 0.03 mm2 | ramp_current 0.076 mA at ss_105c; lu_distance 11.61 um |
 
 The whole front end, with the line segments' inductors estimated and not drawn, is laid out in
@@ -120,7 +139,9 @@ The extraction costs time: the clamp's 10 mm device extracts as 1000 devices (on
 half as many, rang the hold loop once more), so a 5 us run of the clamp alone took 74 s against 1.8 s on the
 schematic (ramp bench, tt, at 1 ns steps), and the whole sign-off run about 200 minutes of CPU before the
 clamp benches' step limits were set by count for it (doc/failures.md). Every bench still runs at every
-corner.
+corner. The whole `signoff run signoff/genpadrx.toml` now takes 36 to 41 minutes on 8 cores (21 to 29 for
+the rows, 9 to 12 for the planted faults, the model fault's transistor run the longest); the whole of CI
+took 45 minutes on a clean clone, over the 30 that the specification aims at.
 
 ## Commands
 
@@ -128,12 +149,17 @@ corner.
   cells, and runs every bench at tt with `signoff sim`, then prints the results table.
 - `make layout` draws build/layout/esd_ladder_core.gds and build/layout/rail_clamp.gds (`make layout
   CELLS=rail_clamp` one of them).
-- `make test` is the test command: pytest (the sizing tool and the latch-up measurement), then the layouts,
+- `make test` is the test command: pytest (the sizing tool, the latch-up measurement, the eye and PRBS7
+  scripts, the model's pole and hold fits, and the model's testbench in Icarus), then the layouts,
   then `signoff run` on each configuration in signoff/, then the pending list signoff/pending. CI runs it
   through `.ci/run`.
 - `make char` runs the one-device decks (doc/characterisation.md); `make load` remakes the sizing
-  tool's load table from char/rx_load.sp; `make plots` draws the two plots above; `make hbm-bare` runs
-  the HBM bench without the junctions' high-current law (a recorded miss).
+  tool's load table from char/rx_load.sp; `make plots` draws the README's and the datasheet's plots
+  (doc/plots.py, after `make test`; it runs one HBM zap at tt for its waveforms); `make hbm-bare` runs
+  the HBM bench without the junctions' high-current law (a recorded miss); `make inductors` prints the
+  line segments' area estimate (layout/inductors.py); `make model-corners` runs the model's bench at
+  every corner (signoff runs it at tt, where its rows stand); `make tests/cases/rnm_params_tt.svh`
+  remakes the model testbench's test case from the model bench at tt.
 
 ## Tools the project needs
 
@@ -142,15 +168,18 @@ corner.
   list signoff/pending, which CI prints.
 - ngspice 45, KLayout 0.30 (`klayout -zz` for layout/draw.py), Magic and Netgen (which signoff calls for
   the extraction and LVS) and the IHP SG13G2 kit under $PDK_ROOT, all on the machine; Python 3.11 with
-  numpy, scipy, pytest, matplotlib and klayout (the module, for layout/lu_distance.py), which `.ci/run`
-  installs into .venv; make and patch from Debian.
+  numpy, scipy, pytest, matplotlib and klayout (the module, for layout/lu_distance.py and the plots), which
+  `.ci/run` installs into .venv; make, patch and Icarus Verilog (iverilog, vvp: the real-number model)
+  from Debian.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet: pins, bias and trim, every figure tagged (model, schematic or
+  extracted) with its run, area, the lumped line, the differential protection, the model.
 - doc/characterisation.md: the one-device decks and what they set; the drawn core's tap capacitance that
   the sizing tool takes; the fast, hot, low-supply crossing.
 - doc/layout.md: the two drawn cells, the strap rule and each path's rating, the latch-up distance.
 - doc/floorplan.md: where the cells and pads sit, and the supply buses' resistance.
-- doc/design_review.rst: the second review's cases and the first cut's review (C1 to C8), each with its
-  fix and the run or test that covers it; doc/review.md: the plan's review findings (R1 to R12, S1 to S3).
+- doc/design_review.rst: the review table: every finding of the design review (R1 to R12, S1 to S3, and
+  the first cut's C1 to C8), each with its failing case, severity, fix and the run or test that covers it.
 - doc/failures.md: each design failure met, with its cause and fix.

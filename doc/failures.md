@@ -128,6 +128,10 @@ schematic unless a scratch deck is named.
 - **ngspice's control language has no sum().** Fix: mean() over a fixed index range of a linearised
   vector (power bench).
 - **Two `signoff sim` runs of the same bench at once collide.** Fix: each worker its own --out.
+- **benches/eye.py read an inverted output as an eye** (found by tests/test_eye.py, design review C8):
+  a PRBS's correlation off its peak is slightly negative, so an inverted output still had a positive
+  maximum, and the eye read about -200 mV high and 1.0 UI wide. Fix: the peak must outweigh the deepest
+  trough, or the script exits. A text file stopped it with a traceback; it now exits with a message.
 
 ## Clamp repair (C1 to C3)
 
@@ -245,3 +249,57 @@ schematic unless a scratch deck is named.
   HBM network asks the first steps for more than the solver takes; the step's edge is no part of the
   test, since the 1.36 uH sets the current's 2 ns rise. Fix: a 100 ps step. The figures at tt are the same to
   four digits (zap 1: vox 2.6297 V with either), and every corner runs (signoff sim, zap_powered).
+
+## The 12 GHz stretch (return loss to 12 GHz)
+
+Each attempt: `make size` with the SIZING_ARGS named, `make layout CELLS=esd_ladder_core`, the tool's
+--cfixed taken from `signoff extract signoff/esd_ladder_core.toml esd_ladder_core` of the core drawn at the
+first split and the ladder re-sized once; then `signoff sim signoff/genpadrx.toml sparam|hbm` at tt, ss_0c,
+ss_105c, ff_105c, ff_0c_wcs and ss_105c_bcs, both drawn cells extracted.
+
+- **Sized to 8 GHz, the drawn ladder read 4.42 dB to 12 GHz** (signoff run signoff/genpadrx.toml,
+  ss_105c_bcs; 5.03 dB at best, ff_0c_wcs; 14.83 dB to 8 GHz at worst, ff_105c). Cause: the tool sets the
+  split and L1..L3 for the least |S11| over its band and no further; half of the 480 fF of diode on the pad
+  node with the pad and the tap's wiring made it 384 fF, which L1 (657 pH) matches to 8 GHz only (the
+  tool's model: 15.8 dB to 8 GHz, 3.4 dB to 12 GHz).
+- **Attempt 1, the band to 12 GHz (--fmax 12e9, --t1-min 0.5): met the stretch, spent the 8 GHz row's
+  margin, and the powered zap stopped at ss_0c.** --cfixed 143f,35f,62f,51f; diodes 281/50/185/46 um NMOS,
+  402/71/264/66 um PMOS; L 515, 150, 159 pH; core 65.2 x 68.5 um. The tool spreads its ripple over the whole
+  band, 11.0 dB from 5 to 12 GHz. sparam, extracted: 11.95 dB to 12 GHz at worst (ss_105c; 13.13 dB at tt),
+  11.95 dB to 8 GHz at worst (ss_105c; 13.51 dB at tt, under the 15 dB that the architecture designs for);
+  hbm met at every corner (vgs 1.48 V at ss_0c, vox 2.41 V at ss_0c, vrev 4.22 V at ss_105c, rail 2.34 V
+  at ss_105c_bcs); prbs at ss_105c_bcs 164.35 mV, 0.989 UI; leak 0.324 uA (ff_0c_wcs). zap_powered ran at
+  five corners (vox 2.66 V at tt, vrev 4.49 V at ss_105c_bcs) but stopped at ss_0c, in both zaps, with
+  'timestep too small' at 1 ps (the GV string's forward law), so the two powered-zap rows had no figure
+  there. Not kept: attempt 2 holds more margin on the 8 GHz row and every run converges.
+- **Attempt 2, 35 % of the diode at the pad node (--fmax 12e9, --t1-min 0.35): kept.** --cfixed
+  125f,88f,44f,54f; diodes 197/144/84/138 um NMOS, 281/206/120/197 um PMOS; L 555, 167, 223 pH; core 65.2 x
+  70.8 um (DRC clean and LVS matched, signoff run signoff/esd_ladder_core.toml). With a lighter pad node
+  (293 fF) the tool holds 12.2 dB to 12 GHz. sparam, extracted: 11.78 dB to 12 GHz at worst (ff_105c; 12.73
+  dB at tt), 13.47 dB to 8 GHz at worst (ss_105c; 15.12 dB at tt); insertion loss at 8 GHz -1.26 to -1.89 dB
+  (was -1.44 to -2.20). hbm: vgs 1.48 V (ss_0c, zap 1), vox 2.39 V (ss_0c, zap 4), vrev 4.54 V (ss_105c, zap
+  4; was 4.28), rail 2.34 V (ss_105c_bcs, zap 1); zap_powered at every corner: vox 2.66 V, vrev 4.69 V
+  (ss_0c, zap 1; was 4.52); prbs at ss_105c_bcs 164.18 mV, 0.989 UI (was 166.1 mV); leak 0.324 uA
+  (ff_0c_wcs); model at tt, eye error 6.98 % (222.49 mV against 207.97 mV; the model's fit is mended
+  below, after which the same block runs read 0.18 %). The inductors' area on paper
+  falls from 0.189 to 0.150 mm2 for the six (make inductors). Cost: the reverse stress, since T1 carries
+  less of the zap; the tie rings' least margin is now column 4, 1.00 A for its 0.93 A share (make layout).
+  The re-sizing does not converge: the optimum is flat and the drawn core's taps came 20 fF under (node 2)
+  and 14 fF over (node 4) what the tool took (doc/characterisation.md).
+- **Attempt 3, another budget for L (--l-max 900p and 1n): no new design.** Cause: the budget does not
+  bind. With 900p or 1n the tool writes the same .param lines, byte for byte, as with 700p, from the inputs
+  of the ladder sized to 8 GHz, of attempt 1 and of attempt 2: sized to 12 GHz the segments come out at 150
+  to 555 pH, and the 8 GHz ladder's 657 pH lay inside the budget too. Kept: the option (genpadrx/sizing.py, default 700p, with
+  its tests), for a heavier ladder; nothing was drawn or simulated for it.
+
+## The real-number model
+
+- **The re-sized ladder's model read its eye 7 % high** (the model bench at tt on attempt 2 of the 12 GHz
+  stretch: 222.49 mV against the transistors' 207.97 mV; 0.25 % on the ladder sized to 8 GHz). Cause: the
+  source-to-gate fit took the fewest poles within 0.5 dB and 10 degrees to 15 GHz, and on the new line
+  one pole and a 21 ps delay passed (0.43 dB, 6.7 degrees): the delay stood for the line's cut-off, a
+  complex pair, and let more of the edges through. Fix: the source-to-gate fit within 0.25 dB and 5
+  degrees (benches/model.py), which takes a pole and a pair (6.16 GHz; 15.53 GHz, Q 1.20; within 0.15 dB
+  and 2.2 degrees); the model on the same block runs then reads 208.34 mV, 0.18 %. The buffer keeps real
+  poles and 0.5 dB: above its pole it falls more slowly than a pole (a zero the model leaves out), and a
+  pair there fitted a resonance at 42 to 50 GHz with Q at its bound of 10.

@@ -1,0 +1,535 @@
+# genpadrx datasheet: 10 Gb/s differential receive pad front end, IHP SG13G2
+
+Every figure below names the run that made it. The results come from the last
+`signoff run signoff/genpadrx.toml` on the design as now built, the ladder sized over 0.1 to 12 GHz (its
+report build/signoff/genpadrx/report.json and its spec/values.csv), unless a row says otherwise.
+
+## What it is
+
+genpadrx is the receive pad front end of a 10 Gb/s chip-to-chip link. It takes the two pads of a
+DC-coupled differential line, protects a thin-oxide (sg13_lv) input to 2 kV HBM, terminates the line
+in a trimmed 100 ohm, and delivers the signal through a resistor-loaded CML buffer. It runs from one
+supply, VDD = 1.2 V (1.08 to 1.32 V), from 0 to 105 C.
+
+```
+        pad      T1        T2        T3        T4    RX (line end)
+PAD_P ---+--Ron--+         +         +         +      |
+         |  Ron--o--[L1]---o--[L2]---o--[L3]---o------+--- rx_term: 50 ohm to VCM, 3 trim bits
+       Cpad  D1  |   D2    |   D3    |   D4    |      |
+    (fixture)    (dual diodes, esd_ladder_core)       +--Rs--+ GATE --> cml_buffer --> OUT_P/OUT_N
+                                                        Ds + two strings (secondary, in the core)
+one leg shown; PAD_N has the same ladder (the same core, mirrored).
+rail_clamp (one for both legs): RC-triggered 10 mm sg13_hv NMOS from VDD to VSS.
+tail_mirror: IREF 100 uA -> 1:10 -> the buffer's tail.
+```
+
+- **ESD ladder, per leg:** four dual-diode nodes (drain junctions of gate-grounded sg13_hv NMOS and
+  gate-tied sg13_hv PMOS) joined by three series inductors (L1 555, L2 167, L3 223 pH). Together they
+  form a lumped 50 ohm artificial line, sized over 0.1 to 12 GHz with 35 % of the diode capacitance at
+  the pad node (see "The lumped artificial line"). The diodes and the
+  secondary stage are one drawn cell, esd_ladder_core. The inductors are not drawn: each is
+  modelled as L with Q = 10 at 8 GHz (models/line_segment.sp).
+- **Secondary stage at each thin gate:** Rs, about 76 ohm of rppd, from RX to GATE; a small hv dual
+  diode on GATE; and two strings of two P+/n-well diodes each, one from VDD to GATE and one from GATE
+  to VSS.
+- **Rail clamp:** an RC trigger (41 kohm rppd, 5.4 pF MIM, tau about 0.35 us at tt), an hv inverter,
+  a gate kick capacitor and an edge trigger. A rail-level hold keeps a 10 mm sg13_hv NMOS on through
+  the HBM discharge and lets go after a power-up. One drawn cell, rail_clamp.
+- **Termination:** 2 x 50 ohm of rppd at the line end, with the centre tap on VCM. A 3-bit binary
+  trim on each side uses sg13_lv PMOS switches (ip/rx_term.sp).
+- **Buffer:** an sg13_lv source-coupled pair (36 um / 0.20 um) with 560 ohm rppd loads and a
+  1:10 sg13_hv tail mirror (ip/cml_buffer.sp, ip/tail_mirror.sp).
+
+The IP is delivered as hand-written SPICE at transistor level (ip/). layout/draw.py draws the two
+cells (`make layout`). The other blocks are schematics with estimated wire loads. A real-number
+SystemVerilog model (model/) stands for the IP in system simulation (see "The real-number model").
+
+## Pins
+
+The genpadrx ports are listed in the architecture, Ports.
+
+| pin | kind | function and conditions |
+|---|---|---|
+| PAD_P, PAD_N | analog input | Differential line input from the two pads. Each pad has its own ESD ladder. The DC common mode is 0.8 V, from the link partner; every powered bench drives the pads from 50 ohm sources at 0.8 V DC. |
+| OUT_P, OUT_N | analog output | CML outputs with 560 ohm rppd loads to VDD. OUT_P rises when PAD_P rises. The benches load each output with 20 fF. |
+| VCM | bias input | 0.8 V. It is the termination's centre tap, the source and n-well of the trim switches, and the trim drivers' supply. |
+| IREF | bias input | 100 uA into the pin from a source at VDD. This is the tail mirror's reference (tail current = 10 IREF). |
+| TRIM2, TRIM1, TRIM0 | static digital input | Termination trim code: CMOS levels from the VDD domain, active high, code 100 nominal. Each pin drives the gates of one sg13_hv inverter. |
+| VDD | supply | 1.2 V (1.08 to 1.32 V). The ladders' PMOS diodes (their n-wells), the clamp and the buffer's loads sit on it. |
+| VSS | ground | Ground for the ladders' NMOS diodes, the clamp, the buffer and the mirror. |
+
+## Biasing and trimming
+
+- **IREF:** 100 uA, sunk by the IP from a source at VDD. The prbs bench reads the buffer's tail
+  current at 971 uA (ss_0c) to 1013 uA (ff_105c), 990 uA at tt (row tail_current, limit
+  +-10 % of 10 IREF). Its tail node sits at 0.238 V (ss_0c) to 0.383 V (ff_105c). The sparam
+  bench reads each input transistor at 485 to 507 uA.
+- **VCM:** 0.8 V. This is the common mode that the link partner drives. If the two differ, a DC
+  current flows through the termination: (V_cm,line - VCM) / 25 ohm for both legs together. In the
+  HBM benches (unpowered) VCM sits on 2 pF of decoupling.
+- **TRIM2..0:** the code sets the termination. Each side has a fixed leg of 17.0 mS in parallel
+  with binary legs of 0.75, 1.5 and 3.0 mS (TRIM0, TRIM1, TRIM2). Each switch's on-resistance is
+  folded into its leg. The design values below are per side, at tt, at DC (ip/rx_term.sp):
+
+| code (TRIM2..0) | 000 | 001 | 010 | 011 | **100** | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|
+| R a side (ohm), design, tt | 58.8 | 56.3 | 54.1 | 51.9 | **50.0** | 48.2 | 46.5 | 44.9 |
+| change against code 100 | +17.6 % | +12.7 % | +8.1 % | +3.9 % | 0 | -3.6 % | -7.0 % | -10.1 % |
+
+  The sparam bench simulates one side of the termination alone (rx_term schematic) and prints Re Z
+  at 8 GHz for three codes. These figures come from the signoff run, trim pins driven as the code says:
+
+| corner | code 000 | code 100 | code 111 |
+|---|---|---|---|
+| tt | 55.9 ohm | 49.0 ohm | 44.8 ohm |
+| ss_0c (wcs passives) | 60.2 | 53.5 | 49.4 |
+| ss_105c (wcs) | 60.4 | 53.7 | 49.6 |
+| ff_105c (bcs) | 51.5 | 44.7 | 40.6 |
+| ff_0c_wcs | 60.3 | 52.5 | 47.8 |
+| ss_105c_bcs | 51.4 | 45.6 | 42.0 |
+
+  The rppd sheet varies by +-10 % (bcs 234, wcs 286 ohm/sq). Codes 000 to 111 span about -10 % to
+  +18 % around code 100, so that spread can be trimmed out. On a wcs die, a higher code brings the
+  termination back to 50 ohm; on a bcs die, a lower code does. The IP has no calibration of its own:
+  the code is a static input. Every figure in this datasheet is at code 100.
+
+## Results
+
+Tags:
+
+- **extracted:** the bench simulates the capacitance-only extraction of both drawn cells (esd_ladder_core
+  and rail_clamp). Where rx_term, cml_buffer and tail_mirror are in the bench, they are schematics with
+  estimated wire loads. This is how the specification binds the rows (the specification, The IP).
+  signoff's own table says "on the schematic" for rows that involve those three schematic blocks.
+- **schematic:** the bench holds only schematic blocks (the buffer and its mirror).
+- **model:** the real-number model (model/genpadrx_rnm.sv), its parameters from the model bench's block
+  runs on the extracted netlists (see "The real-number model").
+
+Corners: tt (1.2 V, 27 C); ss_0c (1.08 V, 0 C, wcs passives); ss_105c (1.08 V, 105 C, wcs); ff_105c
+(1.32 V, 105 C, bcs); and the project's two cross corners, ff_0c_wcs (1.32 V, 0 C, wcs) and
+ss_105c_bcs (1.08 V, 105 C, bcs). A row runs at every corner unless its conditions say otherwise.
+"Worst" is the worst value over the corners and the row's conditions. The run for every row is
+`signoff run signoff/genpadrx.toml` unless a note names another.
+
+### Rows of the specification (binding)
+
+| row | what | limit | worst | where | tt | tag | bench, conditions |
+|---|---|---|---|---|---|---|---|
+| return_loss | differential return loss at the pads, least over 0.1 to 8 GHz (.sp) | >= 10 dB | 13.47 dB | ss_105c | 15.12 dB | extracted | sparam |
+| eye_height | buffer output eye, PRBS7 at 10 Gb/s, 100 mV pp differential from 50 ohm, 25 ps edges | >= 150 mV | 164.18 mV | ss_105c_bcs | 207.97 mV | extracted | prbs (eye by benches/eye.py) |
+| eye_width | the same pattern | >= 0.6 UI | 0.9773 UI | ss_0c | 0.9845 UI | extracted | prbs |
+| hbm_vgs | peak \|Vgs\| of the buffer's input pair, 2 kV HBM (100 pF, 1.5 kohm), four zaps | <= 3.0 V | 1.475 V | ss_0c, zap 1 | 1.405 V (zap 1) | extracted, on the ESD junction model | hbm, zaps 1 to 4, unpowered |
+| leakage | clamp, ladders and secondary, from the supply and the pads at 0.8 V | <= 2 uA | 0.324 uA | ff_0c_wcs | 0.141 uA | extracted | leak, at 1.32 V and 105 C at each corner's process and passives |
+| ramp_current | peak clamp current in a 1 us supply ramp to 1.32 V | <= 1 mA | 0.0885 mA | ss_0c | 0.0718 mA | extracted | ramp (clamp alone), at 1.32 V |
+| offset | input-referred offset, untrimmed, sigma of 30 fixed-seed samples | <= 5 mV | 2.25 mV | tt | 2.25 mV | schematic | offset (buffer and mirror alone), tt |
+| power | supply power, IREF's branch included | <= 6 mW | 1.31 mW | tt | 1.31 mW | extracted | power, tt (the bench reads 1.16 to 1.47 mW over the six corners) |
+| model_eye_error | eye height of the model against the transistors, same pattern | <= 15 % | 0.18 % | tt | 0.18 % | model | model (benches/model.py), tt |
+| return_loss_12g (stretch) | as return_loss, 0.1 to 12 GHz | >= 10 dB | 11.78 dB, met | ff_105c | 12.73 dB | extracted | sparam |
+
+The stretch row return_loss_12g is met at every corner: 11.78 dB (ff_105c) to 13.61 dB (ss_0c); signoff
+reads it "met on the schematic (stretch)", as for every row whose bench holds the schematic blocks.
+
+The model bench's figures (tt; the same run):
+
+| figure | what | limit | value (tt) | tag | bench |
+|---|---|---|---|---|---|
+| model.model_eye_mv | eye height of the real-number model on the prbs bench's PRBS7 | >= 150 mV (model_eye_height) | 208.34 mV | model | model, tt |
+| model.tran_eye_mv | eye height of the transistors, run by the model bench on the same pattern (the prbs deck) | - | 207.97 mV | extracted | model, tt |
+| model.eye_error_pct | the difference between the two, against the transistors | <= 15 % (model_eye_error) | 0.18 % | model | model, tt |
+
+The transistors' eye in the model bench equals the prbs bench's eye_height at tt (207.97 mV). The bench
+also prints both eye widths: 0.990 UI (model), 0.985 UI (transistors).
+
+### Rows of the project
+
+| row | what | limit | worst | where | tt | tag | bench, conditions |
+|---|---|---|---|---|---|---|---|
+| hbm_vox | peak gate-to-any-terminal voltage, every sg13_lv device (pair, trim switches) | <= 3.0 V | 2.391 V | ss_0c, zap 4 | 2.341 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
+| hbm_vrev | peak reverse voltage, every ladder and clamp junction (hv BVDSS >= 5.3 V) | <= 5.0 V | 4.544 V | ss_105c, zap 4 | 4.318 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
+| hbm_vrail (stretch) | peak VDD - VSS across a block during a zap, late rise included | <= 2.5 V | 2.345 V, met | ss_105c_bcs, zap 1 | 2.190 V (zap 1) | extracted | hbm |
+| hbm_pwr_vox | powered zap (VDD 1.32 V through 2 nH and 0.1 ohm, from the operating point), +-2 kV into PAD_P: as hbm_vox | <= 3.0 V | 2.661 V | ss_0c, zap 1 | 2.651 V (zap 1) | extracted | zap_powered, zaps 1 and 2, all 12 runs |
+| hbm_pwr_vrev | the same zap: as hbm_vrev | <= 5.0 V | 4.686 V | ss_0c, zap 1 | 4.632 V (zap 1) | extracted | zap_powered, all 12 runs |
+| clamp_release | clamp current 5 us after a 10 ns power-up to 1.32 V | <= 2 uA | 0.220 uA | ff_105c | 0.00065 uA | extracted | release (clamp alone) |
+| clamp_release_overshoot | the same with an overshoot to 1.45 V that settles to 1.32 V over 100 ns | <= 2 uA | 0.220 uA | ff_105c | 0.00065 uA | extracted | release_os (clamp alone) |
+| clamp_release_max (stretch) | highest supply from which a 10 ns power-up still lets go (within 21 mV) | >= 1.6 V | 1.641 V, met | ff_105c | 1.894 V | extracted | release_search (clamp alone) |
+| clamp_loop_rings | excursions of the clamp-regulated rail beyond +-10 mV after a current step | <= 2 | 2 | 1 nF across the rail at tt, ss_0c, ff_0c_wcs, ss_105c_bcs | 1 (10 pF), 2 (1 nF) | extracted | clamp_loop (clamp alone), 10 pF and 1 nF |
+| pair_bias | each input transistor's drain current, pads at 0.8 V | 400 to 600 uA | 485.3 uA | ss_0c | 495.1 uA | extracted | sparam |
+| tail_current | the buffer's tail current, inputs at the common mode | 900 to 1100 uA | 971.3 uA | ss_0c | 990.4 uA | extracted | prbs |
+| clamp_quiet_sparam | clamp gate at the sparam bench's operating point | <= 50 mV | 0.077 mV | ff_105c | 0.075 mV | extracted | sparam |
+| clamp_quiet_prbs | clamp gate's peak during the PRBS7 run | <= 50 mV | 0.079 mV | ff_0c_wcs | 0.077 mV | extracted | prbs |
+| clamp_quiet_power | clamp gate's peak in the power bench's window | <= 50 mV | 0.077 mV | ff_105c | 0.075 mV | extracted | power |
+| clamp_quiet_leak | clamp gate's peak in the leak bench | <= 50 mV | 0.00032 mV | ff_0c_wcs | 0.00010 mV | extracted | leak, 1.32 V, 105 C |
+| buffer_gain | buffer's low-frequency differential gain, 20 fF a side | >= 6.02 dB | 6.40 dB | ss_105c_bcs | 8.47 dB | schematic | buffer (buffer and mirror alone) |
+| buffer_bandwidth | buffer's -3 dB bandwidth, 20 fF a side | >= 5 GHz | 6.81 GHz | ss_0c | 7.49 GHz | schematic | buffer |
+| model_eye_height | eye height of the real-number model on the prbs bench's PRBS7, parameters from the corner's block runs | >= 150 mV | 208.34 mV | tt | 208.34 mV | model | model, tt |
+
+The powered zap completed all 12 of its runs (six corners, zaps 1 and 2) in this run, with the deck's
+source edge at 100 ps.
+
+Planted faults (report.json, check faults, this run): clamp_rc_long (the clamp's RC resistor ten times
+too long) was caught by ramp_current, 896.7 mA at ff_0c_wcs against 1 mA; buffer_loads_halved (the
+buffer's loads halved) was caught by model_eye_height, 129.84 mV at tt against 150 mV. The layout fault
+clamp_gate_via belongs to the rail_clamp configuration (see "Layout checks").
+
+The run's verdict is SIGNOFF PASS: lock, spec (25 of 25 items) and faults (2 of 2) passed; logic,
+liberty, arcs, reference, rebuilt and goals do not apply. Every binding and project row is met, and
+so are the three stretch rows (return_loss_12g, hbm_vrail, clamp_release_max). What stays open is
+listed in signoff/pending: hbm_junction_model (see "What the HBM figures rest on") and lu_b_halo, a
+limit of the kit's LU.b as signoff runs it, which the row lu_distance of each drawn cell covers (see
+"Layout checks").
+
+### By corner (signoff run; extracted except the buffer columns)
+
+| corner | RL to 8 GHz | RL to 12 GHz | IL at 8 GHz | eye height | eye width | power | buffer gain (schematic) | buffer f-3dB (schematic) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15.12 dB | 12.73 dB | -1.55 dB | 207.97 mV | 0.9845 UI | 1.31 mW | 8.47 dB | 7.49 GHz |
+| ss_0c | 13.77 | 13.61 | -1.26 | 232.11 | 0.9773 | 1.16 | 9.50 | 6.81 |
+| ss_105c | 13.47 | 13.47 | -1.27 | 193.95 | 0.9780 | 1.17 | 7.88 | 6.92 |
+| ff_105c | 16.36 | 11.78 | -1.89 | 168.54 | 0.9895 | 1.47 | 6.71 | 8.38 |
+| ff_0c_wcs | 14.79 | 13.49 | -1.31 | 238.11 | 0.9774 | 1.47 | 9.84 | 6.88 |
+| ss_105c_bcs | 15.26 | 11.92 | -1.84 | 164.18 | 0.9890 | 1.16 | 6.40 | 8.29 |
+
+At ss_105c the least return loss over 0.1 to 12 GHz lies below 8 GHz, so its two columns read the same.
+At the two bcs corners (ff_105c, ss_105c_bcs) the return loss to 12 GHz is the least, while to 8 GHz
+it is among the best; the termination there reads 44.7 and 45.6 ohm at 8 GHz (see "Biasing and
+trimming").
+
+### Other figures (not judged by a row; same run)
+
+- **Insertion loss at 8 GHz** (sparam.il_8g_db, extracted): -1.55 dB at tt; -1.26 dB (ss_0c) to
+  -1.89 dB (ff_105c) over the corners (the ladder sized to 8 GHz read -1.44 to -2.20 dB). It is
+  20 log10 of |V(RX_P) - V(RX_N)| against the 1 V that a matched lossless line end would see. The
+  drive is the prbs bench's, two 50 ohm sources in antiphase with 2 V open-circuit differential. The
+  figure includes the termination's own mismatch at code 100 (44.7 ohm at 8 GHz at ff_105c).
+- **Buffer input capacitance at 8 GHz** (buffer bench, schematic): 66.6 to 70.4 fF with INN held,
+  68.6 fF at tt. With the inputs driven in antiphase it is 73.8 to 82.2 fF, 78.8 fF at tt (Miller
+  included). The ladder's last node absorbs it behind Rs.
+- **Clamp in a zap** (hbm, zaps 1 and 4, where the clamp carries the current): the clamp gate stays
+  above half its peak for 347 ns (ff_105c) to 462 ns (ss_0c), 418 ns at tt. In the tail of the
+  discharge the hold regulates the rail at 2.01 V (ff_0c_wcs) to 2.34 V (ss_105c_bcs), 2.19 V at tt
+  (hbm.vrail_late_v, zap 1).
+- **Clamp at a fast power-up** (release bench, clamp alone, extracted): a 10 ns ramp to 1.32 V fires
+  the clamp, which draws 449 mA (ss_105c_bcs) to 911 mA (ff_0c_wcs) at its peak from the bench's stiff
+  supply. With the 1.45 V overshoot it draws 609 to 1189 mA. The clamp then lets go (the release rows
+  above). A 1 us ramp draws at most 0.089 mA (ramp_current).
+- **Rail in the powered zap** (zap_powered.vrail_peak_v, zap 1, extracted): with VDD on at 1.32 V through
+  2 nH, VDD - VSS peaks at 2.85 V (ff_0c_wcs) to 3.07 V (ss_105c_bcs), 2.96 V at tt, and settles to
+  1.35 to 1.37 V once the clamp lets go. No row judges it (hbm_vrail holds the unpowered zaps); the
+  devices across the rails are sg13_hv, and hbm_pwr_vox holds the thin oxide in that zap.
+
+## Plots
+
+![return loss at every corner](rl_corners.png)
+
+*Differential return loss, -|Sdd11|, 0.1 to 12 GHz, one curve per corner. Source: the sparam bench
+of the signoff run, both drawn cells extracted, trim code 100. The dashed line is the 10 dB limit;
+the dotted lines mark 8 GHz (the binding band) and 12 GHz (the stretch). Every corner has its least
+value below 8 GHz near 4.7 GHz (13.5 dB at ss_105c to 16.4 dB at ff_105c), peaks near 9 to 9.5 GHz and
+falls to 11.8 dB (ff_105c) to 13.6 dB (ss_0c) at 12 GHz. Drawn by doc/plots.py from
+build/signoff/genpadrx/spec/sparam/CORNER/sparam_rl.txt. doc/rl_tt.png, the tt curve alone, is kept
+for the README.*
+
+![eye at the worst corner](eye_worst.png)
+
+*Buffer output, OUT_P - OUT_N, for the last of three PRBS7 periods at 10 Gb/s, 100 mV pp in, folded
+at two UI. The corner is ss_105c_bcs, where the prbs bench's eye height is least (164.18 mV, 0.989 UI). The
+script picks the corner as the least eye_height in spec/values.csv. Source: the prbs bench of the
+signoff run, both drawn cells extracted. doc/eye_tt.png shows the same at tt.*
+
+![model against transistors at tt](model_eye_tt.png)
+
+*OUT_P - OUT_N of the transistors (blue) and of the real-number model (orange) on the same PRBS7, 10 Gb/s,
+100 mV pp in, folded at two UI, with each eye height by benches/eye.py in the legend. Source: the model
+bench of the signoff run at tt, both drawn cells extracted, drawn by doc/plots.py from
+build/signoff/genpadrx/spec/model/tt/ (208.34 mV model, 207.97 mV transistors, 0.18 %).*
+
+![one HBM zap](hbm_zap.png)
+
+*Zap 1 (+2 kV into PAD_P, VSS grounded, the IP unpowered) at tt. The curves are PAD_P; the buffer's
+P gate to its bulk (the hbm_vox term that peaks here, 2.32 V); the pair's Vgs (hbm_vgs, 1.40 V); the
+P ladder core's local rail VDD - VSS; and the clamp gate. The time axis is logarithmic, from 10 ps to
+the 1 us end of the run. The pad peaks at 4.35 V at 2.7 ns. The rail peaks late, at 2.19 V near 600 ns:
+as the clamp gate comes down, the hold regulates the rail until the 100 pF has drained. Source:
+`signoff sim signoff/genpadrx.toml hbm --corner tt --at zap=1 --out build/plots_hbm`, both drawn cells
+extracted, from the wrdata line of benches/hbm.sp. Its printed figures equal the signoff run's at tt,
+zap 1, to 4 digits.*
+
+![esd_ladder_core layout](layout_esd_ladder_core.png)
+
+*esd_ladder_core, one leg, 65.2 x 70.8 um. From the left: T1 (pad side) to T4, then the secondary
+dual diode; the two diode strings and Rs are on the right. PMOS diodes are in the n-well above and
+NMOS diodes below. The VDD and VSS rails are the TopMetal2 bars at the top and bottom edges. Drawn
+by `make layout` (layout/draw.py) into build/layout/esd_ladder_core.gds, whose shapes doc/plots.py finds
+equal, layer by layer, to those that the signoff run extracted. Shown layers: active, poly, poly resistor, n-well, Metal1 to
+TopMetal2, MIM.*
+
+![rail_clamp layout](layout_rail_clamp.png)
+
+*rail_clamp, 222.0 x 131.0 um. The 10 mm hv NMOS is a 5 x 4 array of 50-finger PCells with substrate
+tie rows between the rows. The trigger and driver devices are above the array. The MIMs (the RC's, the
+kick's two and the edge trigger's) are over the devices. The VDD and VSS straps run along the long
+sides. Same run and layers as above.*
+
+## Area
+
+| part | size | area | basis |
+|---|---|---|---|
+| esd_ladder_core (one a leg, two in all) | 65.2 x 70.8 um | 4,620 um2 each, 9,240 um2 for two | GDS bounding box (build/layout/esd_ladder_core.gds, `make layout`); signoff's area figure for its analog configuration is the same (4,620.2 um2) |
+| rail_clamp (one) | 222.0 x 131.0 um | 29,082 um2 | GDS bounding box (build/layout/rail_clamp.gds) |
+| line segments, six inductors (three a leg) | see below | 150,257 um2 | estimated on paper with the kit's inductor2 PCell (`klayout -zz -r layout/inductors.py`); not drawn |
+| rx_term, cml_buffer, tail_mirror | not drawn | about 8,000 um2 | estimated: five times their devices' gate and resistor bodies (1,592 um2), as an allowance for diffusions, contacts, ties and wiring |
+| **whole front end** | | **about 0.197 mm2** | the sum; the four pads (80 x 80 um each; Floorplan and supply buses) and the straps between the cells are not counted |
+
+The inductors make up about three quarters (76 %) of the total. Their figures come from
+`klayout -zz -r layout/inductors.py` (KLAYOUT_PATH set to the kit's klayout folder), which reads L1 to
+L3 from models/ladder_values.sp and writes no file. Each inductor is the kit's inductor2 PCell (SG13_dev
+library in KLayout, TopMetal2 spiral with a TopMetal1 underpass) at the PCell's spacing, s = 2.1 um. The
+script places each candidate geometry in a layout in memory and reads its footprint there: the PCell's
+IND box, which includes a 30 um keep-out (no fill, no devices) around the spiral. Inductance comes from
+the modified Wheeler expression for an octagonal spiral (Mohan et al., "Simple Accurate Expressions for
+Planar Spiral Inductances", IEEE JSSC, 1999): L = 2.25 mu0 n^2 d_avg / (1 + 3.55 rho). Here d_avg and
+rho come from the placed spiral's outer size and its inner diameter. For the PCell's default geometry
+(w 2 um, d 15.48 um, one turn) the expression gives 35.1 pH, against the PCell's own estimate of
+33.3 pH. The PCell gives no estimate for any other geometry: its lEstim keeps the default's figure.
+
+The script searches widths of 2, 3, 4, 5, 6, 8 and 10 um, one to four turns, and inner diameters from
+10 to 150 um in 1 um steps. It keeps each geometry whose Wheeler L is within 2 % of the needed L and
+whose DC resistance leaves omega L / R_dc >= 20 at 8 GHz. That is twice the model's Q, as room for the
+skin, proximity and substrate losses that it does not compute. R_dc is the kit's typical TopMetal2 and
+TopMetal1 sheet resistance over the placed metal, the PCell's two 30 um leads included (0.648 ohm at the
+default geometry, against the PCell's own 0.578 ohm). Of the geometries kept, it takes the one with the
+least footprint. The PCell's least inner diameter grows with width and turns, which leaves one or two
+turns for these inductances: two for L1, one wide turn for L2 and L3. Without the resistance screen
+every segment would take 2 um lines, in boxes of 99 to 131 um, at omega L / R_dc of 5.5 to 8.9: below
+the model's Q = 10 already at DC.
+
+| segment | L needed | PCell parameters | L (expression) | R_dc; omega L / R_dc at 8 GHz | spiral (TopMetal2) | footprint |
+|---|---|---|---|---|---|---|
+| L1 | 555 pH | w 6 um, d 65 um, 2 turns | 548 pH | 1.30 ohm; 21.3 | 93.2 x 93.2 um | 153.2 x 153.2 um = 23,482 um2 |
+| L2 | 167 pH | w 10 um, d 73 um, 1 turn | 164 pH | 0.37 ohm; 22.4 | 93.0 x 93.0 um | 153.0 x 153.0 um = 23,415 um2 |
+| L3 | 223 pH | w 8 um, d 92 um, 1 turn | 220 pH | 0.54 ohm; 20.6 | 108.0 x 108.0 um | 168.0 x 168.0 um = 28,231 um2 |
+
+One leg: 75,128 um2; two legs (six inductors): 150,257 um2 (`make inductors`). The ladder sized to
+8 GHz (L1 657, L3 362 pH) took 188,965 um2.
+
+These are estimates, not drawn cells. Their Q (the model's 10 at 8 GHz; the screen above bounds only
+its DC part), self-resonance, coupling to each other and to the cores, and capacitance to the substrate
+were not simulated (no EM run).
+
+## The lumped artificial line
+
+A single ESD device big enough for 2 kV is a large shunt capacitance at the pad. On one leg the sizing
+tool takes 791 fF over the four ladder nodes: the diodes' 480 fF, the pad's 40 fF fixture, and the taps'
+wiring from the core's extraction (the core as drawn extracts to 309 fF besides the diodes, against the
+tool's 311 fF; Characterisation: one-device decks, "The drawn core's wiring on the ladder nodes"). The
+receiver's load (termination, secondary stage and buffer gate) comes on top of that. At 8 GHz, 791 fF is
+a 25 ohm reactance; at 12 GHz, 17 ohm. Lumped at one node in front of the 50 ohm load, it reflects most
+of an incoming wave.
+
+Splitting the capacitance into four nodes, with a series inductor between each pair, turns it into a
+short artificial transmission line. Each L-C section looks like a piece of line of impedance about
+sqrt(L/C). Below the sections' cut-off the ladder passes the signal with a near-real 50 ohm input
+impedance, so the capacitance is hidden rather than removed. The more sections share one total
+capacitance, the higher the cut-off. This is the distributed protection of Ito, Banerjee and Dutton,
+"Analysis and Design of Distributed ESD Protection Circuits for High-Speed Mixed-Signal and RF ICs"
+(IEEE Trans. Electron Devices, 2002), Section II. The sizing tool (genpadrx/sizing.py) sets the
+sections by that paper's method (Section VI), with a lumped L for each line segment, and then moves the
+split and L1 to L3 together for the least worst |S11| over the band. Its load is the receiver's
+simulated Y(f) at trim code 100 (models/rx_load.csv, from char/rx_load.sp at tt).
+
+The tool's figures (`.venv/bin/python -m genpadrx.sizing` with the Makefile's SIZING_ARGS, without
+--write: the band 0.1 to 12 GHz, 35 % of the diode capacitance at least at the pad node), one leg:
+
+| node | C_node (fF) | of which diodes (fF) | diode widths, NMOS / PMOS (um) | L to the next node (pH) | image impedance (ohm), as printed |
+|---|---|---|---|---|---|
+| 1 (pad) | 293.0 | 168.0 | 197 / 281 | 555.1 | 51.3 |
+| 2 | 211.0 | 123.0 | 144 / 206 | 167.5 | 38.1 |
+| 3 | 115.5 | 71.5 | 84 / 120 | 222.9 | 36.1 |
+| 4 (RX) | 171.5 | 117.5 | 138 / 197 | - | - |
+
+The widths are those that `make size` writes into models/ladder_values.sp (0.386 fF/um NMOS and
+0.327 fF/um PMOS edge, NMOS edge 0.7 of the PMOS).
+
+- **Predicted return loss:** the tool spreads its ripple over the band: 12.6 dB at 4 and 6 GHz, 12.23 dB
+  (SWR 1.65) at 12 GHz, the least; to 8 GHz alone its least is 12.23 dB too, in the dip near 5 GHz. On
+  the fixed capacitance that the drawn core extracts to (125, 68, 48 and 68 fF a node: 20 fF under the
+  tool's input at node 2, 14 fF over at node 4) the same model, at the written widths and inductors,
+  reads 12.33 dB to 8 GHz and 11.32 dB to 12 GHz (Characterisation: one-device decks, same section).
+  The signoff run, both drawn cells extracted, reads 15.12 dB to 8 GHz and 12.73 dB to 12 GHz at tt;
+  13.47 dB (ss_105c) and 11.78 dB (ff_105c) at worst.
+- **Same capacitance, lumped:** the same 791 fF at one node in front of the same load
+  (`--cnodes 791f`, same load and band) gives 1.61 dB at 12 GHz (SWR 10.8), 2.80 dB at 8 GHz
+  (SWR 6.3; `--fmax 8e9`) and 11.0 dB already at 2 GHz.
+- **Where the diode capacitance goes:** 35 % of it (168 fF) sits at the pad node (--t1-min 0.35),
+  where the HBM current enters; the architecture (Budgets, primary diodes) plans at least half there.
+  With half at the pad node the tool holds the band to 12 GHz to 11.2 dB only (the same inputs with
+  --t1-min 0.5); the lighter pad node (293 fF) lets L1 match it to 12.2 dB. Node 2 takes the next
+  share (123 fF), node 3 the least, and the line-end node takes the receiver's gate behind Rs. The
+  lighter pad node costs reverse stress in the zaps (see "The differential protection", the pad
+  node's share).
+- **What the band to 12 GHz costs:** the ripple that reaches 12 GHz also lies below 8 GHz, so the
+  8 GHz row keeps less margin: the tool's model reads 12.2 dB to 8 GHz, under the 15 dB at tt that the
+  architecture designs for (Budgets, return loss). The signoff run keeps 13.47 dB at worst (ss_105c)
+  against the row's 10 dB; the ladder sized to 8 GHz kept 14.83 dB (16.23 dB at tt). Insertion loss at
+  8 GHz is -1.26 to -1.89 dB (see "Other figures").
+
+## The differential protection
+
+The hbm bench zaps PAD_P with 100 pF charged to +-2 kV through 1.5 kohm, with a 2 ns rise and a
+150 ns decay (1.33 A peak). The IP is unpowered. One rail is grounded on 1 mohm, the other floats on
+1 Gohm. PAD_N floats with its pad fixture only. VCM, IREF and the trim pins sit on their
+decoupling (benches/hbm.sp):
+
+| zap | polarity, reference | current path | rail | worst figures (signoff run, every corner) |
+|---|---|---|---|---|
+| 1 | +2 kV, VSS grounded | PAD_P -> P+/n-well diodes (mostly T1) -> VDD bus -> rail clamp -> VSS | 2.01 to 2.34 V, held by the clamp | Vgs 1.48 V; vox 2.37 V (ss_0c); reverse 4.53 V (ss_105c) |
+| 2 | -2 kV, VSS grounded | VSS -> N+/p-well diodes -> PAD_P | below 0.06 V | Vgs 0.97 V; vox 1.04 V (ss_0c) |
+| 3 | +2 kV, VDD grounded | PAD_P -> P+/n-well diodes -> VDD | below 0.22 V | Vgs 1.02 V; vox 1.02 V (ss_0c) |
+| 4 | -2 kV, VDD grounded | VDD -> rail clamp -> VSS -> N+/p-well diodes -> PAD_P | 2.01 to 2.34 V | Vgs 0.80 V; vox 2.39 V (ss_0c); reverse 4.54 V (ss_105c) |
+
+- **Secondary stage.** The primary diodes leave a residual voltage on each ladder node: their forward
+  drop, their on-resistance and the rail. Rs (about 76 ohm) and the small dual diode on GATE divide
+  that residual away from the thin gate. Two more strings hold the gate where the rails move apart
+  in zaps 1 and 4. The two-diode string from VDD to GATE stops the gate falling more than two diode
+  drops below VDD in zap 4, where VSS is pulled below VDD by the rail voltage and the pair's drains
+  sit on VDD. The string from GATE to VSS holds the gate to its bulk in zap 1, where the dual diode
+  alone would let the gate ride one drop above a rail that is 2 to 3 V up. Every sg13_lv device is
+  held to 3.0 V gate-to-any-terminal (hbm_vox, worst 2.39 V). The trim switches' gates are driven
+  from VCM, never from VDD, so zap 4 cannot put the rail across them.
+- **Rail clamp.** Zaps 1 and 4 need a path from VDD to VSS. The RC trigger sees the rail jump and
+  turns the 10 mm hv NMOS on within the zap's edge; the kick capacitor lifts its gate in the first
+  nanosecond. The hold then keeps the clamp on while the rail is above its detector threshold, so the
+  clamp regulates the rail near 2.0 to 2.3 V until the 100 pF has drained. A reverse junction sees
+  the rail plus the conducting diode's forward drop and its on-resistance: hbm_vrev is 4.54 V at worst,
+  against hv BVDSS of 5.3 V minimum.
+  An edge trigger makes the clamp fire when the IP is powered, too (hbm_pwr_*, VDD on at 1.32 V through
+  2 nH). The clamp stays off in a 1 us power-up (0.089 mA at most). It lets go after a 10 ns power-up
+  to 1.32 V, and to 1.45 V with overshoot (0.22 uA at 5 us).
+- **The pad node's share.** The architecture (Budgets, primary diodes) plans at least half of the
+  diode edge in T1, where the zap enters, so that the pad side stays near its rail and the opposite
+  junction within 5.0 V. For the band to 12 GHz T1 holds 35 % (197 um NMOS and 281 um PMOS of 563 and
+  804 um a leg; see "The lumped artificial line"). Against half in T1 (240 fF of diode there, not
+  168) its on-resistance is some 40 % higher, and the reverse stress is what that costs. PAD_P stands
+  2.54 to 2.68 V beyond the P core's rail voltage (PAD_P less VDD - VSS, read from the hbm bench's
+  waveforms of this run, zaps 1 and 4, every corner; 2.60 V at tt, zap 1), over the architecture's
+  2.0 V. hbm_vrev reads 4.54 V at worst (ss_105c, zap 4; the ladder sized to 8 GHz, with half in T1,
+  read 4.28 V), 0.46 V under the row and 0.76 V under the hv BVDSS minimum. The powered zap reads
+  more, hbm_pwr_vrev 4.69 V (ss_0c, zap 1), 0.31 V under the row. The thin-oxide figures barely move
+  (hbm_vox 2.39 V, hbm_vgs 1.48 V): the secondary stage holds the gate.
+- **Supply buses.** The figures include the VDD and VSS straps between the pads, the two cores and
+  the clamp as a resistance model: 0.10 ohm on the worst zap path, from the floorplan's TopMetal2
+  straps at their maximum sheet resistance (models/bus.sp; Floorplan and supply buses). The design
+  review (C5) counts every 0.1 ohm more between a core's rails and the clamp as 0.13 V off the thin-oxide
+  margin at 1.33 A. That margin is 0.61 V here (3.0 V less hbm_vox's 2.39 V).
+- **What the HBM figures rest on.** The kit's MOS cards give the ladder's drain junctions their
+  capacitance and leakage, but not a forward law that can carry 1.33 A. PSP's JUNCAP2 turns linear
+  above about 2 mA an instance, and the card's RF body network adds about 4 kohm um in series (the
+  design review, R6). Each ladder junction therefore carries, beside its MOS junction, the
+  high-current forward law of the kit's ESD diodes (sg13g2_esd.lib, diodevss_2kv and diodevdd_2kv)
+  per um of junction edge (models/esd_junction.sp). Each also has an on-resistance of 330 ohm um
+  (N+/p-well) or 480 ohm um (P+/n-well) from the same data (models/diode_ron.sp). On the bare MOS
+  cards, with those models taken out, the HBM rows fail: `make hbm-bare`, tt, both drawn cells
+  extracted, worst over the four zaps gives vgs_peak_v 3.77 V, vox_peak_v 5.33 V, vrev_peak_v 9.53 V
+  (the pending list's row hbm_junction_model). The HBM figures are therefore only as good as the kit's ESD diode data is for
+  these drawn MOS junctions. That stays open until silicon or a calibrated junction model settles it.
+
+### Not simulated
+
+- Zaps into PAD_N, and pad-to-pad zaps (PAD_P against PAD_N, or the reverse). PAD_N floats in every
+  zap. The N leg is the same core, mirrored, on symmetric straps, but it was not zapped.
+- Powered zaps 3 and 4 (the powered bench runs zaps 1 and 2 only).
+- CDM, machine model, TLP, and any failure current or second breakdown. The cards model neither
+  snapback nor thermal failure.
+- Noise: no bench computes the front end's input-referred noise.
+- Common-mode return loss, supply rejection, and the effect of a package or bond wire on the pads'
+  match. The sparam bench's pads see a 40 fF fixture each; the kit's bondpad model is empty.
+- The inductors themselves (see Area). The line segments are L-R models with Q = 10 at 8 GHz.
+
+## The real-number model
+
+model/genpadrx_rnm.sv is a real-number SystemVerilog model of the front end for system simulation: real
+inputs `src_p`, `src_n` (each pad's 50 ohm source, as its open-circuit voltage, as the benches drive the
+pads), a step clock `clk` of period DT = 0.25 ps, and real outputs `pad_p/n`, `gate_p/n` (the buffer's
+inputs) and `out_p/n`. It runs in Icarus Verilog (`iverilog -g2012`; 12.0 and 13.0 were run). With x the
+source's excursion from VCM:
+
+- **Pad** (static; the line's reflections are left out): pad = held(x) with PAD_VCM, K_PAD and the holds
+  below.
+- **Gate**: x through a delay TD_GATE, real poles P1_GATE, P2_GATE and a complex pair (F_GATE, Q_GATE),
+  each section of unity gain at DC, then held with K_GATE: the source-to-gate transfer of the .ac is
+  K_GATE e^(-j w TD) / ((1 + j f/P1) (1 + j f/P2) (1 + j f/(Q F) - (f/F)^2)).
+- **Holds**: held(x) = Y0 + K x - (K - S_HI) W_HI ln(1 + e^((x - x_HI)/W_HI)) + (K - S_LO) W_LO
+  ln(1 + e^((x_LO - x)/W_LO)), with x_HI = (HI - Y0)/K and x_LO = (LO - Y0)/K: slope K about the common
+  mode; at the level HI (LO) the ladder (at the pad) or the secondary stage (at the gate) takes the
+  current, and the slope bends over about W of source to S_HI (S_LO).
+- **Buffer**: y = VSW tanh(A (gate_p - gate_n) / VSW), VSW being the tail current times the load (the
+  differential limit), then a delay TD_BUF and real poles; out_p,n = OCM +- y_filtered / 2.
+
+Every parameter comes from block runs at the corner, made by the command bench `model`
+(benches/model.py) on the sign-off netlists (both drawn cells extracted): benches/model_front.sp (the
+whole IP, pads driven from 50 ohm at 0.8 V: .ac in differential mode, and a DC sweep of the P source
+from -2.5 to 4.5 V) and benches/model_buffer.sp (the buffer and its mirror alone: .ac and a DC sweep of
+the differential input). genpadrx/polefit.py fits the fewest poles (a pair counting two) within 0.25 dB
+and 5 degrees up to 15 GHz for the source-to-gate transfer, and within 0.5 dB and 5 degrees on real poles
+for the buffer (above its pole the buffer falls more slowly than a pole: a zero that the model leaves
+out); genpadrx/holdfit.py fits the holds within 50 mV of the sweep. The bench then runs the model's
+self-checking testbench (model/genpadrx_rnm_tb.sv: every output finite at every step; the rest state;
+the gain's sign and size against the buffer's block run; the pad's and the gate's holds against the DC
+sweep at four sources; the limit), runs the model on the prbs bench's PRBS7 (model/genpadrx_rnm_prbs.sv)
+and the prbs deck on the transistors, and reads both eyes with benches/eye.py.
+
+Parameters at each corner (`make model-corners`: `signoff sim signoff/genpadrx.toml model` at every corner,
+both drawn cells extracted; each corner's rnm_params.svh in build/model-corners/spec/model/CORNER/):
+
+| parameter | tt | ss_0c | ss_105c | ff_105c | ff_0c_wcs | ss_105c_bcs |
+|---|---|---|---|---|---|---|
+| K_PAD, pad per source (V/V) | 0.5227 | 0.5437 | 0.5448 | 0.5010 | 0.5386 | 0.5060 |
+| PAD_HI, S_PAD_HI: the pad held at (V), slope | 1.932, 0.110 | 1.891, 0.082 | 1.800, 0.065 | 1.981, 0.102 | 1.958, 0.164 | 1.804, 0.065 |
+| PAD_LO, S_PAD_LO (V), slope | -0.627, 0.262 | -0.710, 0.244 | -0.648, 0.171 | -0.497, 0.274 | -0.573, 0.242 | -0.643, 0.202 |
+| K_GATE, gate per source (V/V) | 0.4774 | 0.5003 | 0.5015 | 0.4535 | 0.4948 | 0.4591 |
+| GATE_HI, S_GATE_HI: the gate held at (V), slope | 1.744, 0.056 | 1.747, 0.044 | 1.599, 0.033 | 1.658, 0.062 | 1.806, 0.067 | 1.600, 0.035 |
+| GATE_LO, S_GATE_LO (V), slope | -0.481, 0.156 | -0.594, 0.165 | -0.459, 0.107 | -0.275, 0.135 | -0.436, 0.129 | -0.447, 0.137 |
+| TD_GATE (ps) | 6.26 | 6.12 | 6.31 | 6.45 | 5.89 | 6.61 |
+| P1_GATE (GHz) | 6.16 | 5.66 | 5.69 | 6.69 | 5.66 | 6.62 |
+| F_GATE (GHz), Q_GATE | 15.53, 1.197 | 15.20, 1.253 | 15.15, 1.235 | 15.86, 1.132 | 15.46, 1.246 | 15.50, 1.149 |
+| A_BUF (V/V) | 2.662 | 2.998 | 2.478 | 2.173 | 3.105 | 2.089 |
+| VSW_BUF, the limit (mV) | 564.9 | 611.1 | 627.7 | 529.2 | 631.3 | 510.0 |
+| OCM_BUF (V) | 0.925 | 0.786 | 0.774 | 1.062 | 1.011 | 0.833 |
+| TD_BUF (ps) | 5.10 | 4.92 | 5.76 | 5.73 | 4.83 | 5.86 |
+| P1_BUF (GHz) | 7.56 | 6.89 | 7.01 | 8.40 | 6.96 | 8.31 |
+
+Agreement on the prbs bench's PRBS7 (the same run; the model's eye and the transistors', both read by
+benches/eye.py; the row model_eye_error binds at tt only):
+
+| corner | model eye (mV) | transistors' eye (mV) | eye error (%) | model width (UI) | transistors' width (UI) |
+|---|---|---|---|---|---|
+| tt | 208.34 | 207.97 | 0.18 | 0.990 | 0.985 |
+| ss_0c | 233.11 | 232.11 | 0.43 | 0.984 | 0.977 |
+| ss_105c | 194.81 | 193.95 | 0.44 | 0.985 | 0.978 |
+| ff_105c | 168.81 | 168.54 | 0.16 | 0.993 | 0.990 |
+| ff_0c_wcs | 239.53 | 238.11 | 0.60 | 0.984 | 0.977 |
+| ss_105c_bcs | 163.85 | 164.18 | 0.20 | 0.993 | 0.989 |
+
+No corner's fit takes a second real pole (P2_GATE, P2_BUF and the buffer's pair are 0, none); W_* (the
+bends) and the fits' errors are in each rnm_params.svh's header. The transistors' eyes here equal the
+prbs bench's of the sign-off run at every corner (the same deck on the same netlists).
+
+What the model leaves out: the pad's dynamics (its reflections), the common-mode path, the supply (the
+holds are taken powered, at the corner's VDD), the rail clamp and everything of an HBM zap (unpowered),
+mismatch and offset, noise, and the trim (code 100 only).
+
+## Layout checks
+
+| cell | DRC (kit's decks) | LVS | own rows (signoff run of its configuration) |
+|---|---|---|---|
+| esd_ladder_core | no violation | 15 devices and 12 ports match | core_leak 0.043 uA at ff_105c (<= 2 uA; 0.034 to 0.043 uA over tt, ss_0c, ff_105c); latch-up distance 7.61 um (<= 20 um) |
+| rail_clamp | no violation | 20 devices and 2 ports match | ramp_current 0.076 mA at ss_105c (<= 1 mA); latch-up distance 11.61 um (<= 20 um) |
+
+These come from `signoff run signoff/esd_ladder_core.toml`, run on the core as now drawn (65.2 x
+70.8 um, the GDS that the genpadrx run extracted, same sha256; 255 fF of wiring extracted), and
+`signoff run signoff/rail_clamp.toml` (build/signoff/CELL/report.json, both SIGNOFF PASS). The
+rail_clamp run also caught its planted layout fault, clamp_gate_via (the clamp gate strap's via left
+out), by lvs. It checked an earlier write of the GDS, and a version of ip/rail_clamp.sp that differs
+from the present one only in comments. Its flattened geometry is identical to the one that the genpadrx
+run extracted (KLayout's LayoutDiff on the two runs' flat.gds). The layout document (Layout: the two
+drawn cells) describes the cells, the strap ratings and the latch-up measurement.
