@@ -139,9 +139,10 @@ The extraction costs time: the clamp's 10 mm device extracts as 1000 devices (on
 half as many, rang the hold loop once more), so a 5 us run of the clamp alone took 74 s against 1.8 s on the
 schematic (ramp bench, tt, at 1 ns steps), and the whole sign-off run about 200 minutes of CPU before the
 clamp benches' step limits were set by count for it (doc/failures.md). Every bench still runs at every
-corner. The whole `signoff run signoff/genpadrx.toml` now takes 36 to 41 minutes on 8 cores (21 to 29 for
+corner. The whole `signoff run signoff/genpadrx.toml` has taken 31 to 41 minutes on 8 cores (22 to 29 for
 the rows, 9 to 12 for the planted faults, the model fault's transistor run the longest); the whole of CI
-took 45 minutes on a clean clone, over the 30 that the specification aims at.
+took 33 minutes on a clean clone in its last run (45 in an earlier one), over the 30 that the specification
+aims at.
 
 ## Commands
 
