@@ -1,136 +1,18 @@
-"""Draws genpadrx's two drawn cells, esd_ladder_core and rail_clamp, with klayout.db and the kit's PCells.
+"""Draws genpadrx's drawn cells with klayout.db and the kit's PCells: esd_ladder_core and rail_clamp
+here, rx_term, cml_buffer and tail_mirror each in a file of its own beside this one (layout/CELL.py).
 
 Run by `make layout` as `klayout -zz -r layout/draw.py -rd out=build/layout [-rd cells=NAME,...]`, with
 KLAYOUT_PATH set to the kit's klayout folder. The sizes come from models/ladder_values.sp and from the
 cells' netlists (ip/CELL.sp), so a re-size redraws. Writes build/layout/CELL.gds, one cell a file.
 """
+import importlib
 import os
-import re
+import sys
 
 import pya
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-UM = 1000  # database units per um (dbu 1 nm)
-
-
-# ---- sizes from the netlists -------------------------------------------------------------------
-
-def read_params(path):
-    """The .param values of a SPICE file as floats in SI units ('281u' -> 2.81e-4)."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    out = {}
-    with open(path) as fh:
-        for line in fh:
-            if not line.lower().startswith(".param"):
-                continue
-            for name, num, suf in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(meg|[fpnumk])?", line):
-                out[name] = float(num) * scale.get((suf or "").lower(), 1.0)
-    if not out:
-        raise RuntimeError(f"draw.py: no .param values in {path}")
-    return out
-
-
-def um(x):
-    """An SI length in metres as whole database units (nm)."""
-    return int(round(x * 1e9))
-
-
-# ---- drawing helpers ---------------------------------------------------------------------------
-
-class Canvas:
-    """One top cell with the kit's layers by name and the PCells of SG13_dev, one at a time."""
-
-    def __init__(self, layout, name):
-        self.ly = layout
-        self.top = layout.create_cell(name)
-        self.layers = {}
-
-    def layer(self, name, purpose="drawing"):
-        key = (name, purpose)
-        if key not in self.layers:
-            lmap = {"Activ": 1, "GatPoly": 5, "Cont": 6, "nSD": 7, "Metal1": 8, "pSD": 14, "Via1": 19,
-                    "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66,
-                    "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
-                    "NWell": 31, "ThickGateOx": 44, "Substrate": 40, "MIM": 36, "Vmim": 129,
-                    "EXTBlock": 111, "TEXT": 63}
-            dtype = {"drawing": 0, "pin": 2, "label": 25 if name != "TEXT" else 0}[purpose]
-            self.layers[key] = self.ly.layer(lmap[name], dtype)
-        return self.layers[key]
-
-    def pcell(self, name, params, x, y, rot=0, mirror=False):
-        """Places one kit PCell (parameters as strings, '2u') with its origin at (x, y) in nm."""
-        cell = self.ly.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"draw.py: the kit has no PCell {name}")
-        trans = pya.Trans(rot, mirror, x, y)
-        self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
-        return cell, trans
-
-    def box(self, layer, x1, y1, x2, y2, purpose="drawing"):
-        self.top.shapes(self.layer(layer, purpose)).insert(pya.Box(min(x1, x2), min(y1, y2),
-                                                                    max(x1, x2), max(y1, y2)))
-
-    def label(self, layer, text, x, y):
-        """A port label on metal (the pin purpose shape's text), which LVS reads as the port."""
-        self.top.shapes(self.layer(layer, "pin")).insert(pya.Text(text, x, y))
-        self.top.shapes(self.layer(layer, "drawing")).insert(pya.Text(text, x, y))
-
-    def ring(self, ptie, x1, y1, x2, y2, width=600):
-        """A tie ring of the given Activ width on the outer box: p+ substrate ties (ptie) or n+ n-well
-        ties, one row of contacts a side (kept off the corners, so that rings may share a side)."""
-        for bx in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
-                   (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
-            self.box("Activ", *bx)
-            self.box("Metal1", *bx)
-            if ptie:
-                self.box("pSD", bx[0] - 100, bx[1] - 100, bx[2] + 100, bx[3] + 100)
-            horiz = bx[2] - bx[0] > bx[3] - bx[1]
-            a, b = (bx[0], bx[2]) if horiz else (bx[1], bx[3])
-            c = (bx[1] + bx[3]) // 2 if horiz else (bx[0] + bx[2]) // 2
-            for t in range(a + width + 300, b - width - 300 - 160 + 1, 360):
-                self.box("Cont", *((t, c - 80, t + 160, c + 80) if horiz else (c - 80, t, c + 80, t + 160)))
-
-    def via(self, bottom, top, x1, y1, x2, y2):
-        """A via stack from layer bottom to layer top (kit names: 'Metal2', 'TopMetal1') filling the
-        box as far as the cuts' pitch allows (0.41 um for Via1..4, 0.84 um for TopVia1), centred, by
-        the kit's via_stack PCell. Returns the cuts a level of Via1..4 and of TopVia1."""
-        w, h = abs(x2 - x1), abs(y2 - y1)
-        nx, ny = max(1, (w - 100) // 410), max(1, (h - 100) // 410)
-        tx, ty = max(1, (w - 420) // 840), max(1, (h - 420) // 840)
-        self.pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": nx, "vn_rows": ny,
-                                 "vt1_columns": tx, "vt1_rows": ty}, (x1 + x2) // 20 * 10,
-                   (y1 + y2) // 20 * 10)
-        return nx * ny, tx * ty if top.startswith("Top") else 0
-
-    def cuts(self, layer, x1, y1, x2, y2, size, space, space_y=None, snap=True):
-        """A grid of square cuts (size, space in nm; space_y between rows if given, else space)
-        centred in the box, its corner on the 10 nm grid unless snap is false; returns their number
-        (none if the box does not hold one)."""
-        sy = space if space_y is None else space_y
-        nx, ny = max(0, (x2 - x1 + space) // (size + space)), max(0, (y2 - y1 + sy) // (size + sy))
-        x0 = x1 + (x2 - x1 - (nx * size + (nx - 1) * space)) // 2
-        y0 = y1 + (y2 - y1 - (ny * size + (ny - 1) * sy)) // 2
-        if snap:
-            x0, y0 = x0 // 10 * 10, y0 // 10 * 10
-        for i in range(nx):
-            for j in range(ny):
-                xa, ya = x0 + i * (size + space), y0 + j * (size + sy)
-                self.box(layer, xa, ya, xa + size, ya + size)
-        return nx * ny
-
-    def rail_stack(self, x1, y1, x2, y2):
-        """A solid stack Metal1 .. TopMetal2 over the box, cuts at every level (the kit's V1..V4, TV1
-        and TV2 rules: Via1..4 0.19 um at 0.29 um space, as V1.b1..V4.b1 ask in an array of more than
-        3 x 3, 0.1 um in; TopVia1 0.42 at 0.42, 0.42 in; TopVia2 0.9 at 1.06, 0.5 in). Returns the
-        cuts of the sparsest Via1..4 level, of TopVia1 and of TopVia2."""
-        for lay in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
-            self.box(lay, x1, y1, x2, y2)
-        vn = min(self.cuts(v, x1 + 100, y1 + 100, x2 - 100, y2 - 100, 190, 290)
-                 for v in ("Via1", "Via2", "Via3", "Via4"))
-        vt1 = self.cuts("TopVia1", x1 + 420, y1 + 420, x2 - 420, y2 - 420, 420, 420)
-        vt2 = self.cuts("TopVia2", x1 + 500, y1 + 500, x2 - 500, y2 - 500, 900, 1060)
-        return vn, vt1, vt2
-
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import ROOT, UM, Canvas, devices, read_params, stack, um, vias  # noqa: E402
 
 # ---- the cells -----------------------------------------------------------------------------------
 
@@ -454,7 +336,7 @@ def draw_rail_clamp(ly):
     """
     c = Canvas(ly, "rail_clamp")
     L = c.layer
-    devs = _clamp_devices(os.path.join(ROOT, "ip", "rail_clamp.sp"))
+    devs = devices(os.path.join(ROOT, "ip", "rail_clamp.sp"))
     big = [d for d in devs if d["model"] == "sg13_hv_nmos" and set(d["nodes"][::2]) == {"VDD", "VSS"}]
     if len(big) != 1:
         raise RuntimeError("draw.py: rail_clamp: expected one sg13_hv_nmos from VDD to VSS (the clamp)")
@@ -504,7 +386,7 @@ def draw_rail_clamp(ly):
         """One straight Metal3 line from a pin at (x, y) to its net's track, a Via2 on the track."""
         ty = track[net] + 300
         c.box("Metal3", x - 250, min(y, ty - 250), x + 250, max(y, ty + 250))
-        _stack(c, "Metal2", "Metal3", x - 250, ty - 250, x + 250, ty + 250)
+        stack(c, "Metal2", "Metal3", x - 250, ty - 250, x + 250, ty + 250)
         drops.append((net, x, min(y, ty - 250), max(y, ty + 250)))
 
     # row P's box and the cell's top come first: the thick oxide covers array, rows N and P
@@ -526,14 +408,14 @@ def draw_rail_clamp(ly):
                 lo = y - tie_gap - tie_h + 200 if k % 2 == 0 else y     # sources reach the tie row
                 c.box("Metal1", xc - 155, lo, xc + 155, y + dh)
                 band = (y + 400, y + dh // 2 - 400) if k % 2 == 0 else (y + dh // 2 + 400, y + dh - 400)
-                _vias(c, "Via1", xc - 95, band[0] + 100, xc + 95, band[1] - 100, 190, 220)
+                vias(c, "Via1", xc - 95, band[0] + 100, xc + 95, band[1] - 100, 190, 220)
         # the row's gate strap: poly over the finger ends, contacts, Metal1, out to the CG spine
         gy = y + poly.top
         c.box("GatPoly", xs[0] + poly.left, gy, xs[-1] + poly.right, gy + 600)
-        _vias(c, "Cont", xs[0] + poly.left + 200, gy + 220, xs[-1] + poly.right - 200, gy + 380, 160, 180)
+        vias(c, "Cont", xs[0] + poly.left + 200, gy + 220, xs[-1] + poly.right - 200, gy + 380, 160, 180)
         c.box("Metal1", -3500, gy + 120, xs[-1] + poly.right, gy + 480)
         c.box("Metal2", -3500, gy, -2000, gy + 600)
-        _vias(c, "Via1", -3400, gy + 200, -2100, gy + 400, 190, 220)
+        vias(c, "Via1", -3400, gy + 200, -2100, gy + 400, 190, 220)
         # Metal2 bands: VSS over the lower half of the fingers, VDD over the upper
         c.box("Metal2", 0, y + 300, row_w, y + dh // 2 - 300)
         c.box("Metal2", 0, y + dh // 2 + 300, row_w, y + dh - 300)
@@ -560,9 +442,9 @@ def draw_rail_clamp(ly):
             c.box("Metal4", x1, ys[0] + dh // 2, x2, vdd_bar[1])
         for y in ys:
             band = (y + 300, y + dh // 2 - 300) if i % 2 == 0 else (y + dh // 2 + 300, y + dh - 300)
-            _vias(c, "Via2", x1 + 150, band[0] + 150, x2 - 150, band[1] - 150, 190, 290)  # V2.b1: 0.29 um in arrays over 3 x 3
+            vias(c, "Via2", x1 + 150, band[0] + 150, x2 - 150, band[1] - 150, 190, 290)  # V2.b1: 0.29 um in arrays over 3 x 3
             if i % 2:
-                _vias(c, "Via3", x1 + 150, band[0] + 150, x2 - 150, band[1] - 150, 190, 290)  # V3.b1
+                vias(c, "Via3", x1 + 150, band[0] + 150, x2 - 150, band[1] - 150, 190, 290)  # V3.b1
 
     # the straps, Metal3 (VSS) or Metal4 (VDD) up to TopMetal2, the whole width of the cell
     strap_cuts = {}
@@ -578,7 +460,7 @@ def draw_rail_clamp(ly):
         for cut, lower in zip(["Via3", "Via4", "TopVia1", "TopVia2"], ["Metal3", "Metal4", "Metal5", "TopMetal1"]):
             if lower in stack:
                 size, space, inset = cuts[cut]
-                got[cut] = _vias(c, cut, x_lo + inset, y1 + inset, x_hi - inset, y2 - inset, size, space)
+                got[cut] = vias(c, cut, x_lo + inset, y1 + inset, x_hi - inset, y2 - inset, size, space)
         strap_cuts[name] = got
     strap("VSS", *vss_bar, "Metal3")
     strap("VDD", *vdd_bar, "Metal4")
@@ -602,7 +484,7 @@ def draw_rail_clamp(ly):
             c.pcell("rppd", prs, rx, ry)
             head_top = ry + rbb.top - 480                        # upper head: top - 0.48 .. top - 0.18
             c.box("Metal2", box.right - 3000, y_n + 300, rx + rbb.right, y_n + h_n // 2 - 300)
-            _vias(c, "Via1", rx + 300, head_top + 40, rx + rbb.right - 500, head_top + 260, 190, 220)
+            vias(c, "Via1", rx + 300, head_top + 40, rx + rbb.right - 500, head_top + 260, 190, 220)
             c.box("Metal1", rx + 20, y_n - tie_gap - tie_h + 200, rx + 1000, ry - 130)
             box = pya.Box(box.left, box.bottom, rx + rbb.right, box.top)
         x = box.right + 3000
@@ -620,7 +502,7 @@ def draw_rail_clamp(ly):
     c.box("NWell", -1500 - 620, ring_lo - 620, ring_x2 + 620, ring_hi + 620)
     for i in range(1, n_comb, 2):                  # the ring's top side on each VDD Metal4 stripe
         if i * 3000 + 2000 < ring_x2 - RING:
-            _stack(c, "Metal1", "Metal4", i * 3000 + 100, ring_hi - RING, i * 3000 + 1900, ring_hi)
+            stack(c, "Metal1", "Metal4", i * 3000 + 100, ring_hi - RING, i * 3000 + 1900, ring_hi)
 
     # ---- rppd lines under the straps: the rail end by a stack to the strap, the other by a line ----
     res = [d for d in devs if d["model"] == "rppd" and d not in xrs]
@@ -637,7 +519,7 @@ def draw_rail_clamp(ly):
         if len(other) != 1:
             raise RuntimeError(f"draw.py: rail_clamp: {d['name']} is not between {rail} and a trigger net")
         (lx, _), right = place_res(d, x1, yc)
-        _stack(c, "Metal1", lowest, lx - 200, yc - 300, lx + 200, yc + 300)
+        stack(c, "Metal1", lowest, lx - 200, yc - 300, lx + 200, yc + 300)
         return other[0], right
     # under the VDD strap: the longer, then the shorter resistor from VDD
     vdd_res = sorted((d for d in res if "VDD" in d["nodes"][:2]), key=lambda d: -d["l"])
@@ -646,7 +528,7 @@ def draw_rail_clamp(ly):
         raise RuntimeError("draw.py: rail_clamp: more rppd than the two lines under each strap hold")
     for k, d in enumerate(vdd_res):
         net, (hx, hy) = rail_res(d, ring_x2 + 2500, vdd_bar[0] + 1600 + 3000 * k, "VDD", "Metal4")
-        _stack(c, "Metal1", "Metal3", hx - 300, hy - 300, hx + 300, hy + 300)
+        stack(c, "Metal1", "Metal3", hx - 300, hy - 300, hx + 300, hy + 300)
         drop(net, hx, hy)
     # under the VSS strap: the longest ends at the right margin, whose line climbs to its track;
     # a resistor on CG starts at the CG spine's foot
@@ -655,16 +537,16 @@ def draw_rail_clamp(ly):
         net = [nn for nn in d["nodes"][:2] if nn != "VSS"][0]
         if net == "CG":         # CG head under the spine, which runs down to it; VSS head to the strap
             (lx, ly_), (rx_, ry_) = place_res(d, -3000, yc)
-            _stack(c, "Metal1", "Metal2", lx - 200, yc - 300, lx + 200, yc + 300)
+            stack(c, "Metal1", "Metal2", lx - 200, yc - 300, lx + 200, yc + 300)
             c.box("Metal2", -3500, yc - 300, -2000, ys[0] + poly.top)
-            _stack(c, "Metal1", "Metal3", rx_ - 200, yc - 300, rx_ + 200, yc + 300)
+            stack(c, "Metal1", "Metal3", rx_ - 200, yc - 300, rx_ + 200, yc + 300)
         else:
             net, (hx, hy) = rail_res(d, row_w - um(d["l"]) - 360, yc, "VSS", "Metal3")
             mx = row_w + 2100
-            _stack(c, "Metal1", "Metal2", hx - 300, hy - 300, hx + 300, hy + 300)
+            stack(c, "Metal1", "Metal2", hx - 300, hy - 300, hx + 300, hy + 300)
             c.box("Metal2", hx - 300, hy - 300, mx + 300, hy + 300)
             c.box("Metal2", mx - 300, hy - 300, mx + 300, vss_bar[1] + 1500)
-            _stack(c, "Metal2", "Metal3", mx - 300, vss_bar[1] + 900, mx + 300, vss_bar[1] + 1500)
+            stack(c, "Metal2", "Metal3", mx - 300, vss_bar[1] + 900, mx + 300, vss_bar[1] + 1500)
             drop(net, mx, vss_bar[1] + 1200)
 
     # ---- the MIMs: each cap_cmim line of the netlist, m copies; the top plate is the first node ----
@@ -690,7 +572,7 @@ def draw_rail_clamp(ly):
     for lay in ("Metal3", "Metal4"):
         c.box(lay, -3500, sy, -2000, sy + 3000)
     for cut in ("Via2", "Via3", "Via4"):
-        _vias(c, cut, -3350, sy + 150, -2150, sy + 2850, 190, 220)
+        vias(c, cut, -3350, sy + 150, -2150, sy + 2850, 190, 220)
     c.box("Metal2", -3500, ys[0] + poly.top, -2000, track["CG"] + 600)
     # XC1: RC on top, its bottom plate down to the VSS strap's Metal5, a TopMetal1 tab up to a stack
     d = timing[0]
@@ -699,7 +581,7 @@ def draw_rail_clamp(ly):
     c.box("Metal5", mx + w // 2 - 10000, vss_bar[1] - 1000, mx + w // 2 + 10000, y1m)
     sx = (mx + w // 2) // 6000 * 6000 + 1000
     c.box("TopMetal1", sx - 1000, y1m + l // 2, sx + 1000, y1m + l + 3600)
-    _stack(c, "Metal3", "TopMetal1", sx - 1000, y1m + l + 2000, sx + 1000, y1m + l + 3600)
+    stack(c, "Metal3", "TopMetal1", sx - 1000, y1m + l + 2000, sx + 1000, y1m + l + 3600)
     drop(d["nodes"][0], sx, y1m + l + 2800)
     if mx + w + 600 > x_hi:
         raise RuntimeError("draw.py: rail_clamp: the MIMs' first row runs past the cell")
@@ -716,15 +598,15 @@ def draw_rail_clamp(ly):
             c.box("TopMetal1", cx - min(10000, w // 2 - 400), y2m + l // 2, cx + min(10000, w // 2 - 400), vdd_bar[0] + 1000)
         else:                  # a TopMetal1 tab down past the plate to a stack, a line to its track
             c.box("TopMetal1", sx - 1000, y2m - 2800, sx + 1000, y2m + l // 2)
-            _stack(c, "Metal3", "TopMetal1", sx - 1000, y2m - 2800, sx + 1000, y2m - 1200)
+            stack(c, "Metal3", "TopMetal1", sx - 1000, y2m - 2800, sx + 1000, y2m - 1200)
             drop(top, sx, y2m - 2000)
         if bot == "VSS":       # a Metal5 tab down to a stack on row N's upper tie row (right part)
             vx = sx + 6000 * (1 if top != "VDD" else 0)
             c.box("Metal5", vx - 600, tie_top - tie_h, vx + 600, y2m)
-            _stack(c, "Metal1", "Metal5", vx - 600, tie_top - tie_h, vx + 600, tie_top)
+            stack(c, "Metal1", "Metal5", vx - 600, tie_top - tie_h, vx + 600, tie_top)
         else:                  # a Metal5 tab down to a stack, a line to the net's track
             c.box("Metal5", sx - 600, y2m - 2800, sx + 600, y2m)
-            _stack(c, "Metal3", "Metal5", sx - 600, y2m - 2800, sx + 600, y2m - 1200)
+            stack(c, "Metal3", "Metal5", sx - 600, y2m - 2800, sx + 600, y2m - 1200)
             drop(bot, sx, y2m - 2000)
         mx += w + 4200
 
@@ -777,10 +659,10 @@ def _clamp_mos(c, d, x0, y0, rail, rail_y, drop, flip=False):
             if flip:
                 band = (oy + 300, oy + h // 2 - 300)
             c.box("Metal1", xc - 155, oy, xc + 155, oy + h)
-            _vias(c, "Via1", xc - 95, band[0] + 100, xc + 95, band[1] - 100, 190, 220)
+            vias(c, "Via1", xc - 95, band[0] + 100, xc + 95, band[1] - 100, 190, 220)
         else:
             ym = oy + h // 2
-            _stack(c, "Metal1", "Metal3", xc - 150, ym - 150, xc + 150, ym + 150)
+            stack(c, "Metal1", "Metal3", xc - 150, ym - 150, xc + 150, ym + 150)
             drop(net, xc, ym)
     if many:   # the bands, and a line from the band of the net that is not the rail
         for k0, net in ((0, snet), (1, dnet)):
@@ -791,7 +673,7 @@ def _clamp_mos(c, d, x0, y0, rail, rail_y, drop, flip=False):
             c.box("Metal2", xa, band[0], xb, band[1])
             if net != "NS":
                 px = xb - 400
-                _stack(c, "Metal2", "Metal3", px - 250, band[0] + 200, px + 250, band[0] + 700)
+                stack(c, "Metal2", "Metal3", px - 250, band[0] + 200, px + 250, band[0] + 700)
                 drop(net, px, band[0] + 450)
     # gates: a poly bar over (under) the finger ends from the first gate to a contact left of them
     gx = x0 - 900
@@ -804,7 +686,7 @@ def _clamp_mos(c, d, x0, y0, rail, rail_y, drop, flip=False):
         yc = oy - 660
     c.box("GatPoly", gx - 250, yb[0], g2, yb[1])
     c.box("Cont", gx - 80, yc, gx + 80, yc + 160)
-    _stack(c, "Metal1", "Metal3", gx - 250, yc - 170, gx + 250, yc + 330)
+    stack(c, "Metal1", "Metal3", gx - 250, yc - 170, gx + 250, yc + 330)
     drop(gnet, gx, yc + 80)
     return pya.Box(gx - 250, min(oy, yb[0]), ox + act.right, max(oy + h, yb[1]))
 
@@ -850,52 +732,16 @@ def _clamp_ratings(c, rows, cols, per, n_comb, stripes, dh, row_w, strap_cuts, s
         raise RuntimeError(f"draw.py: rail_clamp: {least[0]} is rated {least[1]:.2f} A, short of {I_HBM} A")
 
 
-def _stack(c, bottom, top, x1, y1, x2, y2):
-    """Canvas.via, with each metal of the stack drawn at least 0.4 x 0.4 um over the box (the
-    via_stack PCell's inner pads alone fall under M1.d to M4.d, minimum areas)."""
-    c.via(bottom, top, x1, y1, x2, y2)
-    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-    cx, cy = (x1 + x2) // 20 * 10, (y1 + y2) // 20 * 10
-    hw, hh = max(200, abs(x2 - x1) // 2), max(200, abs(y2 - y1) // 2)
-    for lay in order[order.index(bottom):order.index(top) + 1]:
-        if lay != "TopMetal1":
-            c.box(lay, cx - hw, cy - hh, cx + hw, cy + hh)
+def _own_file(module):
+    """A cell drawn in a file of its own (layout/MODULE.py, whose draw(ly) returns the top cell)."""
+    def run(ly):
+        return importlib.import_module(module).draw(ly)
+    return run
 
 
-def _vias(c, layer, x1, y1, x2, y2, size, space):
-    """Canvas.cuts as the clamp's part draws them: centred in the box, not snapped."""
-    return c.cuts(layer, x1, y1, x2, y2, size, space, snap=False)
-
-
-def _clamp_devices(path):
-    """The device lines of a subcircuit file: name, nodes, model and SI parameters (w, l, ng, m)."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    models = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
-    lines, out = [], []
-    with open(path) as fh:
-        for raw in fh:
-            line = raw.split("$")[0].rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-    for line in lines:
-        tok = line.split()
-        if not tok[0].upper().startswith("X"):
-            continue
-        mi = [i for i, t in enumerate(tok) if t in models]
-        if not mi:
-            continue
-        dev = {"name": tok[0], "nodes": tok[1:mi[0]], "model": tok[mi[0]], "m": 1.0, "ng": 1.0}
-        for key, num, suf in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)([fpnumk]?)", " ".join(tok[mi[0] + 1:])):
-            dev[key.lower()] = float(num) * scale.get(suf.lower(), 1.0)
-        out.append(dev)
-    if not out:
-        raise RuntimeError(f"draw.py: no devices in {path}")
-    return out
-
-
-CELLS = {"esd_ladder_core": draw_esd_ladder_core, "rail_clamp": draw_rail_clamp}
+CELLS = {"esd_ladder_core": draw_esd_ladder_core, "rail_clamp": draw_rail_clamp,
+         "rx_term": _own_file("rx_term"), "cml_buffer": _own_file("cml_buffer"),
+         "tail_mirror": _own_file("tail_mirror")}
 
 
 def main():
