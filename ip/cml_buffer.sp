@@ -9,6 +9,9 @@
 * Gain: gm R = (gm/Id about 9 to 12 x 0.5 mA) x 560 ohm = 2.5 to 2.8 with rds; 500 ohm gave only 1.96 at
 * ff_105c (bcs loads, low gm/Id hot), so the loads went to 560 ohm, spending bandwidth margin.
 * Bandwidth: 560 ohm x (20 fF load + about 15 fF drain, Cgd and wiring) gives a pole near 8 GHz.
+* Layout (layout/cml_buffer.py): each side as two-finger units in a row A B B A (common centroid), a
+* dummy unit at each end with gate, drain and source on VSS (shorted, so LVS drops them; they are not
+* in this netlist), a p+ tie ring on VSS around the pair and the loads.
 * Offset (design-review R11, Avt 3.9 mV um, dL 2 nm a device): W L = 7.2 um2 gives 1.45 mV of Vth a
 * device, dL/L = 1 % gives 0.9 mV at gm/Id 11.5; with the loads' share about 2.5 mV for the pair.
 .subckt cml_buffer INP INN OUTP OUTN TAIL VDD VSS
@@ -21,16 +24,7 @@ XM2 OUTP INN TAIL VSS sg13_lv_nmos w=36u l=0.20u ng=4
 * tt and 0.78 V at ss_0c (wcs), which leaves the pair 0.5 V of Vds.
 XRL1 VDD OUTN VSS rppd w=3u l=6.2u
 XRL2 VDD OUTP VSS rppd w=3u l=6.2u
-* Wire loads (design review C4): each net's estimated wiring to the substrate, length x C per um from the
-* kit's Magic extraction rules (IHP SG13G2 Magic technology, section extract, nominal style: area plus two
-* edges' perimeter): Metal1 35.0 aF/um2 and 39.6 aF/um an edge, Metal2 18.2 and 34.8, so a 0.5 um Metal1
-* line is 0.097 fF/um, a 1 um one 0.114 fF/um, and a 0.5 um Metal2 line 0.079 fF/um.
-* INP, INN: 40 um of 0.5 um Metal2 from the core's GATE to the pair's gates: 3.2 fF
-CWIP INP VSS 3.2f
-CWIN INN VSS 3.2f
-* OUTP, OUTN: 25 um of 0.5 um Metal1, load to drain to the output pin: 2.4 fF
-CWOP OUTP VSS 2.4f
-CWON OUTN VSS 2.4f
-* TAIL: the pair's sources to the mirror's edge, 20 um of 1 um Metal1 (1 mA): 2.3 fF
-CWT TAIL VSS 2.3f
+* Wire loads: none here. The cell is drawn (layout/cml_buffer.py), so its wiring capacitance left with
+* the drawing: the capacitance-only extraction of the layout stands for the estimated wire loads
+* (design review C4) that this file held before.
 .ends cml_buffer

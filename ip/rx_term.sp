@@ -32,6 +32,12 @@
 *   111    44.9 / 44.9 (-0.7)      49.5 / 49.4 (-1.0)      40.6 / 40.6 (-0.5)
 *
 * rppd: 260 ohm/sq plus 35 ohm um a head: R = 260 l/w + 70 um/w.
+*
+* Drawn by layout/rx_term.py (make layout CELLS=rx_term), sizes read from these lines: the two sides are
+* one drawn half and its mirror image about the VCM spine, so their lines must stay equal. The layout
+* draws no dummy devices (a dummy, if one is added, is shorted, all its terminals on one rail, so that
+* LVS drops it). VDD is used by no device: it stays a port, labelled on a small Metal2 piece of its own
+* in the layout, which LVS accepts as an unconnected port (signoff extract, netgen: circuits match).
 .subckt rx_term INP INN VCM TRIM2 TRIM1 TRIM0 VDD VSS
 
 * --- P side ---
@@ -70,28 +76,6 @@ XI1N G1B TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.45u
 XI1P G1B TRIM1 VCM VCM sg13_hv_pmos w=2u l=0.45u
 XI2N G2B TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.45u
 XI2P G2B TRIM2 VCM VCM sg13_hv_pmos w=2u l=0.45u
-* Wire loads (design review C4): each net's estimated wiring to the substrate, length x C per um from the
-* kit's Magic extraction rules (IHP SG13G2 Magic technology, section extract, nominal style: area plus two
-* edges' perimeter): Metal1 35.0 aF/um2 and 39.6 aF/um an edge, Metal2 18.2 and 34.8, so a 0.5 um Metal1
-* line is 0.097 fF/um, a 1 um one 0.114 fF/um, and a 0.5 um Metal2 line 0.079 fF/um.
-* INP, INN: from the core's RX port along the fixed leg and three trim legs, 30 um of 0.5 um Metal2: 2.4 fF
-CWIP INP VSS 2.4f
-CWIN INN VSS 2.4f
-* NPk, NNk: each leg's resistor head to its switch's drain, 5 um of 0.5 um Metal1: 0.5 fF
-CWP0 NP0 VSS 0.5f
-CWP1 NP1 VSS 0.5f
-CWP2 NP2 VSS 0.5f
-CWN0 NN0 VSS 0.5f
-CWN1 NN1 VSS 0.5f
-CWN2 NN2 VSS 0.5f
-* GkB: each driver to the two sides' switch gates, 40 um of 0.5 um Metal1: 3.9 fF
-CWG0 G0B VSS 3.9f
-CWG1 G1B VSS 3.9f
-CWG2 G2B VSS 3.9f
-* TRIMk: pin to driver, 20 um of 0.5 um Metal1: 1.9 fF
-CWT0 TRIM0 VSS 1.9f
-CWT1 TRIM1 VSS 1.9f
-CWT2 TRIM2 VSS 1.9f
-* VCM: the centre tap along both sides' legs and the switch wells, 40 um of 2 um Metal2: 4.2 fF
-CWV VCM VSS 4.2f
+* No wire loads here: the cell is drawn (layout/rx_term.py), and the capacitance-only extraction of
+* the drawing stands for its wiring, so the estimated wiring capacitors (CW*) left with the drawing.
 .ends rx_term

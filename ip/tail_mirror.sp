@@ -14,6 +14,13 @@
 *   little Vds: at L 1 um and 128 um a unit it drops to 0.10 to 0.18 V at ff 105 C and I_tail rises
 *   7 to 30 %. So L 2 um and 64 um a unit are kept.
 * No loop, so nothing to settle but the gate node (about 7 pF on 2 mS: a few ns).
+* Layout (layout/tail_mirror.py, sizes read from the lines below): one row, the reference unit in the
+* middle, half of the m output units on each side (common centroid along the row), and at each end of
+* the row a dummy device (two fingers of the unit's width and length). The dummies have gate, drain and
+* source on VSS, so LVS drops them, and they have no line here.
+* Drawn and extracted (signoff run signoff/tail_mirror.toml, benches/tail_mirror.sp: IREF 100 uA, TAIL
+* held at 0.30 V): I_tail 990.4 uA at tt, 989.1 at ss_0c, 996.9 at ff_105c; at 0.24 V 972.0 (ss_0c) and
+* at 0.38 V 1012.6 uA (ff_105c).
 .subckt tail_mirror IREF TAIL VSS
 * Level shift: 5 kohm rppd (w 1 um, 19 um: 260 x 19 + 35 ohm) carries only IREF.
 XRS IREF NREF VSS rppd w=1u l=19u
@@ -23,14 +30,6 @@ XMR NREF IREF VSS VSS sg13_hv_nmos w=64u l=2u ng=8
 * is pessimistic for I_tail's spread and leaves the pair's offset untouched, so m is used, not ten
 * instances.
 XMT TAIL IREF VSS VSS sg13_hv_nmos w=64u l=2u ng=8 m=10
-* Wire loads (design review C4): each net's estimated wiring to the substrate, length x C per um from the
-* kit's Magic extraction rules (IHP SG13G2 Magic technology, section extract, nominal style: area plus two
-* edges' perimeter): Metal1 35.0 aF/um2 and 39.6 aF/um an edge, Metal2 18.2 and 34.8, so a 0.5 um Metal1
-* line is 0.097 fF/um, a 1 um one 0.114 fF/um, and a 0.5 um Metal2 line 0.079 fF/um.
-* IREF: the gate line along eleven 8-finger units (about 60 um of 0.5 um Metal1) and the pin: 5.8 fF
-CWI IREF VSS 5.8f
-* NREF: reference drain to the level-shift resistor, 10 um of 0.5 um Metal1: 1.0 fF
-CWR NREF VSS 1.0f
-* TAIL: the ten output drains joined, 30 um of 1 um Metal1: 3.4 fF
-CWT TAIL VSS 3.4f
+* Wire loads: none here. The cell is drawn (layout/tail_mirror.py), and the capacitance-only extraction
+* of the drawing stands for the wiring that estimated capacitors (CWI, CWR, CWT) stood for before.
 .ends tail_mirror
