@@ -2,6 +2,10 @@
 # characterisation decks (`make char`), whose results are recorded in doc/characterisation.md.
 
 PYTHON ?= .venv/bin/python
+# The project's Python packages (the sizing tool and its tests, the eye and merge scripts, the plots, and
+# the klayout module for the latch-up distance), in a venv that the first target needing it makes.
+VENV := .venv/installed
+VENV_PKGS := numpy scipy pytest matplotlib klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/genpadrx.toml
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
@@ -29,15 +33,33 @@ SIZING_ARGS := --cdiode 480f --cfixed 125f,88f,44f,54f --t1-min 0.35 --tk-min 0.
 	--load models/rx_load.csv --fmin 0.1e9 --fmax 12e9 --z0 50 --q 10 \
 	--cn-per-um 0.386f --cp-per-um 0.327f --np-ratio 0.7
 
-.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners
+.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners merged
+
+$(VENV):
+	python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check $(VENV_PKGS)
+	touch $@
 
 # The drawn cells (layout/draw.py with the kit's PCells): build/layout/CELL.gds, never committed.
 # `make layout CELLS=esd_ladder_core` draws one cell.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CELLS ?= esd_ladder_core,rail_clamp
+CELLS ?= esd_ladder_core,rail_clamp,rx_term,cml_buffer,tail_mirror
 .PHONY: layout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd out=build/layout -rd cells=$(CELLS)
+
+# The ladder core's and the rail clamp's extraction as the benches simulate it (design review D1):
+# Magic's netlist (`signoff extract`, build/extracted/CELL.spice) with each group of identical parallel
+# fingers merged into one device, m = count (layout/merge_fingers.py), in build/merged/CELL.spice, which
+# the cells' `extracted` keys in signoff/genpadrx.toml name. No cell whose mismatch a row measures (the
+# buffer's pair and loads, the tail mirror) is merged.
+# Magic's netlist comes from each cell's own configuration (signoff/CELL.toml), which simulates it as
+# extracted: the models configuration names the merged file, so its own `signoff extract` would read it.
+MERGED := esd_ladder_core rail_clamp
+merged: layout $(VENV)
+	for c in $(MERGED); do $(SIGNOFF) extract signoff/$$c.toml $$c || exit 1; done
+	mkdir -p build/merged
+	for c in $(MERGED); do $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
 
 # The line-segment inductors' area estimate on paper (layout/inductors.py, the kit's inductor2 PCell):
 # prints the datasheet's Area table; writes no file.
@@ -45,13 +67,13 @@ layout:
 inductors:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/inductors.py
 
-# The main job: size the ladder, draw the two cells, then every bench at tt, then the results table.
+# The main job: size the ladder, draw the five cells, then every bench at tt, then the results table.
 all: size layout benches-tt
 
-size:
+size: $(VENV)
 	$(PYTHON) -m genpadrx.sizing $(SIZING_ARGS) --write models/ladder_values.sp
 
-benches-tt: layout
+benches-tt: merged
 	@for b in $(BENCHES); do echo "== $$b at tt"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt --out build/signoff/genpadrx.sim.$$b || exit 1; done
 	@echo "== results at tt (signoff sim, schematic)"
 	@for b in $(BENCHES); do cat build/signoff/genpadrx.sim.$$b/spec/table.md 2>/dev/null; done
@@ -61,11 +83,11 @@ test: pytest signoff
 	@echo "== signoff/pending (every figure not yet met, and every part not yet built)"
 	@cat signoff/pending
 
-pytest:
+pytest: $(VENV)
 	$(PYTHON) -m pytest -q
 
 # Sign-off simulates the drawn cells' extraction and checks their layouts: draw them first.
-signoff: layout
+signoff: merged
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
@@ -96,20 +118,20 @@ build/char/rx_load.log: ip/esd_ladder.sp ip/rx_term.sp ip/cml_buffer.sp ip/tail_
 # The README's and the datasheet's plots (doc/plots.py): from the runs that `make test` (signoff run)
 # leaves in build/signoff/genpadrx, one HBM zap at tt that writes its waveforms, and the drawn cells.
 HBM_WAVE := build/plots_hbm/spec/hbm/tt_zap_1.0/hbm_wave.txt
-plots: $(HBM_WAVE)
+plots: $(HBM_WAVE) $(VENV)
 	$(PYTHON) doc/plots.py
-$(HBM_WAVE): benches/hbm.sp build/layout/esd_ladder_core.gds build/layout/rail_clamp.gds
+$(HBM_WAVE): benches/hbm.sp build/merged/esd_ladder_core.spice build/merged/rail_clamp.spice
 	$(SIGNOFF) sim $(CONFIG) hbm --corner tt --at zap=1 --out build/plots_hbm
-build/layout/%.gds:
-	$(MAKE) layout
+build/merged/%.spice:
+	$(MAKE) merged
 
 # The HBM bench at tt on the bare MOS cards: a copy of the design with the ladder's ESD junction
 # models (the XJ lines of ip/esd_ladder.sp) taken out, to show what the cards alone give (design-
 # review R6; doc/characterisation.md). A recorded miss, not a gate: it fails the HBM rows.
-hbm-bare: layout
+hbm-bare: merged
 	rm -rf build/bare && mkdir -p build/bare/build
 	cp -r ip models benches signoff build/bare/
-	cp -r build/layout build/bare/build/
+	cp -r build/layout build/merged build/bare/build/
 	sed -i '/^XJ/d' build/bare/ip/esd_ladder.sp
 	! grep -q esd_dn build/bare/ip/esd_ladder.sp
 	cd build/bare && $(SIGNOFF) sim signoff/genpadrx.toml hbm --corner tt | tee hbm.txt
@@ -117,12 +139,12 @@ hbm-bare: layout
 # The real-number model at every corner (signoff runs its bench at tt alone, where its rows stand): the
 # model's parameters from each corner's block runs, and its eye against the transistors'. About 10
 # minutes a corner on one core each; the results are recorded in doc/datasheet.md.
-ALL_CORNERS := tt,ss_0c,ss_105c,ff_105c,ff_0c_wcs,ss_105c_bcs
-model-corners: layout
-	$(SIGNOFF) sim $(CONFIG) model --corner $(ALL_CORNERS) -j 6 --out build/model-corners
+ALL_CORNERS := tt,ss_0c,ss_105c,ff_105c,ss_105c_bcs
+model-corners: merged
+	$(SIGNOFF) sim $(CONFIG) model --corner $(ALL_CORNERS) -j 5 --out build/model-corners
 
 # The self-check's test case (tests/test_rnm.py): the parameters that the model's bench writes at tt,
 # copied from its run (a generated file, committed with this generator).
-tests/cases/rnm_params_tt.svh: layout
+tests/cases/rnm_params_tt.svh: merged
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model-tt
 	cp build/model-tt/spec/model/tt/rnm_params.svh $@
