@@ -6,7 +6,8 @@ which set the cost of every bench that simulates the clamp's extraction. Fingers
 junction areas are one device m times over, so this script writes them as one line with m = count.
 A finger whose drain and source are the other way round is the same device with its drain and
 source junctions exchanged: it is turned round (nets and ad/as, pd/ps exchanged) before it is
-compared. Every other line (capacitors, resistors of the wiring, comments, .subckt/.ends) is kept
+compared (unless a junction area is zero: the kit's MOS subcircuits then compute both areas
+themselves, so drain and source are not alike). Every other line (capacitors, resistors of the wiring, comments, .subckt/.ends) is kept
 as it stands, and so is any device line that has no twin.
 
 Copies made with m share one mismatch draw, so a device whose mismatch a row measures (the buffer's
@@ -68,13 +69,23 @@ def _device(n, line):
     return tok[0], tok[1:i], tok[i], params
 
 
+def _nonzero(text):
+    """True for a junction area given and not zero: the kit's MOS subcircuits compute both areas
+    themselves when as is 0, so a device with a zero area is not turned round (its drain and source
+    are not the same to the model)."""
+    try:
+        return text is not None and float(re.sub(r"[a-zA-Z]+$", "", text)) != 0.0
+    except ValueError:
+        raise NetlistError(f"cannot read the junction area '{text}'")
+
+
 def _canonical(pins, model, params):
     """The device's key: a MOS turned so that its drain net is the smaller of the two (its ad/pd and
     as/ps exchanged with it), m left out. Returns (key, pins, params) of the turned device and m."""
     p = dict(params)
     mult = float(p.pop("m", "1"))
     order = [k for k, _ in params if k != "m"]
-    if model in MOS:
+    if model in MOS and _nonzero(p.get("as")) and _nonzero(p.get("ad")):
         d, g, s, b = pins
         if (s, p.get("as"), p.get("ps")) < (d, p.get("ad"), p.get("pd")):
             d, s = s, d

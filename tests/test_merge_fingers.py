@@ -50,6 +50,21 @@ def test_swapped_drain_and_source_merge_with_their_areas():
     assert par["pd" if pins["d"] == "VDD" else "ps"] == "20.68u"
 
 
+def test_a_device_with_a_zero_area_is_not_turned_round():
+    """The kit's MOS subcircuits compute both junction areas when as = 0, so such a device is not the
+    same with its drain and source exchanged: only as written does it merge."""
+    net = (".subckt c VDD VSS\n"
+           "X0 mv VSS mv VSS sg13_hv_pmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.4u\n"
+           "X1 mv VSS mv VSS sg13_hv_pmos ad=0 pd=0 as=0.95p ps=5.38u w=5u l=0.4u\n"
+           "X2 mv VSS mv VSS sg13_hv_pmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.4u\n"
+           ".ends c\n")
+    out, before, after = merge_fingers.merge(net)
+    assert (before, after) == (3, 2)
+    lines = [l for l in out.splitlines() if l.startswith("X")]
+    assert "X0 mv VSS mv VSS sg13_hv_pmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.4u m=2" in lines
+    assert "X1 mv VSS mv VSS sg13_hv_pmos ad=0 pd=0 as=0.95p ps=5.38u w=5u l=0.4u" in lines
+
+
 def test_different_sizes_or_nets_do_not_merge():
     net = (".subckt c VDD VSS\n"
            f"X0 VDD cg VSS VSS sg13_hv_nmos {A}\n"
