@@ -1,14 +1,19 @@
 * cml_buffer: resistor-loaded sg13_lv source-coupled pair, the receiver's first gain stage.
 * INP/INN come from the ladder's last node behind the secondary stage at VCM = 0.8 V; TAIL goes to
-* tail_mirror (about 1.0 mA). OUTP rises when INP rises. Outputs see 20 fF a side in the benches.
+* tail_mirror (about 1.5 mA). OUTP rises when INP rises. Outputs see 20 fF a side in the benches.
 *
 * Bias (char/pair_vgs.sp, ss 0 C, Vds 0.4 V, source 0.18 V above the bulk): at 15 uA/um an L 0.18 um
 * device needs Vgs 0.58 V with gm/Id 11.8; L 0.20 um sits between that and L 0.24 (0.555 V, 11.1).
-* At 0.5 mA a side over 36 um (14 uA/um) the pair's Vgs stays below 0.62 V at ss_0c, so the tail node
-* holds >= 0.15 V with the inputs at 0.8 V (design-review R1, R2).
-* Gain: gm R = (gm/Id about 9 to 12 x 0.5 mA) x 560 ohm = 2.5 to 2.8 with rds; 500 ohm gave only 1.96 at
-* ff_105c (bcs loads, low gm/Id hot), so the loads went to 560 ohm, spending bandwidth margin.
-* Bandwidth: 560 ohm x (20 fF load + about 15 fF drain, Cgd and wiring) gives a pole near 8 GHz.
+* At 0.75 mA a side over 36 um (21 uA/um) the pair's Vgs is 0.60 V at ss_0c, so the tail node holds
+* 0.20 V with the inputs at 0.8 V (>= 0.15 V, design-review R1, R2; 0.24 V at 0.5 mA a side).
+* Gain: gm R with rds, 2.6 (ss_105c_bcs, bcs loads) to 3.6 (ss_0c) at 0.75 mA a side and 560 ohm
+* (benches/buffer.sp, all five blocks extracted, before the mirror was redrawn). The tail was 1.0 mA
+* (gain 2.1 at ss_105c_bcs, eye 159.8 mV there with all five blocks extracted); design review D4 asked
+* for the eye at 180 mV or more at its worst corner, with the power budget unused (6 mW, 1.3 mW spent):
+* 1.5 mA with the same pair and loads gave 193 mV there, where a 1.5x wider pair (Cin +40 %, eye 179
+* mV) or lower loads (eye 178 mV) gave less (doc/failures.md, the eye's margin). 500 ohm loads gave
+* only 1.96 at ff_105c at 1.0 mA (bcs loads, low gm/Id hot), so the loads went to 560 ohm.
+* Bandwidth: 560 ohm x (20 fF load + about 15 fF drain, Cgd and wiring) gives a pole near 7 GHz.
 * Layout (layout/cml_buffer.py): each side as two-finger units in a row A B B A (common centroid), a
 * dummy unit at each end with gate, drain and source on VSS (shorted, so LVS drops them; they are not
 * in this netlist), a p+ tie ring on VSS around the pair and the loads.
@@ -20,8 +25,8 @@
 XM1 OUTN INP TAIL VSS sg13_lv_nmos w=36u l=0.20u ng=4
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=36u l=0.20u ng=4
 * Loads: 560 ohm rppd (260 ohm/sq x 6.2/3 sq + 2 x 11.7 ohm heads); w 3 um, 18.6 um2 for matching
-* (R11: >= 2 um wide, >= 10 um2); 0.5 mA x 560 ohm = 0.28 V single-ended swing, output CM 0.92 V at
-* tt and 0.78 V at ss_0c (wcs), which leaves the pair 0.5 V of Vds.
+* (R11: >= 2 um wide, >= 10 um2); 0.75 mA x 560 ohm = 0.42 V below VDD at balance, output CM 0.78 V at
+* tt and 0.62 V at ss_0c (wcs), which leaves the pair 0.42 V of Vds over its 0.20 V tail there.
 XRL1 VDD OUTN VSS rppd w=3u l=6.2u
 XRL2 VDD OUTP VSS rppd w=3u l=6.2u
 * Wire loads: none here. The cell is drawn (layout/cml_buffer.py), so its wiring capacitance left with
