@@ -46,4 +46,12 @@ XJNS GN VSS esd_dn w=10u
 XJPS GP VDD esd_dp w=20u
 XJS GS GATE esd_dp w=20u nser=2
 XJV GV VSS esd_dp w=20u nser=2
+* GATE's n-well (design review D5): the VDD -> GATE string's second diode has GATE as its n-well, whose
+* junction to the substrate is capacitance on the thin gate that the core's capacitance-only extraction
+* of metal leaves out. The drawn well is 6.74 x 10.36 um (69.8 um2, 34.2 um of edge; layout/draw.py
+* checks this line against it). The kit models no plain n-well-to-substrate junction; its deep n-well
+* to substrate junction (ddnwpsub, the kit's diodes.lib: 70 aF/um2 of area and 471 aF/um of edge at
+* zero bias; 20.1 fF at 0.8 V reverse, char/gate_well_cap.sp, tt) is the nearest data and stands in for
+* it, leakage included.
+XNWG GATE VSS ddnwpsub w=6.74u l=10.36u
 .ends esd_ladder

@@ -288,7 +288,21 @@ def draw_esd_ladder_core(ly):
         boxes[name] = (x6, y - sd.h, x6 + sd.w, y)
         strs[name] = sd.draw(cv, *boxes[name])
         cv.box("NWell", x6 - 620, y - sd.h - 620, x6 + sd.w + 620, y + 620)
+        if name == "PD2":
+            gate_well = (sd.w + 1240, sd.h + 1240)
         y -= sd.h + 2 * 620 + 2500
+    # PD2's n-well is GATE (design review D5): its junction to the substrate, which a capacitance-only
+    # extraction of metal leaves out, is modelled in the level above (XNWG in ip/esd_ladder.sp) with
+    # this well's size; the script stops if the two part
+    nwg = {d["name"]: d for d in devices(os.path.join(ROOT, "ip", "esd_ladder.sp"))}.get("XNWG")
+    if nwg is None:
+        raise RuntimeError("draw.py: ip/esd_ladder.sp has no XNWG line (GATE's n-well, design review D5)")
+    drawn = sorted((gate_well[0] / UM, gate_well[1] / UM))
+    if any(abs(a - b * 1e6) > 0.01 for a, b in zip(drawn, sorted((nwg["w"], nwg["l"])))):
+        raise RuntimeError(f"draw.py: GATE's n-well is drawn {drawn[0]:.2f} x {drawn[1]:.2f} um, but XNWG "
+                           f"in ip/esd_ladder.sp models {nwg['w'] * 1e6:.2f} x {nwg['l'] * 1e6:.2f} um")
+    print(f"esd_ladder_core: GATE's n-well (the VDD -> GATE string's second diode) {drawn[0]:.2f} x "
+          f"{drawn[1]:.2f} um, as XNWG in ip/esd_ladder.sp")
     # MID and MV: the upper diode's ring (cathode) by Metal2 down to the lower one's anode strip
     for up, low in (("PD1", "PD2"), ("PV1", "PV2")):
         yb = boxes[up][1]
