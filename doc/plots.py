@@ -52,7 +52,8 @@ UI = 100e-12
 SIZE = (5, 3.2)  # inches, at 100 dpi
 DPI = 100
 META = {"Software": "doc/plots.py (generated)"}
-EXTRACTED = "ladder core and clamp extracted"
+EXTRACTED = "all five blocks extracted"
+DRAWN = ("esd_ladder_core", "rail_clamp", "rx_term", "cml_buffer", "tail_mirror")
 
 
 def need(path, how):
@@ -85,10 +86,11 @@ def figures(row):
     return out
 
 
-def save(fig, name, colours=None):
+def save(fig, name, colours=None, tight=True):
     """Writes doc/NAME; with colours, as a palette PNG of that many (a stippled layout is otherwise
-    several times larger)."""
-    fig.tight_layout()
+    several times larger); tight=False keeps the figure's own placement (the layout plots)."""
+    if tight:
+        fig.tight_layout()
     if colours is None:
         fig.savefig(DOC / name, dpi=DPI, metadata=META)
     else:
@@ -229,10 +231,13 @@ def plot_hbm():
     save(fig, "hbm_zap.png")
 
 
-# Layers drawn in the layout plots: devices, resistor bodies, wells and metals; the kit's marker,
-# text and via layers are left out so the wiring reads.
-SHOWN = {(1, 0), (5, 0), (128, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0),
-         (134, 0), (36, 0)}
+# Layers drawn in the layout plots, bottom up, with their names in the legend: devices, resistor
+# bodies, wells and metals in the kit's own colours and stipples (sg13g2.lyp); the kit's marker, text
+# and via layers are left out so the wiring reads (design review D6).
+SHOWN = {(31, 0): "NWell", (1, 0): "Activ", (5, 0): "GatPoly", (128, 0): "PolyRes", (8, 0): "Metal1",
+         (10, 0): "Metal2", (30, 0): "Metal3", (50, 0): "Metal4", (67, 0): "Metal5", (36, 0): "MIM",
+         (126, 0): "TopMetal1", (134, 0): "TopMetal2"}
+LAYOUT_PX = 1600  # the rendered width of a layout plot's longer side (pixels)
 
 
 def same_geometry(gds, flat):
@@ -252,8 +257,11 @@ def same_geometry(gds, flat):
 
 
 def plot_layout(cell):
-    import klayout.db as kdb
+    """doc/layout_CELL.png: the drawn cell rendered by KLayout's LayoutView with the kit's layer
+    properties at LAYOUT_PX on its longer side, one pixel to a rendered pixel, under a legend of the
+    layers shown (their fill colours) and a scale in um."""
     import klayout.lay as klay
+    from matplotlib.patches import Patch
 
     gds = need(LAYOUTS / f"{cell}.gds", "run `make layout` first")
     pdk = os.environ.get("PDK_ROOT")
@@ -267,10 +275,14 @@ def plot_layout(cell):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    colours = {}
     props = view.begin_layers()
     while not props.at_end():
         p = props.current()
-        shown = (p.source_layer, p.source_datatype) in SHOWN
+        key = (p.source_layer, p.source_datatype)
+        shown = key in SHOWN
+        if shown:
+            colours[key] = "#%06x" % (p.eff_fill_color(True) & 0xFFFFFF)
         if p.visible != shown:
             q = p.dup()
             q.visible = shown
@@ -279,22 +291,33 @@ def plot_layout(cell):
     view.max_hier()
     top = view.cellview(0).layout().top_cell()
     box = top.dbbox()
-    px_w = 700
-    px_h = int(round(px_w * box.height() / box.width()))
-    pixels = view.get_pixels_with_options(px_w, px_h, 1, 2, 0, box)
+    scale = LAYOUT_PX / max(box.width(), box.height())
+    px_w, px_h = int(round(box.width() * scale)), int(round(box.height() * scale))
+    pixels = view.get_pixels_with_options(px_w, px_h, 1, 1, 0, box)
     image = mpimg.imread(io.BytesIO(pixels.to_png_data()), format="png")
 
     flat = need(SIGNOFF / "cells" / cell / "flat.gds", "run `make test` (or `signoff run signoff/genpadrx.toml`) first")
     same = same_geometry(gds, flat)
     run = "the GDS that the signoff run extracted" if same else "not the GDS of the last signoff run"
-    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
-    ax.imshow(image, extent=(box.left, box.right, box.bottom, box.top), interpolation="antialiased")
-    ax.set_xlabel("x (um)")
-    ax.set_ylabel("y (um)")
-    ax.set_title(f"{cell}, {box.width():.1f} x {box.height():.1f} um, make layout (layout/draw.py),\n"
-                 f"{run}", fontsize=8)
-    ax.tick_params(labelsize=7)
-    save(fig, f"layout_{cell}.png", colours=96)
+    margin = 1.3  # inches for the title, the legend and the axis labels
+    fig = plt.figure(figsize=(px_w / DPI + 1.0, px_h / DPI + margin), dpi=DPI)
+    ax = fig.add_axes((0.7 / (px_w / DPI + 1.0), 0.55 / (px_h / DPI + margin),
+                       px_w / DPI / (px_w / DPI + 1.0), px_h / DPI / (px_h / DPI + margin)))
+    ax.imshow(image, extent=(box.left, box.right, box.bottom, box.top), interpolation="nearest")
+    ax.set_xlabel("x (um)", fontsize=9)
+    ax.set_ylabel("y (um)", fontsize=9)
+    ax.tick_params(labelsize=8)
+    fig.suptitle(f"{cell}, {box.width():.1f} x {box.height():.1f} um, make layout (layout/draw.py), {run}",
+                 fontsize=10, y=1 - 0.12 / (px_h / DPI + margin))
+    layout = view.cellview(0).layout()
+    drawn = {(layout.get_info(i).layer, layout.get_info(i).datatype) for i in layout.layer_indexes()
+             if not top.bbox_per_layer(i).empty()}
+    present = [key for key in SHOWN if key in colours and key in drawn]
+    fig.legend(handles=[Patch(facecolor=colours[k], edgecolor="black", linewidth=0.4, label=SHOWN[k])
+                        for k in present],
+               loc="upper center", ncol=len(present), fontsize=8, frameon=False,
+               bbox_to_anchor=(0.5, 1 - 0.3 / (px_h / DPI + margin)))
+    save(fig, f"layout_{cell}.png", colours=96, tight=False)
     return box.width(), box.height(), same
 
 
@@ -303,9 +326,9 @@ def main():
     worst = plot_eyes()
     model_mv, tran_mv = plot_model_eye()
     plot_hbm()
-    sizes = {cell: plot_layout(cell) for cell in ("esd_ladder_core", "rail_clamp")}
-    print(f"plots.py: wrote rl_tt, rl_corners, eye_tt, eye_worst ({worst}), model_eye_tt, hbm_zap,"
-          " layout_esd_ladder_core, layout_rail_clamp (doc/*.png)")
+    sizes = {cell: plot_layout(cell) for cell in DRAWN}
+    print(f"plots.py: wrote rl_tt, rl_corners, eye_tt, eye_worst ({worst}), model_eye_tt, hbm_zap, "
+          + ", ".join(f"layout_{cell}" for cell in DRAWN) + " (doc/*.png)")
     print(f"plots.py: model bench, tt: eye {model_mv * 1000:.2f} mV (model), {tran_mv * 1000:.2f} mV (transistors)")
     for cell, (w, h, same) in sizes.items():
         print(f"plots.py: {cell} {w:.1f} x {h:.1f} um = {w * h:.0f} um2"
