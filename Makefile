@@ -33,7 +33,7 @@ SIZING_ARGS := --cdiode 480f --cfixed 125f,88f,44f,54f --t1-min 0.35 --tk-min 0.
 	--load models/rx_load.csv --fmin 0.1e9 --fmax 12e9 --z0 50 --q 10 \
 	--cn-per-um 0.386f --cp-per-um 0.327f --np-ratio 0.7
 
-.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners merged
+.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners merged cost
 
 $(VENV):
 	python3 -m venv .venv
@@ -148,3 +148,20 @@ model-corners: merged
 tests/cases/rnm_params_tt.svh: merged
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model-tt
 	cp build/model-tt/spec/model/tt/rnm_params.svh $@
+
+# Each bench's share of the sign-off's CPU time (design review D1; doc/characterisation.md records it):
+# every bench of the models configuration at each row's corners and conditions, as `signoff run` runs
+# it, one `signoff sim` a bench under GNU time (user plus sys of the bench's simulators and scripts).
+# It runs the benches again, as many CPU-minutes as the sign-off's rows take; writes build/cost.md.
+COST_BENCHES := $(BENCHES)
+cost: merged
+	@mkdir -p build
+	@printf '| bench | CPU s (user + sys) |\n|---|---|\n' > build/cost.md
+	@for b in $(COST_BENCHES); do \
+	  /usr/bin/time -f "%U %S" -o build/cost_$$b.txt $(SIGNOFF) sim $(CONFIG) $$b -j 4 --out build/cost/$$b > build/cost_$$b.log 2>&1 \
+	    || { tail -5 build/cost_$$b.log; exit 1; }; \
+	  awk -v b=$$b '{ printf "| %s | %.0f |\n", b, $$1 + $$2 }' build/cost_$$b.txt >> build/cost.md; \
+	done
+	@awk -F'|' 'NR > 2 { t += $$3 } END { printf "| all | %.0f |\n", t }' build/cost.md >> build/cost.md
+	@cat build/cost.md
+
