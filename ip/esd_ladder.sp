@@ -7,6 +7,7 @@
 .include ../models/esd_junction.sp
 .include ../models/ladder_values.sp
 .include ../models/tap_wire.sp
+.include ../models/gate_well.sp
 
 .subckt esd_ladder PAD RX GATE VDD VSS
 XCORE T1 T2 T3 T4 RX GATE GN GP GS GV VDD VSS esd_ladder_core
@@ -49,9 +50,7 @@ XJV GV VSS esd_dp w=20u nser=2
 * GATE's n-well (design review D5): the VDD -> GATE string's second diode has GATE as its n-well, whose
 * junction to the substrate is capacitance on the thin gate that the core's capacitance-only extraction
 * of metal leaves out. The drawn well is 6.74 x 10.36 um (69.8 um2, 34.2 um of edge; layout/draw.py
-* checks this line against it). The kit models no plain n-well-to-substrate junction; its deep n-well
-* to substrate junction (ddnwpsub, the kit's diodes.lib: 70 aF/um2 of area and 471 aF/um of edge at
-* zero bias; 20.1 fF at 0.8 V reverse, char/gate_well_cap.sp, tt) is the nearest data and stands in for
-* it, leakage included.
-XNWG GATE VSS ddnwpsub w=6.74u l=10.36u
+* checks this line against it), modelled from the kit's nearest junction data (models/gate_well.sp;
+* char/gate_well_cap.sp: 20.1 fF at 0.8 V reverse, 26.6 fF at zero bias, tt).
+XNWG GATE VSS gate_well w=6.74u l=10.36u
 .ends esd_ladder

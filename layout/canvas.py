@@ -150,7 +150,7 @@ def devices(path):
     """The device lines of a subcircuit file: name, nodes, model and SI parameters (w, l, ng, m)."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     models = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim",
-              "ddnwpsub"}
+              "gate_well"}
     lines, out = [], []
     with open(path) as fh:
         for raw in fh:

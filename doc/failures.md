@@ -303,3 +303,64 @@ ss_105c, ff_105c, ff_0c_wcs and ss_105c_bcs, both drawn cells extracted.
   and 2.2 degrees); the model on the same block runs then reads 208.34 mV, 0.18 %. The buffer keeps real
   poles and 0.5 dB: above its pole it falls more slowly than a pole (a zero the model leaves out), and a
   pair there fitted a resonance at 42 to 50 GHz with Q at its bound of 10.
+
+## The extraction's fingers merged (design review D1)
+
+- **The merged ladder core moved the eye by 0.54 mV** (prbs at tt: 208.51 mV on the merged netlists of the
+  core and the clamp, against 207.97 mV on Magic's). Cause: layout/merge_fingers.py turned every MOS so
+  that its drain net was the smaller name, exchanging ad/as and pd/ps; the string diodes of the secondary
+  stage come out of Magic with as = 0, which the kit's MOS subcircuits read as "compute both areas from w
+  and ng", so a turned device got other junctions than the one drawn. Fix: a device with a zero junction
+  area is never turned round (tests/test_merge_fingers.py, a case of it); prbs at tt then reads 207.97 mV,
+  0.9845 UI and 0.077162 mV of clamp gate on both netlists, in 38.5 s against 605 s (signoff sim prbs
+  --corner tt, the ladder core and the clamp extracted, the other three blocks schematics: the tree before
+  they were drawn). The ramp bench at tt, the clamp alone: 0.0718151 mA on both, 9.5 s against 26.6 s.
+  On the turned netlist a whole signoff run also lost the powered zap at ss_105c_bcs, zap 1 ('timestep
+  too small' at 1 ps, node vdd, so hbm_pwr_vox and hbm_pwr_vrev had no value there); on the mended one
+  the same run gives 2.62 V and 4.68 V (signoff sim zap_powered). Whether the turned diodes caused it was
+  not isolated further; the whole sign-off run after the mend ran it at every corner.
+
+## The eye's margin (design review D4)
+
+The stretch row eye_height_margin asks 180 mV at every corner, 20 % over the specification's 150 mV. With
+all five blocks extracted and the buffer's tail at 1.0 mA the eye read 159.83 mV at ss_105c_bcs and
+201.24 mV at tt (signoff sim prbs; the buffer's gain 6.43 dB there, bandwidth 7.37 GHz): the drawn
+termination and buffer put 3.7 and 3.6 fF more on RX and each output than the wire loads had estimated.
+The power budget is 6 mW, of which 1.31 mW was spent. One recorded attempt, with four variants tried side
+by side (signoff sim prbs at tt, ss_0c and ss_105c_bcs; buffer at four corners; sparam at three; all five
+blocks extracted, before GATE's n-well was modelled and before the mirror was redrawn as an array):
+
+- **Attempt 1, kept: the tail at 1.5 mA (mirror 1:15), the pair and the loads unchanged.** Eye 192.97 mV at
+  ss_105c_bcs, 245.02 mV at tt, 264.84 mV at ss_0c; buffer gain 8.16 dB at ss_105c_bcs (was 6.43); the
+  pair's input capacitance unchanged (75.5 fF a side at ss_105c_bcs); return loss to 8 GHz 13.51 dB at
+  ss_105c (unchanged), to 12 GHz 11.62 dB at ff_105c. The other variants, each at 1.5 mA or more, gave
+  less: the pair 1.5 times wider with 480 ohm loads, 179.05 mV (its gate 103.5 fF, so the line's end
+  sees 40 % more); 480 ohm loads alone, 177.74 mV; 2.0 mA with a 72 um pair and 420 ohm loads, 181.12 mV,
+  the eye width at ss_0c 0.90 UI and the return loss to 12 GHz 10.78 dB at ff_105c. Cost: 0.6 mW more;
+  the tail node 0.04 V lower (0.20 V at ss_0c, where the mirror still gives 1.42 mA, 5 % short of 15 IREF);
+  the pair's output common mode 0.14 V lower (0.62 V at ss_0c). The bias rows pair_bias and tail_current
+  were re-centred on the new point with their tolerances kept.
+- **The model's fault was then no longer caught at tt.** With the 1.5 mA tail the loads-halved buffer
+  reads a model eye of 163.76 mV at tt (signoff run, faults), above the 150 mV of model_eye_height, which
+  ran at tt alone. Cause: the fault's eye has the new tail's margin too. Fix: model_eye_height at every
+  corner, like the transistors' eye_height (a stricter row, not a looser one); the fault then reads
+  123.07 mV at ss_105c_bcs and 127.42 mV at ff_105c (the model bench at those corners on the fault's copy),
+  and is caught there. No design was changed for it.
+
+## GATE's n-well (design review D5)
+
+- **The kit's junction in place of a model stopped the negative zaps.** GATE's n-well was first carried
+  as the kit's own ddnwpsub subcircuit (its isolation box's outer junction, the nearest data the kit
+  has). hbm zap 2 at tt then stopped at its first steps ('timestep too small' at node vdd). Cause, as
+  read from the kit's diodes.lib: its charge diodes have a saturation current of 1e-25 A per um2 at
+  n = 1 with no series resistance (90 A at 1.5 V forward, a dc sweep of them alone), beside current
+  diodes whose 5e5 and 1e4 ohm series resistances are scaled by the area. Fix: models/gate_well.sp
+  keeps the kit's split and numbers, with the series resistances as resistors outside the diodes and
+  the charge diodes made to carry no current (n = 20).
+- **An intermediate cut without the resistances and the knee was optimistic.** With the current diodes
+  taken without the kit's series resistances and high-injection knee, the well conducted beside the
+  secondary stage's N diode in a negative zap and zap 2's gate stress fell from 0.97 to 0.74 V (hbm at
+  tt). Cause: the kit's own forward law (knee 1.023e-9 A per um2, 292 ohm in series for the drawn
+  edge) lets the well carry milliamperes, not a share of the zap. Fix: the model as above; hbm at tt
+  then reads zap 2's gate stress 0.965 V and zap 1's 1.587 V, and zap_powered at tt 2.65 V thin-oxide
+  and 4.63 V reverse stress, all five blocks extracted.
