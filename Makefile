@@ -136,7 +136,7 @@ hbm-bare: merged
 	! grep -q esd_dn build/bare/ip/esd_ladder.sp
 	cd build/bare && $(SIGNOFF) sim signoff/genpadrx.toml hbm --corner tt | tee hbm.txt
 
-# The real-number model at every corner (signoff runs its bench at tt alone, where its rows stand): the
+# The real-number model at every corner (signoff runs its bench at every corner too, for model_eye_height): the
 # model's parameters from each corner's block runs, and its eye against the transistors'. About 10
 # minutes a corner on one core each; the results are recorded in doc/datasheet.md.
 ALL_CORNERS := tt,ss_0c,ss_105c,ff_105c,ss_105c_bcs

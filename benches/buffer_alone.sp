@@ -1,16 +1,16 @@
 * buffer_alone: cml_buffer alone (no mirror), its own row: the low-frequency differential gain and the
-* -3 dB bandwidth. An ideal 1 mA sink from TAIL to VSS stands for tail_mirror; inputs at VCM = 0.8 V
+* -3 dB bandwidth. An ideal 1.5 mA sink from TAIL to VSS stands for tail_mirror (its 15 x 100 uA); inputs at VCM = 0.8 V
 * with 1 V differential AC (0.5 V a side in antiphase); 20 fF on each output; VDD from {vdd}.
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VINP inp 0 dc 0.8 ac 0.5
 VINN inn 0 dc 0.8 ac -0.5
 XB inp inn outp outn tail vdd vss cml_buffer
-ITAIL tail vss dc 1m
+ITAIL tail vss dc 1.5m
 CLP outp vss 20f
 CLN outn vss 20f
 
-.nodeset v(tail)=0.3 v(outp)=0.92 v(outn)=0.92
+.nodeset v(tail)=0.26 v(outp)=0.78 v(outn)=0.78
 
 .control
 save v(outp) v(outn) v(tail)

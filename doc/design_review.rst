@@ -3,18 +3,20 @@ Review table
 
 Every finding of the design review (*genpadrx: design review of the plan*), each with its failing case
 in one line, its severity, the fix (or why there is none) and the test or run that covers it: R1 to R12
-from its review of the plan, and C1 to C8 from its section "Review of the first cut (as built), before
-the core is drawn". S1 to S3 are three cases of a second reading of the plan and the specification,
+from its review of the plan, C1 to C8 from its section "Review of the first cut (as built), before
+the core is drawn", and D1 to D7 from its section "Review of the drawn and modelled IP (the
+specification built)". S1 to S3 are three cases of a second reading of the plan and the specification,
 with nothing simulated, that held for the plan as written; this table is their only record.
 
-Severity: the first cut's review grades each case. The plan's review grades none, but each of its
+Severity: the first cut's and the drawn IP's reviews grade each case. The plan's review grades none, but each of its
 three readings stopped at five serious faults, so R1 to R12 read "serious" with the reading that found
 them (O: ordinary operation; L: limits, errors and mode changes; B: the budgets). S1 to S3 were not
 graded. A "departure" is where the design as built departs from the plan's fix.
 
 "signoff run" is ``signoff run signoff/genpadrx.toml``: every corner (tt, ss_0c, ss_105c, ff_105c and
-the project's ff_0c_wcs and ss_105c_bcs) on the capacitance-only extraction of both drawn cells, unless
-a row says otherwise. Bench and row names are those of the sign-off configuration and its limits; a
+the project's ss_105c_bcs) on the capacitance-only extraction of all five drawn blocks, unless a row says
+otherwise; its figures are those of the last such run, with the buffer's tail at 1.5 mA and GATE's
+n-well modelled (README, Results). Figures of earlier runs are named as such. Bench and row names are those of the sign-off configuration and its limits; a
 bench that "prints" a figure without a named row has no row that judges it. The tests under tests/ run
 in CI (``make test`` runs pytest first); the one-device decks under char/ run by ``make char``,
 outside CI.
@@ -32,8 +34,8 @@ outside CI.
      - The buffer's gate far above its budget: gain 2.5 from 200 ohm needs W 60 to 80 um (150 to 210 fF
        of gate, not 35) and leaves the tail node at 0.02 to 0.10 V at ss_0c.
      - serious (O, B)
-     - Pair at L 0.20 um, W 36 um, 1 mA tail, 560 ohm loads (ip/cml_buffer.sp): Vgs(in) 0.563 V at ss_0c
-       against the 0.62 V budget (char/pair_vgs.sp; *Characterisation*, section "Buffer pair"); the
+     - Pair at L 0.20 um, W 36 um, 1 mA tail (1.5 mA since D4), 560 ohm loads (ip/cml_buffer.sp): Vgs(in)
+       0.563 V at ss_0c at 1 mA against the 0.62 V budget (char/pair_vgs.sp; *Characterisation*, section "Buffer pair"); the
        gate's real load goes to the sizing tool through models/rx_load.csv.
      - Bench buffer at every corner prints gain_db, f3db_ghz, cin_ff and vtail_v; rows buffer_gain
        (>= 6.02 dB) and buffer_bandwidth (>= 5 GHz). Bench prbs prints vtail_v.
@@ -123,8 +125,9 @@ outside CI.
        3.9 mV um, 2 nm of L mismatch).
      - serious (B)
      - Pair W L 7.2 um2, gm/Id near 12; loads 3 x 6.2 um.
-     - Row offset (sigma of 30 fixed-seed samples, <= 5 mV): 2.25 mV at tt (signoff run; the buffer
-       alone, on its schematic, as the README's Results state).
+     - Row offset (sigma of 30 fixed-seed samples, <= 5 mV): 2.01 mV at tt (signoff run; the buffer and
+       mirror alone, the drawn pair and loads extracted and never merged, so each finger draws its own
+       mismatch).
    * - R12
      - The segment inductance came from the wrong section count and ignored the heavy end nodes: 187 pH
        falls to 12.5 dB with the real end loads.
@@ -146,8 +149,10 @@ outside CI.
        resistors, where its hold is strongest, a point that no corner of the specification reaches.
      - not graded
      - The project's corner ff_0c_wcs (ff, 1.32 V, 0 C, wcs passives), and ss_105c_bcs (ss, 1.08 V,
-       105 C, bcs passives), where the hold is weakest and the time constant shortest, for HBM.
-     - Every row at both corners (signoff run), row clamp_release among them.
+       105 C, bcs passives), where the hold is weakest and the time constant shortest, for HBM. D2 dropped
+       ff_0c_wcs: it was worst for no binding row, and its release limit (1.74 V) lay above ff_105c's.
+     - Every row at ss_105c_bcs (signoff run), row clamp_release among them (worst 0.220 uA at ff_105c);
+       ff_0c_wcs ran every row until D2.
    * - S3
      - The planned sizing tool took every node capacitance as given and set only the inductors, leaving
        the heavy pad node unmatched (11.3 dB for the case's example).
@@ -194,19 +199,20 @@ outside CI.
        fingers and the hold loop", has the attempts.
      - benches/clamp_loop.sp (the clamp alone regulating a rail fed 0.4, 0.8, then 0.2 A with 1 ns edges,
        10 pF or 1 nF on the rail) prints each step's overshoot and the excursions beyond +-10 mV of the
-       settled value; row clamp_loop_rings (<= 2) at every corner. Worst: 2 (1 nF at tt, ss_0c,
-       ff_0c_wcs, ss_105c_bcs: the dip and the hold's slow tail, no overshoot); 1 at every corner with
+       settled value; row clamp_loop_rings (<= 2) at every corner. Worst: 2 (1 nF at tt, ss_0c and
+       ss_105c_bcs: the dip and the hold's slow tail, no overshoot); 1 at every corner with
        10 pF.
    * - C4
      - No schematic carried estimated wire loads, while the sizing tool budgeted 10 fF at each ladder
        node and beside the pad, and the eye had 12 % margin at ss_105c_bcs.
      - high
-     - Every net of rx_term, cml_buffer and tail_mirror carries an estimated wiring capacitor with its
-       length and the kit's per-um figures; the links between the core's taps and the line segments are
+     - Every net of rx_term, cml_buffer and tail_mirror carried an estimated wiring capacitor with its
+       length and the kit's per-um figures until the three were drawn (see D1 to D6), when their
+       extraction took its place; the links between the core's taps and the line segments are
        models/tap_wire.sp; the drawn cells take their extraction; the sizing tool's --cfixed holds the
        extracted tap capacitance (Makefile; *Characterisation*, section "The drawn core's wiring on the
        ladder nodes").
-     - Every bench of signoff run (the estimates are in the netlists); the core as now drawn extracts
+     - Every bench of signoff run (all five blocks extracted); the core as now drawn extracts
        within 1 fF of the tool's input at node 1, 20 fF under at node 2 and 14 fF over at node 4 (the
        tool's optimum is flat and the re-sizing stopped there; *Characterisation*, the same section).
    * - C5
@@ -249,3 +255,69 @@ outside CI.
        width; an inverted or flat output, a missing, short or garbled file fail with a message),
        tests/test_prbs7.py (the 127-bit maximal-length sequence; the PWL pair's levels, antiphase and
        25 ps edges; benches/prbs7.inc as generated) and this table.
+   * - D1
+     - The sign-off cannot finish on a two-core machine: the clean-clone .ci/run took 400 CPU-minutes;
+       the extracted clamp's 1115 MOS fingers set every bench's cost (prbs at tt 914 s).
+     - high
+     - layout/merge_fingers.py merges each group of identical parallel fingers of the ladder core's and
+       the clamp's extraction into one device (m = count, junction areas summed, every capacitor kept);
+       `make merged` runs it after `signoff extract`, and the cells' extracted keys name its output. The
+       buffer's pair and loads and the mirror are never merged (their mismatch is drawn per finger).
+       *Design failures*, section "The extraction's fingers merged", has the one fault met.
+     - tests/test_merge_fingers.py (identical parallel devices merge; drain and source swapped merge
+       with their areas; other sizes or nets do not; every capacitor kept; a zero junction area is not
+       turned round; a garbled netlist fails). prbs at tt on the merged core and clamp: 207.97 mV and
+       0.9845 UI in 38.5 s, against the same on Magic's netlists in 605 s; ramp at tt 0.0718151 mA on
+       both (the tree before the three blocks were drawn). The whole .ci/run on a clean clone:
+       CI_CPU_FIGURE; each bench's share in *Characterisation*, section "Sign-off time".
+   * - D2
+     - Six corners, where the specification allows five.
+     - medium
+     - ff_0c_wcs dropped (worst for no binding row), the reason written beside the corners in
+       signoff/genpadrx.toml.
+     - signoff run: five corners, every row at each.
+   * - D3
+     - `make` on a fresh clone stopped at a missing .venv/bin/python; only .ci/run made the venv.
+     - medium
+     - Every Makefile target that runs the project's Python depends on .venv/installed, which makes the
+       venv and installs the packages; `make` and `make test` need nothing else than the tools on the
+       machine.
+     - D3_FIGURE
+   * - D4
+     - The tightest margins sat where the power budget was unused: the eye 164.2 mV at ss_105c_bcs, at
+       1.31 mW of 6 mW.
+     - medium
+     - The buffer's tail at 1.5 mA (mirror 1:15), the pair and loads unchanged, the bias rows re-centred;
+       the stretch row eye_height_margin (>= 180 mV at every corner). One recorded attempt (*Design
+       failures*, section "The eye's margin"), three other variants beside it.
+     - eye_height_margin: 189.39 mV at ss_105c_bcs (signoff run), power 1.88 mW. What it and the drawn
+       blocks cost other rows is in the README, Results: the eye width 0.965 UI (was 0.977), the 12 GHz
+       return loss 11.24 dB (was 11.78), the HBM gate stress 1.66 V (was 1.48), the buffer's bandwidth
+       6.37 GHz (was 6.81), each still within its row.
+   * - D5
+     - GATE's n-well (the VDD-to-GATE string's second diode) is capacitance on the thin gate that the
+       extraction of metal leaves out.
+     - low
+     - models/gate_well.sp: the drawn well's junction to the substrate from the kit's nearest junction
+       data (its isolation box's outer junction), with the kit's series resistances and knee, in
+       ip/esd_ladder.sp (XNWG); layout/draw.py checks its sides against the drawn well. *Design
+       failures*, section "GATE's n-well", has two cuts that failed.
+     - char/gate_well_cap.sp: 20.1 fF at 0.8 V, 26.6 fF at 0 V (tt). With it, against without (prbs and
+       sparam, every corner): eye 189.39 against 192.3 mV at ss_105c_bcs, 239.87 against 244.32 mV at tt;
+       return loss to 12 GHz 11.24 against 11.57 dB (ff_105c); to 8 GHz 13.47 dB (ss_105c) both. hbm zap 1
+       at tt and ss_0c: gate stress 1.587 and 1.661 V with it, 1.586 and 1.661 V without.
+       *Characterisation*, section "GATE's n-well".
+   * - D6
+     - The layout plots could not be read (500 x 320 pixels of outlines).
+     - low
+     - doc/plots.py renders each drawn cell with KLayout's LayoutView and the kit's layer properties at
+       1600 pixels, with a legend, after checking that the GDS is the one that the signoff run extracted.
+     - doc/layout_esd_ladder_core.png, layout_rail_clamp.png, layout_rx_term.png, layout_cml_buffer.png
+       and layout_tail_mirror.png (`make plots`, this tree).
+   * - D7
+     - Stresses that no bench applies: zaps into PAD_N and pad to pad, CDM, noise, power-off with the
+       link partner on, a Touchstone view.
+     - note
+     - Not built here: the next issue (every zap of the standard, CDM, the protection's rating, noise,
+       power-off, and a Touchstone view).
+     - None yet; the datasheet's "Not simulated" lists them.

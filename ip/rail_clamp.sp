@@ -31,13 +31,13 @@
 *   current and no detector current flows at DC. (The first cut gated the hold by CG: as the clamp
 *   regulates, CG falls to near the clamp's Vth, the hold dies with it and the rail ran away late to
 *   5.3 V tt, 5.5 V ss_105c; gating by EN removes that.)
-*   Regulated rail in the HBM tail (hbm, zap 1, signoff run, both drawn cells extracted): 2.01 V
-*   ff_0c_wcs, 2.03 V ff_105c, 2.19 V tt, 2.25 V ss_105c, 2.32 V ss_0c, 2.34 V ss_105c_bcs (the first
+*   Regulated rail in the HBM tail (hbm, zap 1, signoff run, all five blocks extracted): 2.02 V
+*   ff_105c, 2.19 V tt, 2.19 V ss_105c, 2.32 V ss_0c, 2.34 V ss_105c_bcs (the first
 *   cut, with XMD 4 um and the 400 um PMOS, on the schematic: 1.75 to 2.15 V).
 *   Release margin (release_search, a bisection of 10 ns power-ups, clamp alone, same run): with XMD
 *   4 um the first cut let go up to 1.45 V at ff_105c (design-review C2); with XMD 2 um it lets go up
-*   to 1.64 V at ff_105c, 1.74 V ff_0c_wcs, 1.86 V ss_105c, 1.89 V tt, 1.95 V ss_105c_bcs, 2.03 V
-*   ss_0c (XMD 1 um: 1.85 V at ff_105c, but the regulated rail at ss_105c_bcs rose to 2.68 V, hbm zap
+*   to 1.64 V at ff_105c, 1.86 V ss_105c, 1.89 V tt, 1.95 V ss_105c_bcs, 2.03 V ss_0c (1.74 V at the
+*   cross corner ff_0c_wcs, run until design review D2 dropped it) (XMD 1 um: 1.85 V at ff_105c, but the regulated rail at ss_105c_bcs rose to 2.68 V, hbm zap
 *   1, schematic).
 * Powered zap (design-review C1): with VDD on, RC sits at VDD, the inverter's 1500 um NMOS holds CG
 *   down against the kick, and the first cut let the rail reach 3.60 V, the pad 5.10 V (zap_powered,
@@ -73,7 +73,7 @@ XRS NS VSS VSS rppd w=30u l=4.6u
 * leaves the rail 0.07 V higher at ss_105c)
 XCC VDD CG cap_cmim w=70.7u l=70.7u m=2
 * Bleed: rppd 1 um x 20 um, about 5.3 kohm CG to VSS: in a 1 us ramp the kick's 20 uA then lifts CG
-* only 0.1 V (ramp peak 0.08 mA at ff_0c_wcs; 3.2 mA without it); 0.4 mA against the PMOS in a zap
+* only 0.1 V (ramp peak 0.08 mA at ff_0c_wcs, a corner run until design review D2; 3.2 mA without it); 0.4 mA against the PMOS in a zap
 XRB CG VSS VSS rppd w=1u l=20u
 * Hold, enable side: 2 um x 1 um, gated by EN; sized with XMD (with XMD 4 um, 3 um and 6 um here
 * latched at 1.40 V, ff_105c, first cut)

@@ -10,7 +10,8 @@
 * - a level-shifted diode: the reference device's gate is on IREF and its drain 100 uA x 5 kohm = 0.5 V
 *   lower (0.36 to 0.37 V at tt and ss_0c), so both devices run at a similar Vds and see the same DIBL;
 *   a plain diode holds the reference at Vds 0.8 to 1.0 V and leaves the output about 7 % short at
-*   ss_0c. Result (benches/buffer.sp): I_tail 971 to 1013 uA over the four corners, within -3/+1.3 %.
+*   ss_0c. Result (benches/buffer.sp, signoff run, all five blocks extracted, 1:15): I_tail 1423 uA
+*   (ss_0c) to 1509 uA (ff_105c) over the five corners, 1470 uA at tt, within -5.1/+0.6 % of 15 IREF.
 *   A shorter or wider device lowers Vgs, and the fixed 0.5 V shift then leaves the reference too
 *   little Vds: at L 1 um and 128 um a unit it drops to 0.10 to 0.18 V at ff 105 C and I_tail rises
 *   7 to 30 %. So L 2 um and 64 um a unit are kept.

@@ -36,9 +36,9 @@ and the card's RF body network (rjundo = 5000 ohm x L / W, rbulko and rwello = 0
 model used at rfmode = 0) puts roughly 4 kohm um in series with the junction, against 330 and 480
 ohm um for the kit's ESD diodes. Writing the instance otherwise (one finger, m copies, rfmode) moves
 the drop by less than 20 %. The bare MOS cards thus fail the HBM rows by a wide margin: `make
-hbm-bare` (the hbm bench at tt on a copy of the design without the junction models below) reads
-vgs_peak_v 4.84 to 5.24 V, vox_peak_v 5.24 to 6.75 V and vrev_peak_v 8.5 to 11.5 V over the four zaps
-(a scratch run on the first-cut ladder read vgs_peak_v 6.4 to 6.8 V).
+hbm-bare` (the hbm bench at tt on a copy of the design without the junction models below, all five
+blocks extracted) reads vgs_peak_v 2.72 to 3.37 V, vox_peak_v 2.84 to 4.93 V and vrev_peak_v 6.05 to
+9.51 V over the four zaps (a scratch run on the first-cut ladder read vgs_peak_v 6.4 to 6.8 V).
 
 The HBM bench therefore judges the ladder on a high-current model outside the drawn core, as the
 architecture's Budgets ask for the on-resistance: models/esd_junction.sp gives each section junction
@@ -121,3 +121,35 @@ the 12.23 dB it printed over the whole band; the simulated figures are those of 
 (doc/failures.md).
 
 The return loss with both drawn cells extracted is in the README (signoff run).
+
+## GATE's n-well (design review D5): char/gate_well_cap.sp (tt, 27 C, 8 GHz)
+
+The VDD-to-GATE string's second diode has GATE as its n-well. The drawn well is 6.74 x 10.36 um
+(69.8 um2, 34.2 um of edge; `make layout` prints it and checks it against XNWG in ip/esd_ladder.sp). Its
+junction to the substrate is models/gate_well.sp, from the kit's nearest data (ddnwpsub in its
+diodes.lib, the isolation box's outer junction, at xd = 0): two current diodes behind the kit's series
+resistances (7.16 kohm for the area, 292 ohm for the edge) with its high-injection knee, and three charge
+diodes that carry no current. A dc sweep of the model alone (this session) reads 0.28 mA at 1 V forward
+and 3.4 mA at 2 V.
+
+| bias on the well | capacitance |
+|---|---|
+| 0.8 V reverse (GATE at the common mode) | 20.06 fF |
+| 0 V | 26.63 fF |
+
+What it does (prbs and sparam at every corner, all five blocks extracted, the tail at 1.5 mA): with the
+well, the signoff run; without it, `signoff sim` of the same benches on the same netlists with XNWG taken
+out, run in this work before the final model (an earlier cut with the same charge diodes read the same
+figures as the signoff run with the well, to the digits shown). The HBM line: `signoff sim hbm --at
+zap=1` at tt and ss_0c, on a copy without XNWG, against the signoff run.
+
+| figure | with the well | without | where |
+|---|---|---|---|
+| eye height | 189.39 mV | 192.30 mV | ss_105c_bcs (the worst) |
+| eye height | 239.87 mV | 244.32 mV | tt |
+| return loss to 8 GHz | 13.47 dB | 13.47 dB | ss_105c (the worst) |
+| return loss to 12 GHz | 11.24 dB | 11.57 dB | ff_105c (the worst) |
+| HBM gate stress, zap 1 | 1.587 / 1.661 V | 1.586 / 1.661 V | tt / ss_0c (hbm --at zap=1) |
+
+The well's 20 fF sits behind Rs on the gate, so it costs the eye about 3 mV and the 12 GHz return loss
+0.33 dB, and leaves the 8 GHz worst alone; in a zap it carries milliamperes at most and moves no figure.

@@ -1,8 +1,10 @@
 # genpadrx datasheet: 10 Gb/s differential receive pad front end, IHP SG13G2
 
 Every figure below names the run that made it. The results come from the last
-`signoff run signoff/genpadrx.toml` on the design as now built, the ladder sized over 0.1 to 12 GHz (its
-report build/signoff/genpadrx/report.json and its spec/values.csv), unless a row says otherwise.
+`signoff run signoff/genpadrx.toml` on the design as now built: all five blocks drawn and simulated as
+their capacitance-only extraction, five corners, the ladder sized over 0.1 to 12 GHz and the buffer's
+tail at 1.5 mA (its report build/signoff/genpadrx/report.json and its spec/values.csv, with each bench's
+run.log under spec/BENCH/CORNER/), unless a row says otherwise.
 
 ## What it is
 
@@ -20,7 +22,7 @@ PAD_P ---+--Ron--+         +         +         +      |
                                                         Ds + two strings (secondary, in the core)
 one leg shown; PAD_N has the same ladder (the same core, mirrored).
 rail_clamp (one for both legs): RC-triggered 10 mm sg13_hv NMOS from VDD to VSS.
-tail_mirror: IREF 100 uA -> 1:10 -> the buffer's tail.
+tail_mirror: IREF 100 uA -> 1:15 -> the buffer's tail (1.5 mA).
 ```
 
 - **ESD ladder, per leg:** four dual-diode nodes (drain junctions of gate-grounded sg13_hv NMOS and
@@ -31,17 +33,23 @@ tail_mirror: IREF 100 uA -> 1:10 -> the buffer's tail.
   modelled as L with Q = 10 at 8 GHz (models/line_segment.sp).
 - **Secondary stage at each thin gate:** Rs, about 76 ohm of rppd, from RX to GATE; a small hv dual
   diode on GATE; and two strings of two P+/n-well diodes each, one from VDD to GATE and one from GATE
-  to VSS.
+  to VSS. The VDD-to-GATE string's second diode has GATE as its n-well, so that well's junction to the
+  substrate hangs on the thin gate; the capacitance-only extraction of metal leaves it out, and the
+  level above the core carries it as a model of the kit's nearest junction data (models/gate_well.sp,
+  XNWG in ip/esd_ladder.sp; design review D5): 20.1 fF at 0.8 V reverse, 26.6 fF at 0 V
+  (char/gate_well_cap.sp, tt).
 - **Rail clamp:** an RC trigger (41 kohm rppd, 5.4 pF MIM, tau about 0.35 us at tt), an hv inverter,
   a gate kick capacitor and an edge trigger. A rail-level hold keeps a 10 mm sg13_hv NMOS on through
   the HBM discharge and lets go after a power-up. One drawn cell, rail_clamp.
 - **Termination:** 2 x 50 ohm of rppd at the line end, with the centre tap on VCM. A 3-bit binary
-  trim on each side uses sg13_lv PMOS switches (ip/rx_term.sp).
+  trim on each side uses sg13_lv PMOS switches (ip/rx_term.sp). One drawn cell, rx_term.
 - **Buffer:** an sg13_lv source-coupled pair (36 um / 0.20 um) with 560 ohm rppd loads and a
-  1:10 sg13_hv tail mirror (ip/cml_buffer.sp, ip/tail_mirror.sp).
+  1:15 sg13_hv tail mirror, 1.5 mA from IREF's 100 uA (ip/cml_buffer.sp, ip/tail_mirror.sp). Two drawn
+  cells, cml_buffer and tail_mirror.
 
-The IP is delivered as hand-written SPICE at transistor level (ip/). layout/draw.py draws the two
-cells (`make layout`). The other blocks are schematics with estimated wire loads. A real-number
+The IP is delivered as hand-written SPICE at transistor level (ip/). layout/draw.py draws all five cells
+(`make layout`; rx_term, cml_buffer and tail_mirror through layout/rx_term.py, layout/cml_buffer.py and
+layout/tail_mirror.py, which it calls). Only the ladder's inductors are not drawn (see Area). A real-number
 SystemVerilog model (model/) stands for the IP in system simulation (see "The real-number model").
 
 ## Pins
@@ -53,7 +61,7 @@ The genpadrx ports are listed in the architecture, Ports.
 | PAD_P, PAD_N | analog input | Differential line input from the two pads. Each pad has its own ESD ladder. The DC common mode is 0.8 V, from the link partner; every powered bench drives the pads from 50 ohm sources at 0.8 V DC. |
 | OUT_P, OUT_N | analog output | CML outputs with 560 ohm rppd loads to VDD. OUT_P rises when PAD_P rises. The benches load each output with 20 fF. |
 | VCM | bias input | 0.8 V. It is the termination's centre tap, the source and n-well of the trim switches, and the trim drivers' supply. |
-| IREF | bias input | 100 uA into the pin from a source at VDD. This is the tail mirror's reference (tail current = 10 IREF). |
+| IREF | bias input | 100 uA into the pin from a source at VDD. This is the tail mirror's reference (tail current = 15 IREF). |
 | TRIM2, TRIM1, TRIM0 | static digital input | Termination trim code: CMOS levels from the VDD domain, active high, code 100 nominal. Each pin drives the gates of one sg13_hv inverter. |
 | VDD | supply | 1.2 V (1.08 to 1.32 V). The ladders' PMOS diodes (their n-wells), the clamp and the buffer's loads sit on it. |
 | VSS | ground | Ground for the ladders' NMOS diodes, the clamp, the buffer and the mirror. |
@@ -61,9 +69,10 @@ The genpadrx ports are listed in the architecture, Ports.
 ## Biasing and trimming
 
 - **IREF:** 100 uA, sunk by the IP from a source at VDD. The prbs bench reads the buffer's tail
-  current at 971 uA (ss_0c) to 1013 uA (ff_105c), 990 uA at tt (row tail_current, limit
-  +-10 % of 10 IREF). Its tail node sits at 0.238 V (ss_0c) to 0.383 V (ff_105c). The sparam
-  bench reads each input transistor at 485 to 507 uA.
+  current at 1423.9 uA (ss_0c) to 1509.1 uA (ff_105c), 1470.1 uA at tt (row tail_current, limit
+  +-10 % of 15 IREF). Its tail node sits at 0.202 V (ss_0c) to 0.338 V (ff_105c), 0.261 V at tt. The
+  sparam bench reads each input transistor at 711.5 uA (ss_0c) to 754.5 uA (ff_105c), 734.8 uA at tt
+  (row pair_bias).
 - **VCM:** 0.8 V. This is the common mode that the link partner drives. If the two differ, a DC
   current flows through the termination: (V_cm,line - VCM) / 25 ohm for both legs together. In the
   HBM benches (unpowered) VCM sits on 2 pF of decoupling.
@@ -76,17 +85,19 @@ The genpadrx ports are listed in the architecture, Ports.
 | R a side (ohm), design, tt | 58.8 | 56.3 | 54.1 | 51.9 | **50.0** | 48.2 | 46.5 | 44.9 |
 | change against code 100 | +17.6 % | +12.7 % | +8.1 % | +3.9 % | 0 | -3.6 % | -7.0 % | -10.1 % |
 
-  The sparam bench simulates one side of the termination alone (rx_term schematic) and prints Re Z
-  at 8 GHz for three codes. These figures come from the signoff run, trim pins driven as the code says:
+  The drawn cell, extracted, reads 50.01 ohm a side at DC and code 100 at tt, 54.81 ohm at ss_0c and
+  45.44 ohm at ff_105c (row rterm_dc of `signoff run signoff/rx_term.toml`). The sparam bench
+  simulates a second, extracted rx_term on its own (one side driven, the other held at 0.8 V) and prints
+  Re Z at 8 GHz for three codes. These figures come from the signoff run, trim pins driven as the code
+  says:
 
 | corner | code 000 | code 100 | code 111 |
 |---|---|---|---|
-| tt | 55.9 ohm | 49.0 ohm | 44.8 ohm |
-| ss_0c (wcs passives) | 60.2 | 53.5 | 49.4 |
-| ss_105c (wcs) | 60.4 | 53.7 | 49.6 |
-| ff_105c (bcs) | 51.5 | 44.7 | 40.6 |
-| ff_0c_wcs | 60.3 | 52.5 | 47.8 |
-| ss_105c_bcs | 51.4 | 45.6 | 42.0 |
+| tt | 54.6 ohm | 48.6 ohm | 44.8 ohm |
+| ss_0c (wcs passives) | 58.7 | 53.0 | 49.3 |
+| ss_105c (wcs) | 58.8 | 53.2 | 49.5 |
+| ff_105c (bcs) | 50.5 | 44.4 | 40.6 |
+| ss_105c_bcs | 50.3 | 45.2 | 42.0 |
 
   The rppd sheet varies by +-10 % (bcs 234, wcs 286 ohm/sq). Codes 000 to 111 span about -10 % to
   +18 % around code 100, so that spread can be trimmed out. On a wcs die, a higher code brings the
@@ -97,17 +108,19 @@ The genpadrx ports are listed in the architecture, Ports.
 
 Tags:
 
-- **extracted:** the bench simulates the capacitance-only extraction of both drawn cells (esd_ladder_core
-  and rail_clamp). Where rx_term, cml_buffer and tail_mirror are in the bench, they are schematics with
-  estimated wire loads. This is how the specification binds the rows (the specification, The IP).
-  signoff's own table says "on the schematic" for rows that involve those three schematic blocks.
-- **schematic:** the bench holds only schematic blocks (the buffer and its mirror).
+- **extracted:** the bench simulates the capacitance-only extraction of every drawn cell that it holds:
+  esd_ladder_core and rail_clamp with each group of identical parallel fingers merged into one device
+  (m = count; layout/merge_fingers.py, `make merged`), rx_term, cml_buffer and tail_mirror as Magic
+  extracts them (never merged: the offset row draws the pair's and the loads' mismatch). All five blocks
+  are drawn, so every transistor bench carries this tag. This is how the specification binds the rows
+  (the specification, The IP).
 - **model:** the real-number model (model/genpadrx_rnm.sv), its parameters from the model bench's block
   runs on the extracted netlists (see "The real-number model").
 
 Corners: tt (1.2 V, 27 C); ss_0c (1.08 V, 0 C, wcs passives); ss_105c (1.08 V, 105 C, wcs); ff_105c
-(1.32 V, 105 C, bcs); and the project's two cross corners, ff_0c_wcs (1.32 V, 0 C, wcs) and
-ss_105c_bcs (1.08 V, 105 C, bcs). A row runs at every corner unless its conditions say otherwise.
+(1.32 V, 105 C, bcs); and the project's cross corner ss_105c_bcs (1.08 V, 105 C, bcs), five in all, the
+most that the specification allows (design review D2 dropped the second cross corner, which was the
+worst for no binding row). A row runs at every corner unless its conditions say otherwise.
 "Worst" is the worst value over the corners and the row's conditions. The run for every row is
 `signoff run signoff/genpadrx.toml` unless a note names another.
 
@@ -115,105 +128,119 @@ ss_105c_bcs (1.08 V, 105 C, bcs). A row runs at every corner unless its conditio
 
 | row | what | limit | worst | where | tt | tag | bench, conditions |
 |---|---|---|---|---|---|---|---|
-| return_loss | differential return loss at the pads, least over 0.1 to 8 GHz (.sp) | >= 10 dB | 13.47 dB | ss_105c | 15.12 dB | extracted | sparam |
-| eye_height | buffer output eye, PRBS7 at 10 Gb/s, 100 mV pp differential from 50 ohm, 25 ps edges | >= 150 mV | 164.18 mV | ss_105c_bcs | 207.97 mV | extracted | prbs (eye by benches/eye.py) |
-| eye_width | the same pattern | >= 0.6 UI | 0.9773 UI | ss_0c | 0.9845 UI | extracted | prbs |
-| hbm_vgs | peak \|Vgs\| of the buffer's input pair, 2 kV HBM (100 pF, 1.5 kohm), four zaps | <= 3.0 V | 1.475 V | ss_0c, zap 1 | 1.405 V (zap 1) | extracted, on the ESD junction model | hbm, zaps 1 to 4, unpowered |
-| leakage | clamp, ladders and secondary, from the supply and the pads at 0.8 V | <= 2 uA | 0.324 uA | ff_0c_wcs | 0.141 uA | extracted | leak, at 1.32 V and 105 C at each corner's process and passives |
+| return_loss | differential return loss at the pads, least over 0.1 to 8 GHz (.sp) | >= 10 dB | 13.47 dB | ss_105c | 14.98 dB | extracted | sparam |
+| eye_height | buffer output eye, PRBS7 at 10 Gb/s, 100 mV pp differential from 50 ohm, 25 ps edges | >= 150 mV | 189.39 mV | ss_105c_bcs | 239.87 mV | extracted | prbs (eye by benches/eye.py) |
+| eye_width | the same pattern | >= 0.6 UI | 0.9654 UI | ss_0c | 0.9749 UI | extracted | prbs |
+| hbm_vgs | peak \|Vgs\| of the buffer's input pair, 2 kV HBM (100 pF, 1.5 kohm), four zaps | <= 3.0 V | 1.661 V | ss_0c, zap 1 | 1.587 V (zap 1) | extracted, on the ESD junction model | hbm, zaps 1 to 4, unpowered |
+| leakage | clamp, ladders and secondary, from the supply and the pads at 0.8 V | <= 2 uA | 0.324 uA | ff_105c | 0.141 uA | extracted | leak, at 1.32 V and 105 C at each corner's process and passives |
 | ramp_current | peak clamp current in a 1 us supply ramp to 1.32 V | <= 1 mA | 0.0885 mA | ss_0c | 0.0718 mA | extracted | ramp (clamp alone), at 1.32 V |
-| offset | input-referred offset, untrimmed, sigma of 30 fixed-seed samples | <= 5 mV | 2.25 mV | tt | 2.25 mV | schematic | offset (buffer and mirror alone), tt |
-| power | supply power, IREF's branch included | <= 6 mW | 1.31 mW | tt | 1.31 mW | extracted | power, tt (the bench reads 1.16 to 1.47 mW over the six corners) |
-| model_eye_error | eye height of the model against the transistors, same pattern | <= 15 % | 0.18 % | tt | 0.18 % | model | model (benches/model.py), tt |
-| return_loss_12g (stretch) | as return_loss, 0.1 to 12 GHz | >= 10 dB | 11.78 dB, met | ff_105c | 12.73 dB | extracted | sparam |
+| offset | input-referred offset, untrimmed, sigma of 30 fixed-seed samples | <= 5 mV | 2.01 mV | tt | 2.01 mV | extracted | offset (buffer and mirror alone, as Magic extracts them), tt |
+| power | supply power, IREF's branch included | <= 6 mW | 1.88 mW | tt | 1.88 mW | extracted | power, tt (the bench reads 1.64 to 2.12 mW over the five corners) |
+| model_eye_error | eye height of the model against the transistors, same pattern | <= 15 % | 0.99 % | tt | 0.99 % | model | model (benches/model.py), tt |
+| return_loss_12g (stretch) | as return_loss, 0.1 to 12 GHz | >= 10 dB | 11.24 dB, met | ff_105c | 12.10 dB | extracted | sparam |
 
-The stretch row return_loss_12g is met at every corner: 11.78 dB (ff_105c) to 13.61 dB (ss_0c); signoff
-reads it "met on the schematic (stretch)", as for every row whose bench holds the schematic blocks.
+The stretch row return_loss_12g is met at every corner: 11.24 dB (ff_105c) to 12.91 dB (ss_0c); signoff
+reads it "met (stretch)".
 
-The model bench's figures (tt; the same run):
+The model bench's figures at tt (the same run; the bench runs at every corner, see "The real-number
+model"):
 
 | figure | what | limit | value (tt) | tag | bench |
 |---|---|---|---|---|---|
-| model.model_eye_mv | eye height of the real-number model on the prbs bench's PRBS7 | >= 150 mV (model_eye_height) | 208.34 mV | model | model, tt |
-| model.tran_eye_mv | eye height of the transistors, run by the model bench on the same pattern (the prbs deck) | - | 207.97 mV | extracted | model, tt |
-| model.eye_error_pct | the difference between the two, against the transistors | <= 15 % (model_eye_error) | 0.18 % | model | model, tt |
+| model.model_eye_mv | eye height of the real-number model on the prbs bench's PRBS7 | >= 150 mV (model_eye_height, every corner) | 242.23 mV | model | model, tt |
+| model.tran_eye_mv | eye height of the transistors, run by the model bench on the same pattern (the prbs deck) | - | 239.87 mV | extracted | model, tt |
+| model.eye_error_pct | the difference between the two, against the transistors | <= 15 % (model_eye_error, tt) | 0.99 % | model | model, tt |
 
-The transistors' eye in the model bench equals the prbs bench's eye_height at tt (207.97 mV). The bench
-also prints both eye widths: 0.990 UI (model), 0.985 UI (transistors).
+The transistors' eye in the model bench equals the prbs bench's eye_height at tt (239.87 mV). The bench
+also prints both eye widths: 0.982 UI (model), 0.975 UI (transistors).
 
 ### Rows of the project
 
 | row | what | limit | worst | where | tt | tag | bench, conditions |
 |---|---|---|---|---|---|---|---|
+| eye_height_margin (stretch) | the prbs bench's eye height, held 20 % over the specification's 150 mV (design review D4) | >= 180 mV | 189.39 mV, met | ss_105c_bcs | 239.87 mV | extracted | prbs |
 | hbm_vox | peak gate-to-any-terminal voltage, every sg13_lv device (pair, trim switches) | <= 3.0 V | 2.391 V | ss_0c, zap 4 | 2.341 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
-| hbm_vrev | peak reverse voltage, every ladder and clamp junction (hv BVDSS >= 5.3 V) | <= 5.0 V | 4.544 V | ss_105c, zap 4 | 4.318 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
+| hbm_vrev | peak reverse voltage, every ladder and clamp junction (hv BVDSS >= 5.3 V) | <= 5.0 V | 4.544 V | ss_105c, zap 4 | 4.317 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
 | hbm_vrail (stretch) | peak VDD - VSS across a block during a zap, late rise included | <= 2.5 V | 2.345 V, met | ss_105c_bcs, zap 1 | 2.190 V (zap 1) | extracted | hbm |
-| hbm_pwr_vox | powered zap (VDD 1.32 V through 2 nH and 0.1 ohm, from the operating point), +-2 kV into PAD_P: as hbm_vox | <= 3.0 V | 2.661 V | ss_0c, zap 1 | 2.651 V (zap 1) | extracted | zap_powered, zaps 1 and 2, all 12 runs |
-| hbm_pwr_vrev | the same zap: as hbm_vrev | <= 5.0 V | 4.686 V | ss_0c, zap 1 | 4.632 V (zap 1) | extracted | zap_powered, all 12 runs |
+| hbm_pwr_vox | powered zap (VDD 1.32 V through 2 nH and 0.1 ohm, from the operating point), +-2 kV into PAD_P: as hbm_vox | <= 3.0 V | 2.661 V | ss_0c, zap 1 | 2.651 V (zap 1) | extracted | zap_powered, zaps 1 and 2, all 10 runs |
+| hbm_pwr_vrev | the same zap: as hbm_vrev | <= 5.0 V | 4.686 V | ss_0c, zap 1 | 4.632 V (zap 1) | extracted | zap_powered, all 10 runs |
 | clamp_release | clamp current 5 us after a 10 ns power-up to 1.32 V | <= 2 uA | 0.220 uA | ff_105c | 0.00065 uA | extracted | release (clamp alone) |
 | clamp_release_overshoot | the same with an overshoot to 1.45 V that settles to 1.32 V over 100 ns | <= 2 uA | 0.220 uA | ff_105c | 0.00065 uA | extracted | release_os (clamp alone) |
 | clamp_release_max (stretch) | highest supply from which a 10 ns power-up still lets go (within 21 mV) | >= 1.6 V | 1.641 V, met | ff_105c | 1.894 V | extracted | release_search (clamp alone) |
-| clamp_loop_rings | excursions of the clamp-regulated rail beyond +-10 mV after a current step | <= 2 | 2 | 1 nF across the rail at tt, ss_0c, ff_0c_wcs, ss_105c_bcs | 1 (10 pF), 2 (1 nF) | extracted | clamp_loop (clamp alone), 10 pF and 1 nF |
-| pair_bias | each input transistor's drain current, pads at 0.8 V | 400 to 600 uA | 485.3 uA | ss_0c | 495.1 uA | extracted | sparam |
-| tail_current | the buffer's tail current, inputs at the common mode | 900 to 1100 uA | 971.3 uA | ss_0c | 990.4 uA | extracted | prbs |
-| clamp_quiet_sparam | clamp gate at the sparam bench's operating point | <= 50 mV | 0.077 mV | ff_105c | 0.075 mV | extracted | sparam |
-| clamp_quiet_prbs | clamp gate's peak during the PRBS7 run | <= 50 mV | 0.079 mV | ff_0c_wcs | 0.077 mV | extracted | prbs |
-| clamp_quiet_power | clamp gate's peak in the power bench's window | <= 50 mV | 0.077 mV | ff_105c | 0.075 mV | extracted | power |
-| clamp_quiet_leak | clamp gate's peak in the leak bench | <= 50 mV | 0.00032 mV | ff_0c_wcs | 0.00010 mV | extracted | leak, 1.32 V, 105 C |
-| buffer_gain | buffer's low-frequency differential gain, 20 fF a side | >= 6.02 dB | 6.40 dB | ss_105c_bcs | 8.47 dB | schematic | buffer (buffer and mirror alone) |
-| buffer_bandwidth | buffer's -3 dB bandwidth, 20 fF a side | >= 5 GHz | 6.81 GHz | ss_0c | 7.49 GHz | schematic | buffer |
-| model_eye_height | eye height of the real-number model on the prbs bench's PRBS7, parameters from the corner's block runs | >= 150 mV | 208.34 mV | tt | 208.34 mV | model | model, tt |
+| clamp_loop_rings | excursions of the clamp-regulated rail beyond +-10 mV after a current step | <= 2 | 2 | 1 nF across the rail at tt, ss_0c, ss_105c_bcs | 1 (10 pF), 2 (1 nF) | extracted | clamp_loop (clamp alone), 10 pF and 1 nF |
+| pair_bias | each input transistor's drain current, pads at 0.8 V | 600 to 900 uA | 711.5 uA | ss_0c | 734.8 uA | extracted | sparam |
+| tail_current | the buffer's tail current, inputs at the common mode (15 IREF +-10 %) | 1350 to 1650 uA | 1423.9 uA | ss_0c | 1470.1 uA | extracted | prbs |
+| clamp_quiet_sparam | clamp gate at the sparam bench's operating point | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | sparam |
+| clamp_quiet_prbs | clamp gate's peak during the PRBS7 run | <= 50 mV | 0.112 mV | ff_105c | 0.110 mV | extracted | prbs |
+| clamp_quiet_power | clamp gate's peak in the power bench's window | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | power |
+| clamp_quiet_leak | clamp gate's peak in the leak bench | <= 50 mV | 0.00027 mV | ff_105c | 0.00010 mV | extracted | leak, 1.32 V, 105 C |
+| buffer_gain | buffer's low-frequency differential gain, 20 fF a side | >= 6.02 dB | 8.16 dB | ss_105c_bcs | 10.35 dB | extracted | buffer (buffer and mirror alone) |
+| buffer_bandwidth | buffer's -3 dB bandwidth, 20 fF a side | >= 5 GHz | 6.37 GHz | ss_0c | 6.91 GHz | extracted | buffer |
+| model_eye_height | eye height of the real-number model on the prbs bench's PRBS7, parameters from the corner's block runs | >= 150 mV | 190.75 mV | ss_105c_bcs | 242.23 mV | model | model, every corner |
 
-The powered zap completed all 12 of its runs (six corners, zaps 1 and 2) in this run, with the deck's
+The powered zap completed all 10 of its runs (five corners, zaps 1 and 2) in this run, with the deck's
 source edge at 100 ps.
 
 Planted faults (report.json, check faults, this run): clamp_rc_long (the clamp's RC resistor ten times
-too long) was caught by ramp_current, 896.7 mA at ff_0c_wcs against 1 mA; buffer_loads_halved (the
-buffer's loads halved) was caught by model_eye_height, 129.84 mV at tt against 150 mV. The layout fault
+too long) was caught by ramp_current, 704.7 mA at ff_105c against 1 mA; every corner read outside the
+limit (428.1 mA at ss_105c_bcs to 704.7 mA). buffer_loads_halved (the buffer's loads halved) was caught
+by model_eye_height, 123.07 mV at ss_105c_bcs against 150 mV, and 127.42 mV at ff_105c; the other three
+corners stayed above the limit (161.17 mV at tt, 151.11 mV at ss_105c, 181.94 mV at ss_0c; the fault
+run's model bench, faults/buffer_loads_halved/run/spec/model/CORNER/command.log). With the 1.5 mA tail
+that fault no longer shows at tt, which is why model_eye_height runs at every corner. The layout fault
 clamp_gate_via belongs to the rail_clamp configuration (see "Layout checks").
 
-The run's verdict is SIGNOFF PASS: lock, spec (25 of 25 items) and faults (2 of 2) passed; logic,
-liberty, arcs, reference, rebuilt and goals do not apply. Every binding and project row is met, and
-so are the three stretch rows (return_loss_12g, hbm_vrail, clamp_release_max). What stays open is
-listed in signoff/pending: hbm_junction_model (see "What the HBM figures rest on") and lu_b_halo, a
-limit of the kit's LU.b as signoff runs it, which the row lu_distance of each drawn cell covers (see
-"Layout checks").
+The run's verdict is SIGNOFF PASS: lock (2 of 2 items), spec (25 of 25 items) and faults (2 of 2)
+passed; logic, liberty, arcs, reference, rebuilt and goals do not apply. The four stretch rows
+(return_loss_12g, hbm_vrail, clamp_release_max, eye_height_margin) gate nothing; signoff reports each as
+a note, and each is met. Every binding and project row is met. What stays open is listed in
+signoff/pending: hbm_junction_model (see "What the HBM figures rest on") and lu_b_halo, a limit of the
+kit's LU.b as signoff runs it, which the row lu_distance of each drawn cell covers (see "Layout checks").
 
-### By corner (signoff run; extracted except the buffer columns)
+### By corner (signoff run; every column extracted)
 
-| corner | RL to 8 GHz | RL to 12 GHz | IL at 8 GHz | eye height | eye width | power | buffer gain (schematic) | buffer f-3dB (schematic) |
+| corner | RL to 8 GHz | RL to 12 GHz | IL at 8 GHz | eye height | eye width | power | buffer gain | buffer f-3dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15.12 dB | 12.73 dB | -1.55 dB | 207.97 mV | 0.9845 UI | 1.31 mW | 8.47 dB | 7.49 GHz |
-| ss_0c | 13.77 | 13.61 | -1.26 | 232.11 | 0.9773 | 1.16 | 9.50 | 6.81 |
-| ss_105c | 13.47 | 13.47 | -1.27 | 193.95 | 0.9780 | 1.17 | 7.88 | 6.92 |
-| ff_105c | 16.36 | 11.78 | -1.89 | 168.54 | 0.9895 | 1.47 | 6.71 | 8.38 |
-| ff_0c_wcs | 14.79 | 13.49 | -1.31 | 238.11 | 0.9774 | 1.47 | 9.84 | 6.88 |
-| ss_105c_bcs | 15.26 | 11.92 | -1.84 | 164.18 | 0.9890 | 1.16 | 6.40 | 8.29 |
+| tt | 14.98 dB | 12.10 dB | -1.72 dB | 239.87 mV | 0.9749 UI | 1.88 mW | 10.35 dB | 6.91 GHz |
+| ss_0c | 13.79 | 12.91 | -1.43 | 258.36 | 0.9654 | 1.64 | 11.12 | 6.37 |
+| ss_105c | 13.47 | 12.84 | -1.44 | 213.75 | 0.9677 | 1.66 | 9.33 | 6.48 |
+| ff_105c | 15.97 | 11.24 | -2.06 | 198.92 | 0.9826 | 2.12 | 8.67 | 7.57 |
+| ss_105c_bcs | 14.99 | 11.35 | -2.00 | 189.39 | 0.9824 | 1.65 | 8.16 | 7.51 |
 
-At ss_105c the least return loss over 0.1 to 12 GHz lies below 8 GHz, so its two columns read the same.
-At the two bcs corners (ff_105c, ss_105c_bcs) the return loss to 12 GHz is the least, while to 8 GHz
-it is among the best; the termination there reads 44.7 and 45.6 ohm at 8 GHz (see "Biasing and
-trimming").
+The eye height column is judged twice: by eye_height (150 mV) and by the stretch row eye_height_margin
+(180 mV). Its least, 189.39 mV at ss_105c_bcs, leaves 9.4 mV over the stretch. At every corner the
+return loss to 12 GHz has its least at the top of the band. At the two bcs corners (ff_105c,
+ss_105c_bcs) the return loss to 12 GHz is the least, while to 8 GHz it is among the best; the
+termination there reads 44.4 and 45.2 ohm at 8 GHz (see "Biasing and trimming").
 
 ### Other figures (not judged by a row; same run)
 
-- **Insertion loss at 8 GHz** (sparam.il_8g_db, extracted): -1.55 dB at tt; -1.26 dB (ss_0c) to
-  -1.89 dB (ff_105c) over the corners (the ladder sized to 8 GHz read -1.44 to -2.20 dB). It is
+- **Insertion loss at 8 GHz** (sparam.il_8g_db, extracted): -1.72 dB at tt; -1.43 dB (ss_0c) to
+  -2.06 dB (ff_105c) over the corners (the ladder sized to 8 GHz read -1.44 to -2.20 dB, in the runs
+  of that design, with two cells drawn and a 1.0 mA tail). It is
   20 log10 of |V(RX_P) - V(RX_N)| against the 1 V that a matched lossless line end would see. The
   drive is the prbs bench's, two 50 ohm sources in antiphase with 2 V open-circuit differential. The
-  figure includes the termination's own mismatch at code 100 (44.7 ohm at 8 GHz at ff_105c).
-- **Buffer input capacitance at 8 GHz** (buffer bench, schematic): 66.6 to 70.4 fF with INN held,
-  68.6 fF at tt. With the inputs driven in antiphase it is 73.8 to 82.2 fF, 78.8 fF at tt (Miller
-  included). The ladder's last node absorbs it behind Rs.
+  figure includes the termination's own mismatch at code 100 (44.4 ohm at 8 GHz at ff_105c).
+- **Buffer input capacitance at 8 GHz** (buffer bench, the drawn buffer and mirror alone, extracted):
+  with INN held, Miller included, 79.4 fF at tt, 75.4 fF (ss_105c) to 80.5 fF (ss_0c) over the
+  corners (buffer.cin_ff). With the inputs driven in antiphase, the pad's own case, it is 77.8 fF
+  (ss_105c) to 83.6 fF (tt) (buffer.cin_diff_ff). The ladder's last node absorbs it behind Rs.
+- **GATE's n-well** (design review D5; prbs and sparam at every corner, `signoff sim` of the same
+  benches on the same netlists with XNWG taken out, run in the work on D5, against this run): the well
+  costs the eye 2.9 to 5.6 mV (189.39 against 192.30 mV at ss_105c_bcs, 239.87 against 244.32 mV at
+  tt, 258.36 against 263.96 mV at ss_0c) and the return loss to 12 GHz 0.33 dB at its worst corner
+  (11.24 against 11.57 dB, ff_105c); the worst to 8 GHz, 13.47 dB at ss_105c, is the same with and
+  without it.
 - **Clamp in a zap** (hbm, zaps 1 and 4, where the clamp carries the current): the clamp gate stays
   above half its peak for 347 ns (ff_105c) to 462 ns (ss_0c), 418 ns at tt. In the tail of the
-  discharge the hold regulates the rail at 2.01 V (ff_0c_wcs) to 2.34 V (ss_105c_bcs), 2.19 V at tt
+  discharge the hold regulates the rail at 2.02 V (ff_105c) to 2.34 V (ss_105c_bcs), 2.19 V at tt
   (hbm.vrail_late_v, zap 1).
 - **Clamp at a fast power-up** (release bench, clamp alone, extracted): a 10 ns ramp to 1.32 V fires
-  the clamp, which draws 449 mA (ss_105c_bcs) to 911 mA (ff_0c_wcs) at its peak from the bench's stiff
-  supply. With the 1.45 V overshoot it draws 609 to 1189 mA. The clamp then lets go (the release rows
+  the clamp, which draws 449 mA (ss_105c_bcs) to 721 mA (ff_105c) at its peak from the bench's stiff
+  supply. With the 1.45 V overshoot it draws 609 to 934 mA. The clamp then lets go (the release rows
   above). A 1 us ramp draws at most 0.089 mA (ramp_current).
 - **Rail in the powered zap** (zap_powered.vrail_peak_v, zap 1, extracted): with VDD on at 1.32 V through
-  2 nH, VDD - VSS peaks at 2.85 V (ff_0c_wcs) to 3.07 V (ss_105c_bcs), 2.96 V at tt, and settles to
+  2 nH, VDD - VSS peaks at 2.96 V (tt, the least) to 3.07 V (ss_105c_bcs), and settles to
   1.35 to 1.37 V once the clamp lets go. No row judges it (hbm_vrail holds the unpowered zaps); the
   devices across the rails are sg13_hv, and hbm_pwr_vox holds the thin oxide in that zap.
 
@@ -222,37 +249,38 @@ trimming").
 ![return loss at every corner](rl_corners.png)
 
 *Differential return loss, -|Sdd11|, 0.1 to 12 GHz, one curve per corner. Source: the sparam bench
-of the signoff run, both drawn cells extracted, trim code 100. The dashed line is the 10 dB limit;
+of the signoff run, all five blocks extracted, trim code 100. The dashed line is the 10 dB limit;
 the dotted lines mark 8 GHz (the binding band) and 12 GHz (the stretch). Every corner has its least
-value below 8 GHz near 4.7 GHz (13.5 dB at ss_105c to 16.4 dB at ff_105c), peaks near 9 to 9.5 GHz and
-falls to 11.8 dB (ff_105c) to 13.6 dB (ss_0c) at 12 GHz. Drawn by doc/plots.py from
-build/signoff/genpadrx/spec/sparam/CORNER/sparam_rl.txt. doc/rl_tt.png, the tt curve alone, is kept
-for the README.*
+value below 8 GHz near 4.5 to 4.7 GHz (13.5 dB at ss_105c to 16.0 dB at ff_105c), peaks near 8.4 to
+9.4 GHz and falls to 11.2 dB (ff_105c) to 12.9 dB (ss_0c) at the top of the band, its least there. Drawn
+by doc/plots.py from build/signoff/genpadrx/spec/sparam/CORNER/sparam_rl.txt. doc/rl_tt.png, the tt
+curve alone, is kept for the README.*
 
 ![eye at the worst corner](eye_worst.png)
 
 *Buffer output, OUT_P - OUT_N, for the last of three PRBS7 periods at 10 Gb/s, 100 mV pp in, folded
-at two UI. The corner is ss_105c_bcs, where the prbs bench's eye height is least (164.18 mV, 0.989 UI). The
-script picks the corner as the least eye_height in spec/values.csv. Source: the prbs bench of the
-signoff run, both drawn cells extracted. doc/eye_tt.png shows the same at tt.*
+at two UI. The corner is ss_105c_bcs, where the prbs bench's eye height is least (189.39 mV, 0.982 UI).
+The script picks the corner as the least eye_height in spec/values.csv. Source: the prbs bench of the
+signoff run, all five blocks extracted. doc/eye_tt.png shows the same at tt.*
 
 ![model against transistors at tt](model_eye_tt.png)
 
 *OUT_P - OUT_N of the transistors (blue) and of the real-number model (orange) on the same PRBS7, 10 Gb/s,
 100 mV pp in, folded at two UI, with each eye height by benches/eye.py in the legend. Source: the model
-bench of the signoff run at tt, both drawn cells extracted, drawn by doc/plots.py from
-build/signoff/genpadrx/spec/model/tt/ (208.34 mV model, 207.97 mV transistors, 0.18 %).*
+bench of the signoff run at tt, all five blocks extracted, drawn by doc/plots.py from
+build/signoff/genpadrx/spec/model/tt/ (242.23 mV model, 239.87 mV transistors, 0.99 %).*
 
 ![one HBM zap](hbm_zap.png)
 
 *Zap 1 (+2 kV into PAD_P, VSS grounded, the IP unpowered) at tt. The curves are PAD_P; the buffer's
-P gate to its bulk (the hbm_vox term that peaks here, 2.32 V); the pair's Vgs (hbm_vgs, 1.40 V); the
-P ladder core's local rail VDD - VSS; and the clamp gate. The time axis is logarithmic, from 10 ps to
-the 1 us end of the run. The pad peaks at 4.35 V at 2.7 ns. The rail peaks late, at 2.19 V near 600 ns:
-as the clamp gate comes down, the hold regulates the rail until the 100 pF has drained. Source:
-`signoff sim signoff/genpadrx.toml hbm --corner tt --at zap=1 --out build/plots_hbm`, both drawn cells
-extracted, from the wrdata line of benches/hbm.sp. Its printed figures equal the signoff run's at tt,
-zap 1, to 4 digits.*
+P gate to its bulk (the hbm_vox term that peaks here, 2.32 V); the pair's Vgs (hbm_vgs, 1.59 V, at
+0.17 ns); the P ladder core's local rail VDD - VSS; and the clamp gate. The time axis is logarithmic,
+from 10 ps to the 1 us end of the run. The pad peaks at 4.35 V at 2.6 ns. The rail peaks late, at
+2.19 V near 600 ns: as the clamp gate comes down, the hold regulates the rail until the 100 pF has
+drained. Source: `signoff sim signoff/genpadrx.toml hbm --corner tt --at zap=1 --out build/plots_hbm`,
+all five blocks extracted, from the wrdata line of benches/hbm.sp (the peaks above read from its
+hbm_wave.txt). Its printed figures (vgs 1.587 V, vox 2.3195 V, vrail 2.1901 V) equal the signoff
+run's at tt, zap 1, to 4 digits.*
 
 ![esd_ladder_core layout](layout_esd_ladder_core.png)
 
@@ -260,27 +288,62 @@ zap 1, to 4 digits.*
 dual diode; the two diode strings and Rs are on the right. PMOS diodes are in the n-well above and
 NMOS diodes below. The VDD and VSS rails are the TopMetal2 bars at the top and bottom edges. Drawn
 by `make layout` (layout/draw.py) into build/layout/esd_ladder_core.gds, whose shapes doc/plots.py finds
-equal, layer by layer, to those that the signoff run extracted. Shown layers: active, poly, poly resistor, n-well, Metal1 to
-TopMetal2, MIM.*
+equal, layer by layer, to those that the signoff run extracted; rendered by KLayout with the kit's layer
+properties. The legend above each layout plot names the layers shown (devices, resistor bodies, wells and
+metals; markers, text and vias are left out).*
 
 ![rail_clamp layout](layout_rail_clamp.png)
 
 *rail_clamp, 222.0 x 131.0 um. The 10 mm hv NMOS is a 5 x 4 array of 50-finger PCells with substrate
 tie rows between the rows. The trigger and driver devices are above the array. The MIMs (the RC's, the
 kick's two and the edge trigger's) are over the devices. The VDD and VSS straps run along the long
-sides. Same run and layers as above.*
+sides. Drawn, checked against the signoff run's extraction and rendered as above.*
+
+![rx_term layout](layout_rx_term.png)
+
+*rx_term, both sides, 45.5 x 36.1 um. The two sides are one drawn half and its mirror image about the
+VCM spine down the middle (a Metal2 strap over an n+ tie in the switches' n-well). In each half, rows
+from the bottom: the trim legs from TRIM2's up to TRIM0's, each its sg13_lv PMOS switch next to the
+spine (fingers along x, fewer for the lighter bits) and then its rppd outwards; the fixed leg, a short
+wide rppd, at the top, its inner head joined to the spine by a Metal2 plate. The resistors' outer heads
+sit on the pad straps (INP left, INN right, Metal2) up the outer edges. Below the rows, in the same
+n-well, the three hv inverters that drive the switch gates, one a bit, each output on a Metal4 riser up
+the spine to its bit's Metal3 gate line across both sides. A p+ tie ring on VSS around the cell. Drawn
+by layout/rx_term.py (through layout/draw.py), checked and rendered as above.*
+
+![cml_buffer layout](layout_cml_buffer.png)
+
+*cml_buffer, 23.3 x 13.1 um. From the left: the TAIL bar (Metal2, the port), a dummy unit, the pair as
+four two-finger units A B B A (a common centroid a side; INP's gate line above the row, INN's below),
+a dummy unit, then the two 560 ohm rppd loads side by side, OUTN's above and OUTP's below the fingers'
+middle. The two output lines (Metal3) run over the fingers, equal in length, straight into their loads;
+the loads' outer heads join on a Metal2 VDD strap at the right. A p+ tie ring on VSS around the cell.
+Drawn by layout/cml_buffer.py, checked and rendered as above.*
+
+![tail_mirror layout](layout_tail_mirror.png)
+
+*tail_mirror, 89.1 x 44.4 um. Four rows of one hv NMOS diffusion each, 36 fingers a row: two dummy
+fingers at each end, the reference's two fingers at the row's centre and the output fingers either side
+(14 and 16, alternating from row to row), so that the reference's centroid falls on the outputs'. The
+rows go in mirrored pairs about a shared gate channel, with a p+ tie strip between the pairs and a p+
+ring around. TAIL is on Metal3 straps over the two halves and a Metal3 bar at the foot; NREF runs on
+its own Metal3 line up the centre to the 5 kohm level-shift rppd above the array. Drawn by
+layout/tail_mirror.py, checked and rendered as above.*
 
 ## Area
 
 | part | size | area | basis |
 |---|---|---|---|
 | esd_ladder_core (one a leg, two in all) | 65.2 x 70.8 um | 4,620 um2 each, 9,240 um2 for two | GDS bounding box (build/layout/esd_ladder_core.gds, `make layout`); signoff's area figure for its analog configuration is the same (4,620.2 um2) |
-| rail_clamp (one) | 222.0 x 131.0 um | 29,082 um2 | GDS bounding box (build/layout/rail_clamp.gds) |
+| rail_clamp (one) | 222.0 x 131.0 um | 29,082 um2 | GDS bounding box (build/layout/rail_clamp.gds); signoff's figure 29,082 um2 |
+| rx_term (one, both sides) | 45.5 x 36.1 um | 1,642 um2 | GDS bounding box (build/layout/rx_term.gds); signoff's figure 1,642.4 um2 |
+| cml_buffer (one) | 23.3 x 13.1 um | 305 um2 | GDS bounding box (build/layout/cml_buffer.gds); signoff's figure 305.43 um2 |
+| tail_mirror (one) | 89.1 x 44.4 um | 3,957 um2 | GDS bounding box (build/layout/tail_mirror.gds); signoff's figure 3,956.9 um2 |
 | line segments, six inductors (three a leg) | see below | 150,257 um2 | estimated on paper with the kit's inductor2 PCell (`klayout -zz -r layout/inductors.py`); not drawn |
-| rx_term, cml_buffer, tail_mirror | not drawn | about 8,000 um2 | estimated: five times their devices' gate and resistor bodies (1,592 um2), as an allowance for diffusions, contacts, ties and wiring |
-| **whole front end** | | **about 0.197 mm2** | the sum; the four pads (80 x 80 um each; Floorplan and supply buses) and the straps between the cells are not counted |
+| **whole front end** | | **about 0.194 mm2** (194,484 um2) | the sum; the four pads (80 x 80 um each; Floorplan and supply buses), the supply straps between the cells and any space between the cells are not counted (the IP has no drawn top level) |
 
-The inductors make up about three quarters (76 %) of the total. Their figures come from
+The five drawn cells take 44,227 um2 together; the inductors make up about three quarters (77 %) of the
+total. Their figures come from
 `klayout -zz -r layout/inductors.py` (KLAYOUT_PATH set to the kit's klayout folder), which reads L1 to
 L3 from models/ladder_values.sp and writes no file. Each inductor is the kit's inductor2 PCell (SG13_dev
 library in KLayout, TopMetal2 spiral with a TopMetal1 underpass) at the PCell's spacing, s = 2.1 um. The
@@ -355,8 +418,8 @@ The widths are those that `make size` writes into models/ladder_values.sp (0.386
   the fixed capacitance that the drawn core extracts to (125, 68, 48 and 68 fF a node: 20 fF under the
   tool's input at node 2, 14 fF over at node 4) the same model, at the written widths and inductors,
   reads 12.33 dB to 8 GHz and 11.32 dB to 12 GHz (Characterisation: one-device decks, same section).
-  The signoff run, both drawn cells extracted, reads 15.12 dB to 8 GHz and 12.73 dB to 12 GHz at tt;
-  13.47 dB (ss_105c) and 11.78 dB (ff_105c) at worst.
+  The signoff run, all five blocks extracted, reads 14.98 dB to 8 GHz and 12.10 dB to 12 GHz at tt;
+  13.47 dB (ss_105c) and 11.24 dB (ff_105c) at worst.
 - **Same capacitance, lumped:** the same 791 fF at one node in front of the same load
   (`--cnodes 791f`, same load and band) gives 1.61 dB at 12 GHz (SWR 10.8), 2.80 dB at 8 GHz
   (SWR 6.3; `--fmax 8e9`) and 11.0 dB already at 2 GHz.
@@ -370,8 +433,9 @@ The widths are those that `make size` writes into models/ladder_values.sp (0.386
 - **What the band to 12 GHz costs:** the ripple that reaches 12 GHz also lies below 8 GHz, so the
   8 GHz row keeps less margin: the tool's model reads 12.2 dB to 8 GHz, under the 15 dB at tt that the
   architecture designs for (Budgets, return loss). The signoff run keeps 13.47 dB at worst (ss_105c)
-  against the row's 10 dB; the ladder sized to 8 GHz kept 14.83 dB (16.23 dB at tt). Insertion loss at
-  8 GHz is -1.26 to -1.89 dB (see "Other figures").
+  against the row's 10 dB, and 14.98 dB at tt; the ladder sized to 8 GHz kept 14.83 dB (16.23 dB at tt)
+  in the runs of that design, with two cells drawn and a 1.0 mA tail. Insertion loss at 8 GHz is -1.43
+  to -2.06 dB (see "Other figures").
 
 ## The differential protection
 
@@ -382,10 +446,14 @@ decoupling (benches/hbm.sp):
 
 | zap | polarity, reference | current path | rail | worst figures (signoff run, every corner) |
 |---|---|---|---|---|
-| 1 | +2 kV, VSS grounded | PAD_P -> P+/n-well diodes (mostly T1) -> VDD bus -> rail clamp -> VSS | 2.01 to 2.34 V, held by the clamp | Vgs 1.48 V; vox 2.37 V (ss_0c); reverse 4.53 V (ss_105c) |
-| 2 | -2 kV, VSS grounded | VSS -> N+/p-well diodes -> PAD_P | below 0.06 V | Vgs 0.97 V; vox 1.04 V (ss_0c) |
+| 1 | +2 kV, VSS grounded | PAD_P -> P+/n-well diodes (mostly T1) -> VDD bus -> rail clamp -> VSS | 2.03 (ff_105c) to 2.34 V (ss_105c_bcs), held by the clamp | Vgs 1.66 V; vox 2.37 V (ss_0c); reverse 4.53 V (ss_105c) |
+| 2 | -2 kV, VSS grounded | VSS -> N+/p-well diodes -> PAD_P | below 0.06 V | Vgs 0.98 V; vox 1.03 V (ss_0c) |
 | 3 | +2 kV, VDD grounded | PAD_P -> P+/n-well diodes -> VDD | below 0.22 V | Vgs 1.02 V; vox 1.02 V (ss_0c) |
-| 4 | -2 kV, VDD grounded | VDD -> rail clamp -> VSS -> N+/p-well diodes -> PAD_P | 2.01 to 2.34 V | Vgs 0.80 V; vox 2.39 V (ss_0c); reverse 4.54 V (ss_105c) |
+| 4 | -2 kV, VDD grounded | VDD -> rail clamp -> VSS -> N+/p-well diodes -> PAD_P | 2.02 (ff_105c) to 2.34 V (ss_105c_bcs) | Vgs 0.81 V; vox 2.39 V (ss_0c); reverse 4.54 V (ss_105c) |
+
+The pair's Vgs in zap 1 reads 1.66 V at worst (ss_0c), against 1.48 V in the last run with two cells
+drawn and a 1.0 mA tail. The drawn termination, buffer and mirror and the 1.5 mA tail came in together,
+and which of them moved it was not isolated; GATE's n-well did not (below).
 
 - **Secondary stage.** The primary diodes leave a residual voltage on each ladder node: their forward
   drop, their on-resistance and the rail. Rs (about 76 ohm) and the small dual diode on GATE divide
@@ -395,7 +463,10 @@ decoupling (benches/hbm.sp):
   sit on VDD. The string from GATE to VSS holds the gate to its bulk in zap 1, where the dual diode
   alone would let the gate ride one drop above a rail that is 2 to 3 V up. Every sg13_lv device is
   held to 3.0 V gate-to-any-terminal (hbm_vox, worst 2.39 V). The trim switches' gates are driven
-  from VCM, never from VDD, so zap 4 cannot put the rail across them.
+  from VCM, never from VDD, so zap 4 cannot put the rail across them. GATE's own n-well (see "What it
+  is") conducts only milliamperes forward in a negative zap, beside the secondary stage's N diode, and
+  moves no HBM figure: with XNWG taken out of a copy, hbm zap 1 reads Vgs 1.586 V at tt and 1.661 V at
+  ss_0c, against 1.587 and 1.661 V with it (`signoff sim ... hbm --at zap=1`, both corners).
 - **Rail clamp.** Zaps 1 and 4 need a path from VDD to VSS. The RC trigger sees the rail jump and
   turns the 10 mm hv NMOS on within the zap's edge; the kick capacitor lifts its gate in the first
   nanosecond. The hold then keeps the clamp on while the rail is above its detector threshold, so the
@@ -413,9 +484,9 @@ decoupling (benches/hbm.sp):
   2.54 to 2.68 V beyond the P core's rail voltage (PAD_P less VDD - VSS, read from the hbm bench's
   waveforms of this run, zaps 1 and 4, every corner; 2.60 V at tt, zap 1), over the architecture's
   2.0 V. hbm_vrev reads 4.54 V at worst (ss_105c, zap 4; the ladder sized to 8 GHz, with half in T1,
-  read 4.28 V), 0.46 V under the row and 0.76 V under the hv BVDSS minimum. The powered zap reads
-  more, hbm_pwr_vrev 4.69 V (ss_0c, zap 1), 0.31 V under the row. The thin-oxide figures barely move
-  (hbm_vox 2.39 V, hbm_vgs 1.48 V): the secondary stage holds the gate.
+  read 4.28 V in the runs of that design), 0.46 V under the row and 0.76 V under the hv BVDSS minimum. The powered zap reads
+  more, hbm_pwr_vrev 4.69 V (ss_0c, zap 1), 0.31 V under the row. The thin-oxide figures stay well
+  inside 3.0 V (hbm_vox 2.39 V, hbm_vgs 1.66 V): the secondary stage holds the gate.
 - **Supply buses.** The figures include the VDD and VSS straps between the pads, the two cores and
   the clamp as a resistance model: 0.10 ohm on the worst zap path, from the floorplan's TopMetal2
   straps at their maximum sheet resistance (models/bus.sp; Floorplan and supply buses). The design
@@ -428,9 +499,9 @@ decoupling (benches/hbm.sp):
   high-current forward law of the kit's ESD diodes (sg13g2_esd.lib, diodevss_2kv and diodevdd_2kv)
   per um of junction edge (models/esd_junction.sp). Each also has an on-resistance of 330 ohm um
   (N+/p-well) or 480 ohm um (P+/n-well) from the same data (models/diode_ron.sp). On the bare MOS
-  cards, with those models taken out, the HBM rows fail: `make hbm-bare`, tt, both drawn cells
-  extracted, worst over the four zaps gives vgs_peak_v 3.77 V, vox_peak_v 5.33 V, vrev_peak_v 9.53 V
-  (the pending list's row hbm_junction_model). The HBM figures are therefore only as good as the kit's ESD diode data is for
+  cards, with those models taken out, the HBM rows fail: `make hbm-bare`, tt, all five blocks
+  extracted, worst over the four zaps gives vgs_peak_v 3.37 V (zap 2), vox_peak_v 4.93 V (zap 4),
+  vrev_peak_v 9.51 V (zap 4) (build/bare/hbm.txt; the pending list's row hbm_junction_model). The HBM figures are therefore only as good as the kit's ESD diode data is for
   these drawn MOS junctions. That stays open until silicon or a calibrated junction model settles it.
 
 ### Not simulated
@@ -441,8 +512,12 @@ decoupling (benches/hbm.sp):
 - CDM, machine model, TLP, and any failure current or second breakdown. The cards model neither
   snapback nor thermal failure.
 - Noise: no bench computes the front end's input-referred noise.
+- Power-off with the link partner on: no bench drives the pads while the IP is unpowered (the hbm
+  bench's unpowered zaps aside).
 - Common-mode return loss, supply rejection, and the effect of a package or bond wire on the pads'
   match. The sparam bench's pads see a 40 fF fixture each; the kit's bondpad model is empty.
+- No Touchstone view: the sparam bench prints figures and the return loss curve, and writes no
+  S-parameter file of the pads.
 - The inductors themselves (see Area). The line segments are L-R models with Q = 10 at 8 GHz.
 
 ## The real-number model
@@ -466,7 +541,7 @@ source's excursion from VCM:
   differential limit), then a delay TD_BUF and real poles; out_p,n = OCM +- y_filtered / 2.
 
 Every parameter comes from block runs at the corner, made by the command bench `model`
-(benches/model.py) on the sign-off netlists (both drawn cells extracted): benches/model_front.sp (the
+(benches/model.py) on the sign-off netlists (all five blocks extracted): benches/model_front.sp (the
 whole IP, pads driven from 50 ohm at 0.8 V: .ac in differential mode, and a DC sweep of the P source
 from -2.5 to 4.5 V) and benches/model_buffer.sp (the buffer and its mirror alone: .ac and a DC sweep of
 the differential input). genpadrx/polefit.py fits the fewest poles (a pair counting two) within 0.25 dB
@@ -478,41 +553,45 @@ the gain's sign and size against the buffer's block run; the pad's and the gate'
 sweep at four sources; the limit), runs the model on the prbs bench's PRBS7 (model/genpadrx_rnm_prbs.sv)
 and the prbs deck on the transistors, and reads both eyes with benches/eye.py.
 
-Parameters at each corner (`make model-corners`: `signoff sim signoff/genpadrx.toml model` at every corner,
-both drawn cells extracted; each corner's rnm_params.svh in build/model-corners/spec/model/CORNER/):
+Parameters at each corner (the model bench of the signoff run, which runs it at every corner since
+model_eye_height binds there, all five blocks extracted; each corner's rnm_params.svh in
+build/signoff/genpadrx/spec/model/CORNER/):
 
-| parameter | tt | ss_0c | ss_105c | ff_105c | ff_0c_wcs | ss_105c_bcs |
-|---|---|---|---|---|---|---|
-| K_PAD, pad per source (V/V) | 0.5227 | 0.5437 | 0.5448 | 0.5010 | 0.5386 | 0.5060 |
-| PAD_HI, S_PAD_HI: the pad held at (V), slope | 1.932, 0.110 | 1.891, 0.082 | 1.800, 0.065 | 1.981, 0.102 | 1.958, 0.164 | 1.804, 0.065 |
-| PAD_LO, S_PAD_LO (V), slope | -0.627, 0.262 | -0.710, 0.244 | -0.648, 0.171 | -0.497, 0.274 | -0.573, 0.242 | -0.643, 0.202 |
-| K_GATE, gate per source (V/V) | 0.4774 | 0.5003 | 0.5015 | 0.4535 | 0.4948 | 0.4591 |
-| GATE_HI, S_GATE_HI: the gate held at (V), slope | 1.744, 0.056 | 1.747, 0.044 | 1.599, 0.033 | 1.658, 0.062 | 1.806, 0.067 | 1.600, 0.035 |
-| GATE_LO, S_GATE_LO (V), slope | -0.481, 0.156 | -0.594, 0.165 | -0.459, 0.107 | -0.275, 0.135 | -0.436, 0.129 | -0.447, 0.137 |
-| TD_GATE (ps) | 6.26 | 6.12 | 6.31 | 6.45 | 5.89 | 6.61 |
-| P1_GATE (GHz) | 6.16 | 5.66 | 5.69 | 6.69 | 5.66 | 6.62 |
-| F_GATE (GHz), Q_GATE | 15.53, 1.197 | 15.20, 1.253 | 15.15, 1.235 | 15.86, 1.132 | 15.46, 1.246 | 15.50, 1.149 |
-| A_BUF (V/V) | 2.662 | 2.998 | 2.478 | 2.173 | 3.105 | 2.089 |
-| VSW_BUF, the limit (mV) | 564.9 | 611.1 | 627.7 | 529.2 | 631.3 | 510.0 |
-| OCM_BUF (V) | 0.925 | 0.786 | 0.774 | 1.062 | 1.011 | 0.833 |
-| TD_BUF (ps) | 5.10 | 4.92 | 5.76 | 5.73 | 4.83 | 5.86 |
-| P1_BUF (GHz) | 7.56 | 6.89 | 7.01 | 8.40 | 6.96 | 8.31 |
+| parameter | tt | ss_0c | ss_105c | ff_105c | ss_105c_bcs |
+|---|---|---|---|---|---|
+| K_PAD, pad per source (V/V) | 0.5227 | 0.5437 | 0.5448 | 0.5010 | 0.5060 |
+| PAD_HI, S_PAD_HI: the pad held at (V), slope | 1.932, 0.110 | 1.890, 0.082 | 1.800, 0.065 | 1.981, 0.102 | 1.804, 0.065 |
+| PAD_LO, S_PAD_LO (V), slope | -0.627, 0.262 | -0.710, 0.244 | -0.648, 0.171 | -0.497, 0.274 | -0.643, 0.202 |
+| K_GATE, gate per source (V/V) | 0.4774 | 0.5003 | 0.5015 | 0.4535 | 0.4591 |
+| GATE_HI, S_GATE_HI: the gate held at (V), slope | 1.744, 0.056 | 1.747, 0.044 | 1.599, 0.033 | 1.658, 0.062 | 1.600, 0.035 |
+| GATE_LO, S_GATE_LO (V), slope | -0.481, 0.156 | -0.594, 0.165 | -0.459, 0.107 | -0.275, 0.135 | -0.447, 0.136 |
+| TD_GATE (ps) | 6.23 | 6.13 | 6.42 | 6.42 | 6.67 |
+| P1_GATE (GHz) | 5.43 | 5.01 | 5.08 | 5.92 | 5.91 |
+| F_GATE (GHz), Q_GATE | 15.24, 1.211 | 14.94, 1.262 | 14.91, 1.235 | 15.56, 1.147 | 15.23, 1.157 |
+| A_BUF (V/V) | 3.293 | 3.598 | 2.927 | 2.714 | 2.559 |
+| VSW_BUF, the limit (mV) | 831.8 | 854.4 | 837.5 | 781.3 | 741.5 |
+| OCM_BUF (V) | 0.790 | 0.646 | 0.634 | 0.935 | 0.716 |
+| TD_BUF (ps) | 4.10 | 4.03 | 4.82 | 4.62 | 4.80 |
+| P1_BUF (GHz) | 6.97 | 6.44 | 6.57 | 7.62 | 7.57 |
 
 Agreement on the prbs bench's PRBS7 (the same run; the model's eye and the transistors', both read by
-benches/eye.py; the row model_eye_error binds at tt only):
+benches/eye.py, from each corner's command.log; the row model_eye_error binds at tt only, the row
+model_eye_height, the model's own eye against 150 mV, at every corner):
 
 | corner | model eye (mV) | transistors' eye (mV) | eye error (%) | model width (UI) | transistors' width (UI) |
 |---|---|---|---|---|---|
-| tt | 208.34 | 207.97 | 0.18 | 0.990 | 0.985 |
-| ss_0c | 233.11 | 232.11 | 0.43 | 0.984 | 0.977 |
-| ss_105c | 194.81 | 193.95 | 0.44 | 0.985 | 0.978 |
-| ff_105c | 168.81 | 168.54 | 0.16 | 0.993 | 0.990 |
-| ff_0c_wcs | 239.53 | 238.11 | 0.60 | 0.984 | 0.977 |
-| ss_105c_bcs | 163.85 | 164.18 | 0.20 | 0.993 | 0.989 |
+| tt | 242.23 | 239.87 | 0.99 | 0.982 | 0.975 |
+| ss_0c | 261.35 | 258.36 | 1.16 | 0.975 | 0.965 |
+| ss_105c | 215.80 | 213.75 | 0.96 | 0.976 | 0.968 |
+| ff_105c | 199.82 | 198.92 | 0.45 | 0.988 | 0.983 |
+| ss_105c_bcs | 190.75 | 189.39 | 0.72 | 0.988 | 0.982 |
 
-No corner's fit takes a second real pole (P2_GATE, P2_BUF and the buffer's pair are 0, none); W_* (the
-bends) and the fits' errors are in each rnm_params.svh's header. The transistors' eyes here equal the
-prbs bench's of the sign-off run at every corner (the same deck on the same netlists).
+The model reads its eye 0.45 to 1.16 % high at every corner. No corner's fit takes a second real pole
+(P2_GATE, P2_BUF and the buffer's pair are 0, none); W_* (the bends) and the fits' errors are in each
+rnm_params.svh's header (source to gate within 0.15 to 0.19 dB and 2.2 to 2.9 degrees, the buffer within
+0.24 to 0.34 dB and 1.0 to 1.5 degrees, the holds within 6 to 46 mV, the buffer's tanh law within 9.9 to
+51.1 mV of its DC sweep). The transistors' eyes here equal the prbs bench's of the sign-off run at every
+corner (the same deck on the same netlists).
 
 What the model leaves out: the pad's dynamics (its reflections), the common-mode path, the supply (the
 holds are taken powered, at the corner's VDD), the rail clamp and everything of an HBM zap (unpowered),
@@ -523,13 +602,19 @@ mismatch and offset, noise, and the trim (code 100 only).
 | cell | DRC (kit's decks) | LVS | own rows (signoff run of its configuration) |
 |---|---|---|---|
 | esd_ladder_core | no violation | 15 devices and 12 ports match | core_leak 0.043 uA at ff_105c (<= 2 uA; 0.034 to 0.043 uA over tt, ss_0c, ff_105c); latch-up distance 7.61 um (<= 20 um) |
-| rail_clamp | no violation | 20 devices and 2 ports match | ramp_current 0.076 mA at ss_105c (<= 1 mA); latch-up distance 11.61 um (<= 20 um) |
+| rail_clamp | no violation | 20 devices and 2 ports match | ramp_current 0.076 mA at ss_105c (<= 1 mA; 0.057 to 0.076 mA over tt, ss_105c, ff_105c); latch-up distance 11.61 um (<= 20 um) |
+| rx_term | no violation | 20 devices and 8 ports match | rterm_dc, one side at DC and code 100: 50.01 ohm at tt, 54.81 ohm at ss_0c, 45.44 ohm at ff_105c (44 to 56 ohm); latch-up distance 2.50 um (<= 20 um) |
+| cml_buffer | no violation | 4 devices and 7 ports match | buffer_alone_gain, on an ideal 1.5 mA tail, 20 fF a side: 8.65 dB at ff_105c (>= 6.02 dB; 10.44 dB at tt, 9.42 dB at ss_105c); latch-up distance 5.86 um (<= 20 um) |
+| tail_mirror | no violation | 3 devices and 3 ports match | mirror_out, IREF 100 uA, TAIL at 0.26 V: 1468.8 uA at ss_0c (1350 to 1650 uA; 1469.7 uA at tt, 1472.5 uA at ff_105c); latch-up distance 9.20 um (<= 20 um) |
 
-These come from `signoff run signoff/esd_ladder_core.toml`, run on the core as now drawn (65.2 x
-70.8 um, the GDS that the genpadrx run extracted, same sha256; 255 fF of wiring extracted), and
-`signoff run signoff/rail_clamp.toml` (build/signoff/CELL/report.json, both SIGNOFF PASS). The
-rail_clamp run also caught its planted layout fault, clamp_gate_via (the clamp gate strap's via left
-out), by lvs. It checked an earlier write of the GDS, and a version of ip/rail_clamp.sp that differs
-from the present one only in comments. Its flattened geometry is identical to the one that the genpadrx
-run extracted (KLayout's LayoutDiff on the two runs' flat.gds). The layout document (Layout: the two
-drawn cells) describes the cells, the strap ratings and the latch-up measurement.
+These come from `signoff run signoff/CELL.toml` for each of the five cells, in this session, each
+SIGNOFF PASS (build/signoff/CELL/report.json). Each report lists the same sha256 for the cell's GDS and
+its netlist as the genpadrx run's report. Wiring extracted (capacitance only): 255 fF in the ladder core
+(65.2 x 70.8 um), 4160 fF in the clamp, 83.5 fF in rx_term, 27.15 fF in cml_buffer and 477.2 fF in
+tail_mirror. DRC ran the kit's decks without density rules (no cell asks for them) and without antenna
+rules (the reports' notes). The rail_clamp run also caught its planted layout fault, clamp_gate_via (the
+clamp gate strap's via left out), by lvs. Since these runs and the genpadrx run, `make layout` has
+written the five GDS files again (their bytes carry the time of writing; doc/plots.py finds each one's
+shapes equal, layer by layer, to what the genpadrx run extracted), and ip/rail_clamp.sp has changed in
+its header comments only. The layout document (Layout: the five drawn cells) describes
+the cells, the strap ratings and the latch-up measurement.

@@ -318,7 +318,8 @@ ss_105c, ff_105c, ff_0c_wcs and ss_105c_bcs, both drawn cells extracted.
   On the turned netlist a whole signoff run also lost the powered zap at ss_105c_bcs, zap 1 ('timestep
   too small' at 1 ps, node vdd, so hbm_pwr_vox and hbm_pwr_vrev had no value there); on the mended one
   the same run gives 2.62 V and 4.68 V (signoff sim zap_powered). Whether the turned diodes caused it was
-  not isolated further; the whole sign-off run after the mend ran it at every corner.
+  not isolated further; the last `signoff run signoff/genpadrx.toml` of the issue (all five blocks
+  extracted) ran it at every corner, both zaps (ss_105c_bcs, zap 1: 2.62 V and 4.68 V).
 
 ## The eye's margin (design review D4)
 
@@ -341,11 +342,18 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   the pair's output common mode 0.14 V lower (0.62 V at ss_0c). The bias rows pair_bias and tail_current
   were re-centred on the new point with their tolerances kept.
 - **The model's fault was then no longer caught at tt.** With the 1.5 mA tail the loads-halved buffer
-  reads a model eye of 163.76 mV at tt (signoff run, faults), above the 150 mV of model_eye_height, which
+  reads a model eye of 163.76 mV at tt (signoff run, faults, before GATE's n-well was modelled; 161.17 mV
+  in the last run), above the 150 mV of model_eye_height, which
   ran at tt alone. Cause: the fault's eye has the new tail's margin too. Fix: model_eye_height at every
   corner, like the transistors' eye_height (a stricter row, not a looser one); the fault then reads
   123.07 mV at ss_105c_bcs and 127.42 mV at ff_105c (the model bench at those corners on the fault's copy),
   and is caught there. No design was changed for it.
+- **Where it ended.** The last `signoff run signoff/genpadrx.toml` of the issue (all five blocks extracted,
+  the mirror drawn as an array, GATE's n-well modelled): eye_height_margin 189.39 mV at ss_105c_bcs (met),
+  239.87 mV at tt; power 1.88 mW. Rows whose margin shrank, each still met: eye width 0.965 UI against
+  0.977 (ss_0c), return loss to 12 GHz 11.24 dB against 11.78 (ff_105c), HBM gate stress 1.66 V against
+  1.48 (ss_0c, zap 1), buffer bandwidth 6.37 GHz against 6.81 (ss_0c); the figures before are the last
+  run with two blocks drawn and the 1.0 mA tail (README, Results).
 
 ## GATE's n-well (design review D5)
 

@@ -1,7 +1,7 @@
 # Floorplan and supply buses
 
-The IP has no drawn top level: the two drawn cells (esd_ladder_core, one a leg, and rail_clamp) and the
-schematic blocks sit in this floorplan, which the bus model (models/bus.sp) and the tap-link estimate
+The IP has no drawn top level: the five drawn cells (esd_ladder_core, one a leg, rail_clamp, rx_term,
+cml_buffer and tail_mirror) sit in this floorplan, which the bus model (models/bus.sp) and the tap-link estimate
 (models/tap_wire.sp) take their lengths from (design review C5, C4).
 
 ```
@@ -31,5 +31,5 @@ schematic blocks sit in this floorplan, which the bus model (models/bus.sp) and 
 | zap 2, -PAD_P to VSS: the VSS pad to core P VSS | 2.5 | 0.036 ohm | 0.048 V |
 
 Design review C5 puts the whole thin-oxide margin of the first cut at 0.48 ohm at 1.33 A; the buses take
-0.10 ohm of it in the worst zaps. The straps inside the two drawn cells are extracted for capacitance only;
+0.10 ohm of it in the worst zaps. The straps inside the five drawn cells are extracted for capacitance only;
 their own widths are given with each cell's layout in the datasheet.

@@ -1,20 +1,29 @@
-# Layout: the two drawn cells
+# Layout: the five drawn cells
 
-esd_ladder_core (one a leg; the N leg is its mirror at the level above) and rail_clamp are drawn by
-layout/draw.py (`make layout`, klayout.db with the kit's PCells, one at a time) into build/layout/CELL.gds,
-which is never committed: CI draws them before sign-off. The script reads the sizes from
-models/ladder_values.sp and the cells' netlists (ip/CELL.sp), so a re-size redraws; it raises an error
-(and `make layout` fails) when a size breaks one of the current ratings below.
+esd_ladder_core (one a leg; the N leg is its mirror at the level above), rail_clamp, rx_term, cml_buffer
+and tail_mirror are drawn by layout/draw.py (`make layout`, klayout.db with the kit's PCells, one at a
+time; the last three by layout/rx_term.py, layout/cml_buffer.py and layout/tail_mirror.py, which draw.py
+calls) into build/layout/CELL.gds, which is never committed: CI draws them before sign-off. The scripts
+read the sizes from models/ladder_values.sp and the cells' netlists (ip/CELL.sp), so a re-size redraws;
+they raise an error (and `make layout` fails) when a size breaks one of the current ratings below, or
+when the two sides of a matched block disagree in the netlist. No general router: each cell's wiring is
+drawn by its script.
 
-Each cell has a configuration of kind analog (signoff/esd_ladder_core.toml, signoff/rail_clamp.toml):
-DRC in the kit's decks, LVS against its netlist, the capacitance-only extraction, one row on the block alone
-and the latch-up distance below. The models configuration (signoff/genpadrx.toml) takes both layouts, so
-every bench of the IP simulates their extraction.
+Each cell has a configuration of kind analog (signoff/CELL.toml): DRC in the kit's decks, LVS against its
+netlist, the capacitance-only extraction, one row on the block alone and the latch-up distance below. The
+models configuration (signoff/genpadrx.toml) takes all five layouts, so every bench of the IP simulates
+their extraction: the ladder core and the clamp with each group of identical parallel fingers merged
+(below), the other three as Magic writes them.
 
 | cell | size (make layout) | budget (architecture, Budgets) | row on the block alone |
 |---|---|---|---|
 | esd_ladder_core | 65.2 x 70.8 um = 4620 um2 | 80 x 80 um a leg | core_leak: one core's leakage at 1.32 V, 105 C |
 | rail_clamp | 222.0 x 131.0 um = 29082 um2 | 0.03 mm2 | ramp_current: the clamp's peak current in a 1 us ramp |
+| rx_term | 45.5 x 36.1 um = 1642 um2 | none given | rterm_dc: one side's DC resistance at trim code 100 |
+| cml_buffer | 23.3 x 13.1 um = 305 um2 | none given | buffer_alone_gain: the buffer's gain on an ideal 1.5 mA tail |
+| tail_mirror | 89.1 x 44.4 um = 3957 um2 | none given | mirror_out: the output current at IREF 100 uA, TAIL at 0.26 V |
+
+Each cell is rendered by KLayout with the kit's layer properties in doc/layout_CELL.png (`make plots`).
 
 The three line segments of each leg are inductors outside the drawn core (models/line_segment.sp), and the
 supply straps between the cells are the bus model (models/bus.sp; doc/floorplan.md).
@@ -46,6 +55,41 @@ supply straps between the cells are the bus model (models/bus.sp; doc/floorplan.
   edge trigger's two small ones) sit over the array and the trigger, top plate first.
 - VDD and VSS straps on TopMetal2 along the cell's long sides, stacked down to the comb.
 
+## rx_term
+
+- The two sides are one drawn half placed twice, as itself and as its mirror image about the VCM spine
+  (a Metal2 strap over an n+ tie in the switches' n-well), so INP and INN see the same devices, wiring
+  and resistor surroundings. Each trim leg is a row of its own: the switch (sg13_lv_pmos, fingers along
+  x) next to the spine, then the leg's rppd along x, its outer head on the pad strap (Metal2, 3 um) up
+  the cell's outer edge. The fixed leg's heads carry a Via1 every 0.41 um.
+- Below the rows, the three hv inverters that drive the switch gates (one a bit), each output on a
+  Metal4 riser over the spine to its bit's Metal3 gate line, which reaches both sides' switches: the
+  risers are the only part not mirrored. A p+ tie ring on VSS around the cell.
+- Pad straps on Metal2 and not Metal5: a Metal5 strap with via stacks up each head put 8.0 fF on a pad
+  against 6.1 fF (`signoff extract signoff/rx_term.toml rx_term`, the capacitors on INP summed).
+
+## cml_buffer
+
+- The pair as equal two-finger units, one active each, in a row A B B A (a common centroid a side),
+  with one dummy unit at each end (on VSS; LVS drops them). INP's gate line runs above the row and
+  INN's below, the same length, each unit on it by the same short stack.
+- Over the fingers: TAIL (Metal2), OUTP, OUTN (Metal3), TAIL (Metal2); the two output lines equal in
+  length and symmetric about the fingers' middle, each with the other as its one Metal3 neighbour,
+  straight on into their loads. The two rppd loads lie side by side right of the pair at equal
+  distances from its middle, their outer heads on a Metal2 VDD strap. A p+ tie ring on VSS.
+- The pair and its loads are never merged in the extraction: the offset row draws their mismatch.
+
+## tail_mirror
+
+- The 1:15 hv NMOS mirror as four rows of one diffusion each: two dummy fingers at each end, the
+  reference's two fingers a row at the row's centre, and the outputs either side, 14 and 16 in
+  alternate rows, so that the reference's centroid falls on the outputs' in x and y (draw.py prints
+  the offsets: 0.00 um both). Rows in mirrored pairs share a gate channel; p+ tie strips between the
+  pairs hold every N+ point within a finger's width and 1.2 um of a tie.
+- TAIL on Metal2 bands over each row, Metal3 straps over the two halves (slitted below 20 um) and a
+  Metal3 bar at the cell's foot: least DC rating 9.6 mA against the 4.5 mA of three times 1.5 mA.
+- The level-shift rppd (XRS) above the array, between the reference's drain line and the IREF column.
+
 ## The strap rule
 
 The kit gives only DC electromigration limits (SG13G2 Process Specification, Maximum Current Densities:
@@ -76,8 +120,8 @@ ties grown by 20 um, so an N+ area that touches the halo anywhere passes, howeve
 layout/lu_distance.py measures the farthest point of N+ active outside an n-well from the nearest substrate
 tie, with the kit's own layer derivations (its docstring names them), and prints lu_max_um; its tests
 (tests/test_lu_distance.py) draw their own layouts with known answers. Each analog configuration runs it as
-a command bench with the row lu_distance <= 20 um: esd_ladder_core 7.61 um, rail_clamp 11.61 um (signoff run
-of each configuration). The row 'lu_b_halo' of signoff/pending keeps the kit's rule open as a tool item.
+a command bench with the row lu_distance <= 20 um: esd_ladder_core 7.61 um, rail_clamp 11.61 um, rx_term
+2.50 um, cml_buffer 5.86 um, tail_mirror 9.20 um (signoff run of each configuration, SIGNOFF PASS). The row 'lu_b_halo' of signoff/pending keeps the kit's rule open as a tool item.
 
 ## Wide-line spacing
 
