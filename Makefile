@@ -35,6 +35,9 @@ SIZING_ARGS := --cdiode 480f --cfixed 125f,88f,44f,54f --t1-min 0.35 --tk-min 0.
 
 .PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners merged cost
 
+# `make` with no target is the main job (the venv's rule below comes first in the file).
+.DEFAULT_GOAL := all
+
 $(VENV):
 	python3 -m venv .venv
 	.venv/bin/pip install -q --disable-pip-version-check $(VENV_PKGS)
@@ -75,7 +78,7 @@ size: $(VENV)
 
 benches-tt: merged
 	@for b in $(BENCHES); do echo "== $$b at tt"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt --out build/signoff/genpadrx.sim.$$b || exit 1; done
-	@echo "== results at tt (signoff sim, schematic)"
+	@echo "== results at tt (signoff sim, all five blocks extracted)"
 	@for b in $(BENCHES); do cat build/signoff/genpadrx.sim.$$b/spec/table.md 2>/dev/null; done
 
 # The README's test command: the tool's tests, then signoff on each configuration, then what is open.

@@ -282,7 +282,11 @@ outside CI.
      - Every Makefile target that runs the project's Python depends on .venv/installed, which makes the
        venv and installs the packages; `make` and `make test` need nothing else than the tools on the
        machine.
-     - D3_FIGURE
+     - A fresh clone of this tree with an empty HOME: `make` at first made the venv and stopped (the venv's
+       rule came first in the Makefile; *Design failures*, section "The main command on a fresh clone");
+       with `.DEFAULT_GOAL := all` it sized the ladder (models/ladder_values.sp unchanged), drew the five
+       cells, merged the extraction and ran every bench at tt, every row met there (7 min 39 s, 9.9
+       CPU-minutes). `make test` on a clean clone with an empty HOME is the CI run (D1).
    * - D4
      - The tightest margins sat where the power budget was unused: the eye 164.2 mV at ss_105c_bcs, at
        1.31 mW of 6 mW.

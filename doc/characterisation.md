@@ -153,3 +153,39 @@ zap=1` at tt and ss_0c, on a copy without XNWG, against the signoff run.
 
 The well's 20 fF sits behind Rs on the gate, so it costs the eye about 3 mV and the 12 GHz return loss
 0.33 dB, and leaves the 8 GHz worst alone; in a zap it carries milliamperes at most and moves no figure.
+
+## Sign-off time (design review D1)
+
+Each bench's share of `signoff run signoff/genpadrx.toml`, from `make cost` (every bench at its rows'
+corners and conditions, as the run runs it, one `signoff sim` a bench under GNU time, 4 jobs; CPU seconds,
+user plus sys of the simulators and scripts), on the tree of the last signoff run (all five blocks
+extracted, the ladder core and the clamp merged):
+
+| bench | runs | CPU s |
+|---|---|---|
+| model (block runs, fits, the model in Icarus, and the transistors' PRBS7) | 5 corners | 622 |
+| prbs | 5 corners | 500 |
+| hbm | 5 corners x 4 zaps | 457 |
+| zap_powered | 5 corners x 2 zaps | 205 |
+| clamp_loop | 5 corners x 2 rails | 32 |
+| sparam | 5 corners | 28 |
+| power | tt | 21 |
+| release_search | 5 corners | 18 |
+| offset | tt, 30 samples | 18 |
+| leak | 5 corners | 13 |
+| release_os | 5 corners | 11 |
+| ramp | 5 corners | 10 |
+| release | 5 corners | 10 |
+| buffer | 5 corners | 7 |
+| **all rows** | | **1952** |
+
+The whole signoff run of that configuration took 2364 CPU s (2344 user, 20 sys; 502 s on 8 cores): the rows
+above, and the rest, about 410 s by difference (not timed apart): the two planted faults (each runs the
+benches of its copy again; the loads-halved buffer's copy runs the model bench at every corner) and the
+netlists. The five block configurations
+took 82 (esd_ladder_core), 123 (rail_clamp, its layout fault included), 27 (rx_term), 31 (cml_buffer) and
+62 s (tail_mirror). The prbs bench is 100 s a corner where it was 38.5 s at tt with only the core and the
+clamp drawn: the drawn termination, buffer and mirror are extracted one device a finger (the mirror's 128
+fingers among them) and are never merged. The model bench runs the prbs deck again on the
+transistors at each corner for its eye error (the prbs bench's own run takes 100 s a corner; the model
+bench 124 s a corner in all).

@@ -372,3 +372,12 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   edge) lets the well carry milliamperes, not a share of the zap. Fix: the model as above; hbm at tt
   then reads zap 2's gate stress 0.965 V and zap 1's 1.587 V, and zap_powered at tt 2.65 V thin-oxide
   and 4.63 V reverse stress, all five blocks extracted.
+
+## The main command on a fresh clone (design review D3)
+
+- **`make` made the venv and stopped.** On a fresh clone with an empty HOME, `make` ran only
+  `python3 -m venv .venv` and the package install, and exited 0 with nothing sized, drawn or simulated.
+  Cause: with no target named, make runs the first rule in the file, and the venv's rule
+  (.venv/installed) stood before `all`; the earlier fix of D3 gave every Python target the venv as a
+  prerequisite, which .ci/run's `make test` exercised, but not the bare `make`. Fix: `.DEFAULT_GOAL :=
+  all` in the Makefile; `make` on the fresh clone then ran the main job (see the review table, D3).
