@@ -269,7 +269,8 @@ outside CI.
        turned round; a garbled netlist fails). prbs at tt on the merged core and clamp: 207.97 mV and
        0.9845 UI in 38.5 s, against the same on Magic's netlists in 605 s; ramp at tt 0.0718151 mA on
        both (the tree before the three blocks were drawn). The whole .ci/run on a clean clone:
-       CI_CPU_FIGURE; each bench's share in *Characterisation*, section "Sign-off time".
+       42.0 CPU-minutes (2475 s user, 45 s sys; exit 0, SIGNOFF PASS on all six configurations) against
+       60; each bench's share in *Characterisation*, section "Sign-off time".
    * - D2
      - Six corners, where the specification allows five.
      - medium

@@ -167,8 +167,11 @@ extraction's fingers merged). No cell whose mismatch a row measures (the buffer'
 mirror) is merged. The corners are five, as the specification allows: the cross corner ff_0c_wcs was
 dropped, being worst for no binding row (signoff/genpadrx.toml says so).
 
-The whole `.ci/run` on a clean clone: CI_CPU_FIGURE. Each bench's share is in doc/characterisation.md
-(`make cost`).
+The whole `.ci/run` on a clean clone (`git clone` of this tree, `HOME` empty, `time bash .ci/run`, 8 cores):
+exit 0, 42.0 CPU-minutes (2475 s user, 45 s sys) against the issue's 60, 10 min 45 s of wall time; pytest
+86 passed, SIGNOFF PASS on all six configurations (genpadrx 25 of 25 rows and 2 of 2 faults). Two cores
+would need at least 21 minutes of the 120 that CI has (42 CPU-minutes over two; not run on two cores). Each bench's share is in doc/characterisation.md (`make
+cost`).
 
 ## Commands
 
