@@ -36,7 +36,10 @@ hbm: 2 kV HBM on PAD_P, four zaps, the whole IP unpowered; or powered ({powered}
 *                 plus margin, more than 1.3 HBM decays) to 1 us: a late rise shows here.
 *   ton_ns        time the clamp gate (xdut.xc.cg, against the clamp's VSS) stays above half of its peak.
 * Peaks and the on-time are taken from vectors (vecmax, and a mean over a uniform 0.25 ns grid),
-* not .meas, so no figure can keep an old value.
+* not .meas, so no figure can keep an old value. The largest time step is 2 ns: ngspice's error control
+* takes short steps through the zap's 2 ns rise and its fast parts, and long ones in the 150 ns decay and
+* the clamp's on-time; at tt, ss_0c and ff_105c every peak agrees with a 0.25 ns largest step to 0.03 %
+* (vrev in zap 2 to 0.2 %), in a tenth of the time (doc/characterisation.md, Sign-off time).
 .include ../ip/genpadrx.sp
 .include ../models/pad.sp
 
@@ -94,9 +97,9 @@ save v(VDD) v(VSS) v(PAD_P) v(PAD_N) v(xdut.rx_p) v(xdut.rx_n) v(xdut.xlp.n2) v(
 + v(xdut.xt.g0b) v(xdut.xt.g1b) v(xdut.xt.g2b) v(xdut.xc.cg)
 + v(xdut.vddp) v(xdut.vssp) v(xdut.vddn) v(xdut.vssn) v(xdut.vddc) v(xdut.vssc)
 if powered > 0.5
-  tran 0.25n 1u 0 0.25n
+  tran 0.25n 1u 0 2n
 else
-  tran 0.25n 1u 0 0.25n uic
+  tran 0.25n 1u 0 2n uic
 end
 wrdata hbm_wave.txt v(PAD_P) v(xdut.gate_p)-v(xdut.tail) v(xdut.gate_p)-v(xdut.vssc) v(xdut.vddp)-v(xdut.vssp) v(xdut.xc.cg)-v(xdut.vssc)
 * the buffer's pair: gate, source (TAIL), drain (OUT_N for the P gate, OUT_P for the N gate), bulk
