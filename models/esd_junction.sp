@@ -16,6 +16,10 @@
 *               ikf 0.1754 mA x 35 = 6.14 mA: 0.106 mA/um; eg 1.17, xti 3.
 * diodevdd_mod: is 4.911e-19 A x 35 = 1.72e-17 A: 2.96e-19 A/um; n 1.04;
 *               ikf 10 mA x 35 = 0.35 A: 6.03 mA/um; eg 1.11, xti 4.
+* esd_k: the junctions' strength against this model (ip/esd_ladder.sp scales each junction's Ron by
+* 1/esd_k and its forward law's edge by esd_k). 1 here; the HBM bench's degraded-junction rows set 0.5
+* (the pending row hbm_junction_model: how much model error the protection tolerates).
+.param esd_k=1
 .subckt esd_dn K VSS w=10u
 D1 VSS K esd_dn_law area={w/1u}
 .model esd_dn_law D (is=5.43e-19 n=1.03 ikf=0.106m cj0=0 rs=0 eg=1.17 xti=3 tnom=27)
