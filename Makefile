@@ -2,10 +2,11 @@
 # characterisation decks (`make char`), whose results are recorded in doc/characterisation.md.
 
 PYTHON ?= .venv/bin/python
-# The project's Python packages (the sizing tool and its tests, the eye and merge scripts, the plots, and
-# the klayout module for the latch-up distance), in a venv that the first target needing it makes.
+# The project's Python packages (the sizing tool and its tests, the eye and merge scripts, the plots, the
+# klayout module for the latch-up distance, and scikit-rf, the Touchstone reader of tests/test_touchstone.py),
+# in a venv that the first target needing it makes.
 VENV := .venv/installed
-VENV_PKGS := numpy scipy pytest matplotlib klayout
+VENV_PKGS := numpy scipy pytest matplotlib klayout scikit-rf
 SIGNOFF ?= signoff
 CONFIG := signoff/genpadrx.toml
 OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
@@ -13,7 +14,7 @@ OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 CHAR_DECKS := $(wildcard char/*.sp)
 CHAR_LOGS := $(patsubst char/%.sp,build/char/%.log,$(CHAR_DECKS))
 
-BENCHES := sparam prbs hbm zap_powered leak ramp release release_os release_search clamp_loop offset power buffer model
+BENCHES := sparam prbs hbm zap_powered leak ramp release release_os release_search clamp_loop offset power buffer model noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The ladder's sizing inputs: the total diode capacitance of a leg; the fixed capacitance at each ladder
@@ -33,7 +34,7 @@ SIZING_ARGS := --cdiode 480f --cfixed 125f,88f,44f,54f --t1-min 0.35 --tk-min 0.
 	--load models/rx_load.csv --fmin 0.1e9 --fmax 12e9 --z0 50 --q 10 \
 	--cn-per-um 0.386f --cp-per-um 0.327f --np-ratio 0.7
 
-.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners merged cost
+.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners merged cost touchstone
 
 # `make` with no target is the main job (the venv's rule below comes first in the file).
 .DEFAULT_GOAL := all
@@ -81,8 +82,9 @@ benches-tt: merged
 	@echo "== results at tt (signoff sim, all five blocks extracted)"
 	@for b in $(BENCHES); do cat build/signoff/genpadrx.sim.$$b/spec/table.md 2>/dev/null; done
 
-# The README's test command: the tool's tests, then signoff on each configuration, then what is open.
-test: pytest signoff
+# The README's test command: the Touchstone view (which tests/test_touchstone.py reads), the tool's tests,
+# then signoff on each configuration, then what is open.
+test: touchstone pytest signoff
 	@echo "== signoff/pending (every figure not yet met, and every part not yet built)"
 	@cat signoff/pending
 
@@ -168,3 +170,37 @@ cost: merged
 	@awk -F'|' 'NR > 2 { t += $$3 } END { printf "| all | %.0f |\n", t }' build/cost.md >> build/cost.md
 	@cat build/cost.md
 
+
+# The Touchstone view (design review D7): the extracted front end's 4-port S-parameters (ports 1 PAD_P,
+# 2 PAD_N, 3 OUT_P, 4 OUT_N, 50 ohm; the outputs through DC blocks; benches/touchstone.sp) over 0.1 to
+# 20 GHz, at tt and at the return loss's worst corner. The sparam bench runs at all five corners first
+# (signoff sim; rl_min_db from each run's log, into build/touchstone/rl_min_db.txt); the corner with the
+# least rl_min_db is the worst. Writes build/touchstone/genpadrx_CORNER.s4p (benches/touchstone.py) and
+# beside each genpadrx_CORNER.json, the sparam bench's rl_min_db there, which tests/test_touchstone.py
+# checks the file against. Generated, never committed.
+TS := build/touchstone
+touchstone: merged $(VENV)
+	rm -rf $(TS) && mkdir -p $(TS)
+	$(SIGNOFF) sim $(CONFIG) sparam --corner $(ALL_CORNERS) -j 2 --out $(TS)/sparam
+	@for c in $$(echo $(ALL_CORNERS) | tr , ' '); do \
+	  v=$$(sed -n 's/^rl_min_db = \([-+0-9.eE]*\)$$/\1/p' $(TS)/sparam/spec/sparam/$$c/run.log); \
+	  test -n "$$v" || { echo "touchstone: no rl_min_db in the sparam bench's log at $$c" >&2; exit 1; }; \
+	  echo "$$c $$v"; \
+	done > $(TS)/rl_min_db.txt
+	@cat $(TS)/rl_min_db.txt
+	@worst=$$(sort -g -k2 $(TS)/rl_min_db.txt | head -n 1 | cut -d' ' -f1); \
+	corners=$$(printf 'tt\n%s\n' $$worst | sort -u | paste -sd, -); \
+	echo "== touchstone at $$corners (the return loss's worst corner: $$worst)"; \
+	$(SIGNOFF) sim $(CONFIG) touchstone --corner $$corners -j 2 --out $(TS)/ts || exit 1; \
+	for c in $$(echo $$corners | tr , ' '); do \
+	  d=$(TS)/ts/spec/touchstone/$$c; \
+	  $(PYTHON) benches/touchstone.py $(TS)/genpadrx_$$c.s4p $$d/touchstone_sp.txt $$d/touchstone_20g.txt \
+	    --comment "genpadrx, the receive pad front end: 4-port S-parameters at corner $$c" \
+	    --comment "ports 1 PAD_P, 2 PAD_N (at 0.8 V), 3 OUT_P, 4 OUT_N (through DC blocks), 50 ohm" \
+	    --comment "20 fF on each output inside the network; trim code 100; IREF 100 uA" \
+	    --comment "made by make touchstone from benches/touchstone.sp (signoff sim, all five blocks extracted)" \
+	    || exit 1; \
+	  v=$$(awk -v c=$$c '$$1 == c { print $$2 }' $(TS)/rl_min_db.txt); \
+	  printf '{"corner": "%s", "rl_min_db": %s, "worst": %s}\n' $$c $$v \
+	    $$([ $$c = $$worst ] && echo true || echo false) > $(TS)/genpadrx_$$c.json; \
+	done

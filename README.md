@@ -185,10 +185,16 @@ They need the tools below on PATH and PDK_ROOT set.
 - `make layout` draws build/layout/CELL.gds for the five cells (`make layout CELLS=rail_clamp` one of them);
   `make merged` extracts the ladder core and the clamp (`signoff extract`) and merges their fingers into
   build/merged/.
-- `make test` is the test command: pytest (the sizing tool, the latch-up measurement, the merge of the
-  fingers, the eye and PRBS7 scripts, the model's pole and hold fits, and the model's testbench in
-  Icarus), then the layouts and the merged extraction, then `signoff run` on each configuration in
-  signoff/, then the pending list signoff/pending. CI runs it through `.ci/run`.
+- `make test` is the test command: the layouts and the merged extraction, then the Touchstone view
+  (`make touchstone`), then pytest (the sizing tool, the latch-up measurement, the merge of the fingers,
+  the eye and PRBS7 scripts, the model's pole and hold fits, the model's testbench in Icarus, the
+  Touchstone writer, and the Touchstone view read back by scikit-rf), then `signoff run` on each
+  configuration in signoff/, then the pending list signoff/pending. CI runs it through `.ci/run`.
+- `make touchstone` writes the Touchstone view: build/touchstone/genpadrx_CORNER.s4p, the extracted
+  front end's 4-port S-parameters (ports 1 PAD_P, 2 PAD_N, 3 OUT_P, 4 OUT_N, 50 ohm) over 0.1 to 20
+  GHz, at tt and at the return loss's worst corner (from the sparam bench at all five corners), with
+  the sparam bench's rl_min_db beside each (genpadrx_CORNER.json) for tests/test_touchstone.py.
+  Generated, never committed.
 - `make char` runs the one-device decks (doc/characterisation.md); `make load` remakes the sizing
   tool's load table from char/rx_load.sp; `make plots` draws the README's and the datasheet's plots
   (doc/plots.py, after `make test`; it runs one HBM zap at tt for its waveforms, and renders the five
@@ -206,8 +212,8 @@ They need the tools below on PATH and PDK_ROOT set.
   list signoff/pending, which CI prints.
 - ngspice 45, KLayout 0.30 (`klayout -zz` for the layout scripts), Magic and Netgen (which signoff calls for
   the extraction and LVS) and the IHP SG13G2 kit under $PDK_ROOT, all on the machine; Python 3.11 with
-  numpy, scipy, pytest, matplotlib and klayout (the module, for layout/lu_distance.py and the plots), which
-  the Makefile installs into .venv; make, patch and Icarus Verilog (iverilog, vvp: the real-number model)
+  numpy, scipy, pytest, matplotlib, klayout (the module, for layout/lu_distance.py and the plots) and
+  scikit-rf (the Touchstone reader of tests/test_touchstone.py), which the Makefile installs into .venv; make, patch and Icarus Verilog (iverilog, vvp: the real-number model)
   from Debian, which `.ci/run` installs; GNU time (/usr/bin/time) for `make cost` only.
 
 ## Documents

@@ -154,6 +154,35 @@ zap=1` at tt and ss_0c, on a copy without XNWG, against the signoff run.
 The well's 20 fF sits behind Rs on the gate, so it costs the eye about 3 mV and the 12 GHz return loss
 0.33 dB, and leaves the 8 GHz worst alone; in a zap it carries milliamperes at most and moves no figure.
 
+## rppd noise (the noise view, design review D7): char/rppd_noise.sp (tt, 27 C)
+
+The signoff notes warn to check that poly resistors make noise where noise matters. The kit's rppd is
+an r3_cmc OSDI model; the deck drives one resistor of each kind that sets the front end's noise from a
+current source and reads .noise's density at its node against sqrt(4kTR), R from the operating point
+(Sparse solver: .noise refuses KLU):
+
+| resistor | R | density / sqrt(4kTR), 20 MHz | at 5 GHz |
+|---|---|---|---|
+| termination's fixed leg (w 10 um, l 2 um, no DC current) | 58.94 ohm | 1.000 | 1.000 |
+| buffer load (w 3 um, l 6.2 um, at its 0.75 mA) | 558.5 ohm | 1.003 | 1.000 |
+
+So rppd makes thermal noise at 4kT/R, with 0.3 % of excess (r3_cmc's body 1/f noise) in the load at
+20 MHz. In the noise bench itself (benches/noise.sp at tt, ngspice's per-device output with
+pts_per_summary, run once on a copy of the bench's deck), at the output, 1 GHz / 5 GHz, nV/sqrt(Hz):
+
+| device | its noise at the output | of which |
+|---|---|---|
+| Rsp, one 50 ohm source resistor (ideal) | 1.392 / 0.907 | thermal 1.392 / 0.907 |
+| the P side's fixed termination leg (rppd, 59 ohm) | 1.398 / 0.835 | body thermal 1.312 / 0.784, each head's resistance 0.341 / 0.204, 1/f 0 |
+| one buffer load (rppd, 560 ohm, at OUT_P) | 2.444 / 1.783 | body thermal 2.392 / 1.745, heads 0.353 / 0.258, 1/f 0.026 / 0.009 |
+| one secondary Rs (rppd, about 76 ohm, RX_P to GATE_P) | 3.599 / 2.428 | body thermal 3.157 / 2.129, heads 1.223 / 0.825 |
+| the whole output (onoise_spectrum) | 9.341 / 6.552 | the devices' powers add up to it |
+
+Grouped, as shares of the output noise power at 1 GHz / 5 GHz: the buffer's pair 46 / 49 %, the two
+secondary Rs 30 / 28 %, the buffer's loads 14 / 15 %, the termination's legs 5 / 4 %, the source
+resistors 4 / 4 %, the rest (line segments' loss, trim switches, ladder diodes, buses) 1 %. The tail
+mirror and the clamp move both outputs alike and give nothing differential.
+
 ## Sign-off time (design review D1)
 
 Each bench's share of `signoff run signoff/genpadrx.toml`, from `make cost` (every bench at its rows'
@@ -189,3 +218,10 @@ clamp drawn: the drawn termination, buffer and mirror are extracted one device a
 fingers among them) and are never merged. The model bench runs the prbs deck again on the
 transistors at each corner for its eye error (the prbs bench's own run takes 100 s a corner; the model
 bench 124 s a corner in all).
+
+The views of design review D7, measured in their own work (`make cost COST_BENCHES="noise sparam"` on
+the same tree, 4 jobs, user plus sys; not in the table above, which is the last signoff run's): the
+noise bench at its two rows' five corners 25 CPU s (ngspice 1.0 to 2.4 s a corner, the rest signoff's
+netlists), the sparam bench 81 CPU s in the same measurement (its operating points at ss_0c and ff_105c
+go through dynamic gmin stepping: 30 and 20 s of ngspice there, against 1.3 to 1.8 s at the other
+three). `make touchstone` (the sparam bench at five corners, the touchstone bench at two) took 85 CPU s.

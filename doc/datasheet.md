@@ -177,6 +177,8 @@ also prints both eye widths: 0.982 UI (model), 0.975 UI (transistors).
 | buffer_gain | buffer's low-frequency differential gain, 20 fF a side | >= 6.02 dB | 8.16 dB | ss_105c_bcs | 10.35 dB | extracted | buffer (buffer and mirror alone) |
 | buffer_bandwidth | buffer's -3 dB bandwidth, 20 fF a side | >= 5 GHz | 6.37 GHz | ss_0c | 6.91 GHz | extracted | buffer |
 | model_eye_height | eye height of the real-number model on the prbs bench's PRBS7, parameters from the corner's block runs | >= 150 mV | 190.75 mV | ss_105c_bcs | 242.23 mV | model | model, every corner |
+| noise_out_rms | differential output noise at OUT_P - OUT_N, rms over 20 MHz to 20 GHz (.noise), from one 100 ohm differential source; limit 150 mV / (2 x 7.03), the rms that closes the smallest allowed eye at a Gaussian BER of 1e-12 | <= 10.67 mV | 0.813 mV | ss_105c | 0.768 mV | extracted | noise (see "Noise, beside the eye"; `signoff sim`, not yet in a signoff run) |
+| clamp_quiet_noise | clamp gate at the noise bench's operating point | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | noise (`signoff sim`) |
 
 The powered zap completed all 10 of its runs (five corners, zaps 1 and 2) in this run, with the deck's
 source edge at 100 ps.
@@ -212,6 +214,67 @@ The eye height column is judged twice: by eye_height (150 mV) and by the stretch
 return loss to 12 GHz has its least at the top of the band. At the two bcs corners (ff_105c,
 ss_105c_bcs) the return loss to 12 GHz is the least, while to 8 GHz it is among the best; the
 termination there reads 44.4 and 45.2 ohm at 8 GHz (see "Biasing and trimming").
+
+### Noise, beside the eye (noise bench; `signoff sim signoff/genpadrx.toml noise --corner tt,ss_0c,ss_105c,ff_105c,ss_105c_bcs -j 2`, all five blocks extracted)
+
+The noise bench (benches/noise.sp) drives the pads from one differential source VIN behind 2 x 50 ohm
+at the 0.8 V common mode, and runs ngspice's .noise from VIN to OUT_P - OUT_N on the Sparse solver
+(the deck selects it; KLU, the sign-off's solver, refuses .noise; each run's log shows "Using SPARSE
+1.3"). Input-referred figures are referred to VIN, the open-circuit differential source voltage. The
+band is 20 MHz to 20 GHz (the deck's header gives its reasons); the rms figures are integrated from
+the spectra. The eye column is the prbs bench's eye height from the signoff run above; "eye / 2
+sigma" is the Gaussian Q at which the output noise alone would close it.
+
+| corner | eye height | output noise rms | eye / 2 sigma | input-referred rms | at 1 GHz | at 5 GHz | own at 5 GHz | NF at 5 GHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | 239.87 mV | 0.768 mV | 156 | 1304 uV | 6.11 nV/rtHz | 6.57 nV/rtHz | 6.45 nV/rtHz | 14.3 dB |
+| ss_0c | 258.36 | 0.765 | 169 | 1209 | 5.54 | 6.01 | 5.89 | 13.6 |
+| ss_105c | 213.75 | 0.813 | 131 | 1591 | 7.05 | 7.79 | 7.66 | 15.8 |
+| ff_105c | 198.92 | 0.786 | 127 | 1610 | 7.59 | 8.17 | 8.04 | 16.2 |
+| ss_105c_bcs | 189.39 | 0.757 | 125 | 1640 | 7.64 | 8.26 | 8.13 | 16.3 |
+
+- Output noise rms (noise.onoise_rms_mv, row noise_out_rms): 0.757 to 0.813 mV, 13 times under the
+  row's 10.67 mV. With the Gaussian Q of 7.03 at a BER of 1e-12, random noise takes 2 x 7.03 x 0.813
+  = 11.4 mV from the eye at its worst; the eye's closure is inter-symbol interference, not noise.
+- Input-referred rms (noise.inoise_rms_uv): the input-referred density integrated over the whole band.
+  Above 5 GHz the gain falls and the input-referred density rises, so this is larger than the output
+  rms over the low-frequency gain (1.57 from VIN to the outputs at tt: 0.49 mV).
+- Own density (noise.inoise_own_5g_nv): the input-referred density at 5 GHz with the source resistors'
+  4kT x 100 ohm taken out, at the corner's temperature (1.29 nV/rtHz at tt). Noise figure
+  (noise.nf_5g_db): against the 100 ohm differential source at 290 K, F = 1 + own^2 / (4k 290 K 100 ohm).
+- Where it comes from (tt, ngspice's per-device output, share of the output noise power at 1 GHz /
+  5 GHz): the buffer's pair 46 / 49 %; the secondary stage's Rs (about 76 ohm of rppd in series with
+  each gate) 30 / 28 %; the buffer's 560 ohm loads 14 / 15 %; the termination's legs 5 / 4 %; the two
+  50 ohm source resistors 4 / 4 %; the line segments' loss, the trim switches, the ladder's diodes and
+  the buses 1 % together. The rppd resistors make thermal noise at 4kT/R (char/rppd_noise.sp; see
+  the characterisation record, rppd noise).
+- A 160-point-a-decade run at tt (`--at npd=160`) moves the output rms by 0.02 % (0.76752 mV) and the
+  input-referred rms by 0.05 % (1303.1 uV); the densities are read at fixed points.
+
+### The Touchstone view (`make touchstone`; generated, never committed)
+
+`make touchstone` writes build/touchstone/genpadrx_CORNER.s4p, the extracted front end's 4-port
+S-parameters over 0.1 to 20 GHz (Touchstone v1, `# HZ S RI R 50`, four lines a frequency; 94 points:
+the sparam bench's grid of 40 a decade from 0.1 GHz to 19.95 GHz, and 20 GHz). Ports: 1 PAD_P, 2 PAD_N
+(at the 0.8 V common mode, as the sparam bench has them), 3 OUT_P, 4 OUT_N (each through a DC block,
+so that the outputs keep their operating point), all 50 ohm. The network holds the powered IP as the
+other powered benches have it: VDD at the corner's supply, VCM 0.8 V, IREF 100 uA, trim code 100, the
+40 fF pad fixtures and the 20 fF on each output. It runs the sparam bench at all five corners, picks
+the corner with the least rl_min_db, and writes the file at tt and at that corner (benches/touchstone.sp
+through `signoff sim`, then benches/touchstone.py). To reproduce the sparam bench's two-port, leave
+ports 3 and 4 open (the 20 fF is already inside); tests/test_touchstone.py does so, converts to mixed
+mode with scikit-rf and checks Sdd11's least return loss over 0.1 to 8 GHz against the sparam bench's
+rl_min_db within 0.2 dB:
+
+| corner | sparam bench rl_min_db | from the .s4p (ports 3, 4 open) | difference | ports 3, 4 into 50 ohm |
+|---|---|---|---|---|
+| tt | 14.9777 dB | 14.9777 dB | -0.00001 dB | 14.49 dB |
+| ss_105c (the worst) | 13.4729 dB | 13.4729 dB | -0.00003 dB | 12.94 dB |
+
+The differences are the rounding of the bench's printed figure. Terminating ports 3 and 4 in a further
+20 fF each (40 fF on each output) reads 15.06 dB at tt and 13.48 dB at ss_105c. `make touchstone` took
+85 CPU s (82 user, 3 sys; the layouts and the merged extraction, which `make test` makes anyway, not
+counted).
 
 ### Other figures (not judged by a row; same run)
 
@@ -511,13 +574,15 @@ and which of them moved it was not isolated; GATE's n-well did not (below).
 - Powered zaps 3 and 4 (the powered bench runs zaps 1 and 2 only).
 - CDM, machine model, TLP, and any failure current or second breakdown. The cards model neither
   snapback nor thermal failure.
-- Noise: no bench computes the front end's input-referred noise.
+- Noise beyond the noise bench: the bench runs at trim code 100 with a noiseless IREF source and a
+  noiseless supply; it gives no common-mode noise, no noise of the reference or of the supply (no
+  supply rejection), and no noise above 20 GHz or below 20 MHz in its figures.
 - Power-off with the link partner on: no bench drives the pads while the IP is unpowered (the hbm
   bench's unpowered zaps aside).
 - Common-mode return loss, supply rejection, and the effect of a package or bond wire on the pads'
   match. The sparam bench's pads see a 40 fF fixture each; the kit's bondpad model is empty.
-- No Touchstone view: the sparam bench prints figures and the return loss curve, and writes no
-  S-parameter file of the pads.
+- The Touchstone view covers tt and the return loss's worst corner only, at trim code 100, small
+  signal about the operating point; it holds no package or bond wire.
 - The inductors themselves (see Area). The line segments are L-R models with Q = 10 at 8 GHz.
 
 ## The real-number model
