@@ -225,3 +225,20 @@ noise bench at its two rows' five corners 25 CPU s (ngspice 1.0 to 2.4 s a corne
 netlists), the sparam bench 81 CPU s in the same measurement (its operating points at ss_0c and ff_105c
 go through dynamic gmin stepping: 30 and 20 s of ngspice there, against 1.3 to 1.8 s at the other
 three). `make touchstone` (the sparam bench at five corners, the touchstone bench at two) took 85 CPU s.
+
+Two levers taken for design review D7's benches (this tree, each compared at tt on the same netlists
+before it was taken; `signoff sim`, all five blocks extracted):
+
+- **KLU as the linear solver** (signoff/genpadrx.toml, [spice] options, in place of ngspice's default
+  Sparse 1.3): sparam, leak, release_search, clamp_loop, power, buffer and offset (30 samples) print the
+  same figures to the last printed digit; ramp, release and release_os differ in the fifth digit of the
+  clamp's sub-nA end current (0.00086346 against 0.00086348 uA); prbs reads the same eye (239.87 mV,
+  0.9749 UI) in 73 s of ngspice against 96 s; one hbm zap the same figures in 16.6 s against 33 s. The
+  noise bench selects Sparse itself (KLU refuses .noise).
+- **The HBM deck's largest time step 2 ns** (it was 0.25 ns; the output grid that the late rail and the
+  on-time are taken on stays 0.25 ns): with KLU, one zap takes 3 to 7 s. Against the 0.25 ns step, at tt
+  (zaps 1 to 4), ss_0c and ff_105c (zaps 1 to 4) and the powered zaps 1 and 2 at the same three corners,
+  every peak agrees to 0.03 %, vrev_peak_v in zap 2 to 0.2 % (2.5476 against 2.5432 V at tt), and the
+  clamp's on-time to 0.2 % where it lasts hundreds of ns. prbs was tried the same way and not taken: a
+  5 ps largest step (from 2 ps) moved the eye by 0.46 mV (239.41 against 239.87 mV at tt).
+

@@ -502,17 +502,43 @@ The widths are those that `make size` writes into models/ladder_values.sp (0.386
 
 ## The differential protection
 
-The hbm bench zaps PAD_P with 100 pF charged to +-2 kV through 1.5 kohm, with a 2 ns rise and a
-150 ns decay (1.33 A peak). The IP is unpowered. One rail is grounded on 1 mohm, the other floats on
-1 Gohm. PAD_N floats with its pad fixture only. VCM, IREF and the trim pins sit on their
-decoupling (benches/hbm.sp):
+The hbm bench (benches/hbm.sp) zaps with 100 pF charged to +-2 kV through 1.5 kohm, with a 2 ns rise
+and a 150 ns decay (1.33 A peak). The IP is unpowered. Its twelve zaps are the combinations that the
+HBM standard (ANSI/ESDA/JEDEC JS-001) asks of a chip's non-supply pins: each pad against each supply
+pin, and against the other pad, both polarities. The grounded pin sits on 1 mohm, every other pin floats:
+the rails on 1 Gohm each (both float in the pad-to-pad zaps), the pad not zapped with its pad fixture
+only. VCM, IREF and the trim pins sit on their decoupling.
 
-| zap | polarity, reference | current path | rail | worst figures (signoff run, every corner) |
+| zap | polarity, reference | current path | rail | worst figures (every corner) |
 |---|---|---|---|---|
-| 1 | +2 kV, VSS grounded | PAD_P -> P+/n-well diodes (mostly T1) -> VDD bus -> rail clamp -> VSS | 2.03 (ff_105c) to 2.34 V (ss_105c_bcs), held by the clamp | Vgs 1.66 V; vox 2.37 V (ss_0c); reverse 4.53 V (ss_105c) |
-| 2 | -2 kV, VSS grounded | VSS -> N+/p-well diodes -> PAD_P | below 0.06 V | Vgs 0.98 V; vox 1.03 V (ss_0c) |
-| 3 | +2 kV, VDD grounded | PAD_P -> P+/n-well diodes -> VDD | below 0.22 V | Vgs 1.02 V; vox 1.02 V (ss_0c) |
-| 4 | -2 kV, VDD grounded | VDD -> rail clamp -> VSS -> N+/p-well diodes -> PAD_P | 2.02 (ff_105c) to 2.34 V (ss_105c_bcs) | Vgs 0.81 V; vox 2.39 V (ss_0c); reverse 4.54 V (ss_105c) |
+| 1 | +2 kV into PAD_P, VSS grounded | PAD_P -> P+/n-well diodes (mostly T1) -> VDD bus -> rail clamp -> VSS | 2.03 (ff_105c) to 2.34 V (ss_105c_bcs), held by the clamp | Vgs 1.66 V; vox 2.37 V (ss_0c); reverse 4.53 V (ss_105c) |
+| 2 | -2 kV into PAD_P, VSS grounded | VSS -> N+/p-well diodes -> PAD_P | below 0.06 V | Vgs 0.98 V; vox 1.03 V (ss_0c) |
+| 3 | +2 kV into PAD_P, VDD grounded | PAD_P -> P+/n-well diodes -> VDD | below 0.22 V | Vgs 1.02 V; vox 1.02 V (ss_0c) |
+| 4 | -2 kV into PAD_P, VDD grounded | VDD -> rail clamp -> VSS -> N+/p-well diodes -> PAD_P | 2.02 (ff_105c) to 2.34 V (ss_105c_bcs) | Vgs 0.81 V; vox 2.39 V (ss_0c); reverse 4.54 V (ss_105c) |
+| 5 to 8 | as 1 to 4, into PAD_N | the same paths through the N leg | as 1 to 4 | vox 2.38 V (ss_0c, zap 8); reverse 4.57 V (ss_105c, zap 8) |
+| 9, 10 | +-2 kV into PAD_P, PAD_N grounded, both rails floating | PAD_P -> P leg's P+ diodes -> VDD -> clamp -> VSS -> N leg's N+ diodes -> PAD_N (the reverse for 10) | 1.98 (ff_105c) to 2.30 V (ss_105c_bcs) | Vgs 2.35 V, vox 2.37 V (ss_0c); reverse 4.52 V (ss_105c) |
+| 11, 12 | +-2 kV into PAD_N, PAD_P grounded, both rails floating | the mirror of 9 and 10 | as 9, 10 | as 9 and 10, to the printed digit |
+
+Zaps 1 to 4 are judged by the specification's hbm_vgs and the project's hbm_vox and hbm_vrev, zaps 5
+to 12 by the project's hbm_pin_vox (<= 3.0 V) and hbm_pin_vrev (<= 5.0 V): every one is met at every
+corner (`signoff sim signoff/genpadrx.toml hbm hbm_degraded hbm_rating`, all five blocks extracted, this
+tree). In the pad-to-pad zaps the whole zap passes through the rails and both ladders, and the pair's
+two gates are held by their own secondary stages, one near each rail: its Vgs there, 2.35 V, is the
+largest Vgs of any zap (the specification's hbm_vgs names the four zaps into PAD_P, where it is
+1.66 V).
+
+**Rating and model tolerance.** The highest level at which all twelve zaps keep vox at most 3.0 V and
+the reverse stress at most 5.0 V (hbm_rating, a bisection in 125 V steps per corner, a stretch row with
+4 kV as its aim) is 2.375 kV at ss_0c, ss_105c and ss_105c_bcs, 2.5 kV at tt and 2.625 kV at ff_105c:
+**the protection is rated 2 kV HBM**, with 0.375 kV of margin at its worst corner. Above that the
+reverse stress of a positive zap to VSS is what fails (the pad's P+ diodes in series with the clamp;
+the thin oxide still has 0.5 V in hand). The 4 kV aim is out of reach as drawn (signoff/pending,
+hbm_rating; three attempts in doc/failures.md). With every ladder junction degraded to half its
+modelled current at any voltage (twice the on-resistance and half the forward law; hbm_degraded_*,
+stretch rows), the 2 kV zaps keep the thin oxide (vox 2.92 V at ss_105c_bcs, zap 4) but not the reverse
+stress (5.62 V at ss_105c, zap 8; 5.33 to 5.40 V at tt in the zaps to VSS and pad to pad). So the 2 kV
+figures tolerate a junction model that is optimistic by less than a factor of two in resistance; how
+far the kit's ESD diode data holds for the drawn junctions stays open (hbm_junction_model).
 
 The pair's Vgs in zap 1 reads 1.66 V at worst (ss_0c), against 1.48 V in the last run with two cells
 drawn and a 1.0 mA tail. The drawn termination, buffer and mirror and the 1.5 mA tail came in together,
@@ -569,8 +595,6 @@ and which of them moved it was not isolated; GATE's n-well did not (below).
 
 ### Not simulated
 
-- Zaps into PAD_N, and pad-to-pad zaps (PAD_P against PAD_N, or the reverse). PAD_N floats in every
-  zap. The N leg is the same core, mirrored, on symmetric straps, but it was not zapped.
 - Powered zaps 3 and 4 (the powered bench runs zaps 1 and 2 only).
 - CDM, machine model, TLP, and any failure current or second breakdown. The cards model neither
   snapback nor thermal failure.

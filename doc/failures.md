@@ -381,3 +381,41 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   (.venv/installed) stood before `all`; the earlier fix of D3 gave every Python target the venv as a
   prerequisite, which .ci/run's `make test` exercised, but not the bare `make`. Fix: `.DEFAULT_GOAL :=
   all` in the Makefile; `make` on the fresh clone then ran the main job (see the review table, D3).
+
+## The protection's rating (design review D7)
+
+- **The rating misses its 4 kV aim: 2.375 kV at the worst corners.** The stretch row hbm_rating
+  (benches/hbm.sp in its rating mode: a bisection in 125 V steps between 0 and 8 kV, every level run on
+  the twelve unpowered zaps until one fails) reads 2.5 kV at tt, 2.625 kV at ff_105c and 2.375 kV at
+  ss_0c, ss_105c and ss_105c_bcs (`signoff sim signoff/genpadrx.toml hbm_rating`, all five blocks
+  extracted). Every level above fails on the reverse stress vrev_peak_v in a positive zap to VSS
+  (zaps 1, 5, 8: 5.01 V at 2.625 kV, zap 8, tt), never on the thin oxide (vox at most 2.46 V there).
+  Cause, read from zap 1 at tt, 2 kV, at the pad's peak (2.59 ns): PAD_P stands 4.31 V above the core's
+  VSS, of which 2.49 V is the pad's P+ diodes and their on-resistance (pad to the core's VDD), 1.73 V
+  the clamp (VDDC to VSSC) and 0.08 V the two straps. The clamp's share is an offset that its width does
+  not buy back; the diodes' share grows with the current.
+  Analysis: with the clamp replaced by a 10 mohm resistor (an ideal clamp, on a copy) the same bench
+  reads 4.75 kV at tt: the ladder's diodes alone would carry 4 kV with vrev at 4.35 V, so 4 kV asks the
+  clamp and straps to hold the rail to 0.65 V at 2.67 A. The clamp is an hv NMOS whose gate can rise no
+  higher than the rail (Vth 0.70 V in the kit's process specification): at a 0.65 V rail it does not
+  conduct at all. The other way is a smaller diode drop, which costs junction edge and so capacitance,
+  against the return loss. Three attempts, each on a copy, at tt:
+  1. The clamp's device at 20 mm (twice; m doubled in the merged extraction and the schematic): 2.75 kV;
+     vrev at 4 kV 6.05 V against 6.48 V. Not taken: +0.25 kV for twice the device (the clamp's cell is
+     already 29082 of its 30000 um2 budget) and twice its leakage.
+  2. The clamp's device at 40 mm: 2.75 kV; its gate's larger capacitance slows the trigger, so the rail
+     at 2 kV is no lower than at 20 mm (vrev 4.28 V against 4.20 V). Not taken.
+  3. The ladder's diodes 30 % wider (the sizing tool at --cdiode 620f, the core redrawn and extracted):
+     3.0 kV; vrev at 4 kV 5.90 V; the return loss to 8 GHz falls to 10.95 dB at ss_105c (13.47 dB as
+     built) and 12.24 dB at tt. Not taken: 0.5 kV of rating for most of the return loss's margin.
+  The row stays unmet on signoff/pending with its best figure, 2.375 kV (ss_0c, ss_105c, ss_105c_bcs);
+  4 kV would need a clamp that holds a lower rail than an MOS clamp can, or a ladder that the return
+  loss does not allow.
+- **The reverse stress misses with the junctions degraded.** The stretch row hbm_degraded_vrev (every
+  ladder junction at half its modelled current at any voltage, esd_k = 0.5: twice the on-resistance)
+  reads 5.62 V at ss_105c, zap 8 (5.40 V at tt), against 5.0 V; hbm_degraded_vox holds (2.92 V at
+  ss_105c_bcs, zap 4). Cause: the same path as the rating's: the pad's P+ diodes in series with the clamp;
+  doubling the diodes' resistance adds about 1.1 V at 1.33 A. The three attempts above, at tt: the
+  clamp at 20 mm 5.24 V, at 40 mm 5.30 V, the diodes 30 % wider 4.94 V (met at tt, with the return
+  loss at 10.95 dB). On signoff/pending with its best figure, 5.62 V: the protection as built holds
+  2 kV with junctions at their modelled strength and does not hold it with junctions at half of it.
