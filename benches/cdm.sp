@@ -1,0 +1,252 @@
+cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and discharged through PAD_P ({pin} = 1) or PAD_N ({pin} = 2)
+* Standard: ANSI/ESDA/JEDEC JS-002, charged device model, field-induced method. The device lies dead-bug
+* on the field plate; the plate is raised to the test condition (TC), the device follows it by induction
+* (no voltage across its capacitance to the plate), and a grounded pogo pin brought to one pin discharges
+* it through an arc. Rows: TC 250 (cdm_vox, cdm_vrev), TC 500 as a stretch (cdm500_*), each through
+* PAD_P and PAD_N, both polarities. {vcdm} is the signed TC: > 0 the device is charged positive and
+* the current leaves it through the pin (ipeak counts its magnitude).
+* Equivalent circuit (the usual lumped one of a FICDM tester):
+*   the device's capacitance to the field plate, net by net (below); the field plate is node 0;
+*   the pogo pin, Lpogo = 5 nH; the 1 ohm current sense (the disk resistor in the ground plane, Rsense);
+*   the arc, Rarc = 47 ohm (a fixed resistance for a spark whose resistance falls within its first tens
+*   of ps, with the rest of the head's loss).
+*   Left out: the field plate's own capacitance to the ground plane (tens of pF, in series with the
+*   device's 4 pF; the calibration below takes its effect in) and the device's capacitance to the
+*   ground plane (its pins face it across millimetres: well under a tenth of the capacitance to the plate).
+* Calibration: JS-002 sets each TC by the peak current of its verification modules; the small module is
+*   6.8 pF (the large one 55 pF), and at TC 500 it reads 5.75 A (+-15 %) with the 1 GHz oscilloscope; the
+*   currents scale with the TC, 2.9 A at TC 250. Lpogo and Rarc are set so that this network on a 6.8 pF
+*   module reads that: the deck carries the module on the same head (Cmod, beside the device, driven by
+*   the same step) and prints its peak at full bandwidth (imod_peak_a: 3.67 A at TC 250) and through a
+*   1 GHz oscilloscope (imod_1g_a, a fourth-order Bessel low pass at -3 dB 1 GHz on the 1 ohm sense:
+*   2.85 A at TC 250, 5.70 A at TC 500, at tt: within 1 % of the standard's figure), and its 10-90 %
+*   rise at full bandwidth (imod_trise_ps: 111 ps; a 1 GHz oscilloscope reads about 280 ps).
+*   5 nH is about a 1 cm pogo pin over the ground plane; at 3 to 10 nH the fitted resistance stays at
+*   45 to 48 ohm and only the rise moves (77 to 182 ps).
+* The device's capacitance to the field plate (4.0 pF in all, a small die in a small package; JS-002's
+*   small module, 6.8 pF, stands for a mid-size package):
+*   VSS    2.5 pF  the substrate (the whole die's back, p-type, tied to VSS), the die's ground grid and
+*                  the exposed paddle, with the VSS pins: the largest share;
+*   VDD    1.0 pF  the VDD grid of the die and the plates of its decoupling, with the VDD pins;
+*   PAD_P, PAD_N   0.15 pF each: the pin's lead and bond wire, and the bond pad;
+*   VCM 20 fF, IREF 10 fF, TRIM2..0 and OUT_P/N 1 fF each: nets on the die, not pins; what they show
+*                  to the plate through the mold (hundreds of um) is about 1 % of what they have to the
+*                  substrate through the oxide (a few um), which is their load to VSS below (hbm's).
+*   And the die's decoupling on the IP's supply, 10 pF from VDD to VSS (the least that the clamp_loop
+*   bench takes for the IP's and the package's decoupling; the IP's own clamp adds its kick path).
+* The IP is unpowered; its other pins as in benches/hbm.sp (unpowered): PAD_N (or PAD_P) with its pad
+* fixture only, VCM on 2 pF, IREF on 1 pF and 1 Gohm, TRIM2..0 on 100 fF and 1 Gohm, OUT_P/N on 20 fF,
+* all to VSS.
+* No .ic: with the field plate as the reference, shifting every node by -vcdm leaves every branch's
+* voltage and current as they were: the device charged to vcdm with the plate at vcdm and a grounded
+* pogo is the uncharged device (the unpowered IP's DC state, all at 0 V) with the plate at 0 and the
+* pogo's ground at -vcdm. The arc closes the path: the pogo's far end (TG) steps from 0 to -vcdm in
+* 10 ps at t0 = 50 ps, and before that no current flows. Node voltages are those of the discharge less
+* vcdm; every figure is a difference of two nodes or a current.
+* Result at tt, TC 250: 3.2 A peak through the pin, 92 ps 10-90 % rise (a 1 GHz oscilloscope would
+* read about 2.3 A); the discharge and its ringing end within 1.5 ns: the window is 3 ns.
+* Figures (over the whole window), with the HBM bench's definitions (the same measurement lines):
+*   vgs_peak_v, vox_peak_v, vrev_peak_v, vrail_peak_v  as in benches/hbm.sp;
+*   ipeak_a        peak magnitude of the pin's current (full bandwidth);
+*   trise_ps       its 10-90 % rise to the first peak, on a uniform 1 ps grid;
+*   imod_peak_a, imod_1g_a, imod_trise_ps  the 6.8 pF module on the same head (calibration, above).
+* The largest time step is 5 ps: at tt every figure agrees with a 1.25 ps step to 0.02 % (imod_1g_a 0.6 %).
+.include ../ip/genpadrx.sp
+.include ../models/pad.sp
+
+* the conditions (signoff's values follow the deck and replace these)
+.param pin=1
+.param vcdm=250
+* the tester's head
+.param lpogo=5n
+.param rarc=47
+* the arc's closing: its start and rise
+.param t0=50p
+.param tarc=10p
+* the die's decoupling on the IP's supply
+.param cdec=10p
+* the window and the largest time step
+.param tstop=3n
+.param tmax=5p
+.csparam tstop={tstop}
+.csparam tmax={tmax}
+
+Xdut PAD_P PAD_N OUT_P OUT_N VCM IREF TRIM2 TRIM1 TRIM0 VDD VSS genpadrx
+Xpadp PAD_P VSS pad
+Xpadn PAD_N VSS pad
+Cvcm VCM VSS 2p
+Ciref IREF VSS 1p
+Riref IREF VSS 1e9
+Ct2 TRIM2 VSS 100f
+Rt2 TRIM2 VSS 1e9
+Ct1 TRIM1 VSS 100f
+Rt1 TRIM1 VSS 1e9
+Ct0 TRIM0 VSS 100f
+Rt0 TRIM0 VSS 1e9
+Cop OUT_P VSS 20f
+Con OUT_N VSS 20f
+Cdec VDD VSS {cdec}
+
+* the device's capacitance to the field plate (node 0)
+Cfss VSS 0 2.5p
+Cfdd VDD 0 1.0p
+Cfpp PAD_P 0 150f
+Cfpn PAD_N 0 150f
+Cfcm VCM 0 20f
+Cfir IREF 0 10f
+Cft2 TRIM2 0 1f
+Cft1 TRIM1 0 1f
+Cft0 TRIM0 0 1f
+Cfop OUT_P 0 1f
+Cfon OUT_N 0 1f
+
+* the pogo pin on the chosen pad (the other pad's path is open), the arc, the 1 ohm sense, and the
+* tester's ground stepping to -vcdm (Vip reads the pin's current, > 0 out of the device)
+Rselp PAD_P POGO {pin == 1 ? 1e-3 : 1e12}
+Rseln PAD_N POGO {pin == 2 ? 1e-3 : 1e12}
+Lpogo POGO PL {lpogo}
+Rarc PL PS {rarc}
+Rsense PS PM 1
+Vip PM TG 0
+Vtg TG 0 pwl(0 0 {t0} 0 {t0 + tarc} {-vcdm})
+
+* the small verification module (6.8 pF) on the same head, and a 1 GHz oscilloscope on its 1 ohm sense:
+* a fourth-order Bessel low pass, -3 dB at 1 GHz (scipy.signal.bessel(4, 1, analog=True, norm='mag'))
+Cmod MOD 0 6.8p
+Lmod MOD ML {lpogo}
+Rmarc ML MS {rarc}
+Rmsense MS MM 1
+Vim MM TG 0
+Ascope %vd(MS MM) SCOPE bessel1g
+.model bessel1g s_xfer(gain=1 num_coeff=[5.25819901] den_coeff=[1 4.73055319 10.07016007 11.11539983 5.25819901]
++ denormalized_freq=6.283185307e9 int_ic=[0 0 0 0])
+
+.control
+save v(VDD) v(VSS) v(PAD_P) v(PAD_N) v(xdut.rx_p) v(xdut.rx_n) v(xdut.xlp.n2) v(xdut.xlp.n3)
++ v(xdut.xln.n2) v(xdut.xln.n3) v(xdut.gate_p) v(xdut.gate_n) v(xdut.tail) v(OUT_P) v(OUT_N) v(VCM)
++ v(xdut.xt.np0) v(xdut.xt.np1) v(xdut.xt.np2) v(xdut.xt.nn0) v(xdut.xt.nn1) v(xdut.xt.nn2)
++ v(xdut.xt.g0b) v(xdut.xt.g1b) v(xdut.xt.g2b) v(xdut.xc.cg)
++ v(xdut.vddp) v(xdut.vssp) v(xdut.vddn) v(xdut.vssn) v(xdut.vddc) v(xdut.vssc) i(vip) i(vim) v(SCOPE)
+tran 1p $&tstop 0 $&tmax uic
+wrdata cdm_wave.txt i(vip) v(PAD_P)-v(xdut.vssp) v(xdut.vddp)-v(PAD_P) v(xdut.vddc)-v(xdut.vssc)
++ v(xdut.gate_p)-v(xdut.vssc) v(xdut.gate_p)-v(OUT_N) v(PAD_N)-v(xdut.vssn) v(xdut.vddn)-v(PAD_N)
++ v(xdut.xc.cg)-v(xdut.vssc) i(vim) v(SCOPE)
+* the buffer's pair: gate, source (TAIL), drain (OUT_N for the P gate, OUT_P for the N gate), bulk
+* (the buffer's local VSS, the clamp's node VSSC)
+let gp = v(xdut.gate_p)
+let gn = v(xdut.gate_n)
+let vs = v(xdut.tail)
+let vgs_pk = vecmax(abs(gp - vs))
+let t = vecmax(abs(gn - vs))
+let vgs_pk = (vgs_pk + t + abs(vgs_pk - t)) / 2
+let vox = vgs_pk
+let t = vecmax(abs(gp - v(OUT_N)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(gn - v(OUT_P)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(gp - v(xdut.vssc)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(gn - v(xdut.vssc)))
+let vox = (vox + t + abs(vox - t)) / 2
+* rx_term's trim switches: gate to drain, gate to source and well (both VCM)
+let t = vecmax(abs(v(xdut.xt.g0b) - v(xdut.xt.np0)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g1b) - v(xdut.xt.np1)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g2b) - v(xdut.xt.np2)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g0b) - v(xdut.xt.nn0)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g1b) - v(xdut.xt.nn1)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g2b) - v(xdut.xt.nn2)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g0b) - v(VCM)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g1b) - v(VCM)))
+let vox = (vox + t + abs(vox - t)) / 2
+let t = vecmax(abs(v(xdut.xt.g2b) - v(VCM)))
+let vox = (vox + t + abs(vox - t)) / 2
+* reverse junction stress on each block's local rails (the bus model): NMOS side node - VSS, PMOS side
+* VDD - node for each leg's nodes on its own core's rails, and each block's VDD - VSS (the clamp and
+* every device across the rails)
+let vrev = vecmax(v(xdut.vddc) - v(xdut.vssc))
+let t = vecmax(v(xdut.vddp) - v(xdut.vssp))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddn) - v(xdut.vssn))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(PAD_P) - v(xdut.vssp))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddp) - v(PAD_P))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.xlp.n2) - v(xdut.vssp))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddp) - v(xdut.xlp.n2))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.xlp.n3) - v(xdut.vssp))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddp) - v(xdut.xlp.n3))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.rx_p) - v(xdut.vssp))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddp) - v(xdut.rx_p))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(gp - v(xdut.vssp))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddp) - gp)
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(PAD_N) - v(xdut.vssn))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddn) - v(PAD_N))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.xln.n2) - v(xdut.vssn))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddn) - v(xdut.xln.n2))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.xln.n3) - v(xdut.vssn))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddn) - v(xdut.xln.n3))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.rx_n) - v(xdut.vssn))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddn) - v(xdut.rx_n))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(gn - v(xdut.vssn))
+let vrev = (vrev + t + abs(vrev - t)) / 2
+let t = vecmax(v(xdut.vddn) - gn)
+let vrev = (vrev + t + abs(vrev - t)) / 2
+* rails
+* the rail across each block: the cores' and the clamp's local VDD - VSS, the largest at each point
+let vra = abs(v(xdut.vddp) - v(xdut.vssp))
+let vrb = abs(v(xdut.vddn) - v(xdut.vssn))
+let vrc = abs(v(xdut.vddc) - v(xdut.vssc))
+let vrail = (vra + vrb + abs(vra - vrb)) / 2
+let vrail = (vrail + vrc + abs(vrail - vrc)) / 2
+let vrail_pk = vecmax(vrail)
+echo "vgs_peak_v = $&vgs_pk"
+echo "vox_peak_v = $&vox"
+echo "vrev_peak_v = $&vrev"
+echo "vrail_peak_v = $&vrail_pk"
+* the pin's current: its peak, and the 10-90 % rise to its first peak on a uniform 1 ps grid (the count
+* of points before the peak that lie below 10 % and below 90 % of it: the rise is monotonic there)
+let ia = abs(i(vip))
+let ipk = vecmax(ia)
+echo "ipeak_a = $&ipk"
+let ib = abs(i(vim))
+let ipk = vecmax(ib)
+echo "imod_peak_a = $&ipk"
+let ipk = vecmax(abs(v(SCOPE)))
+echo "imod_1g_a = $&ipk"
+linearize ia ib
+let pk = vecmax(ia)
+let tpk = vecmax(time * (ia ge pk))
+let pre = time le tpk
+let tr = mean(pre * (ia lt 0.9 * pk) - pre * (ia lt 0.1 * pk)) * length(ia)
+echo "trise_ps = $&tr"
+let pk = vecmax(ib)
+let tpk = vecmax(time * (ib ge pk))
+let pre = time le tpk
+let tr = mean(pre * (ib lt 0.9 * pk) - pre * (ib lt 0.1 * pk)) * length(ib)
+echo "imod_trise_ps = $&tr"
+.endc
+.end

@@ -419,3 +419,75 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   clamp at 20 mm 5.24 V, at 40 mm 5.30 V, the diodes 30 % wider 4.94 V (met at tt, with the return
   loss at 10.95 dB). On signoff/pending with its best figure, 5.62 V: the protection as built holds
   2 kV with junctions at their modelled strength and does not hold it with junctions at half of it.
+
+## Power-off with the link partner on (design review D7)
+
+- **VDD rises above the lv NMOS threshold while the IP is unpowered.** The stretch row poweroff_vdd (where
+  the unpowered VDD settles while the partner drives PRBS7 at 0.8 V common mode from 50 ohm, at most
+  0.43 V, the kit's fast lv NMOS threshold) reads 0.509 V (ss_0c) to 0.713 V (ff_105c) on a 1 Mohm rail
+  load and up to 0.475 V (ff_105c) on 1 kohm (`signoff sim signoff/genpadrx.toml poweroff`, all five
+  blocks extracted, every corner). The binding rows hold: thin-oxide stress 0.83 V, reverse stress
+  0.83 V, and the pads' current (stretch row poweroff_ipad) 0.49 mA at most. Cause: every gate-tied hv
+  PMOS of the ladder (gate, source and n-well on VDD, drain on a ladder node) conducts as a transistor
+  once its node stands more than |Vtp| above the rail, with the node as its source: at 0.8 V on the pads
+  the channel carries about a million times the P+/n-well junction's current (one leg's 804 um as one
+  device, tt, node 0.415 V above VDD: 0.18 mA in the channel, 0.17 nA in the junction; the deck's
+  header). Three attempts, each on a copy of the schematic (signoff sim poweroff --schematic, tt,
+  1 Mohm, where the schematic reads 0.580 V):
+  1. Each ladder PMOS with its source on its tap beside its drain (both diffusions on the ladder node,
+     gate and n-well on VDD: no channel from the node to VDD), the width kept: VDD 0.488 V; the junction
+     edge on each node doubles, and the return loss to 8 GHz falls to 10.72 dB (sparam, ss_105c,
+     schematic; 15.76 dB as built).
+  2. The same with half the width, so that each node keeps its junction edge and capacitance: VDD
+     0.488 V; return loss 15.12 dB at ss_105c and 16.77 dB at tt (sparam, schematic), the HBM zaps
+     unchanged. A variant with each PMOS's gate on its tap instead (the channel off by Vgs = 0) also
+     read 0.488 V, but the leak bench read 772 uA at tt: the PMOS's gate then follows the pad, and a
+     powered pad at 0.8 V turns it on towards VDD. What still lifts VDD to 0.488 V is the secondary
+     stage's gate-tied PMOS on GATE (GP), which sits at the pads' 0.8 V through the termination.
+  3. Attempt 2 with the secondary's PMOS done the same way (source and drain on GP, 10 um in two
+     fingers): VDD 0.274 V, met at tt, and the four HBM zaps read at tt (1, 4, 8, 9) unchanged. Not
+     taken in this issue: it needs the ladder core redrawn (layout/draw.py routes only the PMOS drains
+     to the taps; every PMOS stripe's source would go to its tap, and half the fingers), the core's
+     extraction, and every row re-run; the other corners of this copy were not run.
+  The row stays on signoff/pending with its best figure as built, 0.713 V (ff_105c, 1 Mohm); attempt 3
+  is the next step.
+
+## Field-induced CDM (design review D7)
+
+- **Both CDM rows miss at TC 250.** benches/cdm.sp (JS-002, field-induced: the die's 4 pF to the field
+  plate, discharged through one pad by a 5 nH pogo pin and a 47 ohm arc fitted to the standard's small
+  verification module, 10 pF of decoupling on VDD; the deck's header) reads 3.2 A through the pad with a
+  92 ps rise. At TC 250 the reverse stress reads 7.69 to 9.20 V (row cdm_vrev, at most 5.0 V; worst at
+  ss_105c_bcs, -250 V through PAD_P) and the thin-oxide stress 2.87 to 3.09 V (row cdm_vox, at most
+  3.0 V; six of twenty runs over, at ss_0c and ss_105c_bcs) (`signoff sim signoff/genpadrx.toml cdm`, all
+  five blocks extracted, every corner). Cause, read from the waveforms at tt, -250 V through PAD_P, at
+  the current's peak (209 ps): PAD_P stands 8.69 V above the core's VSS, of which 5.3 V is the pad
+  node's P+ section (its 1.7 ohm on-resistance and forward law at 3.2 A, the rest of the current taken
+  by node 2 behind L1) and 3.3 V the rail (VDDC to VSSC), where the clamp's gate has reached only 1.9 V:
+  the RC-triggered clamp, sized for the 1.33 A of HBM with a 100 ns edge, is not yet on at CDM's 100 ps.
+  The thin oxide sees the rail: in a positive discharge the pair's gate is held near VSS by the
+  secondary stage while its drain sits on the rail through its load; in a negative one the gate rides
+  above the rail against its bulk.
+  Analysis: even with no rail at all, 5.3 V of the section's drop exceeds 5.0 V; the section would
+  need about a third of its on-resistance (about three times its junction edge and capacitance, where
+  the return loss to 12 GHz has 1.2 dB of margin). With 1 nF of decoupling on VDD in place of 10 pF
+  (the other end of the clamp_loop bench's range; cdm at tt with cdec = 1 nF) the rail stays within
+  0.32 to 0.70 V and the thin-oxide stress falls to 1.82 V (met), while the reverse stress still reads
+  5.55 to 5.77 V. Three attempts, each on a copy of the tree with the drawn cells' merged extraction
+  edited to match (the schematic edited alike, so that signoff accepts the extraction), cdm at tt:
+  1. The pad node's section twice as wide (394 um NMOS, 562 um PMOS, devices and junction models):
+     vrev 6.81 V, vox 2.93 V; the return loss to 8 GHz falls to 11.15 dB (ss_105c) and to 12 GHz to
+     7.35 dB (ff_105c), against 13.47 and 11.24 dB as built (sparam at tt, ss_105c, ff_105c). Not taken:
+     the 12 GHz stretch row fails and vrev still misses.
+  2. The clamp's kick capacitor twice (four MIMs of 70.7 um, 30 pF VDD to the clamp's gate), so that the
+     gate follows more of the rail's edge: the rail 0.4 to 0.6 V lower; vox 2.84 V at tt, 2.91 V at
+     ss_0c, 2.84 V at ss_105c_bcs (met at the three corners run), vrev 8.16 V (8.54 V at ss_105c_bcs).
+     Not taken: the two MIMs put the clamp cell 10000 um2 over its 0.03 mm2 budget, and the clamp's
+     power-up rows (ramp, release) were not run on it.
+  3. Attempt 1 with the clamp's device at 20 mm and its kick four times: vrev 5.57 V, the best; vox
+     2.62 V; at TC 500 3.32 and 8.86 V. Not taken: the return loss as attempt 1, the clamp about twice
+     its area.
+  Both rows stay on signoff/pending with their figures as built, their attempts in the rows'
+  out_of_reach. The next step for cdm_vox is attempt 2's kick within the clamp's area (MOS
+  capacitance under the MIMs) with the clamp's power-up rows re-run; cdm_vrev needs a pad section with
+  about a third of its on-resistance, which the return loss does not allow.
