@@ -23,6 +23,12 @@ hbm: 2 kV HBM on every pin combination of the standard, the whole IP unpowered; 
 * a level holds when every one of the twelve unpowered zaps keeps the thin-oxide stress vox_peak_v at
 * or below 3.0 V and the reverse stress vrev_peak_v at or below 5.0 V (the rows' limits; vgs is part of
 * vox). Each level runs the zaps from the most stressed at 2 kV down and stops at the first that fails.
+* The bisection runs on the four most stressed zaps (1, 4, 5, 8); the other eight then run at the level
+* that it found, and if one of them fails, all twelve run 125 V lower, and lower, until a level holds.
+* Where a higher level never holds where a lower one fails (the bisection's own premise), this is the
+* twelve-zap bisection's level: no level that the whole set holds lies above the subset's, and the
+* descent stops at the first that it holds. It runs 4 zaps, not 12, at each level that holds in the
+* bisection (design review D1: the rating's CPU time).
 * Prints rating_kv, the highest level that held (0 if none did; 7.875 if every level held: the search
 * does not try 8 kV or above). The other figures are then not printed. Every run's verdict is logged
 * as a line starting 'rating:'.
@@ -130,24 +136,35 @@ let hi = 8000
 let level = vlevel
 let nsteps = 1
 let nz = 1
+let nsub = 1
 if rate > 0.5
   let nsteps = 6
   let nz = 12
+  let nsub = 4
 end
-* the zaps in rating mode, the most stressed at 2 kV first (the hbm rows at tt)
+* the zaps in rating mode, the most stressed at 2 kV first (the hbm rows at tt); the first nsub of them
+* are the bisection's subset
 compose zorder values 1 4 5 8 9 10 11 12 2 3 6 7
 * made here, so that the loops below assign them in this plot (a const. name is updated, not made)
 let step = 0
 let ok = 1
 let iz = 0
 let z = 0
-while const.step < const.nsteps
+let iz0 = 0
+let izn = 1
+* phase 1: the bisection on the subset; 2: the whole set at one level; 3: done
+let phase = 1
+while const.phase < 2.5
   if rate > 0.5
-    let const.level = (const.lo + const.hi) / 2
+    if const.phase < 1.5
+      let const.level = (const.lo + const.hi) / 2
+      let const.iz0 = 0
+      let const.izn = const.nsub
+    end
   end
   let const.ok = 1
-  let const.iz = 0
-  while const.iz < const.nz
+  let const.iz = const.iz0
+  while const.iz < const.izn
     if rate > 0.5
       let const.z = const.zorder[const.iz]
       alterparam zap = $&const.z
@@ -272,20 +289,47 @@ while const.step < const.nsteps
       echo "rating: level $&const.level V, zap $&const.z: vox $&vox V, vrev $&vrev V, held $&held"
       if held < 0.5
         let const.ok = 0
-        let const.iz = const.nz
+        let const.iz = const.izn
       end
     end
     setplot const
     let const.iz = const.iz + 1
   end
   if rate > 0.5
-    if const.ok > 0.5
-      let const.lo = const.level
+    if const.phase < 1.5
+      if const.ok > 0.5
+        let const.lo = const.level
+      else
+        let const.hi = const.level
+      end
+      let const.step = const.step + 1
+      if const.step >= const.nsteps
+        * the subset's level: the rest of the set there (the subset has held at it)
+        let const.phase = 2
+        let const.level = const.lo
+        let const.iz0 = const.nsub
+        let const.izn = const.nz
+        if const.lo < 1
+          let const.phase = 3
+        end
+      end
     else
-      let const.hi = const.level
+      if const.ok > 0.5
+        let const.lo = const.level
+        let const.phase = 3
+      else
+        * a zap outside the subset failed: the whole set, 125 V lower, until a level holds
+        let const.level = const.level - 125
+        let const.iz0 = 0
+        let const.lo = 0
+        if const.level < 1
+          let const.phase = 3
+        end
+      end
     end
+  else
+    let const.phase = 3
   end
-  let const.step = const.step + 1
 end
 if rate > 0.5
   let rating = const.lo / 1000

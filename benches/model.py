@@ -12,8 +12,17 @@ the drawn ones extracted) and SIGNOFF_DIR (this run's folder) set, from the proj
    rnm_params.svh for model/genpadrx_rnm.sv;
 3. runs the model's self-checking testbench (model/genpadrx_rnm_tb.sv) and then the model on the
    prbs bench's PRBS7 (model/genpadrx_rnm_prbs.sv), in Icarus Verilog;
-4. runs the prbs bench's own deck (benches/prbs.sp) on the same header and netlist;
-5. reads both eyes with benches/eye.py and prints model_eye_mv, tran_eye_mv and eye_error_pct.
+4. at tt, where the specification compares the model with the transistors (the row model_eye_error),
+   runs the prbs bench's own deck (benches/prbs.sp) on the same header and netlist;
+5. reads the model's eye with benches/eye.py and prints model_eye_mv (the row model_eye_height, every
+   corner), and at tt the transistors' eye too, tran_eye_mv and eye_error_pct.
+At the other corners the transistors' PRBS7 is not run here: it is the prbs bench's own run at that
+corner (the same deck on the same netlists), which the eye_height row judges, and it would double the
+bench's cost (design review D1). MODEL_COMPARE=all in the environment runs it at every corner (`make
+model-corners`, for the datasheet's table of the model against the transistors).
+Every deck runs on ngspice's Sparse 1.3, not on the configuration's KLU: with KLU the front end's .dc
+sweep beyond the rails stops with 'singular matrix' at tt, ss_0c and ff_105c, and the prbs deck's
+operating point at ff_105c passes through one (signoff run and signoff sim, all five blocks extracted).
 Any simulation that fails, any file that is missing or unread, or a fit that strays exits non-zero.
 """
 
@@ -74,7 +83,9 @@ def deck(name, folder):
     lines = source.read_text().splitlines()
     body = [re.sub(r"^\.include\s+(?!/)(\S+)", lambda m: f".include {ROOT / 'benches' / m[1]}", line, flags=re.I)
             for line in lines[1:]]
-    text = [lines[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"] + body
+    # Sparse 1.3 after the header's own .option line (see the docstring)
+    text = [lines[0], f".include {env('SIGNOFF_HEADER')}", ".options sparse",
+            f".include {env('SIGNOFF_NETLIST')}"] + body
     path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")
     return path
@@ -199,10 +210,18 @@ def main():
     icarus("genpadrx_rnm_prbs", folder)
     model_height, model_width = eye(*load(folder / "model_out.txt"))
 
+    corner = env("SIGNOFF_CORNER")
+    compare = os.environ.get("MODEL_COMPARE", "tt")
+    if compare not in ("tt", "all"):
+        raise BenchError(f"MODEL_COMPARE is {compare!r}: it takes tt (the default) or all")
+    print(f"model_eye_mv = {model_height * 1000:.2f}")
+    if corner != "tt" and compare != "all":
+        print(f"# eye width: model {model_width:.3f} UI; the transistors' PRBS7 is not run at {corner}"
+              " (the prbs bench's run there; MODEL_COMPARE=all runs it)")
+        return
     ngspice("prbs", folder, ["prbs_out.txt"])
     tran_height, tran_width = eye(*load(folder / "prbs_out.txt"))
     print(f"# eye width: model {model_width:.3f} UI, transistors {tran_width:.3f} UI")
-    print(f"model_eye_mv = {model_height * 1000:.2f}")
     print(f"tran_eye_mv = {tran_height * 1000:.2f}")
     print(f"eye_error_pct = {abs(model_height - tran_height) / tran_height * 100:.2f}")
 

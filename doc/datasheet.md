@@ -533,7 +533,7 @@ the reverse stress at most 5.0 V (hbm_rating, a bisection in 125 V steps per cor
 **the protection is rated 2 kV HBM**, with 0.375 kV of margin at its worst corner. Above that the
 reverse stress of a positive zap to VSS is what fails (the pad's P+ diodes in series with the clamp;
 the thin oxide still has 0.5 V in hand). The 4 kV aim is out of reach as drawn (signoff/pending,
-hbm_rating; three attempts in doc/failures.md). With every ladder junction degraded to half its
+hbm_rating; three attempts in *Design failures*, section "The protection's rating"). With every ladder junction degraded to half its
 modelled current at any voltage (twice the on-resistance and half the forward law; hbm_degraded_*,
 stretch rows), the 2 kV zaps keep the thin oxide (vox 2.92 V at ss_105c_bcs, zap 4) but not the reverse
 stress (5.62 V at ss_105c, zap 8; 5.33 to 5.40 V at tt in the zaps to VSS and pad to pad). So the 2 kV
@@ -593,16 +593,70 @@ and which of them moved it was not isolated; GATE's n-well did not (below).
   vrev_peak_v 9.51 V (zap 4) (build/bare/hbm.txt; the pending list's row hbm_junction_model). The HBM figures are therefore only as good as the kit's ESD diode data is for
   these drawn MOS junctions. That stays open until silicon or a calibrated junction model settles it.
 
+### Field-induced CDM
+
+The cdm bench (benches/cdm.sp) follows the field-induced method of ANSI/ESDA/JEDEC JS-002: the unpowered
+die's capacitance to the field plate (4.0 pF in all: 2.5 pF on VSS and the substrate, 1.0 pF on VDD,
+0.15 pF on each pad), 10 pF of decoupling from VDD to VSS (the least of the clamp_loop bench's range),
+and a grounded pogo pin (5 nH, a 47 ohm arc, the 1 ohm sense) that discharges it through PAD_P or
+PAD_N. The head is fitted to the standard's small verification module (6.8 pF): the deck carries that
+module on the same head and reads 2.85 A at test condition (TC) 250 through a 1 GHz oscilloscope
+model, against the standard's 2.9 A. Through a pad of this IP it gives 3.2 A with a 92 ps rise at TC
+250 (6.4 A at TC 500). Figures from `signoff sim signoff/genpadrx.toml cdm`, every corner, all five
+blocks extracted:
+
+| figure | TC 250, worst (where) | TC 250, tt | TC 500, worst | limit |
+|---|---|---|---|---|
+| peak current through the pad | 3.20 A | 3.20 A | 6.41 A | |
+| thin-oxide stress, every sg13_lv device (cdm_vox) | 3.09 V (ss_105c_bcs, -250 V, PAD_N) | 2.99 V | 3.97 V | <= 3.0 V |
+| reverse stress, ladder and clamp junctions (cdm_vrev) | 9.20 V (ss_105c_bcs, -250 V, PAD_P) | 8.72 V | 15.20 V | <= 5.0 V |
+| rail (VDD - VSS) | 4.00 V (ss_105c_bcs, -250 V) | 3.43 V | | |
+
+**The IP does not meet its CDM rows at TC 250.** Both rows are on the pending list with three recorded
+attempts (*Design failures*, section "Field-induced CDM"). At 3.2 A the pad node's ladder section
+drops 5.3 V by itself, and the RC-triggered clamp, sized for HBM's 100 ns, is only half on within CDM's
+100 ps, so the rail adds 2.3 to 4.0 V. The thin oxide sees that rail: in a positive discharge the pair's
+gate sits near VSS while its drain is on the rail through its load. Every figure that the package and
+the chip add to the IP is the integrator's: with 1 nF of decoupling on VDD next to the IP (tt,
+`--at cdec=1n`) the rail stays within 0.32 to 0.70 V and the thin-oxide stress reads 1.82 V at TC 250
+(2.70 V at TC 500), while the reverse stress still reads 5.55 to 5.77 V. The reverse figure is a
+stress on the pad's junctions against the 5.0 V that the HBM rows hold; the bench models no
+breakdown or failure current, so it says nothing of whether a junction fails at 9 V for 100 ps.
+
+### Power-off with the link partner on
+
+The poweroff bench (benches/poweroff.sp) leaves VDD without a source, on 1 nF of decoupling and a load of
+1 kohm (a powered lane's worth of current) or 1 Mohm (the leakage of an idle rail), while the partner
+drives PRBS7 at 10 Gb/s into both pads from 50 ohm at 0.8 V common mode. Figures from `signoff sim
+signoff/genpadrx.toml poweroff`, every corner, all five blocks extracted:
+
+| figure | 1 kohm rail load | 1 Mohm rail load | row |
+|---|---|---|---|
+| where VDD settles under the pattern | 0.33 to 0.47 V | 0.51 (ss_0c) to 0.71 V (ff_105c) | poweroff_vdd (stretch): <= 0.43 V, missed |
+| mean current into the two pads | 0.35 to 0.49 mA | under 1.3 uA | poweroff_ipad (stretch): <= 2 mA, met |
+| thin-oxide stress, every sg13_lv device | 0.83 V | 0.83 V | poweroff_vox: <= 3.0 V, met |
+| reverse stress, ladder and clamp junctions | 0.83 V | 0.83 V | poweroff_vrev: <= 5.0 V, met |
+
+The unpowered IP is safe with its partner on: no device sees more than 0.83 V, and the partner's
+drivers give at most 0.49 mA, a quarter of a milliampere a pad. But the pads lift the unpowered VDD to
+0.5 to 0.7 V on a lightly loaded rail, above the lv NMOS threshold, because the ladder's gate-tied PMOS
+diodes (and the secondary stage's on GATE) conduct as transistors from a pad that stands |Vtp| above the
+rail. A chip that must stay fully off while its partner drives the link should load the rail or hold
+it low. Three attempts are recorded (*Design failures*, section "Power-off with the link partner on");
+the third, each PMOS with its source on its tap, reads 0.27 V at tt on the schematic and needs the
+ladder core redrawn; the row stays on the pending list.
+
 ### Not simulated
 
 - Powered zaps 3 and 4 (the powered bench runs zaps 1 and 2 only).
-- CDM, machine model, TLP, and any failure current or second breakdown. The cards model neither
-  snapback nor thermal failure.
+- Machine model, TLP, and any failure current or second breakdown, in HBM or CDM. The cards model
+  neither snapback nor thermal failure. CDM is simulated for the field-induced method only, on a lumped
+  die and package capacitance; no package inductance between the pads and the die.
 - Noise beyond the noise bench: the bench runs at trim code 100 with a noiseless IREF source and a
   noiseless supply; it gives no common-mode noise, no noise of the reference or of the supply (no
   supply rejection), and no noise above 20 GHz or below 20 MHz in its figures.
-- Power-off with the link partner on: no bench drives the pads while the IP is unpowered (the hbm
-  bench's unpowered zaps aside).
+- Power-off with a partner driving other than 0.8 V common mode, or a rail other than the bench's two
+  loads on 1 nF; a power-up while the partner drives (the bench starts and stays unpowered).
 - Common-mode return loss, supply rejection, and the effect of a package or bond wire on the pads'
   match. The sparam bench's pads see a 40 fF fixture each; the kit's bondpad model is empty.
 - The Touchstone view covers tt and the return loss's worst corner only, at trim code 100, small

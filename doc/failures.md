@@ -487,7 +487,7 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   3. Attempt 1 with the clamp's device at 20 mm and its kick four times: vrev 5.57 V, the best; vox
      2.62 V; at TC 500 3.32 and 8.86 V. Not taken: the return loss as attempt 1, the clamp about twice
      its area.
-  Both rows stay on signoff/pending with their figures as built, their attempts in the rows'
-  out_of_reach. The next step for cdm_vox is attempt 2's kick within the clamp's area (MOS
+  Both rows stay on signoff/pending with their figures as built, each attempt recorded in a file that the rows'
+  out_of_reach names. The next step for cdm_vox is attempt 2's kick within the clamp's area (MOS
   capacitance under the MIMs) with the clamp's power-up rows re-run; cdm_vrev needs a pad section with
   about a third of its on-resistance, which the return loss does not allow.
