@@ -49,8 +49,12 @@ $(VENV):
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS ?= esd_ladder_core,rail_clamp,rx_term,cml_buffer,tail_mirror
 .PHONY: layout
+# TMPDIR: the kit's PCell library writes each PCell's preprocessed module to the temporary folder under
+# a fixed name and deletes it after loading, so two layouts drawn at once (signoff's two faults, each
+# redrawing its copy) can delete each other's; each tree draws with its own.
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd out=build/layout -rd cells=$(CELLS)
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd out=build/layout -rd cells=$(CELLS)
 
 # The ladder core's and the rail clamp's extraction as the benches simulate it (design review D1):
 # Magic's netlist (`signoff extract`, build/extracted/CELL.spice) with each group of identical parallel
@@ -92,9 +96,13 @@ pytest: $(VENV)
 	$(PYTHON) -m pytest -q
 
 # Sign-off simulates the drawn cells' extraction and checks their layouts: draw them first.
+# At most four simulations at once: the benches contend for memory, and eight at once on an 8-core
+# machine cost each run more CPU time (hbm_degraded at tt and ss_0c, 24 runs: 247 CPU s at -j 8, 213 s at
+# -j 4); on a machine with fewer cores, as many as it has.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 signoff: merged
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c -j $(SIGNOFF_JOBS) || exit 1; done
 
 # One-device decks: each names its corner libraries as @PDK@/...; the log's last lines are
 # "name = value" figures. A deck that fails to run fails the target.

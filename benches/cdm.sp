@@ -19,7 +19,7 @@ cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and disch
 *   module reads that: the deck carries the module on the same head (Cmod, beside the device, driven by
 *   the same step) and prints its peak at full bandwidth (imod_peak_a: 3.67 A at TC 250) and through a
 *   1 GHz oscilloscope (imod_1g_a, a fourth-order Bessel low pass at -3 dB 1 GHz on the 1 ohm sense:
-*   2.85 A at TC 250, 5.70 A at TC 500, at tt: within 1 % of the standard's figure), and its 10-90 %
+*   2.87 A at TC 250, 5.74 A at TC 500, at tt: within 1 % of the standard's figure), and its 10-90 %
 *   rise at full bandwidth (imod_trise_ps: 111 ps; a 1 GHz oscilloscope reads about 280 ps).
 *   5 nH is about a 1 cm pogo pin over the ground plane; at 3 to 10 nH the fitted resistance stays at
 *   45 to 48 ohm and only the rise moves (77 to 182 ps).
@@ -50,7 +50,10 @@ cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and disch
 *   ipeak_a        peak magnitude of the pin's current (full bandwidth);
 *   trise_ps       its 10-90 % rise to the first peak, on a uniform 1 ps grid;
 *   imod_peak_a, imod_1g_a, imod_trise_ps  the 6.8 pF module on the same head (calibration, above).
-* The largest time step is 5 ps: at tt every figure agrees with a 1.25 ps step to 0.02 % (imod_1g_a 0.6 %).
+* The largest time step is 5 ps: at tt every figure agreed with a 1.25 ps step to 0.02 % (imod_1g_a 0.6 %)
+* with the oscilloscope as an XSPICE block; with it as the two sections below, every figure but imod_1g_a
+* moved by at most 0.03 % against that block (imod_1g_a 2.871 against 2.851 A, 0.7 %), in 786 time points
+* against 1207 (cdm at tt, all five blocks extracted).
 .include ../ip/genpadrx.sp
 .include ../models/pad.sp
 
@@ -117,9 +120,26 @@ Lmod MOD ML {lpogo}
 Rmarc ML MS {rarc}
 Rmsense MS MM 1
 Vim MM TG 0
-Ascope %vd(MS MM) SCOPE bessel1g
-.model bessel1g s_xfer(gain=1 num_coeff=[5.25819901] den_coeff=[1 4.73055319 10.07016007 11.11539983 5.25819901]
-+ denormalized_freq=6.283185307e9 int_ic=[0 0 0 0])
+* The filter is two state-variable sections of controlled sources and 1 pF capacitors, one for each of the
+* polynomial's two pole pairs (w0 1.60335752 and 1.43017156 times 2 pi 1 GHz, Q 0.80553828 and 0.52193458:
+* numpy.roots of its denominator 1 4.73055319 10.07016007 11.11539983 5.25819901), DC gain 1. Each
+* section: C dx1/dt = w C (u - x2) - (w C / Q) x1, C dx2/dt = w C x1, so x2 / u = w^2 / (s^2 + s w/Q + w^2).
+* Not the XSPICE s_xfer block of the same polynomial: with any XSPICE device in the circuit ngspice
+* lowers trtol to 1 for the whole run, which took three times the time steps (1207 points at tt).
+.param wsc=6.283185307e9 csc=1p
+.param ws1={1.60335752*wsc} qs1=0.80553828 ws2={1.43017156*wsc} qs2=0.52193458
+Gs1i 0 SC1 MS MM {ws1*csc}
+Gs1f SC1 0 SC2 0 {ws1*csc}
+Rs1q SC1 0 {qs1/(ws1*csc)}
+Cs1a SC1 0 {csc}
+Gs1o 0 SC2 SC1 0 {ws1*csc}
+Cs1b SC2 0 {csc}
+Gs2i 0 SC3 SC2 0 {ws2*csc}
+Gs2f SC3 0 SCOPE 0 {ws2*csc}
+Rs2q SC3 0 {qs2/(ws2*csc)}
+Cs2a SC3 0 {csc}
+Gs2o 0 SCOPE SC3 0 {ws2*csc}
+Cs2b SCOPE 0 {csc}
 
 .control
 save v(VDD) v(VSS) v(PAD_P) v(PAD_N) v(xdut.rx_p) v(xdut.rx_n) v(xdut.xlp.n2) v(xdut.xlp.n3)

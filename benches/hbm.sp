@@ -23,11 +23,11 @@ hbm: 2 kV HBM on every pin combination of the standard, the whole IP unpowered; 
 * a level holds when every one of the twelve unpowered zaps keeps the thin-oxide stress vox_peak_v at
 * or below 3.0 V and the reverse stress vrev_peak_v at or below 5.0 V (the rows' limits; vgs is part of
 * vox). Each level runs the zaps from the most stressed at 2 kV down and stops at the first that fails.
-* The bisection runs on the four most stressed zaps (1, 4, 5, 8); the other eight then run at the level
-* that it found, and if one of them fails, all twelve run 125 V lower, and lower, until a level holds.
+* The bisection runs on the two zaps that fail first (1 and 8, a positive zap to VSS into each pad);
+* the other ten then run at the level that it found, and if one of them fails, all twelve run 125 V lower, and lower, until a level holds.
 * Where a higher level never holds where a lower one fails (the bisection's own premise), this is the
 * twelve-zap bisection's level: no level that the whole set holds lies above the subset's, and the
-* descent stops at the first that it holds. It runs 4 zaps, not 12, at each level that holds in the
+* descent stops at the first that it holds. It runs 2 zaps, not 12, at each level that holds in the
 * bisection (design review D1: the rating's CPU time).
 * Prints rating_kv, the highest level that held (0 if none did; 7.875 if every level held: the search
 * does not try 8 kV or above). The other figures are then not printed. Every run's verdict is logged
@@ -140,11 +140,12 @@ let nsub = 1
 if rate > 0.5
   let nsteps = 6
   let nz = 12
-  let nsub = 4
+  let nsub = 2
 end
-* the zaps in rating mode, the most stressed at 2 kV first (the hbm rows at tt); the first nsub of them
-* are the bisection's subset
-compose zorder values 1 4 5 8 9 10 11 12 2 3 6 7
+* the zaps in rating mode, the most stressed first: 1 and 8, the first to fail in the rating runs at
+* every corner, then the rest by their stress at 2 kV (the hbm rows at tt); the first nsub of them are
+* the bisection's subset
+compose zorder values 1 8 4 5 9 10 11 12 2 3 6 7
 * made here, so that the loops below assign them in this plot (a const. name is updated, not made)
 let step = 0
 let ok = 1

@@ -128,7 +128,8 @@ parameters are never typed in: the command bench `model` (benches/model.py) runs
 benches/model_front.sp and benches/model_buffer.sp at the corner on the sign-off netlists (all five
 blocks extracted), fits them (genpadrx/polefit.py, genpadrx/holdfit.py), runs the model's self-checking
 testbench (model/genpadrx_rnm_tb.sv) and the model on the prbs bench's PRBS7 in Icarus Verilog
-(model/genpadrx_rnm_prbs.sv), runs the prbs deck on the transistors, and prints both eyes. Icarus, not
+(model/genpadrx_rnm_prbs.sv), and prints its eye; at tt it runs the prbs deck on the transistors too and
+prints both eyes and their difference (`make model-corners` compares them at every corner). Icarus, not
 Verilator: the model's real-valued ports and the testbenches' delays run as written, with no C++ build a
 run; `.ci/run` installs Debian's iverilog, and the model runs in it (12.0) and in this machine's 13.0.
 The datasheet (doc/datasheet.md) lists its equations and parameters.

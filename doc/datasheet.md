@@ -694,11 +694,13 @@ out); genpadrx/holdfit.py fits the holds within 50 mV of the sweep. The bench th
 self-checking testbench (model/genpadrx_rnm_tb.sv: every output finite at every step; the rest state;
 the gain's sign and size against the buffer's block run; the pad's and the gate's holds against the DC
 sweep at four sources; the limit), runs the model on the prbs bench's PRBS7 (model/genpadrx_rnm_prbs.sv)
-and the prbs deck on the transistors, and reads both eyes with benches/eye.py.
+and, at tt (where model_eye_error binds), the prbs deck on the transistors, and reads the eyes with
+benches/eye.py. At the other corners the signoff run takes the model's eye alone (model_eye_height);
+`make model-corners` (MODEL_COMPARE=all) runs the transistors there too, for the table below.
 
-Parameters at each corner (the model bench of the signoff run, which runs it at every corner since
-model_eye_height binds there, all five blocks extracted; each corner's rnm_params.svh in
-build/signoff/genpadrx/spec/model/CORNER/):
+Parameters at each corner (`make model-corners` on this tree, all five blocks extracted, the model's
+decks on Sparse 1.3; each corner's rnm_params.svh in build/model-corners/spec/model/CORNER/; the
+signoff run's model bench reads the same at every corner):
 
 | parameter | tt | ss_0c | ss_105c | ff_105c | ss_105c_bcs |
 |---|---|---|---|---|---|
@@ -717,8 +719,8 @@ build/signoff/genpadrx/spec/model/CORNER/):
 | TD_BUF (ps) | 4.10 | 4.03 | 4.82 | 4.62 | 4.80 |
 | P1_BUF (GHz) | 6.97 | 6.44 | 6.57 | 7.62 | 7.57 |
 
-Agreement on the prbs bench's PRBS7 (the same run; the model's eye and the transistors', both read by
-benches/eye.py, from each corner's command.log; the row model_eye_error binds at tt only, the row
+Agreement on the prbs bench's PRBS7 (`make model-corners`, the same run; the model's eye and the
+transistors', both read by benches/eye.py, from each corner's command.log; the row model_eye_error binds at tt only, the row
 model_eye_height, the model's own eye against 150 mV, at every corner):
 
 | corner | model eye (mV) | transistors' eye (mV) | eye error (%) | model width (UI) | transistors' width (UI) |

@@ -491,3 +491,26 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   out_of_reach names. The next step for cdm_vox is attempt 2's kick within the clamp's area (MOS
   capacitance under the MIMs) with the clamp's power-up rows re-run; cdm_vrev needs a pad section with
   about a third of its on-resistance, which the return loss does not allow.
+
+## Sign-off time with design review D7's benches
+
+- **The first clean-clone CI with the new benches failed, and over its time.** `.ci/run` on a clean clone
+  of the tree with the CDM bench (empty HOME, 8 cores) stopped at `signoff run signoff/genpadrx.toml`
+  with SIGNOFF FAIL after 95.5 CPU-minutes (5672 s user, 58 s sys), before the last three cell
+  configurations had run. Two causes:
+  1. The model bench gave no value at tt, ss_0c and ff_105c: its front-end deck's .dc sweep beyond the
+     rails stopped with 'singular matrix' at tt and ss_0c, and at ff_105c the log held one (the prbs
+     deck's operating point passes through one there, and benches/model.py fails any such log). Cause:
+     KLU, taken as the configuration's solver for the other benches; the model bench had not been run
+     on it before it was taken. The planted loads-halved fault could then catch nothing. Fix:
+     benches/model.py runs its decks on Sparse 1.3 (`.options sparse` after the header, as the noise
+     bench does); `make model-corners` then reads at every corner the same parameters and eyes as
+     before KLU (tests/cases/rnm_params_tt.svh unchanged).
+  2. The time: the HBM rating (1455 s over the five corners, 31 to 42 zaps a corner), the prbs
+     bench (706 s) and the model bench, which ran the transistors' PRBS7 at every corner again, also
+     in the fault's copy. Fixes, each with the same figures: the model bench runs the transistors'
+     PRBS7 at tt only, where model_eye_error binds (MODEL_COMPARE=all for the datasheet's table); the
+     rating bisects on the four most stressed zaps and runs the other eight at the level found (tt and
+     ss_0c: 2.5 and 2.375 kV as before, in 23 and 26 zaps against 31 and 42). Tried and not taken: the
+     power-off deck's largest step 10 ps (from 5 ps) saved 6 % (its time is in the pattern's edges and
+     three operating points of 4 s each).
