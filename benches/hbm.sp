@@ -22,9 +22,10 @@ hbm: 2 kV HBM on every pin combination of the standard, the whole IP unpowered; 
 * over the level between 0 and 8 kV in six steps (125 V): the first level tried is 4 kV (the aim), and
 * a level holds when every one of the twelve unpowered zaps keeps the thin-oxide stress vox_peak_v at
 * or below 3.0 V and the reverse stress vrev_peak_v at or below 5.0 V (the rows' limits; vgs is part of
-* vox). Each level runs the zaps from the most stressed at 2 kV down and stops at the first that fails.
-* The bisection runs on the two zaps that fail first (1 and 8, a positive zap to VSS into each pad);
-* the other ten then run at the level that it found, and if one of them fails, all twelve run 125 V lower, and lower, until a level holds.
+* vox). Each level runs the zaps in the order below (the first to fail first) and stops at the first
+* that fails. The bisection runs on the two zaps that fail first (1: +2 kV into PAD_P, VSS grounded;
+* 8: -2 kV into PAD_N, VDD grounded); the other ten then run at the level that it found, and if one of
+* them fails, all twelve run 125 V lower, and lower, until a level holds.
 * Where a higher level never holds where a lower one fails (the bisection's own premise), this is the
 * twelve-zap bisection's level: no level that the whole set holds lies above the subset's, and the
 * descent stops at the first that it holds. It runs 2 zaps, not 12, at each level that holds in the

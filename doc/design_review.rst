@@ -270,7 +270,9 @@ outside CI.
        0.9845 UI in 38.5 s, against the same on Magic's netlists in 605 s; ramp at tt 0.0718151 mA on
        both (the tree before the three blocks were drawn). The whole .ci/run on a clean clone:
        42.0 CPU-minutes (2475 s user, 45 s sys; exit 0, SIGNOFF PASS on all six configurations) against
-       60; each bench's share in *Characterisation*, section "Sign-off time".
+       60 (tree 2357f57); with D7's benches 80.7 CPU-minutes (4781 s user, 60 s sys; exit 0) against 90
+       (tree 2a766b9), after the savings in *Design failures*, section "Sign-off time with design review
+       D7's benches"; each bench's share in *Characterisation*, section "Sign-off time".
    * - D2
      - Six corners, where the specification allows five.
      - medium
@@ -323,6 +325,21 @@ outside CI.
      - Stresses that no bench applies: zaps into PAD_N and pad to pad, CDM, noise, power-off with the
        link partner on, a Touchstone view.
      - note
-     - Not built here: the next issue (every zap of the standard, CDM, the protection's rating, noise,
-       power-off, and a Touchstone view).
-     - None yet; the datasheet's "Not simulated" lists them.
+     - benches/hbm.sp runs the twelve zaps of the HBM standard (rows hbm_pin_vox, hbm_pin_vrev), the
+       protection's rating by bisection (stretch row hbm_rating) and the zaps with the junctions at half
+       their modelled current (stretch rows hbm_degraded_*); benches/cdm.sp, field-induced CDM after
+       JS-002 (rows cdm_vox, cdm_vrev at TC 250; cdm500_* as stretch rows); benches/noise.sp (row
+       noise_out_rms); benches/poweroff.sp (rows poweroff_vox, poweroff_vrev; stretch rows poweroff_vdd,
+       poweroff_ipad); `make touchstone` (benches/touchstone.sp, benches/touchstone.py). *Design
+       failures*, sections "The protection's rating", "Power-off with the link partner on" and
+       "Field-induced CDM", hold three attempts for each miss. The datasheet's "Not simulated" list
+       was brought to what is still not simulated.
+     - signoff run (clean-clone CI, tree 2a766b9): hbm_pin_vox 2.38 V, hbm_pin_vrev 4.57 V, noise_out_rms
+       0.813 mV, poweroff_vox and poweroff_vrev 0.83 V, poweroff_ipad 0.494 mA, hbm_degraded_vox 2.92 V:
+       met. Missed and on signoff/pending with their best figures: cdm_vox 3.09 V and cdm_vrev 9.20 V
+       (binding project rows, three attempts each, the rows' out_of_reach; the verdict is therefore
+       SIGNOFF OPEN), hbm_rating 2.375 kV against 4 kV, hbm_degraded_vrev 5.62 V, cdm500_vox 3.97 V and
+       cdm500_vrev 15.20 V, poweroff_vdd 0.713 V (stretch rows). tests/test_touchstone.py reads the
+       Touchstone files with scikit-rf in `make test` (the same CI): Sdd11 at tt and at the return loss's
+       worst corner against the sparam bench's rl_min_db; tests/test_touchstone_writer.py checks the
+       writer on cases in tests/cases/.

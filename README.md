@@ -46,9 +46,12 @@ a model of the kit's junction data (models/gate_well.sp, about 20 fF at the comm
 
 ## Results
 
-From `signoff run signoff/genpadrx.toml` in this session (kind models; five corners: tt, ss_0c, ss_105c,
-ff_105c and the project's cross corner ss_105c_bcs), on the final netlists and benches: **SIGNOFF PASS**
-(25 of 25 rows and the four stretch rows met, both planted faults caught). Tag **extracted**: every bench simulates the
+From `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree 2a766b9 (kind models; five
+corners: tt, ss_0c, ss_105c, ff_105c and the project's cross corner ss_105c_bcs): **SIGNOFF OPEN**, not
+signed off. Every row of the specification is met and both planted faults are caught; 31 of the 33 binding
+rows are met, and the two that miss, the project's CDM rows cdm_vox and cdm_vrev (design review D7), are
+on signoff/pending with three recorded attempts each. Of the stretch rows, six are met and five missed,
+each missed one on the pending list with its best figure. Tag **extracted**: every bench simulates the
 capacitance-only extraction of all five drawn blocks (the ladder core and the rail clamp with each group
 of identical parallel fingers merged, m = count; the termination, the buffer and the mirror as Magic
 writes them), as the specification binds the rows. Tag **model**: the real-number model. Worst is the
@@ -78,6 +81,17 @@ worst over the corners (and zaps or conditions).
 | hold loop: excursions beyond +-10 mV after a current step (project, C3) | <= 2 | 2 (1 nF) | 1 (10 pF), 2 (1 nF) | met, extracted |
 | rail during a zap (project, stretch) | <= 2.5 V | 2.34 V (ss_105c_bcs, zap 1) | 2.19 V | met, extracted |
 | pair bias, tail current, clamp gate quiet, buffer gain and bandwidth (project) | see signoff/genpadrx.toml | buffer gain 8.16 dB (ss_105c_bcs) against 6.02 | 10.35 dB | met, extracted |
+| HBM into PAD_N and pad to pad, thin-oxide stress (project, zaps 5 to 12) | <= 3.0 V | 2.38 V (ss_0c, zap 8) | | met, extracted |
+| HBM into PAD_N and pad to pad, reverse stress (project) | <= 5.0 V | 4.57 V (ss_105c, zap 8) | | met, extracted |
+| HBM rating, twelve zaps (project, stretch) | >= 4 kV | 2.375 kV (ss_0c, ss_105c, ss_105c_bcs) | 2.5 kV | missed, pending |
+| HBM with the junctions at half their current: thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 2.92 V (ss_105c_bcs) / 5.62 V (ss_105c) | 5.40 V reverse | met / missed, pending |
+| CDM at TC 250, thin-oxide stress (project, design review D7) | <= 3.0 V | 3.09 V (ss_105c_bcs) | 2.99 V | **missed**, pending, three attempts |
+| CDM at TC 250, reverse stress (project) | <= 5.0 V | 9.20 V (ss_105c_bcs) | 8.72 V | **missed**, pending, three attempts |
+| CDM at TC 500, thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 3.97 / 15.20 V (ss_105c_bcs) | 3.87 / 14.62 V | missed, pending |
+| output noise, rms, 20 MHz to 20 GHz (project) | <= 10.67 mV | 0.813 mV (ss_105c) | 0.768 mV | met, extracted |
+| power-off, partner driving: thin-oxide / reverse stress (project) | <= 3.0 / 5.0 V | 0.83 / 0.83 V (ss_105c) | 0.83 / 0.83 V | met, extracted |
+| power-off: where VDD settles (project, stretch) | <= 0.43 V | 0.713 V (ff_105c, 1 Mohm) | 0.580 V | missed, pending |
+| power-off: current from the partner's pads (project, stretch) | <= 2 mA | 0.494 mA (ff_105c, 1 kohm) | 0.403 mA | met, extracted |
 
 Planted faults (the same run): the clamp's RC resistor ten times too long is caught by ramp_current
 (704.7 mA at ff_105c); the buffer's loads halved is caught by model_eye_height (123.1 mV at
@@ -168,11 +182,16 @@ extraction's fingers merged). No cell whose mismatch a row measures (the buffer'
 mirror) is merged. The corners are five, as the specification allows: the cross corner ff_0c_wcs was
 dropped, being worst for no binding row (signoff/genpadrx.toml says so).
 
-The whole `.ci/run` on a clean clone (`git clone` of this tree, `HOME` empty, `time bash .ci/run`, 8 cores):
-exit 0, 42.0 CPU-minutes (2475 s user, 45 s sys) against the issue's 60, 10 min 45 s of wall time; pytest
-86 passed, SIGNOFF PASS on all six configurations (genpadrx 25 of 25 rows and 2 of 2 faults). Two cores
-would need at least 21 minutes of the 120 that CI has (42 CPU-minutes over two; not run on two cores). Each bench's share is in doc/characterisation.md (`make
-cost`).
+The whole `.ci/run` on a clean clone (`git clone` of tree 2a766b9, `HOME` empty, `/usr/bin/time bash
+.ci/run`, 8 cores): exit 0, **80.7 CPU-minutes** (4781 s user, 60 s sys) against a budget of 90, 26 min 56 s
+of wall time; pytest 104 passed; SIGNOFF PASS on the five cell configurations and SIGNOFF OPEN on genpadrx
+(the two CDM rows, on the pending list). Not run on two cores: they would need at least 41 minutes of the
+120 that CI has (80.7 CPU-minutes over two). What took it there from 95.5 CPU-minutes (the first run
+with design review D7's benches, which failed before its end) is in *Design failures*, section "Sign-off time with design review
+D7's benches": the model bench compares with the transistors at tt only, the HBM rating bisects on the two
+zaps that fail first, the CDM deck has no XSPICE block, and `signoff run` runs at most four simulations at
+once (the Makefile's SIGNOFF_JOBS). Each bench's share is in *Characterisation*, section "Sign-off time". Before those benches
+(tree 2357f57) the same CI took 42.0 CPU-minutes (2475 s user, 45 s sys).
 
 ## Commands
 
@@ -201,7 +220,9 @@ They need the tools below on PATH and PDK_ROOT set.
   (doc/plots.py, after `make test`; it runs one HBM zap at tt for its waveforms, and renders the five
   layouts); `make hbm-bare` runs the HBM bench without the junctions' high-current law (a recorded miss);
   `make inductors` prints the line segments' area estimate (layout/inductors.py); `make model-corners`
-  runs the model's bench at every corner into build/model-corners (signoff runs it at every corner too);
+  runs the model's bench at every corner into build/model-corners with MODEL_COMPARE=all, which compares
+  the model with the transistors at every corner (the signoff run compares them at tt, where
+  model_eye_error binds);
   `make tests/cases/rnm_params_tt.svh` remakes the model testbench's test case from the model bench at
   tt; `make cost` runs every bench of the sign-off's rows again, one `signoff sim` a bench under GNU time,
   and writes each bench's CPU seconds to build/cost.md.

@@ -187,7 +187,7 @@ mirror and the clamp move both outputs alike and give nothing differential.
 
 Each bench's share of `signoff run signoff/genpadrx.toml`, from `make cost` (every bench at its rows'
 corners and conditions, as the run runs it, one `signoff sim` a bench under GNU time, 4 jobs; CPU seconds,
-user plus sys of the simulators and scripts), on the tree of the last signoff run (all five blocks
+user plus sys of the simulators and scripts), on the tree before design review D7's benches (2357f57; all five blocks
 extracted, the ladder core and the clamp merged):
 
 | bench | runs | CPU s |
@@ -218,6 +218,38 @@ clamp drawn: the drawn termination, buffer and mirror are extracted one device a
 fingers among them) and are never merged. The model bench runs the prbs deck again on the
 transistors at each corner for its eye error (the prbs bench's own run takes 100 s a corner; the model
 bench 124 s a corner in all).
+
+With design review D7's benches (the clean-clone CI of tree 2a766b9, `signoff run
+signoff/genpadrx.toml` with four simulations at once): each run's time from its folder's files (from
+its deck's writing to its last output; one ngspice thread a run, so about its CPU time), summed a
+bench. Not `make cost`, which was not run on this tree:
+
+| bench | runs | s |
+|---|---|---|
+| prbs | 5 | 794 |
+| hbm_rating | 5 | 563 |
+| hbm | 60 | 434 |
+| poweroff | 10 | 402 |
+| hbm_degraded | 60 | 395 |
+| model | 5 | 318 |
+| cdm | 40 | 310 |
+| sparam | 5 | 105 |
+| zap_powered | 10 | 78 |
+| offset | 30 | 30 |
+| clamp_loop | 10 | 27 |
+| power | 5 | 22 |
+| release_search | 5 | 12 |
+| noise | 5 | 11 |
+| leak | 5 | 5 |
+| buffer | 5 | 4 |
+| ramp | 5 | 4 |
+| release | 5 | 4 |
+| release_os | 5 | 3 |
+| **all rows** | | **3522** |
+
+The whole .ci/run of that tree took 80.7 CPU-minutes (4781 s user, 60 s sys, 26 min 56 s of wall time on
+8 cores): the rows above, the two faults (198 s of wall time, their copies' builds and benches), the six
+configurations' netlists, layouts, DRC and LVS, pytest and `make touchstone`.
 
 The views of design review D7, measured in their own work (`make cost COST_BENCHES="noise sparam"` on
 the same tree, 4 jobs, user plus sys; not in the table above, which is the last signoff run's): the

@@ -122,7 +122,8 @@ Corners: tt (1.2 V, 27 C); ss_0c (1.08 V, 0 C, wcs passives); ss_105c (1.08 V, 1
 most that the specification allows (design review D2 dropped the second cross corner, which was the
 worst for no binding row). A row runs at every corner unless its conditions say otherwise.
 "Worst" is the worst value over the corners and the row's conditions. The run for every row is
-`signoff run signoff/genpadrx.toml` unless a note names another.
+`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree 2a766b9 (README, Sign-off time) unless
+a note names another; the rows that were there before design review D7 read as in the run before.
 
 ### Rows of the specification (binding)
 
@@ -180,6 +181,19 @@ also prints both eye widths: 0.982 UI (model), 0.975 UI (transistors).
 | noise_out_rms | differential output noise at OUT_P - OUT_N, rms over 20 MHz to 20 GHz (.noise), from one 100 ohm differential source; limit 150 mV / (2 x 7.03), the rms that closes the smallest allowed eye at a Gaussian BER of 1e-12 | <= 10.67 mV | 0.813 mV | ss_105c | 0.768 mV | extracted | noise (see "Noise, beside the eye"; `signoff sim`, not yet in a signoff run) |
 | clamp_quiet_noise | clamp gate at the noise bench's operating point | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | noise (`signoff sim`) |
 
+| hbm_pin_vox | 2 kV HBM into PAD_N (zaps 5 to 8) and pad to pad (9 to 12): as hbm_vox | <= 3.0 V | 2.380 V | ss_0c, zap 8 | | extracted, on the ESD junction model | hbm, zaps 5 to 12 |
+| hbm_pin_vrev | the same zaps: as hbm_vrev | <= 5.0 V | 4.566 V | ss_105c, zap 8 | | extracted, on the ESD junction model | hbm, zaps 5 to 12 |
+| hbm_rating (stretch) | the highest HBM level (125 V steps) at which all twelve zaps keep hbm_vox's and hbm_vrev's limits | >= 4 kV | 2.375 kV, missed | ss_0c, ss_105c, ss_105c_bcs | 2.5 kV | extracted, on the ESD junction model | hbm_rating (hbm.sp, rate = 1) |
+| hbm_degraded_vox (stretch) | the twelve zaps with every ladder junction at half its modelled current: as hbm_vox | <= 3.0 V | 2.923 V, met | ss_105c_bcs, zap 4 | | extracted | hbm_degraded (esd_k = 0.5) |
+| hbm_degraded_vrev (stretch) | the same: as hbm_vrev | <= 5.0 V | 5.617 V, missed | ss_105c, zap 8 | 5.402 V (zap 8) | extracted | hbm_degraded (esd_k = 0.5) |
+| cdm_vox | field-induced CDM at TC 250 through either pad, both polarities: as hbm_vox | <= 3.0 V | 3.090 V, **missed** | ss_105c_bcs, -250 V, PAD_N | 2.990 V | extracted | cdm |
+| cdm_vrev | the same: as hbm_vrev | <= 5.0 V | 9.203 V, **missed** | ss_105c_bcs, -250 V, PAD_P | 8.718 V | extracted | cdm |
+| cdm500_vox (stretch) | as cdm_vox at TC 500 | <= 3.0 V | 3.973 V, missed | ss_105c_bcs, +500 V, PAD_N | 3.874 V | extracted | cdm |
+| cdm500_vrev (stretch) | as cdm_vrev at TC 500 | <= 5.0 V | 15.20 V, missed | ss_105c_bcs, -500 V, PAD_P | 14.62 V | extracted | cdm |
+| poweroff_vox | IP unpowered, the partner driving PRBS7 at 0.8 V from 50 ohm, rail on 1 kohm or 1 Mohm: as hbm_vox | <= 3.0 V | 0.827 V | ss_105c, 1 Mohm | 0.826 V | extracted | poweroff |
+| poweroff_vrev | the same: as hbm_vrev | <= 5.0 V | 0.829 V | ss_105c, 1 Mohm | 0.828 V | extracted | poweroff |
+| poweroff_vdd (stretch) | where the unpowered VDD settles under the pattern | <= 0.43 V | 0.713 V, missed | ff_105c, 1 Mohm | 0.580 V (1 Mohm) | extracted | poweroff |
+| poweroff_ipad (stretch) | mean current from the partner's two pads into the unpowered chip | <= 2 mA | 0.494 mA, met | ff_105c, 1 kohm | 0.403 mA (1 kohm) | extracted | poweroff |
 The powered zap completed all 10 of its runs (five corners, zaps 1 and 2) in this run, with the deck's
 source edge at 100 ps.
 
@@ -192,12 +206,16 @@ run's model bench, faults/buffer_loads_halved/run/spec/model/CORNER/command.log)
 that fault no longer shows at tt, which is why model_eye_height runs at every corner. The layout fault
 clamp_gate_via belongs to the rail_clamp configuration (see "Layout checks").
 
-The run's verdict is SIGNOFF PASS: lock (2 of 2 items), spec (25 of 25 items) and faults (2 of 2)
-passed; logic, liberty, arcs, reference, rebuilt and goals do not apply. The four stretch rows
-(return_loss_12g, hbm_vrail, clamp_release_max, eye_height_margin) gate nothing; signoff reports each as
-a note, and each is met. Every binding and project row is met. What stays open is listed in
-signoff/pending: hbm_junction_model (see "What the HBM figures rest on") and lu_b_halo, a limit of the
-kit's LU.b as signoff runs it, which the row lu_distance of each drawn cell covers (see "Layout checks").
+The run's verdict is **SIGNOFF OPEN**, not PASS: lock (2 of 2 items) and faults (2 of 2) passed, and spec
+31 of 33 items; logic, liberty, arcs, reference, rebuilt and goals do not apply. Every row of the
+specification is met, and every row of the project but two: cdm_vox and cdm_vrev (field-induced CDM at
+TC 250, design review D7), which are on signoff/pending with three recorded attempts each (see
+"Field-induced CDM"). The stretch rows gate nothing; signoff reports each as a note. Met: return_loss_12g,
+hbm_vrail, clamp_release_max, eye_height_margin, hbm_degraded_vox, poweroff_ipad. Missed, each on the
+pending list with its best figure: hbm_rating, hbm_degraded_vrev, cdm500_vox and cdm500_vrev,
+poweroff_vdd. Also open: hbm_junction_model (see "What the HBM figures rest on") and lu_b_halo, a limit
+of the kit's LU.b as signoff runs it, which the row lu_distance of each drawn cell covers (see "Layout
+checks").
 
 ### By corner (signoff run; every column extracted)
 
@@ -521,8 +539,7 @@ only. VCM, IREF and the trim pins sit on their decoupling.
 
 Zaps 1 to 4 are judged by the specification's hbm_vgs and the project's hbm_vox and hbm_vrev, zaps 5
 to 12 by the project's hbm_pin_vox (<= 3.0 V) and hbm_pin_vrev (<= 5.0 V): every one is met at every
-corner (`signoff sim signoff/genpadrx.toml hbm hbm_degraded hbm_rating`, all five blocks extracted, this
-tree). In the pad-to-pad zaps the whole zap passes through the rails and both ladders, and the pair's
+corner (the signoff run of the clean-clone CI (tree 2a766b9), all five blocks extracted). In the pad-to-pad zaps the whole zap passes through the rails and both ladders, and the pair's
 two gates are held by their own secondary stages, one near each rail: its Vgs there, 2.35 V, is the
 largest Vgs of any zap (the specification's hbm_vgs names the four zaps into PAD_P, where it is
 1.66 V).
@@ -531,7 +548,8 @@ largest Vgs of any zap (the specification's hbm_vgs names the four zaps into PAD
 the reverse stress at most 5.0 V (hbm_rating, a bisection in 125 V steps per corner, a stretch row with
 4 kV as its aim) is 2.375 kV at ss_0c, ss_105c and ss_105c_bcs, 2.5 kV at tt and 2.625 kV at ff_105c:
 **the protection is rated 2 kV HBM**, with 0.375 kV of margin at its worst corner. Above that the
-reverse stress of a positive zap to VSS is what fails (the pad's P+ diodes in series with the clamp;
+reverse stress of a zap whose current crosses the clamp is what fails (zaps 1 and 8 first: a pad's
+diodes in series with the clamp;
 the thin oxide still has 0.5 V in hand). The 4 kV aim is out of reach as drawn (signoff/pending,
 hbm_rating; three attempts in *Design failures*, section "The protection's rating"). With every ladder junction degraded to half its
 modelled current at any voltage (twice the on-resistance and half the forward law; hbm_degraded_*,
@@ -600,9 +618,9 @@ die's capacitance to the field plate (4.0 pF in all: 2.5 pF on VSS and the subst
 0.15 pF on each pad), 10 pF of decoupling from VDD to VSS (the least of the clamp_loop bench's range),
 and a grounded pogo pin (5 nH, a 47 ohm arc, the 1 ohm sense) that discharges it through PAD_P or
 PAD_N. The head is fitted to the standard's small verification module (6.8 pF): the deck carries that
-module on the same head and reads 2.85 A at test condition (TC) 250 through a 1 GHz oscilloscope
+module on the same head and reads 2.87 A at test condition (TC) 250 through a 1 GHz oscilloscope
 model, against the standard's 2.9 A. Through a pad of this IP it gives 3.2 A with a 92 ps rise at TC
-250 (6.4 A at TC 500). Figures from `signoff sim signoff/genpadrx.toml cdm`, every corner, all five
+250 (6.4 A at TC 500). Figures from the signoff run of the clean-clone CI (tree 2a766b9), every corner, all five
 blocks extracted:
 
 | figure | TC 250, worst (where) | TC 250, tt | TC 500, worst | limit |
@@ -610,7 +628,7 @@ blocks extracted:
 | peak current through the pad | 3.20 A | 3.20 A | 6.41 A | |
 | thin-oxide stress, every sg13_lv device (cdm_vox) | 3.09 V (ss_105c_bcs, -250 V, PAD_N) | 2.99 V | 3.97 V | <= 3.0 V |
 | reverse stress, ladder and clamp junctions (cdm_vrev) | 9.20 V (ss_105c_bcs, -250 V, PAD_P) | 8.72 V | 15.20 V | <= 5.0 V |
-| rail (VDD - VSS) | 4.00 V (ss_105c_bcs, -250 V) | 3.43 V | | |
+| rail (VDD - VSS) | 4.00 V (ss_105c_bcs, -250 V) | 3.44 V | | |
 
 **The IP does not meet its CDM rows at TC 250.** Both rows are on the pending list with three recorded
 attempts (*Design failures*, section "Field-induced CDM"). At 3.2 A the pad node's ladder section
@@ -627,15 +645,15 @@ breakdown or failure current, so it says nothing of whether a junction fails at 
 
 The poweroff bench (benches/poweroff.sp) leaves VDD without a source, on 1 nF of decoupling and a load of
 1 kohm (a powered lane's worth of current) or 1 Mohm (the leakage of an idle rail), while the partner
-drives PRBS7 at 10 Gb/s into both pads from 50 ohm at 0.8 V common mode. Figures from `signoff sim
-signoff/genpadrx.toml poweroff`, every corner, all five blocks extracted:
+drives PRBS7 at 10 Gb/s into both pads from 50 ohm at 0.8 V common mode. Figures from the signoff run of the clean-clone CI (tree 2a766b9),
+every corner, all five blocks extracted:
 
 | figure | 1 kohm rail load | 1 Mohm rail load | row |
 |---|---|---|---|
-| where VDD settles under the pattern | 0.33 to 0.47 V | 0.51 (ss_0c) to 0.71 V (ff_105c) | poweroff_vdd (stretch): <= 0.43 V, missed |
+| where VDD settles under the pattern | 0.33 to 0.475 V | 0.51 (ss_0c) to 0.71 V (ff_105c) | poweroff_vdd (stretch): <= 0.43 V, missed |
 | mean current into the two pads | 0.35 to 0.49 mA | under 1.3 uA | poweroff_ipad (stretch): <= 2 mA, met |
-| thin-oxide stress, every sg13_lv device | 0.83 V | 0.83 V | poweroff_vox: <= 3.0 V, met |
-| reverse stress, ladder and clamp junctions | 0.83 V | 0.83 V | poweroff_vrev: <= 5.0 V, met |
+| thin-oxide stress, every sg13_lv device | 0.81 V | 0.83 V | poweroff_vox: <= 3.0 V, met |
+| reverse stress, ladder and clamp junctions | 0.82 V | 0.83 V | poweroff_vrev: <= 5.0 V, met |
 
 The unpowered IP is safe with its partner on: no device sees more than 0.83 V, and the partner's
 drivers give at most 0.49 mA, a quarter of a milliampere a pad. But the pads lift the unpowered VDD to

@@ -388,8 +388,9 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   (benches/hbm.sp in its rating mode: a bisection in 125 V steps between 0 and 8 kV, every level run on
   the twelve unpowered zaps until one fails) reads 2.5 kV at tt, 2.625 kV at ff_105c and 2.375 kV at
   ss_0c, ss_105c and ss_105c_bcs (`signoff sim signoff/genpadrx.toml hbm_rating`, all five blocks
-  extracted). Every level above fails on the reverse stress vrev_peak_v in a positive zap to VSS
-  (zaps 1, 5, 8: 5.01 V at 2.625 kV, zap 8, tt), never on the thin oxide (vox at most 2.46 V there).
+  extracted). Every level above fails on the reverse stress vrev_peak_v in a zap whose current
+  crosses the clamp (zaps 1, 5 and 8, a pad's diodes in series with the clamp: 5.01 V at 2.625 kV, zap 8,
+  tt), never on the thin oxide (vox at most 2.46 V there).
   Cause, read from zap 1 at tt, 2 kV, at the pad's peak (2.59 ns): PAD_P stands 4.31 V above the core's
   VSS, of which 2.49 V is the pad's P+ diodes and their on-resistance (pad to the core's VDD), 1.73 V
   the clamp (VDDC to VSSC) and 0.08 V the two straps. The clamp's share is an offset that its width does
@@ -425,8 +426,8 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
 - **VDD rises above the lv NMOS threshold while the IP is unpowered.** The stretch row poweroff_vdd (where
   the unpowered VDD settles while the partner drives PRBS7 at 0.8 V common mode from 50 ohm, at most
   0.43 V, the kit's fast lv NMOS threshold) reads 0.509 V (ss_0c) to 0.713 V (ff_105c) on a 1 Mohm rail
-  load and up to 0.475 V (ff_105c) on 1 kohm (`signoff sim signoff/genpadrx.toml poweroff`, all five
-  blocks extracted, every corner). The binding rows hold: thin-oxide stress 0.83 V, reverse stress
+  load and up to 0.475 V (ff_105c) on 1 kohm (the signoff run of the clean-clone CI, tree 2a766b9, all five blocks
+  extracted, every corner). The binding rows hold: thin-oxide stress 0.83 V, reverse stress
   0.83 V, and the pads' current (stretch row poweroff_ipad) 0.49 mA at most. Cause: every gate-tied hv
   PMOS of the ladder (gate, source and n-well on VDD, drain on a ladder node) conducts as a transistor
   once its node stands more than |Vtp| above the rail, with the node as its source: at 0.8 V on the pads
@@ -457,11 +458,12 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
 - **Both CDM rows miss at TC 250.** benches/cdm.sp (JS-002, field-induced: the die's 4 pF to the field
   plate, discharged through one pad by a 5 nH pogo pin and a 47 ohm arc fitted to the standard's small
   verification module, 10 pF of decoupling on VDD; the deck's header) reads 3.2 A through the pad with a
-  92 ps rise. At TC 250 the reverse stress reads 7.69 to 9.20 V (row cdm_vrev, at most 5.0 V; worst at
+  92 ps rise. At TC 250 the reverse stress reads 7.65 to 9.20 V (row cdm_vrev, at most 5.0 V; worst at
   ss_105c_bcs, -250 V through PAD_P) and the thin-oxide stress 2.87 to 3.09 V (row cdm_vox, at most
-  3.0 V; six of twenty runs over, at ss_0c and ss_105c_bcs) (`signoff sim signoff/genpadrx.toml cdm`, all
+  3.0 V; six of twenty runs over, at ss_0c and ss_105c_bcs) (the signoff run of the clean-clone CI, tree 2a766b9, all
   five blocks extracted, every corner). Cause, read from the waveforms at tt, -250 V through PAD_P, at
-  the current's peak (209 ps): PAD_P stands 8.69 V above the core's VSS, of which 5.3 V is the pad
+  the current's peak (209 ps; the cdm bench at tt before its oscilloscope was redrawn, which moved its
+  stresses by at most 0.03 %): PAD_P stands 8.69 V above the core's VSS, of which 5.3 V is the pad
   node's P+ section (its 1.7 ohm on-resistance and forward law at 3.2 A, the rest of the current taken
   by node 2 behind L1) and 3.3 V the rail (VDDC to VSSC), where the clamp's gate has reached only 1.9 V:
   the RC-triggered clamp, sized for the 1.33 A of HBM with a 100 ns edge, is not yet on at CDM's 100 ps.
@@ -514,3 +516,20 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
      ss_0c: 2.5 and 2.375 kV as before, in 23 and 26 zaps against 31 and 42). Tried and not taken: the
      power-off deck's largest step 10 ps (from 5 ps) saved 6 % (its time is in the pattern's edges and
      three operating points of 4 s each).
+- **The second clean-clone CI failed on the fault's build, and was still near the limit.** With those
+  fixes, `.ci/run` stopped at the genpadrx configuration after 87.1 CPU-minutes (5168 s user, 57 s
+  sys), the last three cell configurations and the fault's simulations not yet run: the loads-halved
+  fault's copy could not draw its layout ('No such file or directory: /tmp/via_stack_code_pre.py',
+  from the kit's PCell library). Cause: the library writes each PCell module, preprocessed, to the
+  temporary folder under a fixed name, loads it and deletes it; signoff builds the two faults' copies
+  at once, and one copy's klayout deleted the file that the other was loading. Fix: `make layout` gives
+  klayout the tree's own build/tmp as TMPDIR. And three more savings, each with the same figures:
+  1. The CDM deck's 1 GHz oscilloscope was an XSPICE s_xfer block, and with any XSPICE device in the
+     circuit ngspice lowers trtol to 1 for the whole run: 1207 time points at tt. As two state-variable
+     sections of controlled sources (the same polynomial): 786 points, 96 against 114 CPU s for the
+     bench at tt, every figure within 0.03 % but the oscilloscope's own (2.871 against 2.851 A).
+  2. The rating's bisection on zaps 1 and 8 alone, the first to fail at every corner (2.5, 2.375 and
+     2.375 kV at tt, ss_0c and ss_105c, as before, in 19, 20 and 19 zaps).
+  3. `signoff run` with at most four simulations at once (the Makefile's SIGNOFF_JOBS): the benches
+     contend for memory, and hbm_degraded at tt and ss_0c (24 runs) took 247 CPU s at -j 8 and 213 s
+     at -j 4.
