@@ -289,7 +289,12 @@ outside CI.
        rule came first in the Makefile; *Design failures*, section "The main command on a fresh clone");
        with `.DEFAULT_GOAL := all` it sized the ladder (models/ladder_values.sp unchanged), drew the five
        cells, merged the extraction and ran every bench at tt, every row met there (7 min 39 s, 9.9
-       CPU-minutes). `make test` on a clean clone with an empty HOME is the CI run (D1).
+       CPU-minutes). With D7's benches it stopped at the CDM bench, whose binding miss signoff sim
+       reports by its exit status (*Design failures*, section "The main command on a fresh clone");
+       with benches/sim_check.py (tests/test_sim_check.py) `make` on a fresh clone of tree 94718cc with
+       an empty HOME exited 0 after every bench at tt (18 min 57 s, 24.7 CPU-minutes), the misses
+       at tt those on signoff/pending. `make test` on a clean clone with an empty HOME is the CI run
+       (D1).
    * - D4
      - The tightest margins sat where the power budget was unused: the eye 164.2 mV at ss_105c_bcs, at
        1.31 mW of 6 mW.

@@ -381,6 +381,13 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   (.venv/installed) stood before `all`; the earlier fix of D3 gave every Python target the venv as a
   prerequisite, which .ci/run's `make test` exercised, but not the bare `make`. Fix: `.DEFAULT_GOAL :=
   all` in the Makefile; `make` on the fresh clone then ran the main job (see the review table, D3).
+- **`make` stopped at the CDM bench.** On a fresh clone of tree ee651ce with an empty HOME, `make` sized,
+  drew and merged, ran every bench at tt, and stopped at the last, cdm, with exit 2. Cause: `signoff sim`
+  exits 1 when a binding row misses (cdm_vrev, a recorded miss on signoff/pending) and does not read the
+  pending list; the stretch rows' misses before it had not stopped it. Fix: benches/sim_check.py
+  (tests/test_sim_check.py) passes a run whose only binding misses are on the pending list, and fails a
+  run cut short, a row not measured, a traceback, a miss not on the list or an exit that no miss
+  accounts for; the main job calls it after each bench.
 
 ## The protection's rating (design review D7)
 
