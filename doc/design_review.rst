@@ -271,7 +271,8 @@ outside CI.
        both (the tree before the three blocks were drawn). The whole .ci/run on a clean clone:
        42.0 CPU-minutes (2475 s user, 45 s sys; exit 0, SIGNOFF PASS on all six configurations) against
        60 (tree 2357f57); with D7's benches 80.7 CPU-minutes (4781 s user, 60 s sys; exit 0) against 90
-       (tree 2a766b9), after the savings in *Design failures*, section "Sign-off time with design review
+       (tree 2a766b9), and 92.8 on tree 978b55a (5501 s user, 66 s sys; exit 0): over 90, pending
+       (ci_cpu_minutes), after the savings in *Design failures*, section "Sign-off time with design review
        D7's benches"; each bench's share in *Characterisation*, section "Sign-off time".
    * - D2
      - Six corners, where the specification allows five.

@@ -182,16 +182,25 @@ extraction's fingers merged). No cell whose mismatch a row measures (the buffer'
 mirror) is merged. The corners are five, as the specification allows: the cross corner ff_0c_wcs was
 dropped, being worst for no binding row (signoff/genpadrx.toml says so).
 
-The whole `.ci/run` on a clean clone (`git clone` of tree 2a766b9, `HOME` empty, `/usr/bin/time bash
-.ci/run`, 8 cores): exit 0, **80.7 CPU-minutes** (4781 s user, 60 s sys) against a budget of 90, 26 min 56 s
-of wall time; pytest 104 passed; SIGNOFF PASS on the five cell configurations and SIGNOFF OPEN on genpadrx
-(the two CDM rows, on the pending list). Not run on two cores: they would need at least 41 minutes of the
-120 that CI has (80.7 CPU-minutes over two). What took it there from 95.5 CPU-minutes (the first run
-with design review D7's benches, which failed before its end) is in *Design failures*, section "Sign-off time with design review
-D7's benches": the model bench compares with the transistors at tt only, the HBM rating bisects on the two
-zaps that fail first, the CDM deck has no XSPICE block, and `signoff run` runs at most four simulations at
-once (the Makefile's SIGNOFF_JOBS). Each bench's share is in *Characterisation*, section "Sign-off time". Before those benches
-(tree 2357f57) the same CI took 42.0 CPU-minutes (2475 s user, 45 s sys).
+The whole `.ci/run` on a clean clone (`git clone`, `HOME` empty, `/usr/bin/time bash .ci/run`, 8 cores),
+against a budget of 90 CPU-minutes (user plus sys), three runs of this code:
+- tree 978b55a (this code; the tree after it changes documents only), alone on the machine: exit 0,
+  **92.8 CPU-minutes (5501 s user, 66 s sys), over the budget**, 30 min 29 s of wall time; pytest 112
+  passed; SIGNOFF PASS on the five cell configurations, SIGNOFF OPEN on genpadrx (the two CDM rows, on
+  the pending list);
+- tree 94718cc, while a `make` ran beside it on the same machine: exit 0, 95.1 CPU-minutes (5638 s
+  user, 67 s sys); the same verdicts;
+- tree 2a766b9 (the same benches and decks; without benches/sim_check.py and its test), alone: exit 0,
+  80.7 CPU-minutes (4781 s user, 60 s sys), 26 min 56 s; pytest 104.
+The same work read 80.7 and 92.8 CPU-minutes alone: the budget is not held with margin, and stays on the
+pending list (ci_cpu_minutes). Not run on two cores (at 92.8 CPU-minutes they would need at least 47 of
+the 120 minutes that CI has). What took it from 95.5 CPU-minutes (the first run with design review D7's
+benches, which failed before its end) is in *Design failures*, section "Sign-off time with design review
+D7's benches": the model bench compares with the transistors at tt only, the HBM rating bisects on the
+two zaps that fail first, the CDM deck has no XSPICE block, and `signoff run` runs at most four
+simulations at once (the Makefile's SIGNOFF_JOBS). Each bench's share is in *Characterisation*, section
+"Sign-off time". Before those benches (tree 2357f57) the same CI took 42.0 CPU-minutes (2475 s user,
+45 s sys).
 
 ## Commands
 
