@@ -155,8 +155,7 @@ hbm-bare: merged
 
 # The real-number model at every corner (signoff runs its bench at every corner too, for model_eye_height): the
 # model's parameters from each corner's block runs, and its eye against the transistors' (MODEL_COMPARE=all:
-# the signoff run compares them at tt only, benches/model.py). About 10
-# minutes a corner on one core each; the results are recorded in doc/datasheet.md.
+# the signoff run compares them at tt only, benches/model.py); the results are recorded in doc/datasheet.md.
 ALL_CORNERS := tt,ss_0c,ss_105c,ff_105c,ss_105c_bcs
 model-corners: merged
 	MODEL_COMPARE=all $(SIGNOFF) sim $(CONFIG) model --corner $(ALL_CORNERS) -j 5 --out build/model-corners

@@ -540,3 +540,11 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   3. `signoff run` with at most four simulations at once (the Makefile's SIGNOFF_JOBS): the benches
      contend for memory, and hbm_degraded at tt and ss_0c (24 runs) took 247 CPU s at -j 8 and 213 s
      at -j 4.
+- **The last clean-clone CI was over the budget.** With every fix above, `.ci/run` on a clean clone of
+  tree 978b55a, alone on the machine, exited 0 after 92.8 CPU-minutes (5501 s user, 66 s sys) against
+  90; the same benches had read 80.7 on tree 2a766b9, and 95.1 on tree 94718cc with a `make` running
+  beside it. Cause: not isolated; the code changed between 2a766b9 and 978b55a only in the main job's
+  check and its test, so the spread is the machine's from run to run. Not fixed in this session: the
+  budget stays on signoff/pending (ci_cpu_minutes) with this figure. The rating's descent (a zap outside
+  the bisection's pair failing at the level found) did not occur in any run, so that branch of
+  benches/hbm.sp has not been run.
