@@ -17,21 +17,25 @@ CHAR_LOGS := $(patsubst char/%.sp,build/char/%.log,$(CHAR_DECKS))
 BENCHES := sparam prbs hbm hbm_rating hbm_degraded zap_powered leak ramp release release_os release_search clamp_loop offset power buffer model noise poweroff cdm
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The ladder's sizing inputs: the total diode capacitance of a leg; the fixed capacitance at each ladder
-# node, which is the pad (40 fF, node 1), the link from the node to the core's tap (models/tap_wire.sp:
-# 3.9 fF at node 1, 2.6 fF at the others) and what the capacitance-only extraction of the drawn core puts
-# on its tap (`signoff extract signoff/esd_ladder_core.toml`, summed over each tap's capacitors: T1 80.9,
-# T2 85.7, T3 41.5, T4 47.1 fF, with RX and GATE's 4.4 fF on node 4, with the core drawn at the first split
-# that the tool gave for this band), rounded to
-# 1 fF; the receiver's load Y(f) at trim code 100 (models/rx_load.csv, from char/rx_load.sp); and the
-# diodes' capacitance per um of edge (doc/characterisation.md, char/junction_cap.sp at tt). The band is
-# the stretch row's, 0.1 to 12 GHz, with 35 % of the diode capacitance at the pad node: at half, the tool
-# held the whole band to 11 dB only, at 35 % to 12.2 dB (doc/failures.md, the 12 GHz stretch). The
-# optimum is flat: the core drawn at these widths extracts to 125, 68, 48 and 68 fF a node (20 fF under
-# at node 2, 14 fF over at node 4), on which the tool's model reads 11.3 dB to 12 GHz, and one more pass
-# only moves the split between nodes 3 and 4 again, so the re-sizing stops here (doc/characterisation.md).
-SIZING_ARGS := --cdiode 480f --cfixed 125f,88f,44f,54f --t1-min 0.35 --tk-min 0.08 \
-	--load models/rx_load.csv --fmin 0.1e9 --fmax 12e9 --z0 50 --q 10 \
+# The ladder's sizing inputs: the total diode capacitance of a leg (480 fF, as before: the same total
+# junction edge); the fixed capacitance at each ladder node, which is the pad (40 fF, node 1), the link
+# from the node to the core's tap (models/tap_wire.sp: 3.9 fF at node 1, 2.6 fF at the others) and what
+# the capacitance-only extraction of the drawn core puts on its tap (`signoff extract
+# signoff/esd_ladder_core.toml`, summed over each tap's capacitors, with RX and GATE's on node 4), rounded
+# to 1 fF; the receiver's load Y(f) at trim code 100 (models/rx_load.csv, from char/rx_load.sp); and the
+# diodes' capacitance per um of edge (doc/characterisation.md, char/junction_cap.sp at tt).
+# The band is the binding row's, 0.1 to 8 GHz, and the ladder is weighted to the pad (design review E1):
+# --rl-min asks the tool for the largest pad-node share whose ladder still holds 10.4 dB in the tool's
+# own model. That target is set from the extraction: the drawn core's return loss at its worst corner
+# reads 1.6 to 2.0 dB above the tool's figure (the sparam bench at all five corners, all five blocks
+# extracted: tool 11.0 dB -> 12.99 dB at ss_105c, share 0.667; tool 10.0 dB -> 11.43 dB, share 0.702),
+# and 10.4 dB gives a share of 0.693 and 12.02 dB at ss_105c, the largest tried that keeps the 11.5 dB
+# that design review E1 asks at the worst corner. The fixed capacitances are those of the core drawn
+# at the share before (170, 38, 41 and 40 fF); the core drawn at these widths extracts to 175, 33, 37
+# and 43 fF, and one more pass moves the small nodes' split only, so the re-sizing stops here
+# (doc/failures.md, the ladder weighted to the pad). The 12 GHz stretch row is given up for it.
+SIZING_ARGS := --cdiode 480f --cfixed 170f,38f,41f,40f --t1-min 0.35 --tk-min 0.08 \
+	--load models/rx_load.csv --fmin 0.1e9 --fmax 8e9 --z0 50 --q 10 --rl-min 10.4 \
 	--cn-per-um 0.386f --cp-per-um 0.327f --np-ratio 0.7
 
 .PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners merged cost touchstone

@@ -16,6 +16,11 @@ Two ways to size it:
   the three inductors together, starting from the section method, so that the least return loss
   over ``--fmin`` to ``--fmax`` is as large as it can be (L1 then also compensates the pad node).
   Each segment stays within 150 pH and ``--l-max`` (default 700 pH, the segment budget).
+* ``--cdiode CTOTAL --rl-min DB`` weights the ladder to the pad: the tool finds, by bisection to
+  0.005, the largest pad-node share (at least ``--t1-min``) whose split and inductors, chosen as
+  above, still hold the least return loss over the band at DB or more. A pad-node section with more
+  junction edge drops less voltage in an ESD discharge (the charged-device discharge's first
+  nanosecond sees the pad node's section first), so this spends the return loss's margin on it.
 
 ``--write`` emits the .params that ip/esd_ladder.sp includes: each section's NMOS and PMOS diode
 width (from the capacitance per um of edge of each, and the NMOS to PMOS edge ratio) and the three
@@ -261,6 +266,48 @@ def optimise(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q, l_max=L_MA
     return diode, caps, inds
 
 
+#: Resolution of --rl-min's search over the pad-node share.
+SHARE_STEP = 0.005
+
+
+def weighted_to_pad(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q, rl_min, l_max=L_MAX):
+    """The largest pad-node share (t1_min or more, to SHARE_STEP) whose optimised ladder keeps the least
+    return loss over the band at rl_min dB or more; returns (share, diode, caps, inds, least RL in dB).
+
+    The least return loss of the optimised ladder falls as the pad node's share rises (the pad node is
+    the one capacitance that no segment ahead of it can cancel), so a bisection over the share finds
+    the largest that holds."""
+    freqs = band(fmin, fmax)
+
+    def sized(share):
+        """The optimised ladder at this least share and its least return loss; none within the budgets
+        counts as -inf dB (the share fails)."""
+        try:
+            diode, caps, inds = optimise(cdiode, cfixed, share, tk_min, load, fmin, fmax, z0, q, l_max)
+        except InputError:
+            return None, None, None, -math.inf
+        rl = float(return_loss_db(worst_gamma(caps, inds, load, q, z0, freqs)))
+        return diode, caps, inds, rl
+
+    lo = t1_min
+    best = sized(lo)
+    if best[3] < rl_min:
+        raise InputError(f"no pad-node share of {t1_min:g} or more holds {rl_min:g} dB "
+                         f"(at {t1_min:g}: {best[3]:.2f} dB)")
+    hi = 1 - tk_min * (len(cfixed) - 1)
+    top = sized(hi) if hi > lo else None
+    if top is not None and top[3] >= rl_min:
+        return (hi, *top)
+    while hi - lo > SHARE_STEP:
+        mid = round((lo + hi) / 2, 6)
+        trial = sized(mid)
+        if trial[3] >= rl_min:
+            lo, best = mid, trial
+        else:
+            hi = mid
+    return (lo, *best)
+
+
 def image_impedance(l_h: float, c_f: float, f: float) -> float:
     """Image impedance of a symmetric T section of series L and shunt C: sqrt(L/C) sqrt(1 - w^2 LC/4)."""
     w = 2 * math.pi * f
@@ -287,6 +334,7 @@ def build_parser():
     p.add_argument("--cfixed", default="0,0,0,0", help="fixed parasitics at each node with --cdiode (pad, wiring): 50f,10f,10f,10f")
     p.add_argument("--t1-min", default="0.5", help="least share of the diode capacitance at the pad node (default 0.5)")
     p.add_argument("--tk-min", default="0.08", help="least share at each other node, so that every section protects (default 0.08)")
+    p.add_argument("--rl-min", help="with --cdiode: the largest pad-node share that holds this least return loss (dB) over the band")
     p.add_argument("--l-max", default="700p", help="largest segment inductance with --cdiode (default 700p, the segment budget)")
     p.add_argument("--load", default="50", help="the line end's load: a resistance, or a CSV of freq_hz,re_y_s,im_y_s")
     p.add_argument("--fmax", default="8e9", help="the band's top, where the sections are set (default 8e9)")
@@ -323,6 +371,8 @@ def run(argv) -> int:
     load(band(fmin, fmax))  # a table that does not cover the band fails here, before any sizing
 
     if args.cnodes is not None:
+        if args.rl_min is not None:
+            raise InputError("--rl-min needs --cdiode (the tool chooses the split)")
         caps = parse_list(args.cnodes, "node capacitances")
         for c in caps:
             check_capacitance(c, "a node capacitance")
@@ -342,7 +392,14 @@ def run(argv) -> int:
         l_max = parse_value(args.l_max)
         if l_max <= L_MIN:
             raise InputError(f"--l-max {l_max:g} H must lie above the least segment, {L_MIN:g} H")
-        diode, caps, inds = optimise(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q, l_max)
+        if args.rl_min is None:
+            diode, caps, inds = optimise(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax, z0, q, l_max)
+        else:
+            rl_min = _positive(parse_value(args.rl_min), "--rl-min")
+            share, diode, caps, inds, _ = weighted_to_pad(cdiode, cfixed, t1_min, tk_min, load, fmin, fmax,
+                                                          z0, q, rl_min, l_max)
+            print(f"pad-node share {share:.3f} of the diode capacitance: the largest (to {SHARE_STEP:g}) "
+                  f"that holds {rl_min:g} dB over {fmin / 1e9:g} to {fmax / 1e9:g} GHz")
 
     freqs = band(fmin, fmax)
     gamma = reflection(input_impedance(freqs, caps, inds, load, q), z0)

@@ -100,7 +100,24 @@ def test_l_max_by_command_default_is_the_budget():
     assert wider.stdout != plain.stdout
 
 
+def test_rl_min_gives_the_largest_pad_share_that_holds():
+    """--rl-min (design review E1): the share found holds the target, is above the least share, and a
+    share 0.02 larger (four search steps) no longer holds it. The command's path runs in
+    test_committed_ladder_values_are_fresh, whose inputs name --rl-min."""
+    load = sizing.Load(resistance=50.0)
+    args = (480e-15, [60e-15, 20e-15, 20e-15, 20e-15], 0.35, 0.08, load, 1e8, 8e9, 50.0, 10.0)
+    share, diode, caps, inds, rl = sizing.weighted_to_pad(*args, rl_min=15.0)
+    assert share > 0.35 and rl >= 15.0
+    assert diode[0] >= share * 480e-15 * 0.999
+    _, caps_up, inds_up = sizing.optimise(*args[:2], share + 0.02, *args[3:])
+    rl_up = sizing.return_loss_db(sizing.worst_gamma(caps_up, inds_up, load, 10.0, 50.0, sizing.band(1e8, 8e9)))
+    assert rl_up < 15.0
+
+
 @pytest.mark.parametrize("args, says", [
+    (["--cnodes", "230f,140f", "--rl-min", "12"], "--rl-min needs --cdiode"),
+    (["--cdiode", "480f", "--cfixed", "60f,20f,20f,20f", "--rl-min", "40"], "no pad-node share"),
+    (["--cdiode", "480f", "--rl-min", "-3"], "--rl-min must be positive"),
     (["--cnodes", "230f,14x0f,140f"], "cannot read the number"),
     (["--cnodes", ""], "no node capacitances"),
     (["--cnodes", ",,"], "no node capacitances"),
