@@ -14,7 +14,7 @@ OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 CHAR_DECKS := $(wildcard char/*.sp)
 CHAR_LOGS := $(patsubst char/%.sp,build/char/%.log,$(CHAR_DECKS))
 
-BENCHES := sparam prbs hbm hbm_rating hbm_degraded zap_powered leak ramp release release_os release_search clamp_loop offset power buffer model noise poweroff cdm
+BENCHES := sparam prbs hbm hbm_rating hbm_degraded zap_powered leak ramp release release_os release_search clamp_loop offset power buffer tail_vcm model noise poweroff cdm
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The ladder's sizing inputs: the total diode capacitance of a leg; the fixed capacitance at each ladder
