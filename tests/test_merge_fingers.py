@@ -142,3 +142,114 @@ def test_missing_file_and_no_devices_fail(tmp_path):
     src.write_text(".subckt c A B\nC0 A B 1f\n.ends c\n")
     run = subprocess.run([sys.executable, SCRIPT, str(src), str(tmp_path / "o")], capture_output=True, text=True)
     assert run.returncode == 2 and "no device" in run.stderr
+
+
+# --schematic: each device of the schematic gets its own fingers merged into one line, nothing else.
+PAIR_SCH = """* a pair and its loads, as ip/cml_buffer.sp writes them
+.subckt buf INP INN OUTP OUTN TAIL VDD VSS
+XM1 OUTN INP TAIL VSS sg13_lv_nmos w=36u l=0.20u ng=4
+XM2 OUTP INN TAIL VSS sg13_lv_nmos w=36u l=0.20u ng=4
+XRL1 VDD OUTN VSS rppd w=3u l=6.2u
+XRL2 VDD OUTP VSS rppd w=3u l=6.2u
+.ends buf
+"""
+F = "w=9u l=0.2u"
+DS = f"ad=1.71p pd=9.38u as=3.06p ps=18.68u {F}"   # drain on the output, source on TAIL
+SD = f"ad=3.06p pd=18.68u as=1.71p ps=9.38u {F}"   # the same finger written the other way round
+
+
+def pair_extraction(extra=""):
+    """Magic's way: each side's four fingers, two written drain first and two source first, the two
+    sides' fingers alike in size and junction areas, two dummies on VSS, the loads with their ends
+    turned, and wiring capacitors."""
+    return (".subckt buf INP INN OUTP OUTN TAIL VDD VSS\n"
+            f"X0 OUTN INP TAIL VSS sg13_lv_nmos {DS}\n"
+            f"X1 VSS VSS VSS VSS sg13_lv_nmos ad=1.71p pd=9.38u as=0 ps=0 {F}\n"
+            f"X2 TAIL INN OUTP VSS sg13_lv_nmos {SD}\n"
+            f"X3 TAIL INP OUTN VSS sg13_lv_nmos {SD}\n"
+            f"X4 OUTP INN TAIL VSS sg13_lv_nmos {DS}\n"
+            f"X5 OUTN INP TAIL VSS sg13_lv_nmos {DS}\n"
+            f"X6 TAIL INN OUTP VSS sg13_lv_nmos {SD}\n"
+            f"X7 TAIL INP OUTN VSS sg13_lv_nmos {SD}\n"
+            f"X8 OUTP INN TAIL VSS sg13_lv_nmos {DS}\n"
+            f"X9 VSS VSS VSS VSS sg13_lv_nmos ad=1.71p pd=9.38u as=0 ps=0 {F}\n"
+            "X10 OUTP VDD VSS rppd l=6.2u w=3u b=0\n"
+            "X11 OUTN VDD VSS rppd l=6.2u w=3u b=0\n"
+            "C0 OUTP VSS 3.1f\nC1 OUTN VSS 3.2f\nC2 TAIL VSS 9.9f\n" + extra +
+            ".ends buf\n")
+
+
+def mos_lines(text):
+    return [d for d in devices(text) if d[5] == "sg13_lv_nmos"]
+
+
+def test_schematic_mode_merges_each_pair_device_into_one_line():
+    out, before, after = merge_fingers.merge(pair_extraction(), PAIR_SCH)
+    assert (before, after) == (12, 6)
+    sides = {frozenset((d[1], d[3])) | {d[2]}: m_of(d) for d in mos_lines(out) if d[2] != "VSS"}
+    assert sides == {frozenset(("OUTN", "TAIL", "INP")): 4, frozenset(("OUTP", "TAIL", "INN")): 4}
+
+
+def test_two_different_devices_are_never_merged():
+    """The two sides' fingers are alike in every size and area: still one line a side, never m = 8,
+    and each line's nets are its own side's (gate INP with drain OUTN, gate INN with drain OUTP)."""
+    out, _, _ = merge_fingers.merge(pair_extraction(), PAIR_SCH)
+    pair = [d for d in mos_lines(out) if d[2] != "VSS"]
+    assert len(pair) == 2 and all(m_of(d) == 4 for d in pair)
+    for d in pair:
+        out_net = {"INP": "OUTN", "INN": "OUTP"}[d[2]]
+        assert {d[1], d[3]} == {out_net, "TAIL"}
+    # the default merge does not join them either: their drains differ
+    out, _, _ = merge_fingers.merge(pair_extraction())
+    assert sorted(m_of(d) for d in mos_lines(out) if d[2] != "VSS") == [4, 4]
+
+
+def test_schematic_mode_keeps_the_dummies_and_every_other_line():
+    text = pair_extraction()
+    out, _, _ = merge_fingers.merge(text, PAIR_SCH)
+    dummies = [d for d in mos_lines(out) if d[2] == "VSS"]
+    assert len(dummies) == 2 and all(m_of(d) == 1 for d in dummies)  # the default mode would join them
+    for line in ("C0 OUTP VSS 3.1f", "C1 OUTN VSS 3.2f", "C2 TAIL VSS 9.9f",
+                 "X10 OUTP VDD VSS rppd l=6.2u w=3u b=0", "X11 OUTN VDD VSS rppd l=6.2u w=3u b=0"):
+        assert line in out.splitlines()
+
+
+def test_schematic_devices_on_the_same_nets_stop_the_script():
+    sch = PAIR_SCH.replace("XM2 OUTP INN TAIL VSS", "XM2 TAIL INP OUTN VSS")
+    with pytest.raises(merge_fingers.NetlistError, match="share their model and nets"):
+        merge_fingers.merge(pair_extraction(), sch)
+
+
+def test_fingers_of_one_device_that_differ_stop_the_script():
+    """An outer finger with a larger source: the device would stay two instances, two draws."""
+    odd = "X12 OUTN INP TAIL VSS sg13_lv_nmos ad=1.71p pd=9.38u as=4.2p ps=20.1u w=9u l=0.2u\n"
+    sch = PAIR_SCH.replace("XM1 OUTN INP TAIL VSS sg13_lv_nmos w=36u", "XM1 OUTN INP TAIL VSS sg13_lv_nmos w=45u")
+    with pytest.raises(merge_fingers.NetlistError, match="XM1 fall in 2 groups"):
+        merge_fingers.merge(pair_extraction(odd), sch)
+
+
+def test_fingers_that_do_not_add_up_to_the_width_stop_the_script():
+    sch = PAIR_SCH.replace("XM2 OUTP INN TAIL VSS sg13_lv_nmos w=36u", "XM2 OUTP INN TAIL VSS sg13_lv_nmos w=45u")
+    with pytest.raises(merge_fingers.NetlistError, match="XM2 add up to 36 um, not its 45 um"):
+        merge_fingers.merge(pair_extraction(), sch)
+
+
+def test_a_schematic_device_with_no_finger_stops_the_script():
+    sch = PAIR_SCH.replace(".ends buf", "XM3 OUTP INN VDD VSS sg13_lv_nmos w=9u l=0.2u\n.ends buf")
+    with pytest.raises(merge_fingers.NetlistError, match="no finger of XM3"):
+        merge_fingers.merge(pair_extraction(), sch)
+
+
+def test_schematic_option_on_the_command_line(tmp_path):
+    src, sch, dst = tmp_path / "in.spice", tmp_path / "buf.sp", tmp_path / "out.spice"
+    src.write_text(pair_extraction())
+    sch.write_text(PAIR_SCH)
+    run = subprocess.run([sys.executable, SCRIPT, "--schematic", str(sch), str(src), str(dst)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "12 devices into 6" in run.stdout
+    assert sorted(m_of(d) for d in mos_lines(dst.read_text())) == [1, 1, 4, 4]
+    sch.write_text(PAIR_SCH.replace("XM2 OUTP INN TAIL VSS", "XM2 OUTN INP TAIL VSS"))
+    run = subprocess.run([sys.executable, SCRIPT, "--schematic", str(sch), str(src), str(tmp_path / "o")],
+                         capture_output=True, text=True)
+    assert run.returncode == 2 and "share their model and nets" in run.stderr and not (tmp_path / "o").exists()
