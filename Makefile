@@ -59,15 +59,20 @@ layout:
 # The ladder core's and the rail clamp's extraction as the benches simulate it (design review D1):
 # Magic's netlist (`signoff extract`, build/extracted/CELL.spice) with each group of identical parallel
 # fingers merged into one device, m = count (layout/merge_fingers.py), in build/merged/CELL.spice, which
-# the cells' `extracted` keys in signoff/genpadrx.toml name. No cell whose mismatch a row measures (the
-# buffer's pair and loads, the tail mirror) is merged.
+# the cells' `extracted` keys in signoff/genpadrx.toml name. No row measures mismatch in these two.
+# The buffer's (design review E5): each device of ip/cml_buffer.sp with its own fingers merged into one
+# instance and nothing else merged (merge_fingers.py --schematic), so that each pair device and each load
+# draws its mismatch once, as the kit draws one device; Magic writes a finger an instance, which
+# averages the kit's dL and dW draws over the fingers. The tail mirror is not merged.
 # Magic's netlist comes from each cell's own configuration (signoff/CELL.toml), which simulates it as
 # extracted: the models configuration names the merged file, so its own `signoff extract` would read it.
 MERGED := esd_ladder_core rail_clamp
+MERGED_BY_DEVICE := cml_buffer
 merged: layout $(VENV)
-	for c in $(MERGED); do $(SIGNOFF) extract signoff/$$c.toml $$c || exit 1; done
+	for c in $(MERGED) $(MERGED_BY_DEVICE); do $(SIGNOFF) extract signoff/$$c.toml $$c || exit 1; done
 	mkdir -p build/merged
 	for c in $(MERGED); do $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
+	for c in $(MERGED_BY_DEVICE); do $(PYTHON) layout/merge_fingers.py --schematic ip/$$c.sp build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
 
 # The line-segment inductors' area estimate on paper (layout/inductors.py, the kit's inductor2 PCell):
 # prints the datasheet's Area table; writes no file.

@@ -19,6 +19,11 @@
 * in this netlist), a p+ tie ring on VSS around the pair and the loads.
 * Offset (design-review R11, Avt 3.9 mV um, dL 2 nm a device): W L = 7.2 um2 gives 1.45 mV of Vth a
 * device, dL/L = 1 % gives 0.9 mV at gm/Id 11.5; with the loads' share about 2.5 mV for the pair.
+* The kit draws dL and dW once an instance: the benches simulate the extraction with each device's own
+* fingers merged into one instance (m = count), which draws as the kit draws this ng = 4 device; Magic's
+* one instance a finger averages dL and dW over four draws (design review E5). Offset, sigma of the
+* offset row's 30 fixed-seed samples at tt (signoff sim offset, all five blocks extracted): 2.87 mV
+* merged, 2.01 mV on Magic's one instance a finger.
 .subckt cml_buffer INP INN OUTP OUTN TAIL VDD VSS
 * Pair, each side its own instance so that mismatch draws them apart. W 36 um, L 0.20 um (see above);
 * four 9 um fingers share the drains, which halves the drain junction on the outputs.
