@@ -125,9 +125,10 @@ outside CI.
        3.9 mV um, 2 nm of L mismatch).
      - serious (B)
      - Pair W L 7.2 um2, gm/Id near 12; loads 3 x 6.2 um.
-     - Row offset (sigma of 30 fixed-seed samples, <= 5 mV): 2.01 mV at tt (signoff run; the buffer and
-       mirror alone, the drawn pair and loads extracted and never merged, so each finger draws its own
-       mismatch).
+     - Row offset (sigma of 30 fixed-seed samples, <= 5 mV): 2.87 mV at tt (signoff sim; the buffer and
+       mirror alone, the drawn pair and loads extracted with each device's own fingers merged into one
+       instance, so each device draws its mismatch once, as the kit draws one device; design review
+       E5). On Magic's one instance a finger, which averages dL and dW over the fingers: 2.01 mV.
    * - R12
      - The segment inductance came from the wrong section count and ignored the heavy end nodes: 187 pH
        falls to 12.5 dB with the real end loads.
@@ -262,7 +263,8 @@ outside CI.
      - layout/merge_fingers.py merges each group of identical parallel fingers of the ladder core's and
        the clamp's extraction into one device (m = count, junction areas summed, every capacitor kept);
        `make merged` runs it after `signoff extract`, and the cells' extracted keys name its output. The
-       buffer's pair and loads and the mirror are never merged (their mismatch is drawn per finger).
+       mirror is never merged; the buffer's devices are merged each into one instance of its own fingers
+       and never with another (design review E5).
        *Design failures*, section "The extraction's fingers merged", has the one fault met.
      - tests/test_merge_fingers.py (identical parallel devices merge; drain and source swapped merge
        with their areas; other sizes or nets do not; every capacitor kept; a zero junction area is not

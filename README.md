@@ -53,9 +53,9 @@ rows are met, and the two that miss, the project's CDM rows cdm_vox and cdm_vrev
 on signoff/pending with three recorded attempts each. Of the stretch rows, six are met and five missed,
 each missed one on the pending list with its best figure. Tag **extracted**: every bench simulates the
 capacitance-only extraction of all five drawn blocks (the ladder core and the rail clamp with each group
-of identical parallel fingers merged, m = count; the termination, the buffer and the mirror as Magic
-writes them), as the specification binds the rows. Tag **model**: the real-number model. Worst is the
-worst over the corners (and zaps or conditions).
+of identical parallel fingers merged, m = count; the buffer with each device's own fingers merged into
+one instance; the termination and the mirror as Magic writes them), as the specification binds the rows.
+Tag **model**: the real-number model. Worst is the worst over the corners (and zaps or conditions).
 
 | row | limit | worst (where) | tt | state |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ worst over the corners (and zaps or conditions).
 | HBM peak Vgs, four zaps | <= 3.0 V | 1.66 V (ss_0c, zap 1) | 1.59 V | met, extracted, on the ESD junction models |
 | leakage, 1.32 V, 105 C | <= 2 uA | 0.324 uA (ff_105c) | 0.141 uA | met, extracted |
 | clamp current in a 1 us ramp | <= 1 mA | 0.0885 mA (ss_0c) | 0.0718 mA | met, extracted |
-| offset sigma, 30 fixed seeds, tt | <= 5 mV | 2.01 mV | | met, extracted (the drawn pair and loads, their mismatch) |
+| offset sigma, 30 fixed seeds, tt | <= 5 mV | 2.87 mV | | met, extracted (the drawn pair and loads, each device's fingers one instance: its mismatch drawn once, as the kit draws a device; 2.01 mV with one instance a finger; `signoff sim`) |
 | power, tt | <= 6 mW | 1.88 mW | | met, extracted |
 | model eye error, tt | <= 15 % | 0.99 % (model 242.2 mV, transistors 239.9 mV) | | met, model against extracted |
 | model eye height, every corner (project; the model fault's row) | >= 150 mV | 190.8 mV (ss_105c_bcs) | 242.2 mV | met, model |
@@ -178,8 +178,10 @@ merged`, tests/test_merge_fingers.py) merges each group of identical parallel fi
 into one device with m = count, every capacitor kept: 1125 devices into 25 for the clamp, 91 into 28 for
 the core. On the same tree, prbs at tt read the same eye (207.97 mV, 0.9845 UI) in 38.5 s against 605 s,
 and the ramp bench at tt the same 0.0718151 mA in 9.5 s against 26.6 s (doc/failures.md, the
-extraction's fingers merged). No cell whose mismatch a row measures (the buffer's pair and loads, the
-mirror) is merged. The corners are five, as the specification allows: the cross corner ff_0c_wcs was
+extraction's fingers merged). The buffer's extraction is merged device by device (`merge_fingers.py
+--schematic`: each device's own fingers into one instance, never two devices), so that the offset row
+draws each pair device's and each load's mismatch once, as the kit draws one device (design review E5);
+the mirror is not merged. The corners are five, as the specification allows: the cross corner ff_0c_wcs was
 dropped, being worst for no binding row (signoff/genpadrx.toml says so).
 
 The whole `.ci/run` on a clean clone (`git clone`, `HOME` empty, `/usr/bin/time bash .ci/run`, 8 cores),

@@ -214,8 +214,8 @@ benches of its copy again; the loads-halved buffer's copy runs the model bench a
 netlists. The five block configurations
 took 82 (esd_ladder_core), 123 (rail_clamp, its layout fault included), 27 (rx_term), 31 (cml_buffer) and
 62 s (tail_mirror). The prbs bench is 100 s a corner where it was 38.5 s at tt with only the core and the
-clamp drawn: the drawn termination, buffer and mirror are extracted one device a finger (the mirror's 128
-fingers among them) and are never merged. The model bench runs the prbs deck again on the
+clamp drawn: the drawn termination, buffer and mirror were extracted one device a finger in that run (the
+mirror's 128 fingers among them) and were not merged. The model bench runs the prbs deck again on the
 transistors at each corner for its eye error (the prbs bench's own run takes 100 s a corner; the model
 bench 124 s a corner in all).
 

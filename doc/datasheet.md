@@ -72,7 +72,9 @@ The genpadrx ports are listed in the architecture, Ports.
   current at 1423.9 uA (ss_0c) to 1509.1 uA (ff_105c), 1470.1 uA at tt (row tail_current, limit
   +-10 % of 15 IREF). Its tail node sits at 0.202 V (ss_0c) to 0.338 V (ff_105c), 0.261 V at tt. The
   sparam bench reads each input transistor at 711.5 uA (ss_0c) to 754.5 uA (ff_105c), 734.8 uA at tt
-  (row pair_bias).
+  (row pair_bias). With both inputs 50 mV low, at 0.75 V, the tail reads 1354.1 uA at ss_0c (-9.7 %
+  of 15 IREF, its node at 0.163 V) to 1493.7 uA at ff_105c, 1440.3 uA at tt (row tail_current_vcm075,
+  benches/tail_vcm.sp, `signoff sim`); 50 mV lower costs the mirror 69 uA at ss_0c.
 - **VCM:** 0.8 V. This is the common mode that the link partner drives. If the two differ, a DC
   current flows through the termination: (V_cm,line - VCM) / 25 ohm for both legs together. In the
   HBM benches (unpowered) VCM sits on 2 pF of decoupling.
@@ -110,8 +112,10 @@ Tags:
 
 - **extracted:** the bench simulates the capacitance-only extraction of every drawn cell that it holds:
   esd_ladder_core and rail_clamp with each group of identical parallel fingers merged into one device
-  (m = count; layout/merge_fingers.py, `make merged`), rx_term, cml_buffer and tail_mirror as Magic
-  extracts them (never merged: the offset row draws the pair's and the loads' mismatch). All five blocks
+  (m = count; layout/merge_fingers.py, `make merged`); cml_buffer with each device's own fingers merged
+  into one instance (m = count, never two devices: each pair device and each load draws the kit's dL and
+  dW mismatch once, as one device; design review E5); rx_term and tail_mirror as Magic extracts them
+  (never merged: the tail row draws the mirror's mismatch). All five blocks
   are drawn, so every transistor bench carries this tag. This is how the specification binds the rows
   (the specification, The IP).
 - **model:** the real-number model (model/genpadrx_rnm.sv), its parameters from the model bench's block
@@ -135,7 +139,7 @@ a note names another; the rows that were there before design review D7 read as i
 | hbm_vgs | peak \|Vgs\| of the buffer's input pair, 2 kV HBM (100 pF, 1.5 kohm), four zaps | <= 3.0 V | 1.661 V | ss_0c, zap 1 | 1.587 V (zap 1) | extracted, on the ESD junction model | hbm, zaps 1 to 4, unpowered |
 | leakage | clamp, ladders and secondary, from the supply and the pads at 0.8 V | <= 2 uA | 0.324 uA | ff_105c | 0.141 uA | extracted | leak, at 1.32 V and 105 C at each corner's process and passives |
 | ramp_current | peak clamp current in a 1 us supply ramp to 1.32 V | <= 1 mA | 0.0885 mA | ss_0c | 0.0718 mA | extracted | ramp (clamp alone), at 1.32 V |
-| offset | input-referred offset, untrimmed, sigma of 30 fixed-seed samples | <= 5 mV | 2.01 mV | tt | 2.01 mV | extracted | offset (buffer and mirror alone, as Magic extracts them), tt |
+| offset | input-referred offset, untrimmed, sigma of 30 fixed-seed samples | <= 5 mV | 2.87 mV | tt | 2.87 mV | extracted | offset (buffer and mirror alone; each buffer device's fingers one instance, `signoff sim`; 2.01 mV on Magic's one instance a finger), tt |
 | power | supply power, IREF's branch included | <= 6 mW | 1.88 mW | tt | 1.88 mW | extracted | power, tt (the bench reads 1.64 to 2.12 mW over the five corners) |
 | model_eye_error | eye height of the model against the transistors, same pattern | <= 15 % | 0.99 % | tt | 0.99 % | model | model (benches/model.py), tt |
 | return_loss_12g (stretch) | as return_loss, 0.1 to 12 GHz | >= 10 dB | 11.24 dB, met | ff_105c | 12.10 dB | extracted | sparam |
@@ -171,6 +175,7 @@ also prints both eye widths: 0.982 UI (model), 0.975 UI (transistors).
 | clamp_loop_rings | excursions of the clamp-regulated rail beyond +-10 mV after a current step | <= 2 | 2 | 1 nF across the rail at tt, ss_0c, ss_105c_bcs | 1 (10 pF), 2 (1 nF) | extracted | clamp_loop (clamp alone), 10 pF and 1 nF |
 | pair_bias | each input transistor's drain current, pads at 0.8 V | 600 to 900 uA | 711.5 uA | ss_0c | 734.8 uA | extracted | sparam |
 | tail_current | the buffer's tail current, inputs at the common mode (15 IREF +-10 %) | 1350 to 1650 uA | 1423.9 uA | ss_0c | 1470.1 uA | extracted | prbs |
+| tail_current_vcm075 | the same, both inputs at 0.75 V, 50 mV below VCM (design review E4) | 1350 to 1650 uA | 1354.1 uA | ss_0c | 1440.3 uA | extracted | tail_vcm (buffer and mirror alone, one operating point; `signoff sim`, one corner a call) |
 | clamp_quiet_sparam | clamp gate at the sparam bench's operating point | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | sparam |
 | clamp_quiet_prbs | clamp gate's peak during the PRBS7 run | <= 50 mV | 0.112 mV | ff_105c | 0.110 mV | extracted | prbs |
 | clamp_quiet_power | clamp gate's peak in the power bench's window | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | power |

@@ -13,7 +13,8 @@ Each cell has a configuration of kind analog (signoff/CELL.toml): DRC in the kit
 netlist, the capacitance-only extraction, one row on the block alone and the latch-up distance below. The
 models configuration (signoff/genpadrx.toml) takes all five layouts, so every bench of the IP simulates
 their extraction: the ladder core and the clamp with each group of identical parallel fingers merged
-(below), the other three as Magic writes them.
+(below), the buffer with each device's own fingers merged into one instance, the termination and the
+mirror as Magic writes them.
 
 | cell | size (make layout) | budget (architecture, Budgets) | row on the block alone |
 |---|---|---|---|
@@ -77,7 +78,9 @@ supply straps between the cells are the bus model (models/bus.sp; doc/floorplan.
   length and symmetric about the fingers' middle, each with the other as its one Metal3 neighbour,
   straight on into their loads. The two rppd loads lie side by side right of the pair at equal
   distances from its middle, their outer heads on a Metal2 VDD strap. A p+ tie ring on VSS.
-- The pair and its loads are never merged in the extraction: the offset row draws their mismatch.
+- The extraction that the benches simulate has each pair device's and each load's own fingers merged
+  into one instance (m = count; `merge_fingers.py --schematic`, never two devices), so that the offset
+  row draws each device's mismatch once, as the kit draws one device (design review E5).
 
 ## tail_mirror
 
