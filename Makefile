@@ -47,7 +47,7 @@ $(VENV):
 # The drawn cells (layout/draw.py with the kit's PCells): build/layout/CELL.gds, never committed.
 # `make layout CELLS=esd_ladder_core` draws one cell.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CELLS ?= esd_ladder_core,rail_clamp,rx_term,cml_buffer,tail_mirror
+CELLS ?= esd_ladder_core,rail_clamp,rx_term,cml_buffer,tail_mirror,decap
 .PHONY: layout
 # TMPDIR: the kit's PCell library writes each PCell's preprocessed module to the temporary folder under
 # a fixed name and deletes it after loading, so two layouts drawn at once (signoff's two faults, each
@@ -56,14 +56,15 @@ layout:
 	mkdir -p build/tmp
 	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd out=build/layout -rd cells=$(CELLS)
 
-# The ladder core's and the rail clamp's extraction as the benches simulate it (design review D1):
+# The ladder core's, the rail clamp's and the decoupling block's extraction as the benches simulate it
+# (design review D1; decap's thousands of fingers are one MOS each in Magic's netlist):
 # Magic's netlist (`signoff extract`, build/extracted/CELL.spice) with each group of identical parallel
 # fingers merged into one device, m = count (layout/merge_fingers.py), in build/merged/CELL.spice, which
-# the cells' `extracted` keys in signoff/genpadrx.toml name. No cell whose mismatch a row measures (the
-# buffer's pair and loads, the tail mirror) is merged.
+# the cells' `extracted` keys in signoff/genpadrx.toml name (decap's once the block is integrated). No
+# cell whose mismatch a row measures (the buffer's pair and loads, the tail mirror) is merged.
 # Magic's netlist comes from each cell's own configuration (signoff/CELL.toml), which simulates it as
 # extracted: the models configuration names the merged file, so its own `signoff extract` would read it.
-MERGED := esd_ladder_core rail_clamp
+MERGED := esd_ladder_core rail_clamp decap
 merged: layout $(VENV)
 	for c in $(MERGED); do $(SIGNOFF) extract signoff/$$c.toml $$c || exit 1; done
 	mkdir -p build/merged

@@ -1,5 +1,5 @@
 """Draws genpadrx's drawn cells with klayout.db and the kit's PCells: esd_ladder_core and rail_clamp
-here, rx_term, cml_buffer and tail_mirror each in a file of its own beside this one (layout/CELL.py).
+here, rx_term, cml_buffer, tail_mirror and decap each in a file of its own beside this one (layout/CELL.py).
 
 Run by `make layout` as `klayout -zz -r layout/draw.py -rd out=build/layout [-rd cells=NAME,...]`, with
 KLAYOUT_PATH set to the kit's klayout folder. The sizes come from models/ladder_values.sp and from the
@@ -755,7 +755,7 @@ def _own_file(module):
 
 CELLS = {"esd_ladder_core": draw_esd_ladder_core, "rail_clamp": draw_rail_clamp,
          "rx_term": _own_file("rx_term"), "cml_buffer": _own_file("cml_buffer"),
-         "tail_mirror": _own_file("tail_mirror")}
+         "tail_mirror": _own_file("tail_mirror"), "decap": _own_file("decap")}
 
 
 def main():
