@@ -51,7 +51,7 @@ $(VENV):
 # The drawn cells (layout/draw.py with the kit's PCells): build/layout/CELL.gds, never committed.
 # `make layout CELLS=esd_ladder_core` draws one cell.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CELLS ?= esd_ladder_core,rail_clamp,rx_term,cml_buffer,tail_mirror
+CELLS ?= esd_ladder_core,rail_clamp,rx_term,cml_buffer,tail_mirror,decap
 .PHONY: layout
 # TMPDIR: the kit's PCell library writes each PCell's preprocessed module to the temporary folder under
 # a fixed name and deletes it after loading, so two layouts drawn at once (signoff's two faults, each
@@ -60,17 +60,18 @@ layout:
 	mkdir -p build/tmp
 	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd out=build/layout -rd cells=$(CELLS)
 
-# The ladder core's and the rail clamp's extraction as the benches simulate it (design review D1):
+# The ladder core's, the rail clamp's and the decoupling block's extraction as the benches simulate it
+# (design review D1; decap's thousands of fingers are one MOS each in Magic's netlist):
 # Magic's netlist (`signoff extract`, build/extracted/CELL.spice) with each group of identical parallel
 # fingers merged into one device, m = count (layout/merge_fingers.py), in build/merged/CELL.spice, which
-# the cells' `extracted` keys in signoff/genpadrx.toml name. No row measures mismatch in these two.
+# the cells' `extracted` keys in signoff/genpadrx.toml name. No row measures mismatch in these three.
 # The buffer's (design review E5): each device of ip/cml_buffer.sp with its own fingers merged into one
 # instance and nothing else merged (merge_fingers.py --schematic), so that each pair device and each load
 # draws its mismatch once, as the kit draws one device; Magic writes a finger an instance, which
 # averages the kit's dL and dW draws over the fingers. The tail mirror is not merged.
 # Magic's netlist comes from each cell's own configuration (signoff/CELL.toml), which simulates it as
 # extracted: the models configuration names the merged file, so its own `signoff extract` would read it.
-MERGED := esd_ladder_core rail_clamp
+MERGED := esd_ladder_core rail_clamp decap
 MERGED_BY_DEVICE := cml_buffer
 merged: layout $(VENV)
 	for c in $(MERGED) $(MERGED_BY_DEVICE); do $(SIGNOFF) extract signoff/$$c.toml $$c || exit 1; done
