@@ -11,7 +11,7 @@ cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and disch
 *   the arc, Rarc = 47 ohm (a fixed resistance for a spark whose resistance falls within its first tens
 *   of ps, with the rest of the head's loss).
 *   Left out: the field plate's own capacitance to the ground plane (tens of pF, in series with the
-*   device's 4 pF; the calibration below takes its effect in) and the device's capacitance to the
+*   device's {cdie}; the calibration below takes its effect in) and the device's capacitance to the
 *   ground plane (its pins face it across millimetres: well under a tenth of the capacitance to the plate).
 * Calibration: JS-002 sets each TC by the peak current of its verification modules; the small module is
 *   6.8 pF (the large one 55 pF), and at TC 500 it reads 5.75 A (+-15 %) with the 1 GHz oscilloscope; the
@@ -23,17 +23,27 @@ cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and disch
 *   rise at full bandwidth (imod_trise_ps: 111 ps; a 1 GHz oscilloscope reads about 280 ps).
 *   5 nH is about a 1 cm pogo pin over the ground plane; at 3 to 10 nH the fitted resistance stays at
 *   45 to 48 ohm and only the rise moves (77 to 182 ps).
-* The device's capacitance to the field plate (4.0 pF in all, a small die in a small package; JS-002's
-*   small module, 6.8 pF, stands for a mid-size package):
+* The device's capacitance to the field plate, {cdie} in all (the package's and the die's), and the die's
+* decoupling on the IP's supply, {cdec}: the two deck parameters that stand for the package. Defaults, a
+* small die in a small package (the TC 250 and TC 500 rows run on these):
 *   VSS    2.5 pF  the substrate (the whole die's back, p-type, tied to VSS), the die's ground grid and
 *                  the exposed paddle, with the VSS pins: the largest share;
 *   VDD    1.0 pF  the VDD grid of the die and the plates of its decoupling, with the VDD pins;
 *   PAD_P, PAD_N   0.15 pF each: the pin's lead and bond wire, and the bond pad;
 *   VCM 20 fF, IREF 10 fF, TRIM2..0 and OUT_P/N 1 fF each: nets on the die, not pins; what they show
 *                  to the plate through the mold (hundreds of um) is about 1 % of what they have to the
-*                  substrate through the oxide (a few um), which is their load to VSS below (hbm's).
-*   And the die's decoupling on the IP's supply, 10 pF from VDD to VSS (the least that the clamp_loop
-*   bench takes for the IP's and the package's decoupling; the IP's own clamp adds its kick path).
+*                  substrate through the oxide (a few um), which is their load to VSS below (hbm's);
+*   cdie = 3.835 pF, the sum of these (about 4 pF);
+*   cdec = 10 pF from VDD to VSS (the least that the clamp_loop bench takes for the IP's and the
+*                  package's decoupling; the IP's own clamp adds its kick path).
+* Another package: cdie is the whole capacitance to the plate; the two pads' 0.15 pF and the on-die nets'
+* 35 fF stay as they are (a pin's own lead, wire and pad, and the die's nets, which a larger package does
+* not grow), and the rest, the supply planes of the package and the die, is shared by VSS and VDD as in
+* the small package, 2.5 : 1.0 (cdie 6.8 pF, JS-002's small verification module, gives VSS 4.62 and VDD
+* 1.85 pF; 55 pF, its large module, VSS 39.0 and VDD 15.6 pF). The head (lpogo, rarc) stays as fitted on the
+* small module: at another capacitance it is the same tester's head, not fitted anew on that module.
+* The window grows with the die: {tstop} is 3 ns or 10 time constants of the discharge, (rarc + 1 ohm)
+* cdie after the arc closes, whichever is longer (3 ns up to 6.1 pF; 3.3 ns at 6.8 pF, 26.5 ns at 55 pF).
 * The IP is unpowered; its other pins as in benches/hbm.sp (unpowered): PAD_N (or PAD_P) with its pad
 * fixture only, VCM on 2 pF, IREF on 1 pF and 1 Gohm, TRIM2..0 on 100 fF and 1 Gohm, OUT_P/N on 20 fF,
 * all to VSS.
@@ -44,12 +54,13 @@ cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and disch
 * 10 ps at t0 = 50 ps, and before that no current flows. Node voltages are those of the discharge less
 * vcdm; every figure is a difference of two nodes or a current.
 * Result at tt, TC 250: 3.2 A peak through the pin, 92 ps 10-90 % rise (a 1 GHz oscilloscope would
-* read about 2.3 A); the discharge and its ringing end within 1.5 ns: the window is 3 ns.
+* read about 2.3 A); the discharge and its ringing end within 1.5 ns: the window is 3 ns at this die.
 * Figures (over the whole window), with the HBM bench's definitions (the same measurement lines):
 *   vgs_peak_v, vox_peak_v, vrev_peak_v, vrail_peak_v  as in benches/hbm.sp;
 *   ipeak_a        peak magnitude of the pin's current (full bandwidth);
 *   trise_ps       its 10-90 % rise to the first peak, on a uniform 1 ps grid;
-*   imod_peak_a, imod_1g_a, imod_trise_ps  the 6.8 pF module on the same head (calibration, above).
+*   imod_peak_a, imod_1g_a, imod_trise_ps  the 6.8 pF module on the same head (calibration, above);
+*   cdie_pf, cdec_pf  the package that the run stands for (above).
 * The largest time step is 5 ps: at tt every figure agreed with a 1.25 ps step to 0.02 % (imod_1g_a 0.6 %)
 * with the oscilloscope as an XSPICE block; with it as the two sections below, every figure but imod_1g_a
 * moved by at most 0.03 % against that block (imod_1g_a 2.871 against 2.851 A, 0.7 %), in 786 time points
@@ -66,11 +77,19 @@ cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and disch
 * the arc's closing: its start and rise
 .param t0=50p
 .param tarc=10p
-* the die's decoupling on the IP's supply
+* the package: the device's capacitance to the field plate, and the die's decoupling on the IP's supply
+.param cdie=3.835p
 .param cdec=10p
-* the window and the largest time step
-.param tstop=3n
+* what cdie does not scale: each pad's own (lead, bond wire, bond pad) and the on-die nets' (35 fF)
+.param cfpad=150f
+.param cfnets=35f
+* the supply planes: the rest, shared by VSS and VDD 2.5 : 1.0 (3.5 pF in the small package)
+.param cfrails={cdie - 2*cfpad - cfnets}
+* the window (10 time constants of the discharge, at least 3 ns) and the largest time step
+.param tstop={max(3n, t0 + tarc + 10*(rarc + 1)*cdie)}
 .param tmax=5p
+.csparam cdie={cdie}
+.csparam cdec={cdec}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 
@@ -91,10 +110,10 @@ Con OUT_N VSS 20f
 Cdec VDD VSS {cdec}
 
 * the device's capacitance to the field plate (node 0)
-Cfss VSS 0 2.5p
-Cfdd VDD 0 1.0p
-Cfpp PAD_P 0 150f
-Cfpn PAD_N 0 150f
+Cfss VSS 0 {cfrails*2.5/3.5}
+Cfdd VDD 0 {cfrails*1.0/3.5}
+Cfpp PAD_P 0 {cfpad}
+Cfpn PAD_N 0 {cfpad}
 Cfcm VCM 0 20f
 Cfir IREF 0 10f
 Cft2 TRIM2 0 1f
@@ -268,5 +287,10 @@ let tpk = vecmax(time * (ib ge pk))
 let pre = time le tpk
 let tr = mean(pre * (ib lt 0.9 * pk) - pre * (ib lt 0.1 * pk)) * length(ib)
 echo "imod_trise_ps = $&tr"
+* the package that the run stands for
+let c = cdie * 1e12
+echo "cdie_pf = $&c"
+let c = cdec * 1e12
+echo "cdec_pf = $&c"
 .endc
 .end
