@@ -55,6 +55,23 @@ cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and disch
 * vcdm; every figure is a difference of two nodes or a current.
 * Result at tt, TC 250: 3.2 A peak through the pin, 92 ps 10-90 % rise (a 1 GHz oscilloscope would
 * read about 2.3 A); the discharge and its ringing end within 1.5 ns: the window is 3 ns at this die.
+* Rating mode ({rate} = 1, the row cdm_rating): the protection's CDM capability at the corner, in amperes,
+* which does not depend on the package: the highest TC at which all four discharges (PAD_P and PAD_N,
+* both polarities) keep the thin-oxide stress vox_peak_v at or below 3.0 V and the reverse stress
+* vrev_peak_v at or below 5.0 V (the TC 250 rows' limits), found by bisection over the TC between 0 and
+* 1000 V in six steps (15.625 V; the first TC tried is 500 V, the stretch rows' TC), on this bench's die
+* and decoupling (cdie, cdec). Each level runs the discharges in the order below (the first to fail
+* first) and stops at the first that fails. The bisection runs on the two that fail first (-TC through
+* PAD_P and through PAD_N); the other two then run at the TC that it found, and if one of them fails,
+* all four run 15.625 V lower, and lower, until a TC holds (as the HBM bench's rating mode). Runs: at most
+* 6 x 2 in the bisection and 2 at the level found, 14, unless it descends.
+* Prints rating_tc_v, the highest TC that held (0 if none did; 984.375 if every TC held: the search does
+* not try 1000 V), and rating_a, the rating: the peak pin current (ipeak_a, full bandwidth) at rating_tc_v
+* of the limiting discharge, the one that failed at the lowest TC that failed (one step above rating_tc_v
+* when the bisection ends on it); if none failed, the least of the four discharges' peaks at rating_tc_v;
+* 0 if no TC held. The four discharges' peaks at one TC differ by under 1 % (3.18 to 3.20 A at TC 250, tt).
+* Also rating_runs, the count of runs. The other figures are then not printed. Every run's verdict is
+* logged as a line starting 'rating:'.
 * Figures (over the whole window), with the HBM bench's definitions (the same measurement lines):
 *   vgs_peak_v, vox_peak_v, vrev_peak_v, vrail_peak_v  as in benches/hbm.sp;
 *   ipeak_a        peak magnitude of the pin's current (full bandwidth);
@@ -71,6 +88,9 @@ cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and disch
 * the conditions (signoff's values follow the deck and replace these)
 .param pin=1
 .param vcdm=250
+* rating mode (the row cdm_rating sets 1)
+.param rate=0
+.csparam rate={rate}
 * the tester's head
 .param lpogo=5n
 .param rarc=47
@@ -166,131 +186,268 @@ save v(VDD) v(VSS) v(PAD_P) v(PAD_N) v(xdut.rx_p) v(xdut.rx_n) v(xdut.xlp.n2) v(
 + v(xdut.xt.np0) v(xdut.xt.np1) v(xdut.xt.np2) v(xdut.xt.nn0) v(xdut.xt.nn1) v(xdut.xt.nn2)
 + v(xdut.xt.g0b) v(xdut.xt.g1b) v(xdut.xt.g2b) v(xdut.xc.cg)
 + v(xdut.vddp) v(xdut.vssp) v(xdut.vddn) v(xdut.vssn) v(xdut.vddc) v(xdut.vssc) i(vip) i(vim) v(SCOPE)
-tran 1p $&tstop 0 $&tmax uic
-wrdata cdm_wave.txt i(vip) v(PAD_P)-v(xdut.vssp) v(xdut.vddp)-v(PAD_P) v(xdut.vddc)-v(xdut.vssc)
+* the runs' book-keeping lives in the const plot (each tran opens a new plot)
+setplot const
+let lo = 0
+let hi = 1000
+let level = 0
+let nsteps = 1
+let nd = 1
+let nsub = 1
+if rate > 0.5
+  let nsteps = 6
+  let nd = 4
+  let nsub = 2
+end
+* the discharges in rating mode, the first to fail first: -TC through PAD_P, -TC through PAD_N (their
+* reverse stress is the largest, 8.72 and 8.67 V at TC 250, the cdm bench at tt), then +TC through PAD_N
+* and PAD_P; the first nsub of them are the bisection's subset
+* (the signs made from an index: compose reads '-1 -1' as one expression)
+compose dpin values 1 2 2 1
+let dsgn = 2 * (vector(4) gt 1.5) - 1
+* each discharge's peak pin current in the level being run, and at the last level that held
+let ipkr = 0 * vector(4)
+let ipkh = 0 * vector(4)
+* the lowest level that failed, and the discharge that failed there (-1: none failed)
+let flevel = 2000
+let fd = -1
+let nruns = 0
+* made here, so that the loops below assign them in this plot (a const. name is updated, not made)
+let step = 0
+let ok = 1
+let id = 0
+let id0 = 0
+let idn = 1
+let dp = 0
+let tcv = 0
+let kk = 0
+* phase 1: the bisection on the subset; 2: the whole set at one level; 3: done
+let phase = 1
+while const.phase < 2.5
+  if rate > 0.5
+    if const.phase < 1.5
+      let const.level = (const.lo + const.hi) / 2
+      let const.id0 = 0
+      let const.idn = const.nsub
+    end
+  end
+  let const.ok = 1
+  let const.id = const.id0
+  while const.id < const.idn
+    if rate > 0.5
+      let const.dp = const.dpin[const.id]
+      let const.tcv = const.dsgn[const.id] * const.level
+      alterparam pin = $&const.dp
+      alterparam vcdm = $&const.tcv
+      reset
+    end
+    tran 1p $&tstop 0 $&tmax uic
+    if rate < 0.5
+      wrdata cdm_wave.txt i(vip) v(PAD_P)-v(xdut.vssp) v(xdut.vddp)-v(PAD_P) v(xdut.vddc)-v(xdut.vssc)
 + v(xdut.gate_p)-v(xdut.vssc) v(xdut.gate_p)-v(OUT_N) v(PAD_N)-v(xdut.vssn) v(xdut.vddn)-v(PAD_N)
 + v(xdut.xc.cg)-v(xdut.vssc) i(vim) v(SCOPE)
-* the buffer's pair: gate, source (TAIL), drain (OUT_N for the P gate, OUT_P for the N gate), bulk
-* (the buffer's local VSS, the clamp's node VSSC)
-let gp = v(xdut.gate_p)
-let gn = v(xdut.gate_n)
-let vs = v(xdut.tail)
-let vgs_pk = vecmax(abs(gp - vs))
-let t = vecmax(abs(gn - vs))
-let vgs_pk = (vgs_pk + t + abs(vgs_pk - t)) / 2
-let vox = vgs_pk
-let t = vecmax(abs(gp - v(OUT_N)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(gn - v(OUT_P)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(gp - v(xdut.vssc)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(gn - v(xdut.vssc)))
-let vox = (vox + t + abs(vox - t)) / 2
-* rx_term's trim switches: gate to drain, gate to source and well (both VCM)
-let t = vecmax(abs(v(xdut.xt.g0b) - v(xdut.xt.np0)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(v(xdut.xt.g1b) - v(xdut.xt.np1)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(v(xdut.xt.g2b) - v(xdut.xt.np2)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(v(xdut.xt.g0b) - v(xdut.xt.nn0)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(v(xdut.xt.g1b) - v(xdut.xt.nn1)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(v(xdut.xt.g2b) - v(xdut.xt.nn2)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(v(xdut.xt.g0b) - v(VCM)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(v(xdut.xt.g1b) - v(VCM)))
-let vox = (vox + t + abs(vox - t)) / 2
-let t = vecmax(abs(v(xdut.xt.g2b) - v(VCM)))
-let vox = (vox + t + abs(vox - t)) / 2
-* reverse junction stress on each block's local rails (the bus model): NMOS side node - VSS, PMOS side
-* VDD - node for each leg's nodes on its own core's rails, and each block's VDD - VSS (the clamp and
-* every device across the rails)
-let vrev = vecmax(v(xdut.vddc) - v(xdut.vssc))
-let t = vecmax(v(xdut.vddp) - v(xdut.vssp))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddn) - v(xdut.vssn))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(PAD_P) - v(xdut.vssp))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddp) - v(PAD_P))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.xlp.n2) - v(xdut.vssp))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddp) - v(xdut.xlp.n2))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.xlp.n3) - v(xdut.vssp))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddp) - v(xdut.xlp.n3))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.rx_p) - v(xdut.vssp))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddp) - v(xdut.rx_p))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(gp - v(xdut.vssp))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddp) - gp)
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(PAD_N) - v(xdut.vssn))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddn) - v(PAD_N))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.xln.n2) - v(xdut.vssn))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddn) - v(xdut.xln.n2))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.xln.n3) - v(xdut.vssn))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddn) - v(xdut.xln.n3))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.rx_n) - v(xdut.vssn))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddn) - v(xdut.rx_n))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(gn - v(xdut.vssn))
-let vrev = (vrev + t + abs(vrev - t)) / 2
-let t = vecmax(v(xdut.vddn) - gn)
-let vrev = (vrev + t + abs(vrev - t)) / 2
-* rails
-* the rail across each block: the cores' and the clamp's local VDD - VSS, the largest at each point
-let vra = abs(v(xdut.vddp) - v(xdut.vssp))
-let vrb = abs(v(xdut.vddn) - v(xdut.vssn))
-let vrc = abs(v(xdut.vddc) - v(xdut.vssc))
-let vrail = (vra + vrb + abs(vra - vrb)) / 2
-let vrail = (vrail + vrc + abs(vrail - vrc)) / 2
-let vrail_pk = vecmax(vrail)
-echo "vgs_peak_v = $&vgs_pk"
-echo "vox_peak_v = $&vox"
-echo "vrev_peak_v = $&vrev"
-echo "vrail_peak_v = $&vrail_pk"
-* the pin's current: its peak, and the 10-90 % rise to its first peak on a uniform 1 ps grid (the count
-* of points before the peak that lie below 10 % and below 90 % of it: the rise is monotonic there)
-let ia = abs(i(vip))
-let ipk = vecmax(ia)
-echo "ipeak_a = $&ipk"
-let ib = abs(i(vim))
-let ipk = vecmax(ib)
-echo "imod_peak_a = $&ipk"
-let ipk = vecmax(abs(v(SCOPE)))
-echo "imod_1g_a = $&ipk"
-linearize ia ib
-let pk = vecmax(ia)
-let tpk = vecmax(time * (ia ge pk))
-let pre = time le tpk
-let tr = mean(pre * (ia lt 0.9 * pk) - pre * (ia lt 0.1 * pk)) * length(ia)
-echo "trise_ps = $&tr"
-let pk = vecmax(ib)
-let tpk = vecmax(time * (ib ge pk))
-let pre = time le tpk
-let tr = mean(pre * (ib lt 0.9 * pk) - pre * (ib lt 0.1 * pk)) * length(ib)
-echo "imod_trise_ps = $&tr"
-* the package that the run stands for
-let c = cdie * 1e12
-echo "cdie_pf = $&c"
-let c = cdec * 1e12
-echo "cdec_pf = $&c"
+    end
+    * the buffer's pair: gate, source (TAIL), drain (OUT_N for the P gate, OUT_P for the N gate), bulk
+    * (the buffer's local VSS, the clamp's node VSSC)
+    let gp = v(xdut.gate_p)
+    let gn = v(xdut.gate_n)
+    let vs = v(xdut.tail)
+    let vgs_pk = vecmax(abs(gp - vs))
+    let t = vecmax(abs(gn - vs))
+    let vgs_pk = (vgs_pk + t + abs(vgs_pk - t)) / 2
+    let vox = vgs_pk
+    let t = vecmax(abs(gp - v(OUT_N)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(gn - v(OUT_P)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(gp - v(xdut.vssc)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(gn - v(xdut.vssc)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    * rx_term's trim switches: gate to drain, gate to source and well (both VCM)
+    let t = vecmax(abs(v(xdut.xt.g0b) - v(xdut.xt.np0)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(v(xdut.xt.g1b) - v(xdut.xt.np1)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(v(xdut.xt.g2b) - v(xdut.xt.np2)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(v(xdut.xt.g0b) - v(xdut.xt.nn0)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(v(xdut.xt.g1b) - v(xdut.xt.nn1)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(v(xdut.xt.g2b) - v(xdut.xt.nn2)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(v(xdut.xt.g0b) - v(VCM)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(v(xdut.xt.g1b) - v(VCM)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    let t = vecmax(abs(v(xdut.xt.g2b) - v(VCM)))
+    let vox = (vox + t + abs(vox - t)) / 2
+    * reverse junction stress on each block's local rails (the bus model): NMOS side node - VSS, PMOS side
+    * VDD - node for each leg's nodes on its own core's rails, and each block's VDD - VSS (the clamp and
+    * every device across the rails)
+    let vrev = vecmax(v(xdut.vddc) - v(xdut.vssc))
+    let t = vecmax(v(xdut.vddp) - v(xdut.vssp))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddn) - v(xdut.vssn))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(PAD_P) - v(xdut.vssp))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddp) - v(PAD_P))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.xlp.n2) - v(xdut.vssp))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddp) - v(xdut.xlp.n2))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.xlp.n3) - v(xdut.vssp))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddp) - v(xdut.xlp.n3))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.rx_p) - v(xdut.vssp))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddp) - v(xdut.rx_p))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(gp - v(xdut.vssp))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddp) - gp)
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(PAD_N) - v(xdut.vssn))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddn) - v(PAD_N))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.xln.n2) - v(xdut.vssn))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddn) - v(xdut.xln.n2))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.xln.n3) - v(xdut.vssn))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddn) - v(xdut.xln.n3))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.rx_n) - v(xdut.vssn))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddn) - v(xdut.rx_n))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(gn - v(xdut.vssn))
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    let t = vecmax(v(xdut.vddn) - gn)
+    let vrev = (vrev + t + abs(vrev - t)) / 2
+    * rails
+    * the rail across each block: the cores' and the clamp's local VDD - VSS, the largest at each point
+    let vra = abs(v(xdut.vddp) - v(xdut.vssp))
+    let vrb = abs(v(xdut.vddn) - v(xdut.vssn))
+    let vrc = abs(v(xdut.vddc) - v(xdut.vssc))
+    let vrail = (vra + vrb + abs(vra - vrb)) / 2
+    let vrail = (vrail + vrc + abs(vrail - vrc)) / 2
+    let vrail_pk = vecmax(vrail)
+    * the pin's current: its peak, and (below) the 10-90 % rise to its first peak on a uniform 1 ps grid (the
+    * count of points before the peak that lie below 10 % and below 90 % of it: the rise is monotonic there)
+    let ia = abs(i(vip))
+    let ipk = vecmax(ia)
+    if rate < 0.5
+      echo "vgs_peak_v = $&vgs_pk"
+      echo "vox_peak_v = $&vox"
+      echo "vrev_peak_v = $&vrev"
+      echo "vrail_peak_v = $&vrail_pk"
+      echo "ipeak_a = $&ipk"
+      let ib = abs(i(vim))
+      let ipk = vecmax(ib)
+      echo "imod_peak_a = $&ipk"
+      let ipk = vecmax(abs(v(SCOPE)))
+      echo "imod_1g_a = $&ipk"
+      linearize ia ib
+      let pk = vecmax(ia)
+      let tpk = vecmax(time * (ia ge pk))
+      let pre = time le tpk
+      let tr = mean(pre * (ia lt 0.9 * pk) - pre * (ia lt 0.1 * pk)) * length(ia)
+      echo "trise_ps = $&tr"
+      let pk = vecmax(ib)
+      let tpk = vecmax(time * (ib ge pk))
+      let pre = time le tpk
+      let tr = mean(pre * (ib lt 0.9 * pk) - pre * (ib lt 0.1 * pk)) * length(ib)
+      echo "imod_trise_ps = $&tr"
+      * the package that the run stands for
+      let c = cdie * 1e12
+      echo "cdie_pf = $&c"
+      let c = cdec * 1e12
+      echo "cdec_pf = $&c"
+    else
+      let held = (vox le 3.0) * (vrev le 5.0)
+      echo "rating: TC $&const.tcv V through pin $&const.dp (1 PAD_P, 2 PAD_N): ipeak $&ipk A, vox $&vox V, vrev $&vrev V, held $&held"
+      let const.ipkr[const.id] = ipk
+      let const.nruns = const.nruns + 1
+      if held < 0.5
+        let const.ok = 0
+        if const.level < const.flevel
+          let const.flevel = const.level
+          let const.fd = const.id
+        end
+        let const.id = const.idn
+      end
+    end
+    setplot const
+    let const.id = const.id + 1
+  end
+  if rate > 0.5
+    if const.ok > 0.5
+      * the level held: its discharges' peak currents are those at the last level that held
+      let const.kk = const.id0
+      while const.kk < const.idn
+        let const.ipkh[const.kk] = const.ipkr[const.kk]
+        let const.kk = const.kk + 1
+      end
+    end
+    if const.phase < 1.5
+      if const.ok > 0.5
+        let const.lo = const.level
+      else
+        let const.hi = const.level
+      end
+      let const.step = const.step + 1
+      if const.step >= const.nsteps
+        * the subset's level: the rest of the set there (the subset has held at it)
+        let const.phase = 2
+        let const.level = const.lo
+        let const.id0 = const.nsub
+        let const.idn = const.nd
+        if const.lo < 1
+          let const.phase = 3
+        end
+      end
+    else
+      if const.ok > 0.5
+        let const.lo = const.level
+        let const.phase = 3
+      else
+        * a discharge outside the subset failed: the whole set, one step (15.625 V) lower, until a level holds
+        let const.level = const.level - 15.625
+        let const.id0 = 0
+        let const.lo = 0
+        if const.level < 1
+          let const.phase = 3
+        end
+      end
+    end
+  else
+    let const.phase = 3
+  end
+end
+if rate > 0.5
+  * the rating: the limiting discharge's peak pin current at the highest TC that held
+  let rating = 0
+  if const.lo > 0.5
+    if const.fd > -0.5
+      let rating = const.ipkh[const.fd]
+      let dp = const.dpin[const.fd]
+      let tcv = const.dsgn[const.fd] * const.lo
+      echo "rating: limited by the discharge through pin $&dp (1 PAD_P, 2 PAD_N), which failed at $&const.flevel V; at TC $&tcv V it held with $&rating A"
+    else
+      let rating = vecmin(const.ipkh)
+      echo "rating: every level tried held; the least of the four peak currents there"
+    end
+  end
+  echo "rating_a = $&rating"
+  echo "rating_tc_v = $&const.lo"
+  echo "rating_runs = $&const.nruns"
+end
 .endc
 .end
