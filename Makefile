@@ -14,7 +14,7 @@ OSDI := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 CHAR_DECKS := $(wildcard char/*.sp)
 CHAR_LOGS := $(patsubst char/%.sp,build/char/%.log,$(CHAR_DECKS))
 
-BENCHES := sparam prbs hbm hbm_rating hbm_degraded zap_powered leak ramp release release_os release_search clamp_loop offset power buffer model noise poweroff cdm
+BENCHES := sparam prbs hbm hbm_rating hbm_degraded zap_powered leak ramp release release_os release_search clamp_loop offset power buffer model noise poweroff cdm cdm_rating
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The ladder's sizing inputs: the total diode capacitance of a leg; the fixed capacitance at each ladder
@@ -34,7 +34,7 @@ SIZING_ARGS := --cdiode 480f --cfixed 125f,88f,44f,54f --t1-min 0.35 --tk-min 0.
 	--load models/rx_load.csv --fmin 0.1e9 --fmax 12e9 --z0 50 --q 10 \
 	--cn-per-um 0.386f --cp-per-um 0.327f --np-ratio 0.7
 
-.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners merged cost touchstone
+.PHONY: all size test pytest signoff char benches-tt load plots hbm-bare model-corners merged cost touchstone cdm-dies
 
 # `make` with no target is the main job (the venv's rule below comes first in the file).
 .DEFAULT_GOAL := all
@@ -216,3 +216,43 @@ touchstone: merged $(VENV)
 	  printf '{"corner": "%s", "rl_min_db": %s, "worst": %s}\n' $$c $$v \
 	    $$([ $$c = $$worst ] && echo true || echo false) > $(TS)/genpadrx_$$c.json; \
 	done
+
+# The CDM bench over package sizes (design review E2; Characterisation, section "Field-induced CDM over
+# package sizes"): the cdm bench at tt for each die capacitance to the field plate in CDM_DIES (the deck's
+# cdie), with the chip's decoupling CDM_CDEC (its cdec), one `signoff sim` a die, CDM_JOBS runs at once.
+# Writes build/cdm-dies.md: the peak pin current and the thin-oxide and reverse stresses of the four
+# discharges at TC 250, and at TC 500 (the stretch rows' TC), each line with the command that made it.
+# A missed CDM row is a result here, not a failure: each run must only have run to its end with every
+# figure printed (benches/sim_check.py). About 4 CPU-minutes with the three dies below (the 55 pF runs
+# take 19 s each: their window is 26.5 ns). `make cdm-dies CDM_CDEC=100p` re-runs the table at another
+# decoupling; a die added to CDM_DIES takes its basis from CDM_BASIS_<value>.
+CDM_DIES ?= 3.835p 6.8p 55p
+CDM_CDEC ?= 10p
+CDM_JOBS ?= 2
+CDM_BASIS_3.835p := the cdm bench's die, a small die in a small package (the TC 250 rows run on it)
+CDM_BASIS_6.8p := JS-002's small verification module, for a mid-size package
+CDM_BASIS_55p := JS-002's large verification module, for a large package (an AI accelerator's)
+CDM_OUT := build/cdm-dies
+cdm-dies: merged $(VENV)
+	@rm -rf $(CDM_OUT) && mkdir -p $(CDM_OUT)
+	@{ echo "# The cdm bench over package sizes, at tt (made by make cdm-dies)"; echo; \
+	  echo "Decoupling cdec = $(CDM_CDEC) from VDD to VSS. Each line's figures are from the command on it (signoff sim, all five blocks extracted)."; \
+	  echo "A discharge is +TC or -TC through PAD_P or PAD_N. Rows' limits: vox at most 3.0 V, vrev at most 5.0 V."; echo; \
+	  echo "| cdie | basis | TC, pin | ipeak_a (A) | vox_peak_v (V) | vrev_peak_v (V) | command |"; \
+	  echo "|---|---|---|---|---|---|---|"; } > build/cdm-dies.md
+	@for e in $(foreach c,$(CDM_DIES),"$(c)|$(CDM_BASIS_$(c))"); do \
+	  c=$${e%%|*}; b=$${e#*|}; test -n "$$b" || b="(no basis given)"; \
+	  cmd="$(SIGNOFF) sim $(CONFIG) cdm --corner tt --at cdie=$$c --at cdec=$(CDM_CDEC) -j $(CDM_JOBS) --out $(CDM_OUT)/$$c"; \
+	  echo "== $$cmd"; $$cmd > $(CDM_OUT)/$$c.log 2>&1; rc=$$?; cat $(CDM_OUT)/$$c.log; \
+	  $(PYTHON) benches/sim_check.py $(CONFIG) $(CDM_OUT)/$$c.log $$rc || exit 1; \
+	  for tc in 250 -250 500 -500; do for pin in 1 2; do \
+	    line=$$(grep -E "^cdm tt .*pin=$$pin( .*)? vcdm=$$tc: " $(CDM_OUT)/$$c.log); \
+	    test -n "$$line" || { echo "cdm-dies: no run at cdie=$$c pin=$$pin vcdm=$$tc in $(CDM_OUT)/$$c.log" >&2; exit 1; }; \
+	    echo "$$line" | awk -v c="$$c" -v b="$$b" -v tc=$$tc -v pin=$$pin -v cmd="$$cmd" '{ \
+	      for (i = 1; i <= NF; i++) { split($$i, kv, "="); sub(/,$$/, "", kv[2]); f[kv[1]] = kv[2] } \
+	      if (f["ipeak_a"] == "" || f["vox_peak_v"] == "" || f["vrev_peak_v"] == "") { print "cdm-dies: a figure missing: " $$0 > "/dev/stderr"; exit 1 } \
+	      printf "| %s | %s | %+d V, %s | %s | %s | %s | `%s` |\n", c, b, tc, (pin == 1 ? "PAD_P" : "PAD_N"), \
+	        f["ipeak_a"], f["vox_peak_v"], f["vrev_peak_v"], cmd }' >> build/cdm-dies.md || exit 1; \
+	  done; done; \
+	done
+	@echo "== build/cdm-dies.md"; cat build/cdm-dies.md

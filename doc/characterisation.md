@@ -183,6 +183,84 @@ secondary Rs 30 / 28 %, the buffer's loads 14 / 15 %, the termination's legs 5 /
 resistors 4 / 4 %, the rest (line segments' loss, trim switches, ladder diodes, buses) 1 %. The tail
 mirror and the clamp move both outputs alike and give nothing differential.
 
+## Field-induced CDM over package sizes (design review E2): benches/cdm.sp at tt, `make cdm-dies`
+
+The cdm bench's package is two deck parameters: cdie, the device's capacitance to the field plate, and
+cdec, the chip's decoupling from VDD to VSS. Their defaults are the bench's die as before: cdie 3.835 pF,
+the sum of the per-net shares that the deck had (VSS 2.5 pF, VDD 1.0 pF, each pad 0.15 pF, the on-die
+nets 35 fF; the deck's header called it 4.0 pF in all), and cdec 10 pF. Another cdie keeps each pad's
+own 0.15 pF and the on-die nets' 35 fF, and shares the rest, the supply planes, between VSS and VDD as
+the small package does (2.5 : 1.0); the window grows to 10 time constants of the discharge, (47 + 1 ohm)
+x cdie, where that passes 3 ns. `signoff sim signoff/genpadrx.toml cdm --corner tt` printed the same
+figures, every one of the eight runs to the printed digit and the same spec/values.csv, on tree 685bdc6
+and with the parameters (and again with the rating mode added): the TC 250 rows read vox 2.9896 V and
+vrev 8.7182 V at worst as before. At 55 pF a window of 53 ns in place of 26.5 ns gave the same figures
+(-250 V through PAD_P, every printed digit).
+
+`make cdm-dies` runs the bench at tt for each die (one `signoff sim` a die, `--at cdie=... --at
+cdec=10p`) and writes build/cdm-dies.md, with TC 500 too; `make cdm-dies CDM_CDEC=...` re-runs it with
+another decoupling. Its run on this tree (233 CPU s, user plus sys, `make merged` included), all five
+blocks extracted, the decoupling 10 pF, TC 250 (the rows' limits: vox at most 3.0 V, vrev at most 5.0 V):
+
+| die to the plate | basis | discharge | peak pin current | vox_peak_v | vrev_peak_v | command (signoff sim signoff/genpadrx.toml cdm --corner tt ...) |
+|---|---|---|---|---|---|---|
+| 3.835 pF | the cdm bench's die (small die, small package) | +250 V, PAD_P | 3.1973 A | 2.9852 V | 7.6534 V | `--at cdie=3.835p --at cdec=10p` |
+| 3.835 pF | the cdm bench's die (small die, small package) | +250 V, PAD_N | 3.1967 A | 2.9896 V | 7.7069 V | `--at cdie=3.835p --at cdec=10p` |
+| 3.835 pF | the cdm bench's die (small die, small package) | -250 V, PAD_P | 3.1784 A | 2.8828 V | 8.7182 V | `--at cdie=3.835p --at cdec=10p` |
+| 3.835 pF | the cdm bench's die (small die, small package) | -250 V, PAD_N | 3.1786 A | 2.8996 V | 8.6674 V | `--at cdie=3.835p --at cdec=10p` |
+| 6.8 pF | JS-002's small verification module (mid-size package) | +250 V, PAD_P | 3.5825 A | 2.9046 V | 8.2403 V | `--at cdie=6.8p --at cdec=10p` |
+| 6.8 pF | JS-002's small verification module (mid-size package) | +250 V, PAD_N | 3.5815 A | 2.9099 V | 8.3007 V | `--at cdie=6.8p --at cdec=10p` |
+| 6.8 pF | JS-002's small verification module (mid-size package) | -250 V, PAD_P | 3.5582 A | 2.9851 V | 9.412 V | `--at cdie=6.8p --at cdec=10p` |
+| 6.8 pF | JS-002's small verification module (mid-size package) | -250 V, PAD_N | 3.5588 A | 3.005 V | 9.3525 V | `--at cdie=6.8p --at cdec=10p` |
+| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | +250 V, PAD_P | 4.5752 A | 2.854 V | 9.477 V | `--at cdie=55p --at cdec=10p` |
+| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | +250 V, PAD_N | 4.5731 A | 2.8618 V | 9.5542 V | `--at cdie=55p --at cdec=10p` |
+| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | -250 V, PAD_P | 4.5369 A | 3.2357 V | 10.848 V | `--at cdie=55p --at cdec=10p` |
+| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | -250 V, PAD_N | 4.5377 A | 3.2628 V | 10.77 V | `--at cdie=55p --at cdec=10p` |
+
+The head (5 nH, 47 ohm, fitted on the small module's peak) is kept at every die, so the larger dies are
+the same tester's head on a larger capacitance: the peak current grows less than the charge (3.19, 3.58
+and 4.58 A at +250 V for 3.835, 6.8 and 55 pF: the head's resistance and inductance limit it, and the
+55 pF discharge rises in 172 to 173 ps against 92 ps). The reverse stress grows with the current (8.72,
+9.41 and 10.85 V at worst, all -250 V through PAD_P), and the thin-oxide stress passes 3.0 V at 6.8 pF (3.005 V,
+-250 V through PAD_N) and at 55 pF (3.24 and 3.26 V in both negative discharges), where the rail in the
+discharge reads 4.03 V against 3.44 V at 3.835 pF (vrail_peak_v, -250 V through PAD_P), with a VDD plane
+of 15.6 pF beside the same 10 pF of decoupling. At TC 500 the worst figures are vox 3.87, 3.69 and 4.11 V
+and vrev 14.62, 15.87 and 18.43 V for the three dies (the same runs). Not modelled: the field plate's own
+capacitance to the ground plane, in series with the die, which matters most at 55 pF; the head was not
+checked against JS-002's large module.
+
+## The CDM rating (design review E2): bench cdm_rating, benches/cdm.sp with rate = 1
+
+The highest peak pin current at which all four discharges (PAD_P and PAD_N, both polarities) keep vox at
+most 3.0 V and vrev at most 5.0 V: a bisection over the TC between 0 and 1000 V in six steps (15.625 V,
+the first at 500 V) on the two discharges that fail first (-TC through PAD_P, then PAD_N), the other two
+at the TC found, and the whole set one step lower while one fails (the deck's header). The rating is the
+peak pin current (full bandwidth) at the highest TC that held, of the discharge that failed at the lowest
+TC that failed. The stretch row cdm_rating asks 6.4 A, the cdm bench's peak current at TC 500.
+
+`signoff sim signoff/genpadrx.toml cdm_rating --corner tt --out build/sim_cdmr` (this tree, all five blocks
+extracted; under /usr/bin/time): rating_a 1.1787 A at rating_tc_v 93.75 V, 10 runs, 44.1 s user and
+1.6 s sys. The runs: -500, -250, -125 V fail through PAD_P (vrev 14.62, 8.72, 5.59 V); -62.5 and -93.75 V
+hold through both pads (vrev 4.77 V at -93.75 V through PAD_P); -109.375 V fails through PAD_P (vrev
+5.18 V, 1.378 A; vox 2.45 V); +93.75 V holds through both pads (vrev 4.17 V). The reverse stress limits
+it. The descent was run once, on a copy of the deck in build/ with the subset reversed (the positive
+discharges first, which fail last): the bisection found 125 V on them, -125 V through PAD_P failed
+there, the whole set one step lower failed again (-109.375 V through PAD_P), and held at 93.75 V: the
+same 1.1787 A, in 15 runs (62.5 s user, 1.0 s sys).
+
+The same bench on the other dies (`signoff sim signoff/genpadrx.toml cdm_rating --corner tt --at cdie=...`):
+
+| die to the plate | rating_a | rating_tc_v | the next step up (failed) | CPU s (user + sys) |
+|---|---|---|---|---|
+| 3.835 pF (the bench's) | 1.179 A | 93.75 V | 1.378 A, vrev 5.18 V (-109.375 V, PAD_P) | 45.7 (10 runs) |
+| 6.8 pF | 1.095 A | 78.125 V | 1.318 A, vrev 5.08 V (-93.75 V, PAD_P) | 40.5 (10 runs) |
+| 55 pF | 1.106 A | 62.5 V | 1.392 A, vrev 5.14 V (-78.125 V, PAD_P) | 144.4 (9 runs) |
+
+So the capability in amperes is about the same on the three dies: each holds at 1.10 to 1.18 A and fails
+at 1.32 to 1.39 A, the reverse stress through PAD_P at the negative TC every time. The 15.625 V step is
+0.2 A of pin current at 3.835 pF (0.29 A at 55 pF), a sixth of the rating as built: the three ratings
+differ by less than one step.
+
 ## Sign-off time (design review D1)
 
 Each bench's share of `signoff run signoff/genpadrx.toml`, from `make cost` (every bench at its rows'
