@@ -248,6 +248,13 @@ discharges first, which fail last): the bisection found 125 V on them, -125 V th
 there, the whole set one step lower failed again (-109.375 V through PAD_P), and held at 93.75 V: the
 same 1.1787 A, in 15 runs (62.5 s user, 1.0 s sys).
 
+At the other four corners (`signoff sim signoff/genpadrx.toml cdm_rating --corner
+ss_0c,ss_105c,ff_105c,ss_105c_bcs -j 2`, 10 runs a corner, 130.7 s user and 1.7 s sys for the four) the
+rating is the same TC, 93.75 V, and 1.1782 (ss_0c), 1.1789 (ss_105c), 1.1794 (ff_105c) and 1.1782 A
+(ss_105c_bcs), each limited by -109.375 V through PAD_P (vrev 5.20 to 5.44 V); the least margin at the
+TC that held is at ss_105c_bcs, vrev 4.99 V at -93.75 V through PAD_P. So the row adds about 180 CPU s
+to `signoff run` at its five corners.
+
 The same bench on the other dies (`signoff sim signoff/genpadrx.toml cdm_rating --corner tt --at cdie=...`):
 
 | die to the plate | rating_a | rating_tc_v | the next step up (failed) | CPU s (user + sys) |
