@@ -20,4 +20,7 @@ XB GATE_P GATE_N OUT_P OUT_N TAIL VDDC VSSC cml_buffer
 XM IREF TAIL VSSC tail_mirror
 * One rail clamp across VDD and VSS for both legs, behind the straps' midpoint.
 XC VDDC VSSC rail_clamp
+* The local decoupling on the clamp's node (design review E1): in a charged-device discharge the rail
+* takes the pad's current on this capacitance first, while the clamp's gate is still rising.
+XD VDDC VSSC decap
 .ends genpadrx
