@@ -2,8 +2,9 @@ clamp_loop: rail_clamp alone while its hold regulates the rail: current steps 0.
 * Design-review C3: the hold (detector, RC, inverter, 10 mm device) is a feedback loop; this bench
 * steps the current that the clamp must sink and watches the regulated rail. The current comes from
 * a high voltage through 100 ohm (40 V, 80 V, 20 V with 1 ns edges: 0.4, 0.8 and 0.2 A less under
-* 3 %), as the HBM network is a current source to the rail. {crail} is the rail's own capacitance
-* besides the clamp (the IP's and the package's decoupling; the rows take 10 pF and 1 nF).
+* 3 %), as the HBM network is a current source to the rail. The IP's own decoupling block (design
+* review E1, 315 pF) is on the rail with the clamp, as in the IP; {crail} is the rail's capacitance
+* besides them (the chip's and the package's decoupling; the rows take 10 pF and 1 nF).
 * The run starts at 0 V (uic): the current's first edge fires the clamp, then the hold settles it by
 * 1.5 us; the steps come at 1.5 us (0.4 to 0.8 A) and 2.5 us (0.8 to 0.2 A), and it ends at 3.5 us.
 * Figures, for each step k (1: up, 2: down), on a uniform 0.25 ns grid:
@@ -13,9 +14,11 @@ clamp_loop: rail_clamp alone while its hold regulates the rail: current steps 0.
 *                (an excursion starts where |V - vfinal| rises through 10 mV); 1 is a clean step;
 *   rings        the larger of the two (the clamp_loop_rings row).
 .include ../ip/rail_clamp.sp
+.include ../ip/decap.sp
 .param crail=10p
 
 Xdut VDD 0 rail_clamp
+Xd VDD 0 decap
 Crail VDD 0 {crail}
 Vh VH 0 pwl(0 0 1n 40 1.5u 40 1.501u 80 2.5u 80 2.501u 20 3.5u 20)
 Rh VH VDD 100

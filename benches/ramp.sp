@@ -8,6 +8,9 @@ ramp: rail_clamp alone, VDD from 0 to {vdd} in {trise}, held to 5 us (the ramp a
 * release_os (design-review C2: set by the clamp_release_overshoot row): a power-up that overshoots, 0 to
 * {vpk} in {trise}, then a straight line down to {vdd} over {tset}, as an LDO that overshoots 10 %.
 * With the defaults (vpk = vdd) the supply is the plain ramp.
+* The IP's decoupling block (design review E1) is left out: the supply is an ideal source, so the block
+* changes nothing that the clamp sees, and its charging current (315 pF x 1.32 V / 1 us = 0.42 mA in
+* the ramp) is not the clamp's, which the rows judge.
 .include ../ip/rail_clamp.sp
 .param trise=1u
 .param vpk={vdd}

@@ -15,7 +15,7 @@
 *   the rail in zap 1 (hbm_vox). It leaks about 0.2 uA at ff_105c.
 * Trigger: tau = R (C + inverter input), RC from 0 to 63 % with VDD held at 1.2 V: 0.35 us tt,
 *   0.31 to 0.32 us ff bcs, 0.40 to 0.42 us wcs (R8 window: >= 160 ns at bcs, <= 500 ns at wcs).
-* Inverter: one stage, NMOS-strong (6.25:1 in W since the PMOS went to 240 um; at 3.75:1 its trip was
+* Inverter: one stage, NMOS-strong (12.5:1 in W since the PMOS went to 120 um; at 3.75:1 its trip was
 *   0.43 to 0.49 VDD at 0.4 to 1.32 V and 0.33 to 0.37 VDD at 2.5 V, now somewhat lower). In a
 *   1 us ramp the PMOS is below threshold while VDD < 0.6 V; CG follows its coupling share, which
 *   the bleed resistor drains, and the inverter flips back by VDD = 1.0 V. The ramp draws under
@@ -53,14 +53,17 @@
 XR1 VDD RC VSS rppd w=1u l=160u
 * C: cmim 60 x 60 um, 5.4 pF; with the inverter NMOS's gate (about 3 pF) tau is about 0.36 us at tt
 XC1 RC VSS cap_cmim w=60u l=60u
-* Inverter PMOS: 240 um in 12 fingers of 20 um (few fingers: each is a device in the extraction); with
+* Inverter PMOS: 120 um in 6 fingers of 20 um (few fingers: each is a device in the extraction); with
 * RC at 0 it holds CG at VDD through the zap's plateau.
 * Not wider (design-review C3): its source is the rail, so it feeds the rail's moves into CG's 50 pF
 * as a second integrator in the hold loop; 400 um rang the loop (clamp_loop 1 nF, tt, schematic:
 * +7.8 mV back over the settled value 10 ns after the 0.8 to 0.2 A step, 2 excursions; 240 um: 1 at
-* every corner, doc/failures.md)
-XMP CG RC VDD VDD sg13_hv_pmos w=240u l=0.45u ng=12
-* Inverter NMOS: 1500 um in 75 fingers, 6.25 times the PMOS's width: pulls the trip below VDD / 2
+* every corner, doc/failures.md). With the decoupling block's 315 pF on the rail beside the row's 1 nF
+* (design review E1), 240 um rang again (3 excursions after the 0.8 to 0.2 A step, clamp_loop at tt,
+* extracted); 160 um: 2 at four corners and 3 at ss_105c_bcs, 120 um: 2 at every corner (clamp_loop,
+* every corner, extracted), with the regulated rail 0.04 V higher at tt (2.25 V at 0.4 A)
+XMP CG RC VDD VDD sg13_hv_pmos w=120u l=0.45u ng=6
+* Inverter NMOS: 1500 um in 75 fingers, 12.5 times the PMOS's width: pulls the trip below VDD / 2
 * (0.43 to 0.49 VDD with the 400 um PMOS); holds CG at VSS when powered; its gate (about 3 pF) is
 * part of the timing C
 XMN CG RC NS VSS sg13_hv_nmos w=1500u l=0.45u ng=75
