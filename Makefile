@@ -97,7 +97,7 @@ benches-tt: merged
 	@for b in $(BENCHES); do echo "== $$b at tt"; \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt --out build/signoff/genpadrx.sim.$$b > build/sim_$$b.log 2>&1; rc=$$?; \
 	  cat build/sim_$$b.log; $(PYTHON) benches/sim_check.py $(CONFIG) build/sim_$$b.log $$rc || exit 1; done
-	@echo "== results at tt (signoff sim, all five blocks extracted)"
+	@echo "== results at tt (signoff sim, all six blocks extracted)"
 	@for b in $(BENCHES); do cat build/signoff/genpadrx.sim.$$b/spec/table.md 2>/dev/null; done
 
 # The README's test command: the Touchstone view (which tests/test_touchstone.py reads), the tool's tests,
@@ -220,7 +220,7 @@ touchstone: merged $(VENV)
 	    --comment "genpadrx, the receive pad front end: 4-port S-parameters at corner $$c" \
 	    --comment "ports 1 PAD_P, 2 PAD_N (at 0.8 V), 3 OUT_P, 4 OUT_N (through DC blocks), 50 ohm" \
 	    --comment "20 fF on each output inside the network; trim code 100; IREF 100 uA" \
-	    --comment "made by make touchstone from benches/touchstone.sp (signoff sim, all five blocks extracted)" \
+	    --comment "made by make touchstone from benches/touchstone.sp (signoff sim, all six blocks extracted)" \
 	    || exit 1; \
 	  v=$$(awk -v c=$$c '$$1 == c { print $$2 }' $(TS)/rl_min_db.txt); \
 	  printf '{"corner": "%s", "rl_min_db": %s, "worst": %s}\n' $$c $$v \
@@ -243,10 +243,14 @@ CDM_BASIS_3.835p := the cdm bench's die, a small die in a small package (the TC 
 CDM_BASIS_6.8p := JS-002's small verification module, for a mid-size package
 CDM_BASIS_55p := JS-002's large verification module, for a large package (an AI accelerator's)
 CDM_OUT := build/cdm-dies
+# The CDM rows at another die or decoupling are this table's results, not the sign-off's: sim_check reads
+# them from a list of its own (build/cdm-dies/pending), so that a miss there is printed, not a failure.
 cdm-dies: merged $(VENV)
 	@rm -rf $(CDM_OUT) && mkdir -p $(CDM_OUT)
+	@printf '%s\n' "genpadrx:spec:cdm_vox    a result of make cdm-dies at another die or decoupling" \
+	  "genpadrx:spec:cdm_vrev    a result of make cdm-dies at another die or decoupling" > $(CDM_OUT)/pending
 	@{ echo "# The cdm bench over package sizes, at tt (made by make cdm-dies)"; echo; \
-	  echo "Decoupling cdec = $(CDM_CDEC) from VDD to VSS. Each line's figures are from the command on it (signoff sim, all five blocks extracted)."; \
+	  echo "Decoupling cdec = $(CDM_CDEC) from VDD to VSS. Each line's figures are from the command on it (signoff sim, all six blocks extracted)."; \
 	  echo "A discharge is +TC or -TC through PAD_P or PAD_N. Rows' limits: vox at most 3.0 V, vrev at most 5.0 V."; echo; \
 	  echo "| cdie | basis | TC, pin | ipeak_a (A) | vox_peak_v (V) | vrev_peak_v (V) | command |"; \
 	  echo "|---|---|---|---|---|---|---|"; } > build/cdm-dies.md
@@ -254,7 +258,7 @@ cdm-dies: merged $(VENV)
 	  c=$${e%%|*}; b=$${e#*|}; test -n "$$b" || b="(no basis given)"; \
 	  cmd="$(SIGNOFF) sim $(CONFIG) cdm --corner tt --at cdie=$$c --at cdec=$(CDM_CDEC) -j $(CDM_JOBS) --out $(CDM_OUT)/$$c"; \
 	  echo "== $$cmd"; $$cmd > $(CDM_OUT)/$$c.log 2>&1; rc=$$?; cat $(CDM_OUT)/$$c.log; \
-	  $(PYTHON) benches/sim_check.py $(CONFIG) $(CDM_OUT)/$$c.log $$rc || exit 1; \
+	  $(PYTHON) benches/sim_check.py $(CONFIG) $(CDM_OUT)/$$c.log $$rc $(CDM_OUT)/pending || exit 1; \
 	  for tc in 250 -250 500 -500; do for pin in 1 2; do \
 	    line=$$(grep -E "^cdm tt .*pin=$$pin( .*)? vcdm=$$tc: " $(CDM_OUT)/$$c.log); \
 	    test -n "$$line" || { echo "cdm-dies: no run at cdie=$$c pin=$$pin vcdm=$$tc in $(CDM_OUT)/$$c.log" >&2; exit 1; }; \

@@ -108,6 +108,12 @@ cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and disch
 * the window (10 time constants of the discharge, at least 3 ns) and the largest time step
 .param tstop={max(3n, t0 + tarc + 10*(rarc + 1)*cdie)}
 .param tmax=5p
+* The current tolerance at 10 pA (ngspice's default 1 pA): the discharge's currents are amperes, and at
+* 1 pA one rating run (ss_105c_bcs, -265.625 V through PAD_P, all six blocks extracted) stopped at the
+* window's last time point with 'timestep too small' on the branch current inside the tail mirror's
+* level-shift rppd, whose node IREF floats on 1 pF and 1 Gohm; at 10 pA the same run ends, with the same
+* vox and vrev to the printed digit.
+.options abstol=1e-11
 .csparam cdie={cdie}
 .csparam cdec={cdec}
 .csparam tstop={tstop}

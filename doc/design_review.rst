@@ -4,8 +4,9 @@ Review table
 Every finding of the design review (*genpadrx: design review of the plan*), each with its failing case
 in one line, its severity, the fix (or why there is none) and the test or run that covers it: R1 to R12
 from its review of the plan, C1 to C8 from its section "Review of the first cut (as built), before
-the core is drawn", and D1 to D7 from its section "Review of the drawn and modelled IP (the
-specification built)". S1 to S3 are three cases of a second reading of the plan and the specification,
+the core is drawn", D1 to D7 from its section "Review of the drawn and modelled IP (the
+specification built)", and E1 to E6 from its section "Review of the whole front end drawn (the stresses
+and views added)". S1 to S3 are three cases of a second reading of the plan and the specification,
 with nothing simulated, that held for the plan as written; this table is their only record.
 
 Severity: the first cut's and the drawn IP's reviews grade each case. The plan's review grades none, but each of its
@@ -351,3 +352,60 @@ outside CI.
        Touchstone files with scikit-rf in `make test` (the same CI): Sdd11 at tt and at the return loss's
        worst corner against the sparam bench's rl_min_db; tests/test_touchstone_writer.py checks the
        writer on cases in tests/cases/.
+   * - E1
+     - CDM at TC 250 missed (cdm_vrev 9.20 V, cdm_vox 3.09 V): the pad section's on-resistance and a
+       3.3 V rail on 10 pF of decoupling, and three attempts that only enlarged.
+     - high
+     - The ladder weighted to the pad: the sizing tool's --rl-min (tests/test_sizing.py) for 0.1 to
+       8 GHz, 69.3 % of the same 480 fF a leg at the pad node (35 % before), the core redrawn; the new
+       leaf block decap (ip/decap.sp, layout/decap.py: sg13_hv NMOS in inversion under a MIM a tile,
+       5 x 20 tiles, 0.096 mm2, 315 pF at 1.2 V) on the clamp's node, with its own configuration
+       signoff/decap.toml (DRC, LVS, its row decap_c, lu_distance) and its layout key in the models
+       configuration; the leak and clamp_loop benches hold it. The 12 GHz stretch given up; the clamp's
+       inverter PMOS at 120 um for the hold loop with the block on the rail. *Design failures*, sections
+       "Field-induced CDM" (attempts 4 to 7, each a record) and "CDM by design".
+     - signoff run: cdm_vox 2.45 V and cdm_vrev 4.74 V at worst (ss_0c), met, their out_of_reach
+       removed; return_loss 12.02 dB (ss_105c); leakage 0.321 uA, ramp_current 0.088 mA, clamp_release
+       0.216 uA, clamp_loop_rings 2, hbm_pwr_vrev 4.95 V (ss_0c), poweroff_ipad 0.496 mA, all met.
+       signoff run signoff/decap.toml: SIGNOFF PASS, decap_c 314.6 pF at ss_0c. Stretch rows now
+       missed and on signoff/pending: return_loss_12g 4.27 dB, hbm_vrail 2.71 V, hbm_degraded_vox
+       3.28 V.
+   * - E2
+     - The CDM bench was one package: the die's capacitance to the field plate and the decoupling fixed.
+     - medium
+     - benches/cdm.sp takes cdie and cdec as parameters (defaults as before, the TC 250 figures the same
+       to the printed digit on the tree before the redesign); `make cdm-dies` runs three dies at tt; the
+       rating mode (bench cdm_rating, stretch row cdm_rating, aim 6.4 A): a bisection over the TC on
+       the two discharges that fail first, the other two verified at the TC found.
+     - signoff run: cdm_rating 3.42 A at TC 265.6 V at every corner (1.18 A before the redesign), missed
+       against 6.4 A and on signoff/pending. The die table: *Characterisation*, section "Field-induced
+       CDM over package sizes".
+   * - E3
+     - Three rows that could not fail: noise_out_rms against 10.67 mV; poweroff_vox and poweroff_vrev
+       against 3.0 and 5.0 V where no source exceeds 0.85 V.
+     - medium
+     - noise_out_rms at most 2.0 mV (28 mV of the eye at Q = 7.03); the two power-off stress rows
+       dropped (the bench still prints them); poweroff_ipad binding at 1 mA.
+     - signoff run: noise_out_rms 0.814 mV (ss_105c), poweroff_ipad 0.496 mA (ff_105c, 1 kohm): met.
+   * - E4
+     - The tail mirror at the edge of saturation at ss_0c; a lower common mode untested.
+     - low
+     - benches/tail_vcm.sp: the buffer and its mirror at one operating point with the inputs at {vcm};
+       row tail_current_vcm075 (1350 to 1650 uA, VCM 0.75 V, every corner). The headroom was not
+       changed: the row is met.
+     - signoff run: 1354.1 uA at ss_0c (-9.7 % of 15 IREF, met by 4 uA), 1440.3 uA at tt; tail_current
+       at 0.8 V 1423.9 uA at worst.
+   * - E5
+     - The offset averaged the kit's per-instance dL and dW draws over the pair's fingers.
+     - low
+     - layout/merge_fingers.py --schematic merges each schematic device's own fingers into one instance
+       and never two devices (tests/test_merge_fingers.py); the buffer's `extracted` key names that
+       netlist (`make merged`).
+     - offset at tt, 30 fixed seeds: 2.87 mV on the merged buffer (the row's), 2.01 mV on Magic's one
+       instance a finger (`signoff sim ... offset --corner tt`); met (5 mV).
+   * - E6
+     - The CPU-minutes of the same tree differ between machines.
+     - note
+     - The budget is measured where CI runs: README, section "Sign-off time".
+     - The clean-clone CI run named there.
+

@@ -52,8 +52,8 @@ UI = 100e-12
 SIZE = (5, 3.2)  # inches, at 100 dpi
 DPI = 100
 META = {"Software": "doc/plots.py (generated)"}
-EXTRACTED = "all five blocks extracted"
-DRAWN = ("esd_ladder_core", "rail_clamp", "rx_term", "cml_buffer", "tail_mirror")
+EXTRACTED = "all six blocks extracted"
+DRAWN = ("esd_ladder_core", "rail_clamp", "rx_term", "cml_buffer", "tail_mirror", "decap")
 
 
 def need(path, how):

@@ -40,7 +40,7 @@
 *
 * The block at the tile count below (5 x 20 tiles of 32 fingers; make layout: 304.1 x 315.8 um =
 * 0.096 mm2, within the 0.12 mm2 budget): the least that meets the CDM rows at every corner with room
-* for the sheets' resistance above (CDM attempts 5 to 7 in doc/attempts/: 5 x 17 tiles met vrev by
+* for the sheets' resistance above (CDM attempts 5 to 7, Design failures, section "Field-induced CDM": 5 x 17 tiles met vrev by
 * 0.10 V, less than the sheets' estimated 0.2 V at 3.2 A; 5 x 20 by 0.26 V):
 *   schematic, tt (char/decap_cv.sp): 180.6 pF at 0 V, 313.6 pF at 1.2 V, 324.4 pF at 3 V, 288.3 pF
 *     charge-averaged over 0 to 3 V (the MIMs 94 pF of it, constant);

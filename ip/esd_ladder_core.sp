@@ -10,7 +10,7 @@
 * Minimum L (0.45 um N, 0.40 um P):
 * the devices never switch, a short gate keeps the cell small and PSP's junction resistance
 * (5000 ohm x L / W in the kit's card) low; off leakage at ff 105 C is 19 pA/um (N at 0.8 V) and
-* 27 pA/um (P at 0.52 V): about 30 nA a leg at the widths the sizing tool now sets (563 um N, 804 um P).
+* 27 pA/um (P at 0.52 V): about 30 nA a leg at the widths the sizing tool now sets (563 um N, 803 um P).
 * Secondary stage at the thin gate:
 *   - Rs, rppd RX -> GATE, about 75 ohm: with the small diodes it divides the residual pad
 *     voltage away from the gate;
@@ -30,8 +30,10 @@
 * Junction areas and perimeters: the kit's MOS subcircuits compute as/ad/ps/pd from w, ng when
 * as = 0 (sg13g2_moshv_mod.lib), so every drain diode here has area and perimeter.
 .subckt esd_ladder_core T1 T2 T3 T4 RX GATE GN GP GS GV VDD VSS
-* section 1, pad side: the largest section, 35 % of the edge (the tool's --t1-min): at half, the pad node's
-* capacitance kept the line from matching to 12 GHz; the zap's reverse stress at 35 % stays under 5.0 V
+* section 1, pad side: the largest section, 69 % of the edge (the tool's --rl-min, design review E1): a
+* charged-device discharge enters here within 100 ps, so its on-resistance sets the pad's drop (CDM
+* vrev 6.90 V at 69 % against 8.72 V at 35 %, tt, without the decoupling block: CDM attempt 4); the most
+* that keeps the return loss to 8 GHz at 11.5 dB or more at the worst corner (12.02 dB at ss_105c)
 XN1 T1 VSS VSS VSS sg13_hv_nmos w={lad_wn1} l=0.45u ng={2*max(1,ceil(lad_wn1/40u))}
 XP1 T1 VDD VDD VDD sg13_hv_pmos w={lad_wp1} l=0.40u ng={2*max(1,ceil(lad_wp1/40u))}
 * sections 2 and 3: the line's middle nodes
@@ -40,7 +42,7 @@ XP2 T2 VDD VDD VDD sg13_hv_pmos w={lad_wp2} l=0.40u ng={2*max(1,ceil(lad_wp2/40u
 XN3 T3 VSS VSS VSS sg13_hv_nmos w={lad_wn3} l=0.45u ng={2*max(1,ceil(lad_wn3/40u))}
 XP3 T3 VDD VDD VDD sg13_hv_pmos w={lad_wp3} l=0.40u ng={2*max(1,ceil(lad_wp3/40u))}
 * section 4, line end (RX): its share, with the gate's capacitance behind Rs absorbed here, set by the
-* sizing tool (lighter than section 1)
+* sizing tool (sections 2 to 4 hold the rest, each at least 8 % of the edge, the tool's --tk-min)
 XN4 T4 VSS VSS VSS sg13_hv_nmos w={lad_wn4} l=0.45u ng={2*max(1,ceil(lad_wn4/40u))}
 XP4 T4 VDD VDD VDD sg13_hv_pmos w={lad_wp4} l=0.40u ng={2*max(1,ceil(lad_wp4/40u))}
 * Rs: 4 um wide (>= 2 um; tens of mA in a zap), l = 0.9 um for about 76 ohm (260 ohm/sq plus 35 ohm um a head)

@@ -2,11 +2,12 @@
 
 genpadrx is the receive pad front end of a 10 Gb/s chip-to-chip link on IHP SG13G2 (1.2 V, 1.08 to
 1.32 V, 0 to 105 C). Per leg, a four-node distributed ESD ladder is also a 50 ohm artificial line;
-an RC rail clamp, a trimmed 100 ohm termination with its centre tap on the 0.8 V common mode, and a
-resistor-loaded CML buffer complete it. The ladder protects the buffer's thin-oxide input to 2 kV HBM
-while it holds the differential return loss at or below -10 dB to 8 GHz (and, as built, to 12 GHz). It is hand-written SPICE at
-transistor level on sg13_lv and sg13_hv devices, rppd and cap_cmim; all five blocks (the ladder core, the
-rail clamp, the termination, the buffer and its tail mirror) are drawn by klayout.db scripts
+an RC rail clamp, 315 pF of local decoupling, a trimmed 100 ohm termination with its centre tap on the
+0.8 V common mode, and a resistor-loaded CML buffer complete it. The ladder protects the buffer's
+thin-oxide input to 2 kV HBM and to field-induced CDM at TC 250 while it holds the differential return
+loss at or below -10 dB to 8 GHz. It is hand-written SPICE at
+transistor level on sg13_lv and sg13_hv devices, rppd and cap_cmim; all six blocks (the ladder core, the
+rail clamp, the decoupling block, the termination, the buffer and its tail mirror) are drawn by klayout.db scripts
 (layout/draw.py and the scripts it calls), each DRC clean and LVS matched in its own configuration, and
 every bench simulates their capacitance-only extraction.
 
@@ -24,6 +25,7 @@ Ron, and each junction's high-current law: models outside the drawn core (models
 rail_clamp: VDD -- R --+-- C -- VSS, hv inverter (40 ohm in its NMOS source), gate kick, edge trigger,
 rail-level hold, 10 mm hv NMOS VDD->VSS.
 tail_mirror (hv): IREF 100 uA -> 1:15 -> TAIL (1.5 mA).
+decap: sg13_hv NMOS capacitance in inversion under a MIM a tile, 5 x 20 tiles, 315 pF, on the clamp's node.
 bus: the VDD and VSS straps from the supply pads to each core and the clamp (models/bus.sp, doc/floorplan.md).
 ```
 
@@ -36,6 +38,7 @@ bus: the VDD and VSS straps from the supply pads to each core and the clamp (mod
 | rx_term (ip/rx_term.sp, leaf) | INP INN VCM TRIM2 TRIM1 TRIM0 VDD VSS |
 | cml_buffer (ip/cml_buffer.sp, leaf) | INP INN OUTP OUTN TAIL VDD VSS |
 | tail_mirror (ip/tail_mirror.sp, leaf) | IREF TAIL VSS |
+| decap (ip/decap.sp, leaf) | VDD VSS |
 | line_segment, diode_ron, esd_dn / esd_dp, pad, tap_wire, bus (models/) | models outside the drawn cells |
 
 The core has four ports beyond the plan's (GN, GP, GS, GV): the secondary stage's diodes get their own
@@ -46,76 +49,76 @@ a model of the kit's junction data (models/gate_well.sp, about 20 fF at the comm
 
 ## Results
 
-From `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree 2a766b9 (kind models; five
-corners: tt, ss_0c, ss_105c, ff_105c and the project's cross corner ss_105c_bcs): **SIGNOFF OPEN**, not
-signed off. Every row of the specification is met and both planted faults are caught; 31 of the 33 binding
-rows are met, and the two that miss, the project's CDM rows cdm_vox and cdm_vrev (design review D7), are
-on signoff/pending with three recorded attempts each. Of the stretch rows, six are met and five missed,
-each missed one on the pending list with its best figure. Tag **extracted**: every bench simulates the
-capacitance-only extraction of all five drawn blocks (the ladder core and the rail clamp with each group
-of identical parallel fingers merged, m = count; the buffer with each device's own fingers merged into
-one instance; the termination and the mirror as Magic writes them), as the specification binds the rows.
-Tag **model**: the real-number model. Worst is the worst over the corners (and zaps or conditions).
+RUNLINE (kind models; five corners: tt, ss_0c, ss_105c, ff_105c and the project's cross corner
+ss_105c_bcs). Every row of the specification is met and both planted faults are caught; every binding
+row of the project is met, cdm_vox and cdm_vrev among them since the ladder was weighted to the pad and
+the decoupling block came (design review E1); the stretch rows that miss are each on the pending list
+with its best figure, so the verdict is VERDICT. Tag **extracted**: every bench simulates the
+capacitance-only extraction of all six drawn blocks (the ladder core, the rail clamp and the decoupling
+block with each group of identical parallel fingers merged, m = count; the buffer with each device's
+own fingers merged into one instance; the termination and the mirror as Magic writes them), as the
+specification binds the rows. Tag **model**: the real-number model. Worst is the worst over the corners
+(and zaps or conditions).
 
 | row | limit | worst (where) | tt | state |
 |---|---|---|---|---|
-| return loss, 0.1 to 8 GHz | >= 10 dB | 13.47 dB (ss_105c) | 14.98 dB | met, extracted |
-| return loss to 12 GHz (stretch) | >= 10 dB | 11.24 dB (ff_105c) | 12.10 dB | met, extracted |
-| eye height, PRBS7 10 Gb/s, 100 mV | >= 150 mV | 189.4 mV (ss_105c_bcs) | 239.9 mV | met, extracted |
-| eye height held to 180 mV (project, stretch, design review D4) | >= 180 mV | 189.4 mV (ss_105c_bcs) | 239.9 mV | met, extracted |
-| eye width | >= 0.6 UI | 0.965 UI (ss_0c) | 0.975 UI | met, extracted |
-| HBM peak Vgs, four zaps | <= 3.0 V | 1.66 V (ss_0c, zap 1) | 1.59 V | met, extracted, on the ESD junction models |
-| leakage, 1.32 V, 105 C | <= 2 uA | 0.324 uA (ff_105c) | 0.141 uA | met, extracted |
-| clamp current in a 1 us ramp | <= 1 mA | 0.0885 mA (ss_0c) | 0.0718 mA | met, extracted |
-| offset sigma, 30 fixed seeds, tt | <= 5 mV | 2.87 mV | | met, extracted (the drawn pair and loads, each device's fingers one instance: its mismatch drawn once, as the kit draws a device; 2.01 mV with one instance a finger; `signoff sim`) |
+| return loss, 0.1 to 8 GHz | >= 10 dB | 12.02 dB (ss_105c) | 12.92 dB | met, extracted |
+| return loss to 12 GHz (stretch) | >= 10 dB | 4.27 dB (ss_105c_bcs) | 4.63 dB | missed, given up for CDM (design review E1), pending |
+| eye height, PRBS7 10 Gb/s, 100 mV | >= 150 mV | 191.4 mV (ss_105c_bcs) | 240.8 mV | met, extracted |
+| eye height held to 180 mV (project, stretch, design review D4) | >= 180 mV | 191.4 mV (ss_105c_bcs) | 240.8 mV | met, extracted |
+| eye width | >= 0.6 UI | 0.966 UI (ss_0c) | 0.975 UI | met, extracted |
+| HBM peak Vgs, four zaps | <= 3.0 V | 1.26 V (ss_0c, zap 1) | 1.20 V | met, extracted, on the ESD junction models |
+| leakage, 1.32 V, 105 C (the clamp, the decoupling block and both ladders) | <= 2 uA | 0.321 uA (ff_105c) | 0.140 uA | met, extracted |
+| clamp current in a 1 us ramp | <= 1 mA | 0.0884 mA (ss_0c) | 0.0718 mA | met, extracted |
+| offset sigma, 30 fixed seeds, tt | <= 5 mV | 2.87 mV | | met, extracted (each pair and load device's fingers one instance, design review E5; 2.01 mV with one instance a finger) |
 | power, tt | <= 6 mW | 1.88 mW | | met, extracted |
-| model eye error, tt | <= 15 % | 0.99 % (model 242.2 mV, transistors 239.9 mV) | | met, model against extracted |
-| model eye height, every corner (project; the model fault's row) | >= 150 mV | 190.8 mV (ss_105c_bcs) | 242.2 mV | met, model |
-| HBM thin-oxide stress, every sg13_lv device (project) | <= 3.0 V | 2.39 V (ss_0c, zap 4) | 2.34 V | met, extracted |
-| HBM reverse stress, ladder and clamp (project) | <= 5.0 V | 4.54 V (ss_105c, zap 4) | 4.32 V | met, extracted |
-| powered zap, thin-oxide stress (project, design review C1) | <= 3.0 V | 2.66 V (ss_0c, zap 1) | 2.65 V | met, extracted |
-| powered zap, reverse stress (project, C1) | <= 5.0 V | 4.69 V (ss_0c, zap 1) | 4.63 V | met, extracted |
-| clamp release after a 10 ns power-up to 1.32 V (project) | <= 2 uA | 0.220 uA (ff_105c) | 0.0006 uA | met, extracted |
-| the same with an overshoot to 1.45 V (project, C2) | <= 2 uA | 0.220 uA (ff_105c) | 0.0007 uA | met, extracted |
+| model eye error, tt | <= 15 % | 0.46 % (model 241.9 mV, transistors 240.8 mV) | | met, model against extracted |
+| model eye height, every corner (project; the model fault's row) | >= 150 mV | 191.7 mV (ss_105c_bcs) | 241.9 mV | met, model |
+| HBM thin-oxide stress, every sg13_lv device (project) | <= 3.0 V | 2.60 V (ss_105c_bcs, zap 4) | 2.52 V | met, extracted |
+| HBM reverse stress, ladder and clamp (project) | <= 5.0 V | 4.54 V (ss_105c_bcs, zap 4) | 4.22 V | met, extracted |
+| powered zap, thin-oxide stress (project, design review C1) | <= 3.0 V | 2.79 V (ss_0c, zap 1) | 2.79 V | met, extracted |
+| powered zap, reverse stress (project, C1) | <= 5.0 V | 4.95 V (ss_0c, zap 1) | 4.91 V | met, extracted (0.05 V of margin: *Design failures*, "CDM by design") |
+| clamp release after a 10 ns power-up to 1.32 V (project) | <= 2 uA | 0.216 uA (ff_105c) | 0.0006 uA | met, extracted |
+| the same with an overshoot to 1.45 V (project, C2) | <= 2 uA | 0.216 uA (ff_105c) | 0.0006 uA | met, extracted |
 | highest supply that still lets go (project, C2, stretch) | >= 1.6 V | 1.641 V (ff_105c) | 1.894 V | met, extracted |
-| hold loop: excursions beyond +-10 mV after a current step (project, C3) | <= 2 | 2 (1 nF) | 1 (10 pF), 2 (1 nF) | met, extracted |
-| rail during a zap (project, stretch) | <= 2.5 V | 2.34 V (ss_105c_bcs, zap 1) | 2.19 V | met, extracted |
+| hold loop: excursions beyond +-10 mV after a current step, with the decoupling block (project, C3) | <= 2 | 2 (1 nF) | 1 (10 pF), 2 (1 nF) | met, extracted |
+| rail during a zap (project, stretch) | <= 2.5 V | 2.71 V (ss_105c_bcs, zap 1) | 2.34 V | missed, pending |
 | pair bias, tail current, clamp gate quiet, buffer gain and bandwidth (project) | see signoff/genpadrx.toml | buffer gain 8.16 dB (ss_105c_bcs) against 6.02 | 10.35 dB | met, extracted |
-| HBM into PAD_N and pad to pad, thin-oxide stress (project, zaps 5 to 12) | <= 3.0 V | 2.38 V (ss_0c, zap 8) | | met, extracted |
-| HBM into PAD_N and pad to pad, reverse stress (project) | <= 5.0 V | 4.57 V (ss_105c, zap 8) | | met, extracted |
-| HBM rating, twelve zaps (project, stretch) | >= 4 kV | 2.375 kV (ss_0c, ss_105c, ss_105c_bcs) | 2.5 kV | missed, pending |
-| HBM with the junctions at half their current: thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 2.92 V (ss_105c_bcs) / 5.62 V (ss_105c) | 5.40 V reverse | met / missed, pending |
-| CDM at TC 250, thin-oxide stress (project, design review D7) | <= 3.0 V | 3.09 V (ss_105c_bcs) | 2.99 V | **missed**, pending, three attempts |
-| CDM at TC 250, reverse stress (project) | <= 5.0 V | 9.20 V (ss_105c_bcs) | 8.72 V | **missed**, pending, three attempts |
-| CDM at TC 500, thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 3.97 / 15.20 V (ss_105c_bcs) | 3.87 / 14.62 V | missed, pending |
-| output noise, rms, 20 MHz to 20 GHz (project) | <= 10.67 mV | 0.813 mV (ss_105c) | 0.768 mV | met, extracted |
-| power-off, partner driving: thin-oxide / reverse stress (project) | <= 3.0 / 5.0 V | 0.83 / 0.83 V (ss_105c) | 0.83 / 0.83 V | met, extracted |
-| power-off: where VDD settles (project, stretch) | <= 0.43 V | 0.713 V (ff_105c, 1 Mohm) | 0.580 V | missed, pending |
-| power-off: current from the partner's pads (project, stretch) | <= 2 mA | 0.494 mA (ff_105c, 1 kohm) | 0.403 mA | met, extracted |
+| tail current with VCM at 0.75 V (project, design review E4) | 1350 to 1650 uA | 1354.1 uA (ss_0c) | 1440.3 uA | met, extracted |
+| HBM into PAD_N and pad to pad, thin-oxide stress (project, zaps 5 to 12) | <= 3.0 V | 2.63 V (ss_105c_bcs, zap 9) | 2.53 V | met, extracted |
+| HBM into PAD_N and pad to pad, reverse stress (project) | <= 5.0 V | 4.57 V (ss_105c_bcs, zap 8) | 4.24 V | met, extracted |
+| HBM rating, twelve zaps (project, stretch) | >= 4 kV | 2.375 kV (ss_105c_bcs) | 2.875 kV | missed, pending |
+| HBM with the junctions at half their current: thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 3.28 V (ss_105c_bcs, zap 4) / 5.39 V (ss_105c_bcs, zap 8) | 3.09 / 5.04 V | missed, pending |
+| CDM at TC 250, thin-oxide stress (project, design review D7, E1) | <= 3.0 V | 2.45 V (ss_0c, -250 V through PAD_N) | 2.43 V | met, extracted |
+| CDM at TC 250, reverse stress (project) | <= 5.0 V | 4.74 V (ss_0c, -250 V through PAD_P) | 4.72 V | met, extracted |
+| CDM at TC 500, thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 3.25 V (ss_0c) / 8.20 V (ss_105c_bcs) | 3.17 / 8.13 V | missed, pending |
+| CDM rating: the highest peak pin current that keeps both CDM rows (project, stretch, design review E2) | >= 6.4 A | 3.42 A at TC 265.6 V (every corner) | 3.42 A | missed, pending |
+| output noise, rms, 20 MHz to 20 GHz (project, design review E3) | <= 2.0 mV | 0.814 mV (ss_105c) | 0.769 mV | met, extracted |
+| power-off: where VDD settles (project, stretch) | <= 0.43 V | 0.713 V (ff_105c, 1 Mohm) | 0.581 V | missed, pending |
+| power-off: current from the partner's pads (project, binding since design review E3) | <= 1 mA | 0.496 mA (ff_105c, 1 kohm) | 0.405 mA | met, extracted |
+
+The power-off bench still prints the thin-oxide and reverse stresses (0.83 V at most), which are no
+rows since design review E3: its sources lie between 0.75 and 0.85 V.
 
 Planted faults (the same run): the clamp's RC resistor ten times too long is caught by ramp_current
-(704.7 mA at ff_105c); the buffer's loads halved is caught by model_eye_height (123.1 mV at
+(665.5 mA at ff_105c); the buffer's loads halved is caught by model_eye_height (125.7 mV at
 ss_105c_bcs). The rail_clamp configuration's layout fault (the clamp gate's via left out) is caught by
 LVS in `signoff run signoff/rail_clamp.toml`.
 
-Other figures, from the same run (all five blocks extracted): insertion loss at 8 GHz -1.43 to -2.06 dB
-over the corners (sparam), -1.72 dB at tt; termination at 8 GHz 54.6, 48.6 and 44.8 ohm for codes 000, 100
+Other figures, from the same run (all six blocks extracted): insertion loss at 8 GHz -1.61 to -2.24 dB
+over the corners (sparam), -1.90 dB at tt; termination at 8 GHz 54.6, 48.6 and 44.8 ohm for codes 000, 100
 and 111 at tt (sparam); buffer gain 10.35 dB and bandwidth 6.91 GHz at tt (buffer); tail 1470 uA at tt
 (prbs), pair 735 uA a side (sparam). The highest supply that still lets go reads 1.64 (ff_105c) to 2.03 V
-(ss_0c), and the clamp regulates the rail in the HBM tail near 2.02 (ff_105c) to 2.34 V (ss_105c_bcs)
-(hbm, zap 1, vrail_late_v). The drawn cells' own rows are in Layout below. The ladder is sized for the 12 GHz stretch
-(0.1 to 12 GHz, 35 % of the diode capacitance at the pad node); doc/failures.md records the three
-attempts.
+(ss_0c), and the clamp regulates the rail in the HBM tail near 2.09 (ff_105c) to 2.41 V (ss_105c_bcs)
+(hbm, zap 1, vrail_late_v). The drawn cells' own rows are in Layout below.
 
-What the tail at 1.5 mA (design review D4) and drawing the last three blocks cost other rows, against the
-last run with two blocks drawn and a 1.0 mA tail (both `signoff run`): power 1.88 mW against 1.31 mW;
-the eye width 0.965 UI against 0.977 UI (ss_0c); the return loss to 12 GHz 11.24 dB against 11.78 dB
-(ff_105c; 0.33 dB of it GATE's n-well, D5); the HBM gate stress 1.66 V against 1.48 V (ss_0c, zap 1:
-with GATE's n-well taken out of a copy the same zap reads 1.661 V, so the well is not the cause; the
-rest came with the three blocks drawn and the mirror at 1:15, not isolated further); the model's eye error 0.99 % against
-0.18 %; the buffer's bandwidth 6.37 GHz against 6.81 GHz (ss_0c; the drawn outputs' wiring and the new
-operating point together, not separated). The eye gained 25 mV at its worst corner, the buffer's gain 1.8 dB. The other rows' worst
-figures moved by less than 0.01 in their units.
+What design review E1's redesign (the ladder 69.3 % at the pad node for 0.1 to 8 GHz, the decoupling
+block, the clamp's inverter PMOS at 120 um) cost and bought, against the last clean-clone CI before it
+(tree 2a766b9, the same benches): CDM at TC 250, vrev 9.20 to 4.74 V and vox 3.09 to 2.45 V (both now
+met); the CDM rating 1.18 to 3.42 A; the return loss to 8 GHz 13.47 to 12.02 dB and to 12 GHz 11.24 to
+4.27 dB (the stretch given up); the powered zap's reverse stress 4.69 to 4.95 V; the rail during a zap
+2.34 to 2.71 V; the HBM thin-oxide stress 2.39 to 2.60 V; the HBM gate stress 1.66 to 1.26 V; the eye
+189.4 to 191.4 mV at its worst corner. *Design failures*, section "CDM by design", has each cause.
 
 ![return loss at tt](doc/rl_tt.png) ![eye at tt](doc/eye_tt.png)
 
@@ -139,7 +142,7 @@ and the secondary stage (a level and a slope on either side of the common mode, 
 source-to-gate transfer as a gain, a delay and poles (a real pole and a complex pair at tt), and the
 buffer as a tanh limit at its tail current times its load followed by its own delay and pole. Its
 parameters are never typed in: the command bench `model` (benches/model.py) runs the block decks
-benches/model_front.sp and benches/model_buffer.sp at the corner on the sign-off netlists (all five
+benches/model_front.sp and benches/model_buffer.sp at the corner on the sign-off netlists (all six
 blocks extracted), fits them (genpadrx/polefit.py, genpadrx/holdfit.py), runs the model's self-checking
 testbench (model/genpadrx_rnm_tb.sv) and the model on the prbs bench's PRBS7 in Icarus Verilog
 (model/genpadrx_rnm_prbs.sv), and prints its eye; at tt it runs the prbs deck on the transistors too and
@@ -150,9 +153,9 @@ The datasheet (doc/datasheet.md) lists its equations and parameters.
 
 ## Layout
 
-All five blocks are drawn by klayout.db scripts with the kit's PCells (`make layout`: layout/draw.py, which
-draws the ladder core and the rail clamp and calls layout/rx_term.py, layout/cml_buffer.py and
-layout/tail_mirror.py for the other three), their sizes read from models/ladder_values.sp and the cells'
+All six blocks are drawn by klayout.db scripts with the kit's PCells (`make layout`: layout/draw.py, which
+draws the ladder core and the rail clamp and calls layout/rx_term.py, layout/cml_buffer.py,
+layout/tail_mirror.py and layout/decap.py for the other four), their sizes read from models/ladder_values.sp and the cells'
 netlists, into build/layout/, which is never committed. Each has a configuration of kind analog
 (signoff/CELL.toml): DRC in the kit's decks, LVS, the capacitance-only extraction, a row on the block alone
 and the project's own latch-up distance (layout/lu_distance.py). doc/layout.md describes each, its
@@ -161,11 +164,12 @@ KLayout renders it with the kit's layer properties.
 
 | cell | area (make layout) | budget | row on the block alone (signoff run of its configuration, SIGNOFF PASS) |
 |---|---|---|---|
-| esd_ladder_core (one a leg) | 65.2 x 70.8 um = 4620 um2 | 80 x 80 um | core_leak 0.043 uA at ff_105c; lu_distance 7.61 um |
+| esd_ladder_core (one a leg) | 65.2 x 70.5 um = 4600 um2 | 80 x 80 um | core_leak 0.043 uA at ff_105c; lu_distance 7.61 um |
 | rail_clamp | 222.0 x 131.0 um = 29082 um2 | 0.03 mm2 | ramp_current 0.076 mA at ss_105c; lu_distance 11.61 um |
 | rx_term | 45.5 x 36.1 um = 1642 um2 | none given | rterm_dc 50.01 ohm at tt (54.81 ss_0c, 45.44 ff_105c; 44 to 56); lu_distance 2.50 um |
 | cml_buffer | 23.3 x 13.1 um = 305 um2 | none given | buffer_alone_gain 8.65 dB at ff_105c on an ideal 1.5 mA tail (>= 6.02); lu_distance 5.86 um |
 | tail_mirror | 89.1 x 44.4 um = 3957 um2 | none given | mirror_out 1468.8 uA at ss_0c (1350 to 1650); lu_distance 9.20 um |
+| decap | 304.1 x 315.8 um = 96035 um2 | 0.12 mm2 | decap_c 314.6 pF at ss_0c (315.7 tt, 315.0 ff_105c; at least 300); lu_distance 10.8 um |
 
 The whole front end, with the line segments' inductors estimated and not drawn, is laid out in
 doc/floorplan.md; the supply straps between the cells are the bus model (models/bus.sp).
@@ -207,15 +211,16 @@ simulations at once (the Makefile's SIGNOFF_JOBS). Each bench's share is in *Cha
 ## Commands
 
 On a fresh clone, `make` and `make test` each set up what they need first: the venv .venv with the
-project's Python packages (the Makefile's .venv/installed), the five layouts and the merged extraction.
+project's Python packages (the Makefile's .venv/installed), the six layouts and the merged extraction.
 They need the tools below on PATH and PDK_ROOT set.
 
-- `make` sizes the ladder (`python -m genpadrx.sizing`, writing models/ladder_values.sp), draws the five
-  cells, extracts and merges the ladder core and the clamp, and runs every bench at tt with `signoff sim`,
-  then prints the results table.
-- `make layout` draws build/layout/CELL.gds for the five cells (`make layout CELLS=rail_clamp` one of them);
-  `make merged` extracts the ladder core and the clamp (`signoff extract`) and merges their fingers into
-  build/merged/.
+- `make` sizes the ladder (`python -m genpadrx.sizing`, writing models/ladder_values.sp: the band 0.1 to
+  8 GHz, the largest pad-node share that holds the tool's --rl-min), draws the six cells, extracts and
+  merges the ladder core, the clamp, the decoupling block and the buffer, and runs every bench at tt with
+  `signoff sim`, then prints the results table.
+- `make layout` draws build/layout/CELL.gds for the six cells (`make layout CELLS=rail_clamp` one of them);
+  `make merged` extracts the ladder core, the clamp, the decoupling block and the buffer (`signoff
+  extract`) and merges their fingers into build/merged/ (the buffer device by device).
 - `make test` is the test command: the layouts and the merged extraction, then the Touchstone view
   (`make touchstone`), then pytest (the sizing tool, the latch-up measurement, the merge of the fingers,
   the eye and PRBS7 scripts, the model's pole and hold fits, the model's testbench in Icarus, the
@@ -228,8 +233,9 @@ They need the tools below on PATH and PDK_ROOT set.
   Generated, never committed.
 - `make char` runs the one-device decks (doc/characterisation.md); `make load` remakes the sizing
   tool's load table from char/rx_load.sp; `make plots` draws the README's and the datasheet's plots
-  (doc/plots.py, after `make test`; it runs one HBM zap at tt for its waveforms, and renders the five
-  layouts); `make hbm-bare` runs the HBM bench without the junctions' high-current law (a recorded miss);
+  (doc/plots.py, after `make test`; it runs one HBM zap at tt for its waveforms, and renders the six
+  layouts); `make cdm-dies` runs the CDM bench at tt on three dies (build/cdm-dies.md; `make cdm-dies
+  CDM_CDEC=100p` at another decoupling); `make hbm-bare` runs the HBM bench without the junctions' high-current law (a recorded miss);
   `make inductors` prints the line segments' area estimate (layout/inductors.py); `make model-corners`
   runs the model's bench at every corner into build/model-corners with MODEL_COMPARE=all, which compares
   the model with the transistors at every corner (the signoff run compares them at tt, where
@@ -254,12 +260,13 @@ They need the tools below on PATH and PDK_ROOT set.
 - doc/datasheet.md: the datasheet: pins, bias and trim, every figure tagged (model or
   extracted) with its run, area, the lumped line, the differential protection, the model.
 - doc/characterisation.md: the one-device decks and what they set; the drawn core's tap capacitance that
-  the sizing tool takes; the fast, hot, low-supply crossing; GATE's n-well; each bench's share of the
-  sign-off's CPU time.
-- doc/layout.md: the five drawn cells, their matching, the strap rule and each path's rating, the latch-up
+  the sizing tool takes; the fast, hot, low-supply crossing; GATE's n-well; CDM over package sizes and
+  the CDM rating; each bench's share of the sign-off's CPU time.
+- doc/layout.md: the six drawn cells, their matching, the strap rule and each path's rating, the latch-up
   distance; doc/layout_CELL.png, each cell rendered.
 - doc/floorplan.md: where the cells and pads sit, and the supply buses' resistance.
 - doc/design_review.rst: the review table: every finding of the design review (R1 to R12, S1 to S3, the
-  first cut's C1 to C8 and the drawn IP's D1 to D7), each with its failing case, severity, fix and the run
-  or test that covers it.
-- doc/failures.md: each design failure met, with its cause and fix.
+  first cut's C1 to C8, the drawn IP's D1 to D7 and the whole front end's E1 to E6), each with its failing
+  case, severity, fix and the run or test that covers it.
+- doc/failures.md: each design failure met, with its cause and fix; doc/attempts/: one record an attempt
+  at a CDM row (attempts 1 to 7).

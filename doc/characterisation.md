@@ -199,35 +199,39 @@ vrev 8.7182 V at worst as before. At 55 pF a window of 53 ns in place of 26.5 ns
 
 `make cdm-dies` runs the bench at tt for each die (one `signoff sim` a die, `--at cdie=... --at
 cdec=10p`) and writes build/cdm-dies.md, with TC 500 too; `make cdm-dies CDM_CDEC=...` re-runs it with
-another decoupling. Its run on this tree (233 CPU s, user plus sys, `make merged` included), all five
-blocks extracted, the decoupling 10 pF, TC 250 (the rows' limits: vox at most 3.0 V, vrev at most 5.0 V):
+another decoupling. A CDM row missed at another die is a result of the table, not a failure of the
+target. Its run on this tree (the ladder weighted to the pad and the decoupling block in, design review
+E1), all six blocks extracted, the chip's decoupling 10 pF beside the IP's 315 pF, TC 250 (the rows'
+limits: vox at most 3.0 V, vrev at most 5.0 V):
 
 | die to the plate | basis | discharge | peak pin current | vox_peak_v | vrev_peak_v | command (signoff sim signoff/genpadrx.toml cdm --corner tt ...) |
 |---|---|---|---|---|---|---|
-| 3.835 pF | the cdm bench's die (small die, small package) | +250 V, PAD_P | 3.1973 A | 2.9852 V | 7.6534 V | `--at cdie=3.835p --at cdec=10p` |
-| 3.835 pF | the cdm bench's die (small die, small package) | +250 V, PAD_N | 3.1967 A | 2.9896 V | 7.7069 V | `--at cdie=3.835p --at cdec=10p` |
-| 3.835 pF | the cdm bench's die (small die, small package) | -250 V, PAD_P | 3.1784 A | 2.8828 V | 8.7182 V | `--at cdie=3.835p --at cdec=10p` |
-| 3.835 pF | the cdm bench's die (small die, small package) | -250 V, PAD_N | 3.1786 A | 2.8996 V | 8.6674 V | `--at cdie=3.835p --at cdec=10p` |
-| 6.8 pF | JS-002's small verification module (mid-size package) | +250 V, PAD_P | 3.5825 A | 2.9046 V | 8.2403 V | `--at cdie=6.8p --at cdec=10p` |
-| 6.8 pF | JS-002's small verification module (mid-size package) | +250 V, PAD_N | 3.5815 A | 2.9099 V | 8.3007 V | `--at cdie=6.8p --at cdec=10p` |
-| 6.8 pF | JS-002's small verification module (mid-size package) | -250 V, PAD_P | 3.5582 A | 2.9851 V | 9.412 V | `--at cdie=6.8p --at cdec=10p` |
-| 6.8 pF | JS-002's small verification module (mid-size package) | -250 V, PAD_N | 3.5588 A | 3.005 V | 9.3525 V | `--at cdie=6.8p --at cdec=10p` |
-| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | +250 V, PAD_P | 4.5752 A | 2.854 V | 9.477 V | `--at cdie=55p --at cdec=10p` |
-| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | +250 V, PAD_N | 4.5731 A | 2.8618 V | 9.5542 V | `--at cdie=55p --at cdec=10p` |
-| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | -250 V, PAD_P | 4.5369 A | 3.2357 V | 10.848 V | `--at cdie=55p --at cdec=10p` |
-| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | -250 V, PAD_N | 4.5377 A | 3.2628 V | 10.77 V | `--at cdie=55p --at cdec=10p` |
+| 3.835 pF | the cdm bench's die (small die, small package) | +250 V, PAD_P | 3.225 A | 2.262 V | 4.102 V | `--at cdie=3.835p --at cdec=10p` |
+| 3.835 pF | the cdm bench's die (small die, small package) | +250 V, PAD_N | 3.225 A | 2.276 V | 4.157 V | `--at cdie=3.835p --at cdec=10p` |
+| 3.835 pF | the cdm bench's die (small die, small package) | -250 V, PAD_P | 3.22 A | 2.427 V | 4.721 V | `--at cdie=3.835p --at cdec=10p` |
+| 3.835 pF | the cdm bench's die (small die, small package) | -250 V, PAD_N | 3.22 A | 2.433 V | 4.669 V | `--at cdie=3.835p --at cdec=10p` |
+| 6.8 pF | JS-002's small verification module (mid-size package) | +250 V, PAD_P | 3.617 A | 2.377 V | 4.58 V | `--at cdie=6.8p --at cdec=10p` |
+| 6.8 pF | JS-002's small verification module (mid-size package) | +250 V, PAD_N | 3.616 A | 2.386 V | 4.643 V | `--at cdie=6.8p --at cdec=10p` |
+| 6.8 pF | JS-002's small verification module (mid-size package) | -250 V, PAD_P | 3.609 A | 2.664 V | 5.462 V | `--at cdie=6.8p --at cdec=10p` |
+| 6.8 pF | JS-002's small verification module (mid-size package) | -250 V, PAD_N | 3.61 A | 2.675 V | 5.403 V | `--at cdie=6.8p --at cdec=10p` |
+| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | +250 V, PAD_P | 4.625 A | 2.824 V | 6.362 V | `--at cdie=55p --at cdec=10p` |
+| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | +250 V, PAD_N | 4.623 A | 2.831 V | 6.437 V | `--at cdie=55p --at cdec=10p` |
+| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | -250 V, PAD_P | 4.602 A | 3.28 V | 7.897 V | `--at cdie=55p --at cdec=10p` |
+| 55 pF | JS-002's large verification module (large package, an AI accelerator's) | -250 V, PAD_N | 4.603 A | 3.304 V | 7.821 V | `--at cdie=55p --at cdec=10p` |
 
 The head (5 nH, 47 ohm, fitted on the small module's peak) is kept at every die, so the larger dies are
-the same tester's head on a larger capacitance: the peak current grows less than the charge (3.19, 3.58
-and 4.58 A at +250 V for 3.835, 6.8 and 55 pF: the head's resistance and inductance limit it, and the
-55 pF discharge rises in 172 to 173 ps against 92 ps). The reverse stress grows with the current (8.72,
-9.41 and 10.85 V at worst, all -250 V through PAD_P), and the thin-oxide stress passes 3.0 V at 6.8 pF (3.005 V,
--250 V through PAD_N) and at 55 pF (3.24 and 3.26 V in both negative discharges), where the rail in the
-discharge reads 4.03 V against 3.44 V at 3.835 pF (vrail_peak_v, -250 V through PAD_P), with a VDD plane
-of 15.6 pF beside the same 10 pF of decoupling. At TC 500 the worst figures are vox 3.87, 3.69 and 4.11 V
-and vrev 14.62, 15.87 and 18.43 V for the three dies (the same runs). Not modelled: the field plate's own
-capacitance to the ground plane, in series with the die, which matters most at 55 pF; the head was not
-checked against JS-002's large module.
+the same tester's head on a larger capacitance: the peak current grows less than the charge (3.23, 3.62
+and 4.63 A at +250 V for 3.835, 6.8 and 55 pF: the head's resistance and inductance limit it). The
+stresses grow with the current: on the bench's die both rows hold (2.43 and 4.72 V at worst); at 6.8 pF
+vrev passes 5.0 V in the negative discharges (5.46 V, 3.61 A), and at 55 pF both rows miss (3.30 and
+7.90 V, 4.60 A), where the rail in the discharge reads 3.76 V against 1.97 V on the bench's die
+(vrail_peak_v, -250 V through PAD_P). So the IP's CDM capability is a current, the rating below (3.42 A):
+a package whose TC 250 drives more than that through a pin needs more of the chip's decoupling or a
+lower TC. At TC 500 the worst figures are vox 3.17, 3.45 and 4.34 V and vrev 8.13, 9.44 and 13.27 V for
+the three dies (the same runs). Before the redesign (tree 685bdc6, the ladder at 35 % on the pad node,
+no decoupling block; the same command) the worst at TC 250 were vox 2.99, 3.005 and 3.26 V and vrev
+8.72, 9.41 and 10.85 V. Not modelled: the field plate's own capacitance to the ground plane, in series
+with the die, which matters most at 55 pF; the head was not checked against JS-002's large module.
 
 ## The CDM rating (design review E2): bench cdm_rating, benches/cdm.sp with rate = 1
 
@@ -238,8 +242,15 @@ at the TC found, and the whole set one step lower while one fails (the deck's he
 peak pin current (full bandwidth) at the highest TC that held, of the discharge that failed at the lowest
 TC that failed. The stretch row cdm_rating asks 6.4 A, the cdm bench's peak current at TC 500.
 
-`signoff sim signoff/genpadrx.toml cdm_rating --corner tt --out build/sim_cdmr` (this tree, all five blocks
-extracted; under /usr/bin/time): rating_a 1.1787 A at rating_tc_v 93.75 V, 10 runs, 44.1 s user and
+On this tree (the ladder weighted to the pad, the decoupling block in; design review E1), the signoff
+run's cdm_rating (all six blocks extracted, 10 runs a corner): 3.42 A at TC 265.625 V at every corner
+(3.4217 to 3.4230 A), limited by -281.25 V through PAD_P (vrev 5.16 V at ss_105c_bcs, 3.62 A); at the TC
+that held the least margin is vrev 4.94 V (ss_105c_bcs, -265.625 V through PAD_P). The TC 250 rows are
+therefore met with one 15.625 V step to spare, and the aim, 6.4 A, asks about twice the current.
+
+Before the redesign (tree 685bdc6, the ladder at 35 % on the pad node and no decoupling block), the
+rating read as follows. `signoff sim signoff/genpadrx.toml cdm_rating --corner tt --out build/sim_cdmr`
+(all five blocks extracted; under /usr/bin/time): rating_a 1.1787 A at rating_tc_v 93.75 V, 10 runs, 44.1 s user and
 1.6 s sys. The runs: -500, -250, -125 V fail through PAD_P (vrev 14.62, 8.72, 5.59 V); -62.5 and -93.75 V
 hold through both pads (vrev 4.77 V at -93.75 V through PAD_P); -109.375 V fails through PAD_P (vrev
 5.18 V, 1.378 A; vox 2.45 V); +93.75 V holds through both pads (vrev 4.17 V). The reverse stress limits
@@ -255,7 +266,7 @@ rating is the same TC, 93.75 V, and 1.1782 (ss_0c), 1.1789 (ss_105c), 1.1794 (ff
 TC that held is at ss_105c_bcs, vrev 4.99 V at -93.75 V through PAD_P. So the row adds about 180 CPU s
 to `signoff run` at its five corners.
 
-The same bench on the other dies (`signoff sim signoff/genpadrx.toml cdm_rating --corner tt --at cdie=...`):
+The same bench on the other dies, before the redesign (`signoff sim signoff/genpadrx.toml cdm_rating --corner tt --at cdie=...`):
 
 | die to the plate | rating_a | rating_tc_v | the next step up (failed) | CPU s (user + sys) |
 |---|---|---|---|---|

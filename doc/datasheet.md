@@ -1,9 +1,9 @@
 # genpadrx datasheet: 10 Gb/s differential receive pad front end, IHP SG13G2
 
 Every figure below names the run that made it. The results come from the last
-`signoff run signoff/genpadrx.toml` on the design as now built: all five blocks drawn and simulated as
-their capacitance-only extraction, five corners, the ladder sized over 0.1 to 12 GHz and the buffer's
-tail at 1.5 mA (its report build/signoff/genpadrx/report.json and its spec/values.csv, with each bench's
+`signoff run signoff/genpadrx.toml` on the design as now built: all six blocks drawn and simulated as
+their capacitance-only extraction, five corners, the ladder sized over 0.1 to 8 GHz and weighted to the
+pad (design review E1), the decoupling block in, and the buffer's tail at 1.5 mA (its report build/signoff/genpadrx/report.json and its spec/values.csv, with each bench's
 run.log under spec/BENCH/CORNER/), unless a row says otherwise.
 
 ## What it is
@@ -11,7 +11,8 @@ run.log under spec/BENCH/CORNER/), unless a row says otherwise.
 genpadrx is the receive pad front end of a 10 Gb/s chip-to-chip link. It takes the two pads of a
 DC-coupled differential line, protects a thin-oxide (sg13_lv) input to 2 kV HBM, terminates the line
 in a trimmed 100 ohm, and delivers the signal through a resistor-loaded CML buffer. It runs from one
-supply, VDD = 1.2 V (1.08 to 1.32 V), from 0 to 105 C.
+supply, VDD = 1.2 V (1.08 to 1.32 V), from 0 to 105 C. It holds field-induced CDM at TC 250 on the
+bench's die, and its CDM capability is 3.42 A of peak pin current (see "Field-induced CDM").
 
 ```
         pad      T1        T2        T3        T4    RX (line end)
@@ -22,13 +23,15 @@ PAD_P ---+--Ron--+         +         +         +      |
                                                         Ds + two strings (secondary, in the core)
 one leg shown; PAD_N has the same ladder (the same core, mirrored).
 rail_clamp (one for both legs): RC-triggered 10 mm sg13_hv NMOS from VDD to VSS.
+decap (beside the clamp): 315 pF of sg13_hv MOS and MIM capacitance from VDD to VSS.
 tail_mirror: IREF 100 uA -> 1:15 -> the buffer's tail (1.5 mA).
 ```
 
 - **ESD ladder, per leg:** four dual-diode nodes (drain junctions of gate-grounded sg13_hv NMOS and
-  gate-tied sg13_hv PMOS) joined by three series inductors (L1 555, L2 167, L3 223 pH). Together they
-  form a lumped 50 ohm artificial line, sized over 0.1 to 12 GHz with 35 % of the diode capacitance at
-  the pad node (see "The lumped artificial line"). The diodes and the
+  gate-tied sg13_hv PMOS) joined by three series inductors (L1 679, L2 150, L3 151 pH). Together they
+  form a lumped 50 ohm artificial line, sized over 0.1 to 8 GHz with 69.3 % of the diode capacitance at
+  the pad node, the most that keeps 11.5 dB of return loss at the worst corner, so that a charged-device
+  discharge meets the largest section first (design review E1; see "The lumped artificial line"). The diodes and the
   secondary stage are one drawn cell, esd_ladder_core. The inductors are not drawn: each is
   modelled as L with Q = 10 at 8 GHz (models/line_segment.sp).
 - **Secondary stage at each thin gate:** Rs, about 76 ohm of rppd, from RX to GATE; a small hv dual
@@ -41,15 +44,19 @@ tail_mirror: IREF 100 uA -> 1:15 -> the buffer's tail (1.5 mA).
 - **Rail clamp:** an RC trigger (41 kohm rppd, 5.4 pF MIM, tau about 0.35 us at tt), an hv inverter,
   a gate kick capacitor and an edge trigger. A rail-level hold keeps a 10 mm sg13_hv NMOS on through
   the HBM discharge and lets go after a power-up. One drawn cell, rail_clamp.
+- **Decoupling:** 5 x 20 tiles, each 32 sg13_hv NMOS fingers of 10 x 1.5 um in inversion (gate on VDD)
+  under one MIM: 181 pF at 0 V, 314 pF at 1.2 V, 324 pF at 3 V (char/decap_cv.sp, tt); 315 pF extracted
+  at tt, 6 mohm at 1 GHz (signoff run signoff/decap.toml). In a CDM discharge it takes the pad's current
+  onto the rail while the clamp's gate is still rising. One drawn cell, decap (0.096 mm2).
 - **Termination:** 2 x 50 ohm of rppd at the line end, with the centre tap on VCM. A 3-bit binary
   trim on each side uses sg13_lv PMOS switches (ip/rx_term.sp). One drawn cell, rx_term.
 - **Buffer:** an sg13_lv source-coupled pair (36 um / 0.20 um) with 560 ohm rppd loads and a
   1:15 sg13_hv tail mirror, 1.5 mA from IREF's 100 uA (ip/cml_buffer.sp, ip/tail_mirror.sp). Two drawn
   cells, cml_buffer and tail_mirror.
 
-The IP is delivered as hand-written SPICE at transistor level (ip/). layout/draw.py draws all five cells
-(`make layout`; rx_term, cml_buffer and tail_mirror through layout/rx_term.py, layout/cml_buffer.py and
-layout/tail_mirror.py, which it calls). Only the ladder's inductors are not drawn (see Area). A real-number
+The IP is delivered as hand-written SPICE at transistor level (ip/). layout/draw.py draws all six cells
+(`make layout`; rx_term, cml_buffer, tail_mirror and decap through layout/rx_term.py, layout/cml_buffer.py,
+layout/tail_mirror.py and layout/decap.py, which it calls). Only the ladder's inductors are not drawn (see Area). A real-number
 SystemVerilog model (model/) stands for the IP in system simulation (see "The real-number model").
 
 ## Pins
@@ -111,11 +118,11 @@ The genpadrx ports are listed in the architecture, Ports.
 Tags:
 
 - **extracted:** the bench simulates the capacitance-only extraction of every drawn cell that it holds:
-  esd_ladder_core and rail_clamp with each group of identical parallel fingers merged into one device
+  esd_ladder_core, rail_clamp and decap with each group of identical parallel fingers merged into one device
   (m = count; layout/merge_fingers.py, `make merged`); cml_buffer with each device's own fingers merged
   into one instance (m = count, never two devices: each pair device and each load draws the kit's dL and
   dW mismatch once, as one device; design review E5); rx_term and tail_mirror as Magic extracts them
-  (never merged: the tail row draws the mirror's mismatch). All five blocks
+  (never merged: the tail row draws the mirror's mismatch). All six blocks
   are drawn, so every transistor bench carries this tag. This is how the specification binds the rows
   (the specification, The IP).
 - **model:** the real-number model (model/genpadrx_rnm.sv), its parameters from the model bench's block
@@ -126,119 +133,113 @@ Corners: tt (1.2 V, 27 C); ss_0c (1.08 V, 0 C, wcs passives); ss_105c (1.08 V, 1
 most that the specification allows (design review D2 dropped the second cross corner, which was the
 worst for no binding row). A row runs at every corner unless its conditions say otherwise.
 "Worst" is the worst value over the corners and the row's conditions. The run for every row is
-`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree 2a766b9 (README, Sign-off time) unless
-a note names another; the rows that were there before design review D7 read as in the run before.
+RUNREF (README, Results) unless a note names another.
 
 ### Rows of the specification (binding)
 
 | row | what | limit | worst | where | tt | tag | bench, conditions |
 |---|---|---|---|---|---|---|---|
-| return_loss | differential return loss at the pads, least over 0.1 to 8 GHz (.sp) | >= 10 dB | 13.47 dB | ss_105c | 14.98 dB | extracted | sparam |
-| eye_height | buffer output eye, PRBS7 at 10 Gb/s, 100 mV pp differential from 50 ohm, 25 ps edges | >= 150 mV | 189.39 mV | ss_105c_bcs | 239.87 mV | extracted | prbs (eye by benches/eye.py) |
-| eye_width | the same pattern | >= 0.6 UI | 0.9654 UI | ss_0c | 0.9749 UI | extracted | prbs |
-| hbm_vgs | peak \|Vgs\| of the buffer's input pair, 2 kV HBM (100 pF, 1.5 kohm), four zaps | <= 3.0 V | 1.661 V | ss_0c, zap 1 | 1.587 V (zap 1) | extracted, on the ESD junction model | hbm, zaps 1 to 4, unpowered |
-| leakage | clamp, ladders and secondary, from the supply and the pads at 0.8 V | <= 2 uA | 0.324 uA | ff_105c | 0.141 uA | extracted | leak, at 1.32 V and 105 C at each corner's process and passives |
-| ramp_current | peak clamp current in a 1 us supply ramp to 1.32 V | <= 1 mA | 0.0885 mA | ss_0c | 0.0718 mA | extracted | ramp (clamp alone), at 1.32 V |
+| return_loss | differential return loss at the pads, least over 0.1 to 8 GHz (.sp) | >= 10 dB | 12.02 dB | ss_105c | 12.92 dB | extracted | sparam |
+| eye_height | buffer output eye, PRBS7 at 10 Gb/s, 100 mV pp differential from 50 ohm, 25 ps edges | >= 150 mV | 191.4 mV | ss_105c_bcs | 240.8 mV | extracted | prbs (eye by benches/eye.py) |
+| eye_width | the same pattern | >= 0.6 UI | 0.966 UI | ss_0c | 0.975 UI | extracted | prbs |
+| hbm_vgs | peak \|Vgs\| of the buffer's input pair, 2 kV HBM (100 pF, 1.5 kohm), four zaps | <= 3.0 V | 1.259 V | ss_0c, zap 1 | 1.201 V (zap 1) | extracted, on the ESD junction model | hbm, zaps 1 to 4, unpowered |
+| leakage | clamp, decoupling block, ladders and secondary, from the supply and the pads at 0.8 V | <= 2 uA | 0.321 uA | ff_105c | 0.14 uA | extracted | leak, at 1.32 V and 105 C at each corner's process and passives |
+| ramp_current | peak clamp current in a 1 us supply ramp to 1.32 V | <= 1 mA | 0.0883 mA | ss_0c | 0.0718 mA | extracted | ramp (clamp alone), at 1.32 V |
 | offset | input-referred offset, untrimmed, sigma of 30 fixed-seed samples | <= 5 mV | 2.87 mV | tt | 2.87 mV | extracted | offset (buffer and mirror alone; each buffer device's fingers one instance, `signoff sim`; 2.01 mV on Magic's one instance a finger), tt |
-| power | supply power, IREF's branch included | <= 6 mW | 1.88 mW | tt | 1.88 mW | extracted | power, tt (the bench reads 1.64 to 2.12 mW over the five corners) |
-| model_eye_error | eye height of the model against the transistors, same pattern | <= 15 % | 0.99 % | tt | 0.99 % | model | model (benches/model.py), tt |
-| return_loss_12g (stretch) | as return_loss, 0.1 to 12 GHz | >= 10 dB | 11.24 dB, met | ff_105c | 12.10 dB | extracted | sparam |
+| power | supply power, IREF's branch included | <= 6 mW | 1.884 mW | tt | 1.884 mW | extracted | power, tt (the bench reads 1.64 to 2.12 mW over the five corners) |
+| model_eye_error | eye height of the model against the transistors, same pattern | <= 15 % | 0.46 % | tt | 0.46 % | model | model (benches/model.py), tt |
+| return_loss_12g (stretch) | as return_loss, 0.1 to 12 GHz | >= 10 dB | 4.272 dB, missed | ss_105c_bcs | 4.634 dB | extracted | sparam |
 
-The stretch row return_loss_12g is met at every corner: 11.24 dB (ff_105c) to 12.91 dB (ss_0c); signoff
-reads it "met (stretch)".
+The stretch row return_loss_12g misses at every corner, 4.27 dB (ss_105c_bcs) to 4.75 dB (ss_0c): it was
+given up for the ladder weighted to the pad (design review E1; it read 11.24 dB at worst when the ladder
+was sized for 12 GHz with 35 % at the pad node).
 
 The model bench's figures at tt (the same run; the bench runs at every corner, see "The real-number
 model"):
 
 | figure | what | limit | value (tt) | tag | bench |
 |---|---|---|---|---|---|
-| model.model_eye_mv | eye height of the real-number model on the prbs bench's PRBS7 | >= 150 mV (model_eye_height, every corner) | 242.23 mV | model | model, tt |
-| model.tran_eye_mv | eye height of the transistors, run by the model bench on the same pattern (the prbs deck) | - | 239.87 mV | extracted | model, tt |
-| model.eye_error_pct | the difference between the two, against the transistors | <= 15 % (model_eye_error, tt) | 0.99 % | model | model, tt |
+| model.model_eye_mv | eye height of the real-number model on the prbs bench's PRBS7 | >= 150 mV (model_eye_height, every corner) | 241.87 mV | model | model, tt |
+| model.tran_eye_mv | eye height of the transistors, run by the model bench on the same pattern (the prbs deck) | - | 240.76 mV | extracted | model, tt |
+| model.eye_error_pct | the difference between the two, against the transistors | <= 15 % (model_eye_error, tt) | 0.46 % | model | model, tt |
 
-The transistors' eye in the model bench equals the prbs bench's eye_height at tt (239.87 mV). The bench
-also prints both eye widths: 0.982 UI (model), 0.975 UI (transistors).
+The transistors' eye in the model bench equals the prbs bench's eye_height at tt (240.76 mV). The bench
+also prints both eye widths: 0.981 UI (model), 0.975 UI (transistors).
 
 ### Rows of the project
 
 | row | what | limit | worst | where | tt | tag | bench, conditions |
 |---|---|---|---|---|---|---|---|
-| eye_height_margin (stretch) | the prbs bench's eye height, held 20 % over the specification's 150 mV (design review D4) | >= 180 mV | 189.39 mV, met | ss_105c_bcs | 239.87 mV | extracted | prbs |
-| hbm_vox | peak gate-to-any-terminal voltage, every sg13_lv device (pair, trim switches) | <= 3.0 V | 2.391 V | ss_0c, zap 4 | 2.341 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
-| hbm_vrev | peak reverse voltage, every ladder and clamp junction (hv BVDSS >= 5.3 V) | <= 5.0 V | 4.544 V | ss_105c, zap 4 | 4.317 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
-| hbm_vrail (stretch) | peak VDD - VSS across a block during a zap, late rise included | <= 2.5 V | 2.345 V, met | ss_105c_bcs, zap 1 | 2.190 V (zap 1) | extracted | hbm |
-| hbm_pwr_vox | powered zap (VDD 1.32 V through 2 nH and 0.1 ohm, from the operating point), +-2 kV into PAD_P: as hbm_vox | <= 3.0 V | 2.661 V | ss_0c, zap 1 | 2.651 V (zap 1) | extracted | zap_powered, zaps 1 and 2, all 10 runs |
-| hbm_pwr_vrev | the same zap: as hbm_vrev | <= 5.0 V | 4.686 V | ss_0c, zap 1 | 4.632 V (zap 1) | extracted | zap_powered, all 10 runs |
-| clamp_release | clamp current 5 us after a 10 ns power-up to 1.32 V | <= 2 uA | 0.220 uA | ff_105c | 0.00065 uA | extracted | release (clamp alone) |
-| clamp_release_overshoot | the same with an overshoot to 1.45 V that settles to 1.32 V over 100 ns | <= 2 uA | 0.220 uA | ff_105c | 0.00065 uA | extracted | release_os (clamp alone) |
+| eye_height_margin (stretch) | the prbs bench's eye height, held 20 % over the specification's 150 mV (design review D4) | >= 180 mV | 191.4 mV, met | ss_105c_bcs | 240.8 mV | extracted | prbs |
+| hbm_vox | peak gate-to-any-terminal voltage, every sg13_lv device (pair, trim switches) | <= 3.0 V | 2.604 V | ss_105c_bcs, zap 4 | 2.519 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
+| hbm_vrev | peak reverse voltage, every ladder and clamp junction (hv BVDSS >= 5.3 V) | <= 5.0 V | 4.545 V | ss_105c_bcs, zap 4 | 4.217 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
+| hbm_vrail (stretch) | peak VDD - VSS across a block during a zap, late rise included | <= 2.5 V | 2.707 V, missed | ss_105c_bcs, zap 1 | 2.339 V (zap 1) | extracted | hbm |
+| hbm_pwr_vox | powered zap (VDD 1.32 V through 2 nH and 0.1 ohm, from the operating point), +-2 kV into PAD_P: as hbm_vox | <= 3.0 V | 2.793 V | ss_0c, zap 1 | 2.789 V (zap 1) | extracted | zap_powered, zaps 1 and 2, all 10 runs |
+| hbm_pwr_vrev | the same zap: as hbm_vrev | <= 5.0 V | 4.948 V | ss_0c, zap 1 | 4.913 V (zap 1) | extracted | zap_powered, all 10 runs |
+| clamp_release | clamp current 5 us after a 10 ns power-up to 1.32 V | <= 2 uA | 0.216 uA | ff_105c | 0.000639 uA | extracted | release (clamp alone) |
+| clamp_release_overshoot | the same with an overshoot to 1.45 V that settles to 1.32 V over 100 ns | <= 2 uA | 0.216 uA | ff_105c | 0.000642 uA | extracted | release_os (clamp alone) |
 | clamp_release_max (stretch) | highest supply from which a 10 ns power-up still lets go (within 21 mV) | >= 1.6 V | 1.641 V, met | ff_105c | 1.894 V | extracted | release_search (clamp alone) |
-| clamp_loop_rings | excursions of the clamp-regulated rail beyond +-10 mV after a current step | <= 2 | 2 | 1 nF across the rail at tt, ss_0c, ss_105c_bcs | 1 (10 pF), 2 (1 nF) | extracted | clamp_loop (clamp alone), 10 pF and 1 nF |
+| clamp_loop_rings | excursions of the clamp-regulated rail beyond +-10 mV after a current step, the decoupling block on the rail | <= 2 | 2 | 1 nF across the rail at tt, ss_0c, ss_105c, ff_105c, ss_105c_bcs | 1 (10 pF), 2 (1 nF) | extracted | clamp_loop (clamp and decoupling block), 10 pF and 1 nF more |
 | pair_bias | each input transistor's drain current, pads at 0.8 V | 600 to 900 uA | 711.5 uA | ss_0c | 734.8 uA | extracted | sparam |
 | tail_current | the buffer's tail current, inputs at the common mode (15 IREF +-10 %) | 1350 to 1650 uA | 1423.9 uA | ss_0c | 1470.1 uA | extracted | prbs |
 | tail_current_vcm075 | the same, both inputs at 0.75 V, 50 mV below VCM (design review E4) | 1350 to 1650 uA | 1354.1 uA | ss_0c | 1440.3 uA | extracted | tail_vcm (buffer and mirror alone, one operating point; `signoff sim`, one corner a call) |
 | clamp_quiet_sparam | clamp gate at the sparam bench's operating point | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | sparam |
-| clamp_quiet_prbs | clamp gate's peak during the PRBS7 run | <= 50 mV | 0.112 mV | ff_105c | 0.110 mV | extracted | prbs |
+| clamp_quiet_prbs | clamp gate's peak during the PRBS7 run | <= 50 mV | 0.112 mV | ff_105c | 0.109 mV | extracted | prbs |
 | clamp_quiet_power | clamp gate's peak in the power bench's window | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | power |
-| clamp_quiet_leak | clamp gate's peak in the leak bench | <= 50 mV | 0.00027 mV | ff_105c | 0.00010 mV | extracted | leak, 1.32 V, 105 C |
-| buffer_gain | buffer's low-frequency differential gain, 20 fF a side | >= 6.02 dB | 8.16 dB | ss_105c_bcs | 10.35 dB | extracted | buffer (buffer and mirror alone) |
-| buffer_bandwidth | buffer's -3 dB bandwidth, 20 fF a side | >= 5 GHz | 6.37 GHz | ss_0c | 6.91 GHz | extracted | buffer |
-| model_eye_height | eye height of the real-number model on the prbs bench's PRBS7, parameters from the corner's block runs | >= 150 mV | 190.75 mV | ss_105c_bcs | 242.23 mV | model | model, every corner |
-| noise_out_rms | differential output noise at OUT_P - OUT_N, rms over 20 MHz to 20 GHz (.noise), from one 100 ohm differential source; limit 150 mV / (2 x 7.03), the rms that closes the smallest allowed eye at a Gaussian BER of 1e-12 | <= 10.67 mV | 0.813 mV | ss_105c | 0.768 mV | extracted | noise (see "Noise, beside the eye"; `signoff sim`, not yet in a signoff run) |
-| clamp_quiet_noise | clamp gate at the noise bench's operating point | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | noise (`signoff sim`) |
+| clamp_quiet_leak | clamp gate's peak in the leak bench | <= 50 mV | 0.000134 mV | ff_105c | 5.1e-05 mV | extracted | leak, 1.32 V, 105 C |
+| buffer_gain | buffer's low-frequency differential gain, 20 fF a side | >= 6.02 dB | 8.162 dB | ss_105c_bcs | 10.35 dB | extracted | buffer (buffer and mirror alone) |
+| buffer_bandwidth | buffer's -3 dB bandwidth, 20 fF a side | >= 5 GHz | 6.373 GHz | ss_0c | 6.908 GHz | extracted | buffer |
+| model_eye_height | eye height of the real-number model on the prbs bench's PRBS7, parameters from the corner's block runs | >= 150 mV | 191.7 mV | ss_105c_bcs | 241.9 mV | model | model, every corner |
+| noise_out_rms | differential output noise at OUT_P - OUT_N, rms over 20 MHz to 20 GHz (.noise), from one 100 ohm differential source; at most 2.0 mV, which closes an eye by 28 mV at a Gaussian BER of 1e-12 (2 x 7.03 sigma), the margin between eye_height_margin's 180 mV and eye_height's 150 mV (design review E3) | <= 2.0 mV | 0.814 mV | ss_105c | 0.769 mV | extracted | noise (see "Noise, beside the eye") |
+| clamp_quiet_noise | clamp gate at the noise bench's operating point | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | noise |
 
-| hbm_pin_vox | 2 kV HBM into PAD_N (zaps 5 to 8) and pad to pad (9 to 12): as hbm_vox | <= 3.0 V | 2.380 V | ss_0c, zap 8 | | extracted, on the ESD junction model | hbm, zaps 5 to 12 |
-| hbm_pin_vrev | the same zaps: as hbm_vrev | <= 5.0 V | 4.566 V | ss_105c, zap 8 | | extracted, on the ESD junction model | hbm, zaps 5 to 12 |
-| hbm_rating (stretch) | the highest HBM level (125 V steps) at which all twelve zaps keep hbm_vox's and hbm_vrev's limits | >= 4 kV | 2.375 kV, missed | ss_0c, ss_105c, ss_105c_bcs | 2.5 kV | extracted, on the ESD junction model | hbm_rating (hbm.sp, rate = 1) |
-| hbm_degraded_vox (stretch) | the twelve zaps with every ladder junction at half its modelled current: as hbm_vox | <= 3.0 V | 2.923 V, met | ss_105c_bcs, zap 4 | | extracted | hbm_degraded (esd_k = 0.5) |
-| hbm_degraded_vrev (stretch) | the same: as hbm_vrev | <= 5.0 V | 5.617 V, missed | ss_105c, zap 8 | 5.402 V (zap 8) | extracted | hbm_degraded (esd_k = 0.5) |
-| cdm_vox | field-induced CDM at TC 250 through either pad, both polarities: as hbm_vox | <= 3.0 V | 3.090 V, **missed** | ss_105c_bcs, -250 V, PAD_N | 2.990 V | extracted | cdm |
-| cdm_vrev | the same: as hbm_vrev | <= 5.0 V | 9.203 V, **missed** | ss_105c_bcs, -250 V, PAD_P | 8.718 V | extracted | cdm |
-| cdm500_vox (stretch) | as cdm_vox at TC 500 | <= 3.0 V | 3.973 V, missed | ss_105c_bcs, +500 V, PAD_N | 3.874 V | extracted | cdm |
-| cdm500_vrev (stretch) | as cdm_vrev at TC 500 | <= 5.0 V | 15.20 V, missed | ss_105c_bcs, -500 V, PAD_P | 14.62 V | extracted | cdm |
-| poweroff_vox | IP unpowered, the partner driving PRBS7 at 0.8 V from 50 ohm, rail on 1 kohm or 1 Mohm: as hbm_vox | <= 3.0 V | 0.827 V | ss_105c, 1 Mohm | 0.826 V | extracted | poweroff |
-| poweroff_vrev | the same: as hbm_vrev | <= 5.0 V | 0.829 V | ss_105c, 1 Mohm | 0.828 V | extracted | poweroff |
-| poweroff_vdd (stretch) | where the unpowered VDD settles under the pattern | <= 0.43 V | 0.713 V, missed | ff_105c, 1 Mohm | 0.580 V (1 Mohm) | extracted | poweroff |
-| poweroff_ipad (stretch) | mean current from the partner's two pads into the unpowered chip | <= 2 mA | 0.494 mA, met | ff_105c, 1 kohm | 0.403 mA (1 kohm) | extracted | poweroff |
-The powered zap completed all 10 of its runs (five corners, zaps 1 and 2) in this run, with the deck's
-source edge at 100 ps.
+| hbm_pin_vox | 2 kV HBM into PAD_N (zaps 5 to 8) and pad to pad (9 to 12): as hbm_vox | <= 3.0 V | 2.634 V | ss_105c_bcs, zap 9 | 2.528 V (zap 9) | extracted, on the ESD junction model | hbm, zaps 5 to 12 |
+| hbm_pin_vrev | the same zaps: as hbm_vrev | <= 5.0 V | 4.567 V | ss_105c_bcs, zap 8 | 4.238 V (zap 8) | extracted, on the ESD junction model | hbm, zaps 5 to 12 |
+| hbm_rating (stretch) | the highest HBM level (125 V steps) at which all twelve zaps keep hbm_vox's and hbm_vrev's limits | >= 4 kV | 2.375 kV, missed | ss_105c_bcs | 2.875 kV | extracted, on the ESD junction model | hbm_rating (hbm.sp, rate = 1) |
+| hbm_degraded_vox (stretch) | the twelve zaps with every ladder junction at half its modelled current: as hbm_vox | <= 3.0 V | 3.282 V, missed | ss_105c_bcs, zap 4 | 3.090 V (zap 4) | extracted | hbm_degraded (esd_k = 0.5) |
+| hbm_degraded_vrev (stretch) | the same: as hbm_vrev | <= 5.0 V | 5.385 V, missed | ss_105c_bcs, zap 8 | 5.042 V (zap 8) | extracted | hbm_degraded (esd_k = 0.5) |
+| cdm_vox | field-induced CDM at TC 250 through either pad, both polarities: as hbm_vox | <= 3.0 V | 2.451 V | ss_0c, -250 V, PAD_N | 2.433 V (-250 V, PAD_N) | extracted | cdm |
+| cdm_vrev | the same: as hbm_vrev | <= 5.0 V | 4.744 V | ss_0c, -250 V, PAD_P | 4.721 V (-250 V, PAD_P) | extracted | cdm |
+| cdm500_vox (stretch) | as cdm_vox at TC 500 | <= 3.0 V | 3.253 V, missed | ss_0c, +500 V, PAD_N | 3.168 V (+500 V, PAD_N) | extracted | cdm |
+| cdm_rating (stretch) | the highest peak pin current (TC bisected in 15.625 V steps) at which all four CDM discharges keep vox at most 3.0 V and vrev at most 5.0 V (design review E2) | >= 6.4 A | 3.42 A, missed | every corner (TC 265.6 V) | 3.42 A | extracted | cdm_rating (cdm.sp, rate = 1) |
+| cdm500_vrev (stretch) | as cdm_vrev at TC 500 | <= 5.0 V | 8.200 V, missed | ss_105c_bcs, -500 V, PAD_P | 8.133 V (-500 V, PAD_P) | extracted | cdm |
+| poweroff_vdd (stretch) | where the unpowered VDD settles under the pattern | <= 0.43 V | 0.713 V, missed | ff_105c, 1 Mohm | 0.581 V (1 Mohm) | extracted | poweroff |
+| poweroff_ipad | mean current from the partner's two pads into the unpowered chip (binding since design review E3) | <= 1 mA | 0.496 mA | ff_105c, 1 kohm | 0.405 mA (1 kohm) | extracted | poweroff |
+The powered zap completed all 10 of its runs (five corners, zaps 1 and 2) in this run; its reverse
+stress, 4.95 V at ss_0c, is the binding row with the least margin (the decoupling block and the
+bench's 2 nH package ring at about 200 MHz: see "Field-induced CDM").
 
 Planted faults (report.json, check faults, this run): clamp_rc_long (the clamp's RC resistor ten times
-too long) was caught by ramp_current, 704.7 mA at ff_105c against 1 mA; every corner read outside the
-limit (428.1 mA at ss_105c_bcs to 704.7 mA). buffer_loads_halved (the buffer's loads halved) was caught
-by model_eye_height, 123.07 mV at ss_105c_bcs against 150 mV, and 127.42 mV at ff_105c; the other three
-corners stayed above the limit (161.17 mV at tt, 151.11 mV at ss_105c, 181.94 mV at ss_0c; the fault
-run's model bench, faults/buffer_loads_halved/run/spec/model/CORNER/command.log). With the 1.5 mA tail
-that fault no longer shows at tt, which is why model_eye_height runs at every corner. The layout fault
-clamp_gate_via belongs to the rail_clamp configuration (see "Layout checks").
+too long) was caught by ramp_current, 665.5 mA at ff_105c against 1 mA; every corner read outside the
+limit (379.5 to 665.5 mA). buffer_loads_halved (the buffer's loads halved) was caught by
+model_eye_height, 125.7 mV at ss_105c_bcs against 150 mV; two of the five corners read below the limit
+(125.7 to 183.3 mV). The layout fault clamp_gate_via belongs to the rail_clamp configuration (see
+"Layout checks").
 
-The run's verdict is **SIGNOFF OPEN**, not PASS: lock (2 of 2 items) and faults (2 of 2) passed, and spec
-31 of 33 items; logic, liberty, arcs, reference, rebuilt and goals do not apply. Every row of the
-specification is met, and every row of the project but two: cdm_vox and cdm_vrev (field-induced CDM at
-TC 250, design review D7), which are on signoff/pending with three recorded attempts each (see
-"Field-induced CDM"). The stretch rows gate nothing; signoff reports each as a note. Met: return_loss_12g,
-hbm_vrail, clamp_release_max, eye_height_margin, hbm_degraded_vox, poweroff_ipad. Missed, each on the
-pending list with its best figure: hbm_rating, hbm_degraded_vrev, cdm500_vox and cdm500_vrev,
-poweroff_vdd. Also open: hbm_junction_model (see "What the HBM figures rest on") and lu_b_halo, a limit
-of the kit's LU.b as signoff runs it, which the row lu_distance of each drawn cell covers (see "Layout
-checks").
+The run's verdict: VERDICTREF. Every row of the specification and every binding row of the project is
+met; faults 2 of 2 caught. The stretch rows gate nothing; signoff reports each as a note. Met:
+clamp_release_max, eye_height_margin. Missed, each on the pending list with its best figure:
+return_loss_12g (given up for CDM), hbm_vrail, hbm_rating, hbm_degraded_vox, hbm_degraded_vrev,
+cdm500_vox and cdm500_vrev, cdm_rating, poweroff_vdd. Also open: hbm_junction_model (see "What the HBM
+figures rest on") and lu_b_halo, a limit of the kit's LU.b as signoff runs it, which the row lu_distance
+of each drawn cell covers (see "Layout checks").
 
 ### By corner (signoff run; every column extracted)
 
 | corner | RL to 8 GHz | RL to 12 GHz | IL at 8 GHz | eye height | eye width | power | buffer gain | buffer f-3dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14.98 dB | 12.10 dB | -1.72 dB | 239.87 mV | 0.9749 UI | 1.88 mW | 10.35 dB | 6.91 GHz |
-| ss_0c | 13.79 | 12.91 | -1.43 | 258.36 | 0.9654 | 1.64 | 11.12 | 6.37 |
-| ss_105c | 13.47 | 12.84 | -1.44 | 213.75 | 0.9677 | 1.66 | 9.33 | 6.48 |
-| ff_105c | 15.97 | 11.24 | -2.06 | 198.92 | 0.9826 | 2.12 | 8.67 | 7.57 |
-| ss_105c_bcs | 14.99 | 11.35 | -2.00 | 189.39 | 0.9824 | 1.65 | 8.16 | 7.51 |
+| tt | 12.92 dB | 4.63 dB | -1.90 dB | 240.76 mV | 0.9752 UI | 1.88 mW | 10.35 dB | 6.91 GHz |
+| ss_0c | 12.19 | 4.75 | -1.61 | 258.26 | 0.9662 | 1.64 | 11.12 | 6.37 |
+| ss_105c | 12.02 | 4.66 | -1.62 | 213.64 | 0.9683 | 1.66 | 9.33 | 6.48 |
+| ff_105c | 13.49 | 4.47 | -2.24 | 200.64 | 0.9825 | 2.12 | 8.67 | 7.57 |
+| ss_105c_bcs | 12.70 | 4.27 | -2.21 | 191.39 | 0.9822 | 1.65 | 8.16 | 7.51 |
 
 The eye height column is judged twice: by eye_height (150 mV) and by the stretch row eye_height_margin
-(180 mV). Its least, 189.39 mV at ss_105c_bcs, leaves 9.4 mV over the stretch. At every corner the
-return loss to 12 GHz has its least at the top of the band. At the two bcs corners (ff_105c,
-ss_105c_bcs) the return loss to 12 GHz is the least, while to 8 GHz it is among the best; the
+(180 mV). Its least, 191.39 mV at ss_105c_bcs, leaves 11.4 mV over the stretch. At the two bcs
+corners (ff_105c, ss_105c_bcs) the return loss to 12 GHz is the least, while to 8 GHz it is among the best; the
 termination there reads 44.4 and 45.2 ohm at 8 GHz (see "Biasing and trimming").
 
-### Noise, beside the eye (noise bench; `signoff sim signoff/genpadrx.toml noise --corner tt,ss_0c,ss_105c,ff_105c,ss_105c_bcs -j 2`, all five blocks extracted)
+### Noise, beside the eye (noise bench; `signoff sim signoff/genpadrx.toml noise --corner tt,ss_0c,ss_105c,ff_105c,ss_105c_bcs -j 2`, all six blocks extracted)
 
 The noise bench (benches/noise.sp) drives the pads from one differential source VIN behind 2 x 50 ohm
 at the 0.8 V common mode, and runs ngspice's .noise from VIN to OUT_P - OUT_N on the Sparse solver
@@ -250,14 +251,19 @@ sigma" is the Gaussian Q at which the output noise alone would close it.
 
 | corner | eye height | output noise rms | eye / 2 sigma | input-referred rms | at 1 GHz | at 5 GHz | own at 5 GHz | NF at 5 GHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 239.87 mV | 0.768 mV | 156 | 1304 uV | 6.11 nV/rtHz | 6.57 nV/rtHz | 6.45 nV/rtHz | 14.3 dB |
-| ss_0c | 258.36 | 0.765 | 169 | 1209 | 5.54 | 6.01 | 5.89 | 13.6 |
-| ss_105c | 213.75 | 0.813 | 131 | 1591 | 7.05 | 7.79 | 7.66 | 15.8 |
-| ff_105c | 198.92 | 0.786 | 127 | 1610 | 7.59 | 8.17 | 8.04 | 16.2 |
-| ss_105c_bcs | 189.39 | 0.757 | 125 | 1640 | 7.64 | 8.26 | 8.13 | 16.3 |
+| tt | 240.76 mV | 0.769 mV | 157 | 1984 uV | 6.12 nV/rtHz | 6.56 nV/rtHz | 6.44 nV/rtHz | 14.3 dB |
+| ss_0c | 258.26 | 0.767 | 168 | 1837 | 5.55 | 6.01 | 5.89 | 13.5 |
+| ss_105c | 213.64 | 0.814 | 131 | 2443 | 7.06 | 7.79 | 7.65 | 15.7 |
+| ff_105c | 200.64 | 0.787 | 127 | 2465 | 7.60 | 8.14 | 8.01 | 16.1 |
+| ss_105c_bcs | 191.39 | 0.759 | 126 | 2574 | 7.65 | 8.23 | 8.10 | 16.2 |
 
-- Output noise rms (noise.onoise_rms_mv, row noise_out_rms): 0.757 to 0.813 mV, 13 times under the
-  row's 10.67 mV. With the Gaussian Q of 7.03 at a BER of 1e-12, random noise takes 2 x 7.03 x 0.813
+These are the figures of RUNREF; the bench's run named in the heading gave them before
+the ladder was weighted to the pad, within 0.01 mV for the output rms (the input-referred rms then read
+1209 to 1640 uV: the line's loss above 5 GHz, where the input-referred density rises, grew with the
+weighting).
+
+- Output noise rms (noise.onoise_rms_mv, row noise_out_rms): 0.759 to 0.814 mV, against the row's
+  2.0 mV (design review E3). With the Gaussian Q of 7.03 at a BER of 1e-12, random noise takes 2 x 7.03 x 0.814
   = 11.4 mV from the eye at its worst; the eye's closure is inter-symbol interference, not noise.
 - Input-referred rms (noise.inoise_rms_uv): the input-referred density integrated over the whole band.
   Above 5 GHz the gain falls and the input-referred density rises, so this is larger than the output
@@ -301,9 +307,9 @@ counted).
 
 ### Other figures (not judged by a row; same run)
 
-- **Insertion loss at 8 GHz** (sparam.il_8g_db, extracted): -1.72 dB at tt; -1.43 dB (ss_0c) to
-  -2.06 dB (ff_105c) over the corners (the ladder sized to 8 GHz read -1.44 to -2.20 dB, in the runs
-  of that design, with two cells drawn and a 1.0 mA tail). It is
+- **Insertion loss at 8 GHz** (sparam.il_8g_db, extracted): -1.90 dB at tt; -1.61 dB (ss_0c) to
+  -2.24 dB (ff_105c) over the corners (-1.43 to -2.06 dB with the ladder sized for 12 GHz at 35 % on
+  the pad node). It is
   20 log10 of |V(RX_P) - V(RX_N)| against the 1 V that a matched lossless line end would see. The
   drive is the prbs bench's, two 50 ohm sources in antiphase with 2 V open-circuit differential. The
   figure includes the termination's own mismatch at code 100 (44.4 ohm at 8 GHz at ff_105c).
@@ -312,22 +318,24 @@ counted).
   corners (buffer.cin_ff). With the inputs driven in antiphase, the pad's own case, it is 77.8 fF
   (ss_105c) to 83.6 fF (tt) (buffer.cin_diff_ff). The ladder's last node absorbs it behind Rs.
 - **GATE's n-well** (design review D5; prbs and sparam at every corner, `signoff sim` of the same
-  benches on the same netlists with XNWG taken out, run in the work on D5, against this run): the well
+  benches on the same netlists with XNWG taken out, run in the work on D5, against that work's signoff run, with the ladder then sized for 12 GHz): the well
   costs the eye 2.9 to 5.6 mV (189.39 against 192.30 mV at ss_105c_bcs, 239.87 against 244.32 mV at
   tt, 258.36 against 263.96 mV at ss_0c) and the return loss to 12 GHz 0.33 dB at its worst corner
   (11.24 against 11.57 dB, ff_105c); the worst to 8 GHz, 13.47 dB at ss_105c, is the same with and
   without it.
-- **Clamp in a zap** (hbm, zaps 1 and 4, where the clamp carries the current): the clamp gate stays
-  above half its peak for 347 ns (ff_105c) to 462 ns (ss_0c), 418 ns at tt. In the tail of the
-  discharge the hold regulates the rail at 2.02 V (ff_105c) to 2.34 V (ss_105c_bcs), 2.19 V at tt
+- **Clamp in a zap** (hbm, zap 1, where the clamp carries the current): the clamp gate stays
+  above half its peak for 334 ns (ff_105c) to 446 ns (ss_0c), 405 ns at tt (hbm.ton_ns). In the tail of the
+  discharge the hold regulates the rail at 2.09 V (ff_105c) to 2.41 V (ss_105c_bcs), 2.23 V at tt
   (hbm.vrail_late_v, zap 1).
 - **Clamp at a fast power-up** (release bench, clamp alone, extracted): a 10 ns ramp to 1.32 V fires
-  the clamp, which draws 449 mA (ss_105c_bcs) to 721 mA (ff_105c) at its peak from the bench's stiff
-  supply. With the 1.45 V overshoot it draws 609 to 934 mA. The clamp then lets go (the release rows
+  the clamp, which draws 422 mA (ss_105c_bcs) to 695 mA (ff_105c) at its peak from the bench's stiff
+  supply (645 mA at tt). With the 1.45 V overshoot it draws 560 to 885 mA. The clamp then lets go (the release rows
   above). A 1 us ramp draws at most 0.089 mA (ramp_current).
 - **Rail in the powered zap** (zap_powered.vrail_peak_v, zap 1, extracted): with VDD on at 1.32 V through
-  2 nH, VDD - VSS peaks at 2.96 V (tt, the least) to 3.07 V (ss_105c_bcs), and settles to
-  1.35 to 1.37 V once the clamp lets go. No row judges it (hbm_vrail holds the unpowered zaps); the
+  2 nH, VDD - VSS peaks at 3.15 V (ff_105c, the least) to 3.24 V (ss_105c_bcs), and settles to
+  1.35 to 1.37 V once the clamp lets go. The decoupling block and the 2 nH ring at about 200 MHz, and the
+  first overshoot, 1.8 ns into the zap, sets the row hbm_pwr_vrev (4.95 V at ss_0c; 4.42 V with the
+  block taken out of a copy, the same zap). No row judges it (hbm_vrail holds the unpowered zaps); the
   devices across the rails are sg13_hv, and hbm_pwr_vox holds the thin oxide in that zap.
 
 ## Plots
@@ -416,20 +424,29 @@ ring around. TAIL is on Metal3 straps over the two halves and a Metal3 bar at th
 its own Metal3 line up the centre to the 5 kohm level-shift rppd above the array. Drawn by
 layout/tail_mirror.py, checked and rendered as above.*
 
+![decap layout](layout_decap.png)
+
+*decap, 304.1 x 315.8 um. 5 x 20 tiles: in each, one row of 32 hv NMOS fingers of 10 x 1.5 um (gate on
+VDD, the NMOS in inversion) over a p+ tie strip on VSS, the gates' poly bar under a VDD strip above, and
+one MIM over the tile. The MIMs' bottom plates are one Metal5 VSS plane, their top plates one TopMetal1
+VDD sheet; the VSS strap at the bottom and the VDD strap at the top run to TopMetal2, where the ports
+are. Drawn by layout/decap.py, checked in its own configuration and rendered as above.*
+
 ## Area
 
 | part | size | area | basis |
 |---|---|---|---|
-| esd_ladder_core (one a leg, two in all) | 65.2 x 70.8 um | 4,620 um2 each, 9,240 um2 for two | GDS bounding box (build/layout/esd_ladder_core.gds, `make layout`); signoff's area figure for its analog configuration is the same (4,620.2 um2) |
+| esd_ladder_core (one a leg, two in all) | 65.2 x 70.5 um | 4,600 um2 each, 9,200 um2 for two | GDS bounding box (build/layout/esd_ladder_core.gds, `make layout`) |
 | rail_clamp (one) | 222.0 x 131.0 um | 29,082 um2 | GDS bounding box (build/layout/rail_clamp.gds); signoff's figure 29,082 um2 |
 | rx_term (one, both sides) | 45.5 x 36.1 um | 1,642 um2 | GDS bounding box (build/layout/rx_term.gds); signoff's figure 1,642.4 um2 |
 | cml_buffer (one) | 23.3 x 13.1 um | 305 um2 | GDS bounding box (build/layout/cml_buffer.gds); signoff's figure 305.43 um2 |
 | tail_mirror (one) | 89.1 x 44.4 um | 3,957 um2 | GDS bounding box (build/layout/tail_mirror.gds); signoff's figure 3,956.9 um2 |
-| line segments, six inductors (three a leg) | see below | 150,257 um2 | estimated on paper with the kit's inductor2 PCell (`klayout -zz -r layout/inductors.py`); not drawn |
-| **whole front end** | | **about 0.194 mm2** (194,484 um2) | the sum; the four pads (80 x 80 um each; Floorplan and supply buses), the supply straps between the cells and any space between the cells are not counted (the IP has no drawn top level) |
+| decap (one) | 304.1 x 315.8 um | 96,035 um2 | GDS bounding box (build/layout/decap.gds); signoff's figure 96,035 um2 (signoff run signoff/decap.toml) |
+| line segments, six inductors (three a leg) | see below | 137,813 um2 | estimated on paper with the kit's inductor2 PCell (`klayout -zz -r layout/inductors.py`); not drawn |
+| **whole front end** | | **about 0.278 mm2** (278,034 um2) | the sum; the four pads (80 x 80 um each; Floorplan and supply buses), the supply straps between the cells and any space between the cells are not counted (the IP has no drawn top level) |
 
-The five drawn cells take 44,227 um2 together; the inductors make up about three quarters (77 %) of the
-total. Their figures come from
+The six drawn cells take 140,221 um2 together, of which the decoupling block 96,035 um2; the inductors
+make up about half (50 %) of the total. Their figures come from
 `klayout -zz -r layout/inductors.py` (KLAYOUT_PATH set to the kit's klayout folder), which reads L1 to
 L3 from models/ladder_values.sp and writes no file. Each inductor is the kit's inductor2 PCell (SG13_dev
 library in KLayout, TopMetal2 spiral with a TopMetal1 underpass) at the PCell's spacing, s = 2.1 um. The
@@ -454,12 +471,12 @@ the model's Q = 10 already at DC.
 
 | segment | L needed | PCell parameters | L (expression) | R_dc; omega L / R_dc at 8 GHz | spiral (TopMetal2) | footprint |
 |---|---|---|---|---|---|---|
-| L1 | 555 pH | w 6 um, d 65 um, 2 turns | 548 pH | 1.30 ohm; 21.3 | 93.2 x 93.2 um | 153.2 x 153.2 um = 23,482 um2 |
-| L2 | 167 pH | w 10 um, d 73 um, 1 turn | 164 pH | 0.37 ohm; 22.4 | 93.0 x 93.0 um | 153.0 x 153.0 um = 23,415 um2 |
-| L3 | 223 pH | w 8 um, d 92 um, 1 turn | 220 pH | 0.54 ohm; 20.6 | 108.0 x 108.0 um | 168.0 x 168.0 um = 28,231 um2 |
+| L1 | 679 pH | w 5 um, d 76 um, 2 turns | 670 pH | 1.66 ohm; 20.3 | 100.2 x 100.2 um | 160.2 x 160.2 um = 25,677 um2 |
+| L2 | 150 pH | w 10 um, d 67 um, 1 turn | 149 pH | 0.35 ohm; 21.6 | 87.0 x 87.0 um | 147.0 x 147.0 um = 21,615 um2 |
+| L3 | 151 pH | w 10 um, d 67 um, 1 turn | 149 pH | 0.35 ohm; 21.6 | 87.0 x 87.0 um | 147.0 x 147.0 um = 21,615 um2 |
 
-One leg: 75,128 um2; two legs (six inductors): 150,257 um2 (`make inductors`). The ladder sized to
-8 GHz (L1 657, L3 362 pH) took 188,965 um2.
+One leg: 68,907 um2; two legs (six inductors): 137,813 um2 (`make inductors`). The ladder sized for
+12 GHz with 35 % at the pad node (L1 555, L2 167, L3 223 pH) took 150,257 um2.
 
 These are estimates, not drawn cells. Their Q (the model's 10 at 8 GHz; the screen above bounds only
 its DC part), self-resonance, coupling to each other and to the cores, and capacitance to the substrate
@@ -468,12 +485,12 @@ were not simulated (no EM run).
 ## The lumped artificial line
 
 A single ESD device big enough for 2 kV is a large shunt capacitance at the pad. On one leg the sizing
-tool takes 791 fF over the four ladder nodes: the diodes' 480 fF, the pad's 40 fF fixture, and the taps'
-wiring from the core's extraction (the core as drawn extracts to 309 fF besides the diodes, against the
-tool's 311 fF; Characterisation: one-device decks, "The drawn core's wiring on the ladder nodes"). The
-receiver's load (termination, secondary stage and buffer gate) comes on top of that. At 8 GHz, 791 fF is
-a 25 ohm reactance; at 12 GHz, 17 ohm. Lumped at one node in front of the 50 ohm load, it reflects most
-of an incoming wave.
+tool takes 769 fF over the four ladder nodes: the diodes' 480 fF, the pad's 40 fF fixture, the links to
+the core's taps, and the taps' wiring from the core's extraction (289 fF besides the diodes in the
+tool's input; the core as drawn at the written widths extracts to 175, 33, 37 and 43 fF a node,
+Characterisation: one-device decks, "The drawn core's wiring on the ladder nodes"). The receiver's load
+(termination, secondary stage and buffer gate) comes on top of that. At 8 GHz, 769 fF is a 26 ohm
+reactance. Lumped at one node in front of the 50 ohm load, it reflects most of an incoming wave.
 
 Splitting the capacitance into four nodes, with a series inductor between each pair, turns it into a
 short artificial transmission line. Each L-C section looks like a piece of line of impedance about
@@ -486,42 +503,41 @@ sections by that paper's method (Section VI), with a lumped L for each line segm
 split and L1 to L3 together for the least worst |S11| over the band. Its load is the receiver's
 simulated Y(f) at trim code 100 (models/rx_load.csv, from char/rx_load.sp at tt).
 
+The ladder is weighted to the pad (design review E1): the tool's --rl-min finds, by bisection over the
+pad node's share, the largest share whose ladder still holds a given least return loss, and the target
+(10.4 dB in the tool's model) was set on the drawn core so that the signoff run keeps 11.5 dB or more at
+its worst corner (Design failures, section "CDM by design"). A charged-device discharge reaches the pad
+node's section within 100 ps, before the segments let current past, so that section's on-resistance
+sets the pad's drop; a decreasing-size ladder puts its largest device there.
+
 The tool's figures (`.venv/bin/python -m genpadrx.sizing` with the Makefile's SIZING_ARGS, without
---write: the band 0.1 to 12 GHz, 35 % of the diode capacitance at least at the pad node), one leg:
+--write: the band 0.1 to 8 GHz, --rl-min 10.4), one leg:
 
 | node | C_node (fF) | of which diodes (fF) | diode widths, NMOS / PMOS (um) | L to the next node (pH) | image impedance (ohm), as printed |
 |---|---|---|---|---|---|
-| 1 (pad) | 293.0 | 168.0 | 197 / 281 | 555.1 | 51.3 |
-| 2 | 211.0 | 123.0 | 144 / 206 | 167.5 | 38.1 |
-| 3 | 115.5 | 71.5 | 84 / 120 | 222.9 | 36.1 |
-| 4 (RX) | 171.5 | 117.5 | 138 / 197 | - | - |
+| 1 (pad) | 502.5 | 332.5 | 390 / 557 | 679.3 | 94.3 |
+| 2 | 76.4 | 38.4 | 45 / 64 | 150.0 | 40.7 |
+| 3 | 90.7 | 49.7 | 58 / 83 | 150.8 | 38.9 |
+| 4 (RX) | 99.4 | 59.4 | 70 / 99 | - | - |
 
 The widths are those that `make size` writes into models/ladder_values.sp (0.386 fF/um NMOS and
-0.327 fF/um PMOS edge, NMOS edge 0.7 of the PMOS).
+0.327 fF/um PMOS edge, NMOS edge 0.7 of the PMOS): 69.3 % of the diode capacitance at the pad node,
+each other node at the least share that the tool allows (8 %, --tk-min) or near it.
 
-- **Predicted return loss:** the tool spreads its ripple over the band: 12.6 dB at 4 and 6 GHz, 12.23 dB
-  (SWR 1.65) at 12 GHz, the least; to 8 GHz alone its least is 12.23 dB too, in the dip near 5 GHz. On
-  the fixed capacitance that the drawn core extracts to (125, 68, 48 and 68 fF a node: 20 fF under the
-  tool's input at node 2, 14 fF over at node 4) the same model, at the written widths and inductors,
-  reads 12.33 dB to 8 GHz and 11.32 dB to 12 GHz (Characterisation: one-device decks, same section).
-  The signoff run, all five blocks extracted, reads 14.98 dB to 8 GHz and 12.10 dB to 12 GHz at tt;
-  13.47 dB (ss_105c) and 11.24 dB (ff_105c) at worst.
-- **Same capacitance, lumped:** the same 791 fF at one node in front of the same load
-  (`--cnodes 791f`, same load and band) gives 1.61 dB at 12 GHz (SWR 10.8), 2.80 dB at 8 GHz
-  (SWR 6.3; `--fmax 8e9`) and 11.0 dB already at 2 GHz.
-- **Where the diode capacitance goes:** 35 % of it (168 fF) sits at the pad node (--t1-min 0.35),
-  where the HBM current enters; the architecture (Budgets, primary diodes) plans at least half there.
-  With half at the pad node the tool holds the band to 12 GHz to 11.2 dB only (the same inputs with
-  --t1-min 0.5); the lighter pad node (293 fF) lets L1 match it to 12.2 dB. Node 2 takes the next
-  share (123 fF), node 3 the least, and the line-end node takes the receiver's gate behind Rs. The
-  lighter pad node costs reverse stress in the zaps (see "The differential protection", the pad
-  node's share).
-- **What the band to 12 GHz costs:** the ripple that reaches 12 GHz also lies below 8 GHz, so the
-  8 GHz row keeps less margin: the tool's model reads 12.2 dB to 8 GHz, under the 15 dB at tt that the
-  architecture designs for (Budgets, return loss). The signoff run keeps 13.47 dB at worst (ss_105c)
-  against the row's 10 dB, and 14.98 dB at tt; the ladder sized to 8 GHz kept 14.83 dB (16.23 dB at tt)
-  in the runs of that design, with two cells drawn and a 1.0 mA tail. Insertion loss at 8 GHz is -1.43
-  to -2.06 dB (see "Other figures").
+- **Predicted return loss:** the tool's model reads 10.59 dB at 8 GHz, the least over the band (12.47 dB
+  at 4 GHz, 20.5 dB at 1 GHz). The signoff run, all six blocks extracted, reads 12.92 dB at tt and
+  12.02 dB at worst (ss_105c): the drawn ladder reads 1.4 to 2.0 dB above the tool's model (its model
+  holds the pad node's whole capacitance as one lump; Design failures, section "CDM by design").
+- **Same capacitance, lumped:** the same 769 fF at one node in front of the same load
+  (`--cnodes 769f`, same load) gives 2.90 dB at 8 GHz (SWR 6.0) and 11.1 dB already at 2 GHz.
+- **What the weighting costs:** the band to 12 GHz. The stretch row return_loss_12g reads 4.27 dB at
+  worst (ss_105c_bcs), where the ladder sized for 12 GHz with 35 % at the pad node held 11.24 dB. To
+  8 GHz the worst went from 13.47 to 12.02 dB. Insertion loss at 8 GHz is -1.61 to -2.24 dB (see "Other
+  figures").
+- **What it buys:** the pad section's on-resistance halved (330 ohm um over 390 um of NMOS edge, 480 ohm
+  um over 557 um of PMOS edge, against 197 and 281 um): in a CDM discharge at TC 250 the reverse stress
+  fell from 8.72 to 6.90 V at tt on the ladder alone (CDM attempt 4), and with the decoupling block to
+  4.72 V (see "Field-induced CDM").
 
 ## The differential protection
 
@@ -534,38 +550,40 @@ only. VCM, IREF and the trim pins sit on their decoupling.
 
 | zap | polarity, reference | current path | rail | worst figures (every corner) |
 |---|---|---|---|---|
-| 1 | +2 kV into PAD_P, VSS grounded | PAD_P -> P+/n-well diodes (mostly T1) -> VDD bus -> rail clamp -> VSS | 2.03 (ff_105c) to 2.34 V (ss_105c_bcs), held by the clamp | Vgs 1.66 V; vox 2.37 V (ss_0c); reverse 4.53 V (ss_105c) |
-| 2 | -2 kV into PAD_P, VSS grounded | VSS -> N+/p-well diodes -> PAD_P | below 0.06 V | Vgs 0.98 V; vox 1.03 V (ss_0c) |
-| 3 | +2 kV into PAD_P, VDD grounded | PAD_P -> P+/n-well diodes -> VDD | below 0.22 V | Vgs 1.02 V; vox 1.02 V (ss_0c) |
-| 4 | -2 kV into PAD_P, VDD grounded | VDD -> rail clamp -> VSS -> N+/p-well diodes -> PAD_P | 2.02 (ff_105c) to 2.34 V (ss_105c_bcs) | Vgs 0.81 V; vox 2.39 V (ss_0c); reverse 4.54 V (ss_105c) |
-| 5 to 8 | as 1 to 4, into PAD_N | the same paths through the N leg | as 1 to 4 | vox 2.38 V (ss_0c, zap 8); reverse 4.57 V (ss_105c, zap 8) |
-| 9, 10 | +-2 kV into PAD_P, PAD_N grounded, both rails floating | PAD_P -> P leg's P+ diodes -> VDD -> clamp -> VSS -> N leg's N+ diodes -> PAD_N (the reverse for 10) | 1.98 (ff_105c) to 2.30 V (ss_105c_bcs) | Vgs 2.35 V, vox 2.37 V (ss_0c); reverse 4.52 V (ss_105c) |
+| 1 | +2 kV into PAD_P, VSS grounded | PAD_P -> P+/n-well diodes (mostly T1) -> VDD bus -> rail clamp and decoupling block -> VSS | 2.09 (ff_105c) to 2.41 V (ss_105c_bcs), held by the clamp; 2.71 V peak (ss_105c_bcs) | Vgs 1.26 V (ss_0c); vox 2.58 V, reverse 4.52 V (ss_105c_bcs) |
+| 2 | -2 kV into PAD_P, VSS grounded | VSS -> N+/p-well diodes -> PAD_P | below 0.01 V | Vgs 1.00 V; vox 1.05 V (ss_0c) |
+| 3 | +2 kV into PAD_P, VDD grounded | PAD_P -> P+/n-well diodes -> VDD | below 0.04 V | Vgs 1.03 V; vox 1.03 V (ss_0c) |
+| 4 | -2 kV into PAD_P, VDD grounded | VDD -> rail clamp -> VSS -> N+/p-well diodes -> PAD_P | 2.09 to 2.41 V, as zap 1 | Vgs 0.93 V; vox 2.60 V, reverse 4.55 V (ss_105c_bcs) |
+| 5 to 8 | as 1 to 4, into PAD_N | the same paths through the N leg | as 1 to 4 | vox 2.59 V (ss_105c_bcs, zap 8); reverse 4.57 V (ss_105c_bcs, zap 8) |
+| 9, 10 | +-2 kV into PAD_P, PAD_N grounded, both rails floating | PAD_P -> P leg's P+ diodes -> VDD -> clamp -> VSS -> N leg's N+ diodes -> PAD_N (the reverse for 10) | 2.06 (ff_105c) to 2.39 V (ss_105c_bcs) | Vgs 2.48 V (ss_0c), vox 2.63 V, reverse 4.49 V (ss_105c_bcs) |
 | 11, 12 | +-2 kV into PAD_N, PAD_P grounded, both rails floating | the mirror of 9 and 10 | as 9, 10 | as 9 and 10, to the printed digit |
 
 Zaps 1 to 4 are judged by the specification's hbm_vgs and the project's hbm_vox and hbm_vrev, zaps 5
 to 12 by the project's hbm_pin_vox (<= 3.0 V) and hbm_pin_vrev (<= 5.0 V): every one is met at every
-corner (the signoff run of the clean-clone CI (tree 2a766b9), all five blocks extracted). In the pad-to-pad zaps the whole zap passes through the rails and both ladders, and the pair's
-two gates are held by their own secondary stages, one near each rail: its Vgs there, 2.35 V, is the
+corner (RUNREF, all six blocks extracted). In the pad-to-pad zaps the whole zap passes through the rails and both ladders, and the pair's
+two gates are held by their own secondary stages, one near each rail: its Vgs there, 2.48 V, is the
 largest Vgs of any zap (the specification's hbm_vgs names the four zaps into PAD_P, where it is
-1.66 V).
+1.26 V).
 
 **Rating and model tolerance.** The highest level at which all twelve zaps keep vox at most 3.0 V and
 the reverse stress at most 5.0 V (hbm_rating, a bisection in 125 V steps per corner, a stretch row with
-4 kV as its aim) is 2.375 kV at ss_0c, ss_105c and ss_105c_bcs, 2.5 kV at tt and 2.625 kV at ff_105c:
-**the protection is rated 2 kV HBM**, with 0.375 kV of margin at its worst corner. Above that the
+4 kV as its aim) is 2.375 kV at ss_105c_bcs, 2.5 kV at ss_105c, 2.75 kV at ss_0c and 2.875 kV at tt and
+ff_105c: **the protection is rated 2 kV HBM**, with 0.375 kV of margin at its worst corner. Above that the
 reverse stress of a zap whose current crosses the clamp is what fails (zaps 1 and 8 first: a pad's
 diodes in series with the clamp;
 the thin oxide still has 0.5 V in hand). The 4 kV aim is out of reach as drawn (signoff/pending,
 hbm_rating; three attempts in *Design failures*, section "The protection's rating"). With every ladder junction degraded to half its
 modelled current at any voltage (twice the on-resistance and half the forward law; hbm_degraded_*,
-stretch rows), the 2 kV zaps keep the thin oxide (vox 2.92 V at ss_105c_bcs, zap 4) but not the reverse
-stress (5.62 V at ss_105c, zap 8; 5.33 to 5.40 V at tt in the zaps to VSS and pad to pad). So the 2 kV
+stretch rows), the 2 kV zaps keep neither the thin oxide (vox 3.28 V at ss_105c_bcs, zap 4; 3.06 to
+3.09 V at tt) nor the reverse stress (5.39 V at ss_105c_bcs, zap 8; 4.96 to 5.04 V at tt in the zaps to
+VSS and pad to pad). The thin oxide held (2.92 V) before the clamp's inverter PMOS went to 120 um for the
+hold loop with the decoupling block on the rail (Design failures, section "CDM by design"). So the 2 kV
 figures tolerate a junction model that is optimistic by less than a factor of two in resistance; how
 far the kit's ESD diode data holds for the drawn junctions stays open (hbm_junction_model).
 
-The pair's Vgs in zap 1 reads 1.66 V at worst (ss_0c), against 1.48 V in the last run with two cells
-drawn and a 1.0 mA tail. The drawn termination, buffer and mirror and the 1.5 mA tail came in together,
-and which of them moved it was not isolated; GATE's n-well did not (below).
+The pair's Vgs in zap 1 reads 1.26 V at worst (ss_0c), against 1.66 V with the ladder sized for 12 GHz
+at 35 % on the pad node (the clean-clone CI of tree 2a766b9); which of the weighting, the decoupling
+block and the clamp's inverter moved it was not isolated.
 
 - **Secondary stage.** The primary diodes leave a residual voltage on each ladder node: their forward
   drop, their on-resistance and the rail. Rs (about 76 ohm) and the small dual diode on GATE divide
@@ -574,36 +592,40 @@ and which of them moved it was not isolated; GATE's n-well did not (below).
   drops below VDD in zap 4, where VSS is pulled below VDD by the rail voltage and the pair's drains
   sit on VDD. The string from GATE to VSS holds the gate to its bulk in zap 1, where the dual diode
   alone would let the gate ride one drop above a rail that is 2 to 3 V up. Every sg13_lv device is
-  held to 3.0 V gate-to-any-terminal (hbm_vox, worst 2.39 V). The trim switches' gates are driven
+  held to 3.0 V gate-to-any-terminal (hbm_vox, worst 2.60 V). The trim switches' gates are driven
   from VCM, never from VDD, so zap 4 cannot put the rail across them. GATE's own n-well (see "What it
   is") conducts only milliamperes forward in a negative zap, beside the secondary stage's N diode, and
-  moves no HBM figure: with XNWG taken out of a copy, hbm zap 1 reads Vgs 1.586 V at tt and 1.661 V at
-  ss_0c, against 1.587 and 1.661 V with it (`signoff sim ... hbm --at zap=1`, both corners).
+  moved no HBM figure when it was checked (design review D5's work, the ladder then sized for 12 GHz:
+  with XNWG taken out of a copy, hbm zap 1 read Vgs 1.586 V at tt and 1.661 V at ss_0c, against 1.587
+  and 1.661 V with it; `signoff sim ... hbm --at zap=1`, both corners).
 - **Rail clamp.** Zaps 1 and 4 need a path from VDD to VSS. The RC trigger sees the rail jump and
   turns the 10 mm hv NMOS on within the zap's edge; the kick capacitor lifts its gate in the first
   nanosecond. The hold then keeps the clamp on while the rail is above its detector threshold, so the
-  clamp regulates the rail near 2.0 to 2.3 V until the 100 pF has drained. A reverse junction sees
-  the rail plus the conducting diode's forward drop and its on-resistance: hbm_vrev is 4.54 V at worst,
-  against hv BVDSS of 5.3 V minimum.
+  clamp regulates the rail near 2.1 to 2.4 V until the 100 pF has drained. A reverse junction sees
+  the rail plus the conducting diode's forward drop and its on-resistance: hbm_vrev is 4.55 V at worst,
+  against hv BVDSS of 5.3 V minimum. The decoupling block (315 pF) beside the clamp takes the zap's
+  first nanoseconds; the clamp's inverter PMOS, 120 um so that the hold loop stays within two
+  excursions with the block on the rail, lifts the gate later than at 240 um, and the rail's first peak
+  reads 2.71 V at ss_105c_bcs (stretch hbm_vrail, missed).
   An edge trigger makes the clamp fire when the IP is powered, too (hbm_pwr_*, VDD on at 1.32 V through
   2 nH). The clamp stays off in a 1 us power-up (0.089 mA at most). It lets go after a 10 ns power-up
-  to 1.32 V, and to 1.45 V with overshoot (0.22 uA at 5 us).
+  to 1.32 V, and to 1.45 V with overshoot (0.22 uA at 5 us). In the powered zap the block and the
+  bench's 2 nH package ring at about 200 MHz, and the first overshoot sets hbm_pwr_vrev at 4.95 V
+  (ss_0c), 0.05 V under its row (Design failures, section "CDM by design").
 - **The pad node's share.** The architecture (Budgets, primary diodes) plans at least half of the
   diode edge in T1, where the zap enters, so that the pad side stays near its rail and the opposite
-  junction within 5.0 V. For the band to 12 GHz T1 holds 35 % (197 um NMOS and 281 um PMOS of 563 and
-  804 um a leg; see "The lumped artificial line"). Against half in T1 (240 fF of diode there, not
-  168) its on-resistance is some 40 % higher, and the reverse stress is what that costs. PAD_P stands
-  2.54 to 2.68 V beyond the P core's rail voltage (PAD_P less VDD - VSS, read from the hbm bench's
-  waveforms of this run, zaps 1 and 4, every corner; 2.60 V at tt, zap 1), over the architecture's
-  2.0 V. hbm_vrev reads 4.54 V at worst (ss_105c, zap 4; the ladder sized to 8 GHz, with half in T1,
-  read 4.28 V in the runs of that design), 0.46 V under the row and 0.76 V under the hv BVDSS minimum. The powered zap reads
-  more, hbm_pwr_vrev 4.69 V (ss_0c, zap 1), 0.31 V under the row. The thin-oxide figures stay well
-  inside 3.0 V (hbm_vox 2.39 V, hbm_vgs 1.66 V): the secondary stage holds the gate.
+  junction within 5.0 V. T1 now holds 69.3 % (390 um NMOS and 557 um PMOS of 563 and 803 um a leg; see
+  "The lumped artificial line"), weighted to the pad for CDM (design review E1). hbm_vrev reads 4.55 V
+  at worst (ss_105c_bcs, zap 4; 4.54 V at ss_105c with 35 % in T1), 0.45 V under the row and 0.75 V
+  under the hv BVDSS minimum: in HBM's 150 ns the segments pass current to all four sections, so the
+  weighting moves the HBM figures less than the CDM ones. The powered zap reads more, hbm_pwr_vrev
+  4.95 V (ss_0c, zap 1). The thin-oxide figures stay inside 3.0 V (hbm_vox 2.60 V, hbm_vgs 1.26 V): the
+  secondary stage holds the gate.
 - **Supply buses.** The figures include the VDD and VSS straps between the pads, the two cores and
   the clamp as a resistance model: 0.10 ohm on the worst zap path, from the floorplan's TopMetal2
   straps at their maximum sheet resistance (models/bus.sp; Floorplan and supply buses). The design
   review (C5) counts every 0.1 ohm more between a core's rails and the clamp as 0.13 V off the thin-oxide
-  margin at 1.33 A. That margin is 0.61 V here (3.0 V less hbm_vox's 2.39 V).
+  margin at 1.33 A. That margin is 0.40 V here (3.0 V less hbm_vox's 2.60 V).
 - **What the HBM figures rest on.** The kit's MOS cards give the ladder's drain junctions their
   capacitance and leakage, but not a forward law that can carry 1.33 A. PSP's JUNCAP2 turns linear
   above about 2 mA an instance, and the card's RF body network adds about 4 kohm um in series (the
@@ -625,43 +647,53 @@ and a grounded pogo pin (5 nH, a 47 ohm arc, the 1 ohm sense) that discharges it
 PAD_N. The head is fitted to the standard's small verification module (6.8 pF): the deck carries that
 module on the same head and reads 2.87 A at test condition (TC) 250 through a 1 GHz oscilloscope
 model, against the standard's 2.9 A. Through a pad of this IP it gives 3.2 A with a 92 ps rise at TC
-250 (6.4 A at TC 500). Figures from the signoff run of the clean-clone CI (tree 2a766b9), every corner, all five
-blocks extracted:
+250 (6.4 A at TC 500). The die's capacitance (cdie) and the chip's decoupling (cdec) are the deck's
+parameters, so that the bench stands for other packages (design review E2). Figures from RUNREF,
+every corner, all six blocks extracted:
 
 | figure | TC 250, worst (where) | TC 250, tt | TC 500, worst | limit |
 |---|---|---|---|---|
-| peak current through the pad | 3.20 A | 3.20 A | 6.41 A | |
-| thin-oxide stress, every sg13_lv device (cdm_vox) | 3.09 V (ss_105c_bcs, -250 V, PAD_N) | 2.99 V | 3.97 V | <= 3.0 V |
-| reverse stress, ladder and clamp junctions (cdm_vrev) | 9.20 V (ss_105c_bcs, -250 V, PAD_P) | 8.72 V | 15.20 V | <= 5.0 V |
-| rail (VDD - VSS) | 4.00 V (ss_105c_bcs, -250 V) | 3.44 V | | |
+| peak current through the pad | 3.23 A | 3.23 A | 6.46 A | |
+| thin-oxide stress, every sg13_lv device (cdm_vox) | 2.45 V (ss_0c, -250 V, PAD_N) | 2.43 V | 3.25 V (ss_0c, +500 V, PAD_N) | <= 3.0 V |
+| reverse stress, ladder and clamp junctions (cdm_vrev) | 4.74 V (ss_0c, -250 V, PAD_P) | 4.72 V | 8.20 V (ss_105c_bcs, -500 V, PAD_P) | <= 5.0 V |
+| rail (VDD - VSS), -250 V through PAD_P | 2.11 V (ss_105c_bcs) | 1.97 V | | |
 
-**The IP does not meet its CDM rows at TC 250.** Both rows are on the pending list with three recorded
-attempts (*Design failures*, section "Field-induced CDM"). At 3.2 A the pad node's ladder section
-drops 5.3 V by itself, and the RC-triggered clamp, sized for HBM's 100 ns, is only half on within CDM's
-100 ps, so the rail adds 2.3 to 4.0 V. The thin oxide sees that rail: in a positive discharge the pair's
-gate sits near VSS while its drain is on the rail through its load. Every figure that the package and
-the chip add to the IP is the integrator's: with 1 nF of decoupling on VDD next to the IP (tt,
-`--at cdec=1n`) the rail stays within 0.32 to 0.70 V and the thin-oxide stress reads 1.82 V at TC 250
-(2.70 V at TC 500), while the reverse stress still reads 5.55 to 5.77 V. The reverse figure is a
-stress on the pad's junctions against the 5.0 V that the HBM rows hold; the bench models no
-breakdown or failure current, so it says nothing of whether a junction fails at 9 V for 100 ps.
+**The IP meets its CDM rows at TC 250 at every corner**, by design (design review E1): the ladder is
+weighted to the pad, so the section that the discharge meets first has half the on-resistance it had,
+and the decoupling block (315 pF beside the clamp) holds the rail while the RC-triggered clamp, sized
+for HBM's 100 ns, is still turning on. On the ladder alone the reverse stress read 6.90 V at tt; before
+either, 8.72 V (9.20 V at worst). Seven attempts are recorded (*Design failures*, section "Field-induced
+CDM", and one record each in doc/attempts/).
+
+**CDM rating: 3.42 A.** The highest peak pin current at which all four discharges keep both rows
+(bench cdm_rating: a bisection over the TC in 15.625 V steps, at every corner) is 3.42 A, at TC 265.6 V
+on the bench's die, the same at every corner (3.4217 to 3.4230 A); the next step, 3.62 A, fails on the
+reverse stress of -TC through PAD_P. The rating is a current so that it does not depend on the
+package: on a larger die the same TC drives more current (3.61 A at TC 250 on JS-002's small module,
+6.8 pF; 4.60 A on its large one, 55 pF), and there the rows miss (vrev 5.46 and 7.90 V; `make cdm-dies`,
+tt; Characterisation, "Field-induced CDM over package sizes"). So the IP holds the TC at which its pin
+sees 3.42 A or less, resting on its own 315 pF of decoupling and the 10 pF of the chip's that the bench
+holds; more of the chip's decoupling next to the IP lowers the rail further. The stretch aim, 6.4 A
+(TC 500 on the bench's die), is missed and on the pending list. The reverse figure is a stress on the
+pad's junctions against the 5.0 V that the HBM rows hold; the bench models no breakdown or failure
+current, so it says nothing of whether a junction fails above 5 V for 100 ps.
 
 ### Power-off with the link partner on
 
 The poweroff bench (benches/poweroff.sp) leaves VDD without a source, on 1 nF of decoupling and a load of
 1 kohm (a powered lane's worth of current) or 1 Mohm (the leakage of an idle rail), while the partner
-drives PRBS7 at 10 Gb/s into both pads from 50 ohm at 0.8 V common mode. Figures from the signoff run of the clean-clone CI (tree 2a766b9),
-every corner, all five blocks extracted:
+drives PRBS7 at 10 Gb/s into both pads from 50 ohm at 0.8 V common mode. Figures from RUNREF,
+every corner, all six blocks extracted:
 
 | figure | 1 kohm rail load | 1 Mohm rail load | row |
 |---|---|---|---|
-| where VDD settles under the pattern | 0.33 to 0.475 V | 0.51 (ss_0c) to 0.71 V (ff_105c) | poweroff_vdd (stretch): <= 0.43 V, missed |
-| mean current into the two pads | 0.35 to 0.49 mA | under 1.3 uA | poweroff_ipad (stretch): <= 2 mA, met |
-| thin-oxide stress, every sg13_lv device | 0.81 V | 0.83 V | poweroff_vox: <= 3.0 V, met |
-| reverse stress, ladder and clamp junctions | 0.82 V | 0.83 V | poweroff_vrev: <= 5.0 V, met |
+| where VDD settles under the pattern | 0.33 to 0.48 V | 0.51 (ss_0c) to 0.71 V (ff_105c) | poweroff_vdd (stretch): <= 0.43 V, missed |
+| mean current into the two pads | 0.35 to 0.50 mA | under 1.3 uA | poweroff_ipad (binding since design review E3): <= 1 mA, met |
+| thin-oxide stress, every sg13_lv device | 0.81 V | 0.83 V | printed only (no row since design review E3: no source exceeds 0.85 V) |
+| reverse stress, ladder and clamp junctions | 0.82 V | 0.83 V | printed only |
 
 The unpowered IP is safe with its partner on: no device sees more than 0.83 V, and the partner's
-drivers give at most 0.49 mA, a quarter of a milliampere a pad. But the pads lift the unpowered VDD to
+drivers give at most 0.50 mA, a quarter of a milliampere a pad. But the pads lift the unpowered VDD to
 0.5 to 0.7 V on a lightly loaded rail, above the lv NMOS threshold, because the ladder's gate-tied PMOS
 diodes (and the secondary stage's on GATE) conduct as transistors from a pad that stands |Vtp| above the
 rail. A chip that must stay fully off while its partner drives the link should load the rail or hold
@@ -685,6 +717,9 @@ ladder core redrawn; the row stays on the pending list.
 - The Touchstone view covers tt and the return loss's worst corner only, at trim code 100, small
   signal about the operating point; it holds no package or bond wire.
 - The inductors themselves (see Area). The line segments are L-R models with Q = 10 at 8 GHz.
+- The decoupling block's sheet resistance: the extraction is capacitance only, and its Metal5 VSS plane
+  and TopMetal1 VDD sheet, estimated at 40 to 60 mohm together, are not in any bench (the CDM rows keep
+  0.26 V for them, about 0.2 V at 3.2 A).
 
 ## The real-number model
 

@@ -548,3 +548,61 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   budget stays on signoff/pending (ci_cpu_minutes) with this figure. The rating's descent (a zap outside
   the bisection's pair failing at the level found) did not occur in any run, so that branch of
   benches/hbm.sp has not been run.
+
+## CDM by design (design review E1 to E5)
+
+- **The ladder weighted to the pad costs the 12 GHz stretch.** Design review E1 asked for the largest
+  pad-node share of the same 480 fF of diode capacitance a leg that keeps the return loss to 8 GHz at
+  11.5 dB or more at its worst corner on the extraction. The sizing tool's new --rl-min finds the
+  largest share that holds a given least return loss in the tool's own model (a bisection over the
+  share, to 0.005). The tool's model reads lower than the extraction: its figure at 11.0 dB gave a share
+  of 0.667 and 12.99 dB at ss_105c on the drawn core; 10.0 dB gave 0.702 and 11.43 dB (missed); 9.5 dB
+  gave 0.709 and 11.27 dB (sparam at all five corners, all five blocks then extracted, each core
+  redrawn, extracted and merged). 10.4 dB gives 0.693 and 12.02 dB at ss_105c, the largest share tried
+  that holds 11.5 dB; it is the tree's (the Makefile's SIZING_ARGS). The 12 GHz stretch row reads 4.27
+  dB at ss_105c_bcs (11.24 dB before) and is on the pending list. Two things seen on the way: the share
+  that the bisection finds is not monotonic in the target to the last step (10.5 dB gave 0.654, less
+  than 11.0 dB's 0.667; the optimiser of the split is local, from fixed starts), so the tree's target
+  was tried on the drawn core rather than taken from the tool alone; and one intermediate size (share
+  0.709) stopped the sparam bench's operating point at ss_0c ('timestep too small'), which the sizes
+  kept do not (sparam and every other bench at ss_0c, signoff run).
+- **The ladder alone does not meet CDM: the rail decides the rest.** CDM attempt 4 (the ladder weighted,
+  no decoupling block) read vrev 6.90 V and vox 3.04 V at tt (8.72 and 2.99 V before): the pad section's
+  drop fell by 1.8 V and the rail did not move (3.45 V). Fix: the leaf block decap on the clamp's node
+  (attempts 5 to 7): both rows met at every corner, 2.45 and 4.74 V at ss_0c with 5 x 20 tiles (315 pF).
+  5 x 17 tiles met vrev by 0.10 V only, less than the block's unextracted sheets (about 0.2 V at 3.2 A,
+  estimated), so the block stays at 5 x 20.
+- **The decoupling block rang the clamp's hold loop.** With the block's 315 pF on the rail beside the
+  row's 1 nF, clamp_loop counted 3 excursions after the 0.8 to 0.2 A step at tt (row clamp_loop_rings,
+  at most 2; 2 before the block): the larger rail capacitance slows the rail's pole in the hold loop,
+  where the inverter PMOS, whose source is the rail, is a second integrator (design review C3). Tried on
+  the extraction at 1 nF (the same deck, the fingers' counts or a resistor's length changed): the
+  inverter PMOS at 160 um, 2 at four corners and 3 at ss_105c_bcs; the bleed resistor at half, 3 at
+  ff_105c and ss_105c_bcs; the inverter's source resistor at 20 ohm with the PMOS at 240 um, 2 at every
+  corner, but the powered zap's reverse stress then 4.983 V at ss_0c; the PMOS at 120 um: 2 at every
+  corner. Fix: the PMOS at 120 um (ip/rail_clamp.sp). Its cost (signoff run): the clamp's gate rises
+  later in a zap's first nanoseconds, so the rail during a zap reads 2.71 V at ss_105c_bcs (stretch
+  hbm_vrail, at most 2.5 V, missed; 2.52 V with 240 um), the thin-oxide stress of the 2 kV zaps 2.60 V
+  (2.39 V before) and, with the junctions degraded, 3.28 V (stretch hbm_degraded_vox, missed; 2.92 V
+  before).
+- **The decoupling block and the package ring in a powered zap.** hbm_pwr_vrev reads 4.95 V at ss_0c,
+  zap 1 (limit 5.0 V; 4.69 V before): the block's 315 pF and the package's 2 nH resonate at about 200 MHz
+  (a 5 ns period, characteristic impedance 2.5 ohm), and the rail overshoots to 3.2 V at 1.8 ns while
+  the clamp's gate is still below 1 V (the same run with the block taken out of a copy: 4.42 V; with the
+  PMOS at 240 um: 4.91 V; with a 200 um PMOS from VDD to the gate, gated by the edge trigger's P: 4.89 V).
+  Met, with 0.05 V. Not fixed: damping the resonance asks a series resistance near 2.5 ohm in the block,
+  which CDM's 3.2 A cannot take; the chip's own decoupling beside the IP's lowers the resonance and its
+  impedance, which the bench does not hold.
+- **A CDM rating run stopped at its window's end.** The signoff run's cdm_rating at ss_105c_bcs gave no
+  value: one run (-265.625 V through PAD_P) stopped at 3 ns, the window's last point, with 'timestep too
+  small' on the branch current of the tail mirror's level-shift rppd (IREF floats on 1 pF and 1 Gohm).
+  Fix: the cdm deck's current tolerance at 10 pA (abstol 1e-11): the same run then ends with the same
+  vox and vrev to the printed digit, and the cdm bench at tt prints the same figures (within 1e-5 V).
+- **The decoupling block's first drawings failed DRC, and its first deck failed.** TGO.a: the thick-oxide
+  marker reached 0.2 um past the first row's tie strip, where 0.27 um is asked (fix: the marker starts
+  0.5 um below it). V1.c1 (90 places): the kit's ptap1 draws its Metal1 shorter than its active, so the
+  tie strips' Via1 rows ran past the Metal1 at the array's right end (fix: Metal1 drawn across each tie
+  strip's length). The kit's MOS card adds a fixed gate resistance once an instance, so ten one-finger
+  copies read 4.7 ohm where one ten-finger device read 36 ohm (fix: the netlist is one finger a copy, as
+  Magic extracts it, and char/decap_cv.sp takes the series resistance the same way). ngspice has no
+  sum(): the C(V) deck's first run failed (fix: mean() times the count).

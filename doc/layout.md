@@ -1,9 +1,9 @@
-# Layout: the five drawn cells
+# Layout: the six drawn cells
 
-esd_ladder_core (one a leg; the N leg is its mirror at the level above), rail_clamp, rx_term, cml_buffer
-and tail_mirror are drawn by layout/draw.py (`make layout`, klayout.db with the kit's PCells, one at a
-time; the last three by layout/rx_term.py, layout/cml_buffer.py and layout/tail_mirror.py, which draw.py
-calls) into build/layout/CELL.gds, which is never committed: CI draws them before sign-off. The scripts
+esd_ladder_core (one a leg; the N leg is its mirror at the level above), rail_clamp, rx_term, cml_buffer,
+tail_mirror and decap are drawn by layout/draw.py (`make layout`, klayout.db with the kit's PCells, one at a
+time; the last four by layout/rx_term.py, layout/cml_buffer.py, layout/tail_mirror.py and layout/decap.py,
+which draw.py calls) into build/layout/CELL.gds, which is never committed: CI draws them before sign-off. The scripts
 read the sizes from models/ladder_values.sp and the cells' netlists (ip/CELL.sp), so a re-size redraws;
 they raise an error (and `make layout` fails) when a size breaks one of the current ratings below, or
 when the two sides of a matched block disagree in the netlist. No general router: each cell's wiring is
@@ -11,18 +11,19 @@ drawn by its script.
 
 Each cell has a configuration of kind analog (signoff/CELL.toml): DRC in the kit's decks, LVS against its
 netlist, the capacitance-only extraction, one row on the block alone and the latch-up distance below. The
-models configuration (signoff/genpadrx.toml) takes all five layouts, so every bench of the IP simulates
-their extraction: the ladder core and the clamp with each group of identical parallel fingers merged
+models configuration (signoff/genpadrx.toml) takes all six layouts, so every bench of the IP simulates
+their extraction: the ladder core, the clamp and the decoupling block with each group of identical parallel fingers merged
 (below), the buffer with each device's own fingers merged into one instance, the termination and the
 mirror as Magic writes them.
 
 | cell | size (make layout) | budget (architecture, Budgets) | row on the block alone |
 |---|---|---|---|
-| esd_ladder_core | 65.2 x 70.8 um = 4620 um2 | 80 x 80 um a leg | core_leak: one core's leakage at 1.32 V, 105 C |
+| esd_ladder_core | 65.2 x 70.5 um = 4600 um2 | 80 x 80 um a leg | core_leak: one core's leakage at 1.32 V, 105 C |
 | rail_clamp | 222.0 x 131.0 um = 29082 um2 | 0.03 mm2 | ramp_current: the clamp's peak current in a 1 us ramp |
 | rx_term | 45.5 x 36.1 um = 1642 um2 | none given | rterm_dc: one side's DC resistance at trim code 100 |
 | cml_buffer | 23.3 x 13.1 um = 305 um2 | none given | buffer_alone_gain: the buffer's gain on an ideal 1.5 mA tail |
 | tail_mirror | 89.1 x 44.4 um = 3957 um2 | none given | mirror_out: the output current at IREF 100 uA, TAIL at 0.26 V |
+| decap | 304.1 x 315.8 um = 96035 um2 | 0.12 mm2 (architecture, Beyond the specification) | decap_c: its capacitance at the corner's supply, 10 MHz |
 
 Each cell is rendered by KLayout with the kit's layer properties in doc/layout_CELL.png (`make plots`).
 
@@ -40,8 +41,10 @@ supply straps between the cells are the bus model (models/bus.sp; doc/floorplan.
   (no Metal2 to Metal5 over the sources: the taps' wiring capacitance loads the line). The VDD and VSS rails
   are TopMetal2 bars at the top and bottom edges, on a solid stack over each ring's outer side.
 - Wiring on the taps from the extraction (`signoff extract signoff/esd_ladder_core.toml esd_ladder_core`,
-  each net's capacitors summed): T1 99.1, T2 30.6, T3 33.4, T4 70.0 fF, RX 0.8, GATE 3.6 fF. The sizing
-  tool takes them (doc/characterisation.md).
+  each net's capacitors summed), with the ladder weighted to the pad (design review E1, 69.3 % of the
+  edge in section 1): T1 131.4, T2 30.9, T3 33.9, T4 36.2 fF, RX 0.8, GATE 3.6 fF. The sizing tool takes
+  them (doc/characterisation.md); T1's grows with its devices (the Metal1 drain-to-source coupling inside
+  the kit's devices, about 0.1 fF per um of edge).
 
 ## rail_clamp
 
@@ -92,6 +95,26 @@ supply straps between the cells are the bus model (models/bus.sp; doc/floorplan.
 - TAIL on Metal2 bands over each row, Metal3 straps over the two halves (slitted below 20 um) and a
   Metal3 bar at the cell's foot: least DC rating 9.6 mA against the 4.5 mA of three times 1.5 mA.
 - The level-shift rppd (XRS) above the array, between the reference's drain line and the IREF column.
+
+## decap
+
+- The decoupling block of design review E1: an array of identical tiles, 5 columns by 20 rows (ip/decap.sp's
+  .params, which the script reads, so a re-size redraws). A tile is one row of 32 nmosHV fingers of 10 x
+  1.5 um sharing their n+ stripes (gate on VDD; sources, drains and bulk on VSS: the NMOS in inversion),
+  a ptap1 strip under them (VSS, the sources' return and the latch-up tie), the gates' poly bar above under
+  a Metal1 to Metal4 VDD strip, and one cmim of 59.56 x 10.53 um over the tile (MIM.b and MIM.c kept from
+  the strips; the script checks both against the netlist's MIM).
+- The MIMs' bottom plates form one Metal5 VSS plane; one TopMetal1 VDD sheet covers the array and takes
+  each tile's VDD strip by TopVia1 (about 4600 cuts). A VSS strap below the array and a VDD strap above,
+  12 um of TopMetal1 and TopMetal2 each across the cell, carry the ports on TopMetal2: 3.72 A at the pulse
+  rule each (against 3.2 A of CDM at TC 250 and 1.33 A of HBM; `make layout` prints them).
+- What the extraction leaves out: the sheets' resistance (capacitance only). Estimated from Magic's sheet
+  figures, the TopMetal1 sheet about 7 mohm and the Metal5 plane, fed from one edge and holed at the VDD
+  connections, 40 to 50 mohm: the plane, not the devices (6 mohm extracted at 1 GHz), sets the block's
+  series resistance as drawn, and its 0.2 V at 3.2 A is what the CDM rows' margin was sized to hold
+  (*Design failures*, section "Field-induced CDM", attempts 6 and 7).
+- Magic writes 3795 devices (one a finger); merged, 4 lines, the same capacitance and series resistance at
+  tt to the printed digit.
 
 ## The strap rule
 
