@@ -15,9 +15,10 @@ them (O: ordinary operation; L: limits, errors and mode changes; B: the budgets)
 graded. A "departure" is where the design as built departs from the plan's fix.
 
 "signoff run" is ``signoff run signoff/genpadrx.toml``: every corner (tt, ss_0c, ss_105c, ff_105c and
-the project's ss_105c_bcs) on the capacitance-only extraction of all five drawn blocks, unless a row says
-otherwise; its figures are those of the last such run, with the buffer's tail at 1.5 mA and GATE's
-n-well modelled (README, Results). Figures of earlier runs are named as such. Bench and row names are those of the sign-off configuration and its limits; a
+the project's ss_105c_bcs) on the capacitance-only extraction of all drawn blocks (six since design
+review E1), unless a row says otherwise; its figures are those of the last such run, the clean-clone CI
+of tree a3e402c (README, Results), for the E rows; figures of the rows before them are those of their
+own runs where they name one. Figures of earlier runs are named as such. Bench and row names are those of the sign-off configuration and its limits; a
 bench that "prints" a figure without a named row has no row that judges it. The tests under tests/ run
 in CI (``make test`` runs pytest first); the one-device decks under char/ run by ``make char``,
 outside CI.
@@ -276,7 +277,9 @@ outside CI.
        60 (tree 2357f57); with D7's benches 80.7 CPU-minutes (4781 s user, 60 s sys; exit 0) against 90
        (tree 2a766b9), and 92.8 on tree 978b55a (5501 s user, 66 s sys; exit 0): over 90, pending
        (ci_cpu_minutes), after the savings in *Design failures*, section "Sign-off time with design review
-       D7's benches"; each bench's share in *Characterisation*, section "Sign-off time".
+       D7's benches"; each bench's share in *Characterisation*, section "Sign-off time". On the machine
+       where the CI of design review E1 to E5 ran (tree a3e402c, all six blocks): 47.6 CPU-minutes,
+       met (E6).
    * - D2
      - Six corners, where the specification allows five.
      - medium
@@ -406,6 +409,9 @@ outside CI.
    * - E6
      - The CPU-minutes of the same tree differ between machines.
      - note
-     - The budget is measured where CI runs: README, section "Sign-off time".
-     - The clean-clone CI run named there.
+     - The budget is measured where CI runs: README, section "Sign-off time"; the row ci_cpu_minutes left
+       the pending list once a run where CI runs held it.
+     - The whole .ci/run on a clean clone of tree a3e402c, on this session's machine, where its CI runs:
+       47.6 CPU-minutes (2775 s user, 78 s sys), exit 0, against 90; SIGNOFF PASS on all seven
+       configurations. Not run on two cores.
 

@@ -49,11 +49,12 @@ a model of the kit's junction data (models/gate_well.sp, about 20 fF at the comm
 
 ## Results
 
-RUNLINE (kind models; five corners: tt, ss_0c, ss_105c, ff_105c and the project's cross corner
-ss_105c_bcs). Every row of the specification is met and both planted faults are caught; every binding
-row of the project is met, cdm_vox and cdm_vrev among them since the ladder was weighted to the pad and
-the decoupling block came (design review E1); the stretch rows that miss are each on the pending list
-with its best figure, so the verdict is VERDICT. Tag **extracted**: every bench simulates the
+From `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c (`.ci/run`; Sign-off time
+below; kind models; five corners: tt, ss_0c, ss_105c, ff_105c and the project's cross corner
+ss_105c_bcs): **SIGNOFF PASS**. Every row of the specification is met and both planted faults are
+caught; every binding row of the project is met, cdm_vox and cdm_vrev among them since the ladder was
+weighted to the pad and the decoupling block came (design review E1). Stretch rows gate nothing; the
+nine that miss are each on the pending list with its best figure. Tag **extracted**: every bench simulates the
 capacitance-only extraction of all six drawn blocks (the ladder core, the rail clamp and the decoupling
 block with each group of identical parallel fingers merged, m = count; the buffer with each device's
 own fingers merged into one instance; the termination and the mirror as Magic writes them), as the
@@ -92,7 +93,7 @@ specification binds the rows. Tag **model**: the real-number model. Worst is the
 | CDM at TC 250, thin-oxide stress (project, design review D7, E1) | <= 3.0 V | 2.45 V (ss_0c, -250 V through PAD_N) | 2.43 V | met, extracted |
 | CDM at TC 250, reverse stress (project) | <= 5.0 V | 4.74 V (ss_0c, -250 V through PAD_P) | 4.72 V | met, extracted |
 | CDM at TC 500, thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 3.25 V (ss_0c) / 8.20 V (ss_105c_bcs) | 3.17 / 8.13 V | missed, pending |
-| CDM rating: the highest peak pin current that keeps both CDM rows (project, stretch, design review E2) | >= 6.4 A | 3.42 A at TC 265.6 V (every corner) | 3.42 A | missed, pending |
+| CDM rating: the highest peak pin current that keeps both CDM rows (project, stretch, design review E2) | >= 6.4 A | 3.42 A at TC 265.6 V (3.4216 A at ss_0c to 3.4230 A, every corner the same TC) | 3.42 A | missed, pending |
 | output noise, rms, 20 MHz to 20 GHz (project, design review E3) | <= 2.0 mV | 0.814 mV (ss_105c) | 0.769 mV | met, extracted |
 | power-off: where VDD settles (project, stretch) | <= 0.43 V | 0.713 V (ff_105c, 1 Mohm) | 0.581 V | missed, pending |
 | power-off: current from the partner's pads (project, binding since design review E3) | <= 1 mA | 0.496 mA (ff_105c, 1 kohm) | 0.405 mA | met, extracted |
@@ -162,10 +163,10 @@ and the project's own latch-up distance (layout/lu_distance.py). doc/layout.md d
 matching, its straps' ratings and what the extraction leaves out; doc/layout_CELL.png shows each as
 KLayout renders it with the kit's layer properties.
 
-| cell | area (make layout) | budget | row on the block alone (signoff run of its configuration, SIGNOFF PASS) |
+| cell | area (make layout) | budget | row on the block alone (signoff run of its configuration in the clean-clone CI of tree a3e402c, SIGNOFF PASS) |
 |---|---|---|---|
-| esd_ladder_core (one a leg) | 65.2 x 70.5 um = 4600 um2 | 80 x 80 um | core_leak 0.043 uA at ff_105c; lu_distance 7.61 um |
-| rail_clamp | 222.0 x 131.0 um = 29082 um2 | 0.03 mm2 | ramp_current 0.076 mA at ss_105c; lu_distance 11.61 um |
+| esd_ladder_core (one a leg) | 65.2 x 70.5 um = 4600 um2 | 80 x 80 um | core_leak 0.043 uA at ff_105c; lu_distance 11.16 um |
+| rail_clamp | 222.0 x 131.0 um = 29082 um2 | 0.03 mm2 | ramp_current 0.075 mA at ss_105c; lu_distance 11.61 um |
 | rx_term | 45.5 x 36.1 um = 1642 um2 | none given | rterm_dc 50.01 ohm at tt (54.81 ss_0c, 45.44 ff_105c; 44 to 56); lu_distance 2.50 um |
 | cml_buffer | 23.3 x 13.1 um = 305 um2 | none given | buffer_alone_gain 8.65 dB at ff_105c on an ideal 1.5 mA tail (>= 6.02); lu_distance 5.86 um |
 | tail_mirror | 89.1 x 44.4 um = 3957 um2 | none given | mirror_out 1468.8 uA at ss_0c (1350 to 1650); lu_distance 9.20 um |
@@ -188,25 +189,19 @@ draws each pair device's and each load's mismatch once, as the kit draws one dev
 the mirror is not merged. The corners are five, as the specification allows: the cross corner ff_0c_wcs was
 dropped, being worst for no binding row (signoff/genpadrx.toml says so).
 
-The whole `.ci/run` on a clean clone (`git clone`, `HOME` empty, `/usr/bin/time bash .ci/run`, 8 cores),
-against a budget of 90 CPU-minutes (user plus sys), three runs of this code:
-- tree 978b55a (this code; the tree after it changes documents only), alone on the machine: exit 0,
-  **92.8 CPU-minutes (5501 s user, 66 s sys), over the budget**, 30 min 29 s of wall time; pytest 112
-  passed; SIGNOFF PASS on the five cell configurations, SIGNOFF OPEN on genpadrx (the two CDM rows, on
-  the pending list);
-- tree 94718cc, while a `make` ran beside it on the same machine: exit 0, 95.1 CPU-minutes (5638 s
-  user, 67 s sys); the same verdicts;
-- tree 2a766b9 (the same benches and decks; without benches/sim_check.py and its test), alone: exit 0,
-  80.7 CPU-minutes (4781 s user, 60 s sys), 26 min 56 s; pytest 104.
-The same work read 80.7 and 92.8 CPU-minutes alone: the budget is not held with margin, and stays on the
-pending list (ci_cpu_minutes). Not run on two cores (at 92.8 CPU-minutes they would need at least 47 of
-the 120 minutes that CI has). What took it from 95.5 CPU-minutes (the first run with design review D7's
-benches, which failed before its end) is in *Design failures*, section "Sign-off time with design review
-D7's benches": the model bench compares with the transistors at tt only, the HBM rating bisects on the
-two zaps that fail first, the CDM deck has no XSPICE block, and `signoff run` runs at most four
-simulations at once (the Makefile's SIGNOFF_JOBS). Each bench's share is in *Characterisation*, section
-"Sign-off time". Before those benches (tree 2357f57) the same CI took 42.0 CPU-minutes (2475 s user,
-45 s sys).
+The whole `.ci/run` on a clean clone (`git clone`, `HOME` empty, `CI=true`, `/usr/bin/time bash .ci/run`, 8
+cores), against a budget of 90 CPU-minutes (user plus sys), on this machine, where CI runs: tree a3e402c
+(the code of design review E1 to E5; the commits after it change documents only), alone on the machine:
+exit 0, **47.6 CPU-minutes (2775 s user, 78 s sys)**, 18 min 56 s of wall time; pytest 124 passed;
+SIGNOFF PASS on all seven configurations (genpadrx, its faults 2 of 2 caught, and the six cells'). Not
+run on two cores (at 47.6 CPU-minutes they need at least 24 of CI's 120 minutes). The earlier trees'
+figures were measured on another machine, which read the same tree (685bdc6) at 47.4 CPU-minutes on one
+8-core machine and 80.7 to 95.1 on another (design review E6): tree 978b55a read 92.8 there, tree
+2a766b9 80.7. What design review D7's benches cost and what was saved is in *Design failures*, section
+"Sign-off time with design review D7's benches": the model bench compares with the transistors at tt
+only, the HBM rating bisects on the two zaps that fail first, the CDM deck has no XSPICE block, and
+`signoff run` runs at most four simulations at once (the Makefile's SIGNOFF_JOBS). Each bench's share
+is in *Characterisation*, section "Sign-off time".
 
 ## Commands
 

@@ -370,3 +370,32 @@ before it was taken; `signoff sim`, all five blocks extracted):
   clamp's on-time to 0.2 % where it lasts hundreds of ns. prbs was tried the same way and not taken: a
   5 ps largest step (from 2 ps) moved the eye by 0.46 mV (239.41 against 239.87 mV at tt).
 
+With design review E1 to E5 (the ladder weighted to the pad, the decoupling block, the CDM rating, the
+tail at VCM 0.75 V, the buffer merged device by device; the clean-clone CI of tree a3e402c on this
+session's machine, `signoff run signoff/genpadrx.toml` with four simulations at once), by the same
+measure (each run's time from its folder's files, summed a bench; `make cost` was not run):
+
+| bench | runs | s |
+|---|---|---|
+| hbm_rating | 5 | 317 |
+| prbs | 5 | 283 |
+| poweroff | 10 | 184 |
+| hbm_degraded | 60 | 175 |
+| cdm_rating | 5 | 170 |
+| model | 5 | 168 |
+| hbm | 60 | 163 |
+| cdm | 40 | 141 |
+| zap_powered | 10 | 71 |
+| sparam | 5 | 40 |
+| clamp_loop | 10 | 20 |
+| power | 5 | 12 |
+| offset | 30 | 10 |
+| release_search | 5 | 8 |
+| noise | 5 | 6 |
+| buffer | 5 | 3 |
+| tail_vcm, release_os, leak, release, ramp | 5 each | 2 each |
+
+In all 1780 s for the rows (the faults' copies not counted); the whole .ci/run took 47.6 CPU-minutes
+(README, Sign-off time). The machine differs from the one that measured the table above (design review
+E6), so the two tables are not to be compared bench by bench.
+

@@ -133,7 +133,7 @@ Corners: tt (1.2 V, 27 C); ss_0c (1.08 V, 0 C, wcs passives); ss_105c (1.08 V, 1
 most that the specification allows (design review D2 dropped the second cross corner, which was the
 worst for no binding row). A row runs at every corner unless its conditions say otherwise.
 "Worst" is the worst value over the corners and the row's conditions. The run for every row is
-RUNREF (README, Results) unless a note names another.
+`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c (README, Results) unless a note names another.
 
 ### Rows of the specification (binding)
 
@@ -201,7 +201,7 @@ also prints both eye widths: 0.981 UI (model), 0.975 UI (transistors).
 | cdm_vox | field-induced CDM at TC 250 through either pad, both polarities: as hbm_vox | <= 3.0 V | 2.451 V | ss_0c, -250 V, PAD_N | 2.433 V (-250 V, PAD_N) | extracted | cdm |
 | cdm_vrev | the same: as hbm_vrev | <= 5.0 V | 4.744 V | ss_0c, -250 V, PAD_P | 4.721 V (-250 V, PAD_P) | extracted | cdm |
 | cdm500_vox (stretch) | as cdm_vox at TC 500 | <= 3.0 V | 3.253 V, missed | ss_0c, +500 V, PAD_N | 3.168 V (+500 V, PAD_N) | extracted | cdm |
-| cdm_rating (stretch) | the highest peak pin current (TC bisected in 15.625 V steps) at which all four CDM discharges keep vox at most 3.0 V and vrev at most 5.0 V (design review E2) | >= 6.4 A | 3.42 A, missed | every corner (TC 265.6 V) | 3.42 A | extracted | cdm_rating (cdm.sp, rate = 1) |
+| cdm_rating (stretch) | the highest peak pin current (TC bisected in 15.625 V steps) at which all four CDM discharges keep vox at most 3.0 V and vrev at most 5.0 V (design review E2) | >= 6.4 A | 3.422 A, missed | ss_0c (TC 265.6 V at every corner) | 3.423 A | extracted | cdm_rating (cdm.sp, rate = 1) |
 | cdm500_vrev (stretch) | as cdm_vrev at TC 500 | <= 5.0 V | 8.200 V, missed | ss_105c_bcs, -500 V, PAD_P | 8.133 V (-500 V, PAD_P) | extracted | cdm |
 | poweroff_vdd (stretch) | where the unpowered VDD settles under the pattern | <= 0.43 V | 0.713 V, missed | ff_105c, 1 Mohm | 0.581 V (1 Mohm) | extracted | poweroff |
 | poweroff_ipad | mean current from the partner's two pads into the unpowered chip (binding since design review E3) | <= 1 mA | 0.496 mA | ff_105c, 1 kohm | 0.405 mA (1 kohm) | extracted | poweroff |
@@ -216,7 +216,7 @@ model_eye_height, 125.7 mV at ss_105c_bcs against 150 mV; two of the five corner
 (125.7 to 183.3 mV). The layout fault clamp_gate_via belongs to the rail_clamp configuration (see
 "Layout checks").
 
-The run's verdict: VERDICTREF. Every row of the specification and every binding row of the project is
+The run's verdict is **SIGNOFF PASS**: lock (2 of 2 items), spec (33 of 33) and faults (2 of 2) passed; logic, liberty, arcs, reference, rebuilt and goals do not apply. Every row of the specification and every binding row of the project is
 met; faults 2 of 2 caught. The stretch rows gate nothing; signoff reports each as a note. Met:
 clamp_release_max, eye_height_margin. Missed, each on the pending list with its best figure:
 return_loss_12g (given up for CDM), hbm_vrail, hbm_rating, hbm_degraded_vox, hbm_degraded_vrev,
@@ -257,7 +257,7 @@ sigma" is the Gaussian Q at which the output noise alone would close it.
 | ff_105c | 200.64 | 0.787 | 127 | 2465 | 7.60 | 8.14 | 8.01 | 16.1 |
 | ss_105c_bcs | 191.39 | 0.759 | 126 | 2574 | 7.65 | 8.23 | 8.10 | 16.2 |
 
-These are the figures of RUNREF; the bench's run named in the heading gave them before
+These are the figures of `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c; the bench's run named in the heading gave them before
 the ladder was weighted to the pad, within 0.01 mV for the output rms (the input-referred rms then read
 1209 to 1640 uV: the line's loss above 5 GHz, where the input-referred density rises, grew with the
 weighting).
@@ -297,13 +297,12 @@ rl_min_db within 0.2 dB:
 
 | corner | sparam bench rl_min_db | from the .s4p (ports 3, 4 open) | difference | ports 3, 4 into 50 ohm |
 |---|---|---|---|---|
-| tt | 14.9777 dB | 14.9777 dB | -0.00001 dB | 14.49 dB |
-| ss_105c (the worst) | 13.4729 dB | 13.4729 dB | -0.00003 dB | 12.94 dB |
+| tt | 12.9224 dB | 12.9224 dB | -0.00000 dB | 13.13 dB |
+| ss_105c (the worst) | 12.0168 dB | 12.0168 dB | -0.00000 dB | 12.17 dB |
 
-The differences are the rounding of the bench's printed figure. Terminating ports 3 and 4 in a further
-20 fF each (40 fF on each output) reads 15.06 dB at tt and 13.48 dB at ss_105c. `make touchstone` took
-85 CPU s (82 user, 3 sys; the layouts and the merged extraction, which `make test` makes anyway, not
-counted).
+(`make test` in the clean-clone CI of tree a3e402c; the last column read from its .s4p with scikit-rf.)
+The differences are the rounding of the bench's printed figure. The view's time, 85 CPU s, was measured
+with the ladder sized for 12 GHz (82 user, 3 sys; the layouts and the merged extraction not counted).
 
 ### Other figures (not judged by a row; same run)
 
@@ -560,7 +559,7 @@ only. VCM, IREF and the trim pins sit on their decoupling.
 
 Zaps 1 to 4 are judged by the specification's hbm_vgs and the project's hbm_vox and hbm_vrev, zaps 5
 to 12 by the project's hbm_pin_vox (<= 3.0 V) and hbm_pin_vrev (<= 5.0 V): every one is met at every
-corner (RUNREF, all six blocks extracted). In the pad-to-pad zaps the whole zap passes through the rails and both ladders, and the pair's
+corner (`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c, all six blocks extracted). In the pad-to-pad zaps the whole zap passes through the rails and both ladders, and the pair's
 two gates are held by their own secondary stages, one near each rail: its Vgs there, 2.48 V, is the
 largest Vgs of any zap (the specification's hbm_vgs names the four zaps into PAD_P, where it is
 1.26 V).
@@ -648,7 +647,7 @@ PAD_N. The head is fitted to the standard's small verification module (6.8 pF): 
 module on the same head and reads 2.87 A at test condition (TC) 250 through a 1 GHz oscilloscope
 model, against the standard's 2.9 A. Through a pad of this IP it gives 3.2 A with a 92 ps rise at TC
 250 (6.4 A at TC 500). The die's capacitance (cdie) and the chip's decoupling (cdec) are the deck's
-parameters, so that the bench stands for other packages (design review E2). Figures from RUNREF,
+parameters, so that the bench stands for other packages (design review E2). Figures from `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c,
 every corner, all six blocks extracted:
 
 | figure | TC 250, worst (where) | TC 250, tt | TC 500, worst | limit |
@@ -682,7 +681,7 @@ current, so it says nothing of whether a junction fails above 5 V for 100 ps.
 
 The poweroff bench (benches/poweroff.sp) leaves VDD without a source, on 1 nF of decoupling and a load of
 1 kohm (a powered lane's worth of current) or 1 Mohm (the leakage of an idle rail), while the partner
-drives PRBS7 at 10 Gb/s into both pads from 50 ohm at 0.8 V common mode. Figures from RUNREF,
+drives PRBS7 at 10 Gb/s into both pads from 50 ohm at 0.8 V common mode. Figures from `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c,
 every corner, all six blocks extracted:
 
 | figure | 1 kohm rail load | 1 Mohm rail load | row |
@@ -804,16 +803,17 @@ mismatch and offset, noise, and the trim (code 100 only).
 
 | cell | DRC (kit's decks) | LVS | own rows (signoff run of its configuration) |
 |---|---|---|---|
-| esd_ladder_core | no violation | 15 devices and 12 ports match | core_leak 0.043 uA at ff_105c (<= 2 uA; 0.034 to 0.043 uA over tt, ss_0c, ff_105c); latch-up distance 7.61 um (<= 20 um) |
-| rail_clamp | no violation | 20 devices and 2 ports match | ramp_current 0.076 mA at ss_105c (<= 1 mA; 0.057 to 0.076 mA over tt, ss_105c, ff_105c); latch-up distance 11.61 um (<= 20 um) |
+| esd_ladder_core | no violation | 15 devices and 12 ports match | core_leak 0.043 uA at ff_105c (<= 2 uA; 0.034 to 0.043 uA over tt, ss_0c, ff_105c); latch-up distance 11.16 um (<= 20 um) |
+| rail_clamp | no violation | 20 devices and 2 ports match | ramp_current 0.075 mA at ss_105c (<= 1 mA; 0.055 to 0.075 mA over tt, ss_105c, ff_105c); latch-up distance 11.61 um (<= 20 um) |
 | rx_term | no violation | 20 devices and 8 ports match | rterm_dc, one side at DC and code 100: 50.01 ohm at tt, 54.81 ohm at ss_0c, 45.44 ohm at ff_105c (44 to 56 ohm); latch-up distance 2.50 um (<= 20 um) |
 | cml_buffer | no violation | 4 devices and 7 ports match | buffer_alone_gain, on an ideal 1.5 mA tail, 20 fF a side: 8.65 dB at ff_105c (>= 6.02 dB; 10.44 dB at tt, 9.42 dB at ss_105c); latch-up distance 5.86 um (<= 20 um) |
 | tail_mirror | no violation | 3 devices and 3 ports match | mirror_out, IREF 100 uA, TAIL at 0.26 V: 1468.8 uA at ss_0c (1350 to 1650 uA; 1469.7 uA at tt, 1472.5 uA at ff_105c); latch-up distance 9.20 um (<= 20 um) |
+| decap | no violation | 2 devices and 2 ports match | decap_c, at the corner's supply, 10 MHz: 314.6 pF at ss_0c (>= 300 pF; 315.7 pF at tt, 315.0 pF at ff_105c); latch-up distance 10.8 um (<= 20 um) |
 
-These come from `signoff run signoff/CELL.toml` for each of the five cells, in this session, each
-SIGNOFF PASS (build/signoff/CELL/report.json). Each report lists the same sha256 for the cell's GDS and
-its netlist as the genpadrx run's report. Wiring extracted (capacitance only): 255 fF in the ladder core
-(65.2 x 70.8 um), 4160 fF in the clamp, 83.5 fF in rx_term, 27.15 fF in cml_buffer and 477.2 fF in
+These come from `signoff run signoff/CELL.toml` for each of the six cells, in the clean-clone CI of tree
+a3e402c, each SIGNOFF PASS (build/signoff/CELL/report.json). Each report lists the same sha256 for the cell's GDS and
+its netlist as the genpadrx run's report. Wiring extracted (capacitance only): 235.5 fF in the ladder core
+(65.2 x 70.5 um), 4142 fF in the clamp, 12718 fF in the decoupling block, 83.5 fF in rx_term, 27.15 fF in cml_buffer and 477.2 fF in
 tail_mirror. DRC ran the kit's decks without density rules (no cell asks for them) and without antenna
 rules (the reports' notes). The rail_clamp run also caught its planted layout fault, clamp_gate_via (the
 clamp gate strap's via left out), by lvs. Since these runs and the genpadrx run, `make layout` has

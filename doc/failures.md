@@ -545,7 +545,9 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   90; the same benches had read 80.7 on tree 2a766b9, and 95.1 on tree 94718cc with a `make` running
   beside it. Cause: not isolated; the code changed between 2a766b9 and 978b55a only in the main job's
   check and its test, so the spread is the machine's from run to run. Not fixed in this session: the
-  budget stays on signoff/pending (ci_cpu_minutes) with this figure. The rating's descent (a zap outside
+  budget stayed on signoff/pending (ci_cpu_minutes) with this figure. (Design review E6: the same tree
+  read 47.4 CPU-minutes on another machine; with design review E1 to E5 the clean-clone CI of tree
+  a3e402c read 47.6 CPU-minutes on the machine where its CI runs, and the row left the list.) The rating's descent (a zap outside
   the bisection's pair failing at the level found) did not occur in any run, so that branch of
   benches/hbm.sp has not been run.
 

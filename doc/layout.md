@@ -146,8 +146,9 @@ ties grown by 20 um, so an N+ area that touches the halo anywhere passes, howeve
 layout/lu_distance.py measures the farthest point of N+ active outside an n-well from the nearest substrate
 tie, with the kit's own layer derivations (its docstring names them), and prints lu_max_um; its tests
 (tests/test_lu_distance.py) draw their own layouts with known answers. Each analog configuration runs it as
-a command bench with the row lu_distance <= 20 um: esd_ladder_core 7.61 um, rail_clamp 11.61 um, rx_term
-2.50 um, cml_buffer 5.86 um, tail_mirror 9.20 um (signoff run of each configuration, SIGNOFF PASS). The row 'lu_b_halo' of signoff/pending keeps the kit's rule open as a tool item.
+a command bench with the row lu_distance <= 20 um: esd_ladder_core 11.16 um, rail_clamp 11.61 um, rx_term
+2.50 um, cml_buffer 5.86 um, tail_mirror 9.20 um, decap 10.8 um (signoff run of each configuration in the
+clean-clone CI of tree a3e402c, SIGNOFF PASS). The row 'lu_b_halo' of signoff/pending keeps the kit's rule open as a tool item.
 
 ## Wide-line spacing
 
