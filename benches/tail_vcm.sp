@@ -7,7 +7,7 @@ tail_vcm: the buffer's tail current at the operating point with the inputs at a 
 * sources: at DC the termination passes VCM to the pair's gates, which draw no current, so this is the
 * pair's bias in the whole IP. IREF 100 uA from VDD; 20 fF on each output (as benches/buffer.sp).
 * itail_ua: the current into the mirror's TAIL, through a 0 V meter; vtail_v: the tail node.
-* Read (signoff sim tail_vcm, one corner a call, all five blocks extracted), itail_ua at VCM 0.75 / 0.8 V:
+* Read (signoff sim tail_vcm, one corner a call, the buffer and the mirror extracted), itail_ua at VCM 0.75 / 0.8 V:
 * tt 1440.3 / 1469.7 uA, ss_0c 1354.1 / 1423.1, ss_105c 1377.8 / 1439.7, ff_105c 1493.7 / 1508.7,
 * ss_105c_bcs 1367.9 / 1424.6; the tail node at ss_0c 0.163 / 0.201 V. At ss_0c and 0.75 V the row holds
 * by 4 uA (-9.7 % of 15 IREF): 50 mV of common mode costs the mirror 69 uA there, 29 uA at tt.
