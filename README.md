@@ -193,7 +193,9 @@ The whole `.ci/run` on a clean clone (`git clone`, `HOME` empty, `CI=true`, `/us
 cores), against a budget of 90 CPU-minutes (user plus sys), on this machine, where CI runs: tree a3e402c
 (the code of design review E1 to E5; the commits after it change documents only), alone on the machine:
 exit 0, **47.6 CPU-minutes (2775 s user, 78 s sys)**, 18 min 56 s of wall time; pytest 124 passed;
-SIGNOFF PASS on all seven configurations (genpadrx, its faults 2 of 2 caught, and the six cells'). Not
+SIGNOFF PASS on all seven configurations (genpadrx, its faults 2 of 2 caught, and the six cells'). Again
+on tree 2fa3c1c (the same code, documents changed): exit 0, 46.2 CPU-minutes (2697 s user, 75 s sys),
+18 min 21 s, the same verdicts and every genpadrx figure the same. Not
 run on two cores (at 47.6 CPU-minutes they need at least 24 of CI's 120 minutes). The earlier trees'
 figures were measured on another machine, which read the same tree (685bdc6) at 47.4 CPU-minutes on one
 8-core machine and 80.7 to 95.1 on another (design review E6): tree 978b55a read 92.8 there, tree
