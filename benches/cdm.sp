@@ -34,8 +34,9 @@ cdm: field-induced CDM (JS-002) on the unpowered IP, charged to {vcdm} and disch
 *                  to the plate through the mold (hundreds of um) is about 1 % of what they have to the
 *                  substrate through the oxide (a few um), which is their load to VSS below (hbm's);
 *   cdie = 3.835 pF, the sum of these (about 4 pF);
-*   cdec = 10 pF from VDD to VSS (the least that the clamp_loop bench takes for the IP's and the
-*                  package's decoupling; the IP's own clamp adds its kick path).
+*   cdec = 10 pF from VDD to VSS (the least that the clamp_loop bench takes for the chip's and the
+*                  package's decoupling); the IP's own decoupling block (315 pF, design review E1) is
+*                  inside the IP, beside its clamp, and is not part of cdec.
 * Another package: cdie is the whole capacitance to the plate; the two pads' 0.15 pF and the on-die nets'
 * 35 fF stay as they are (a pin's own lead, wire and pad, and the die's nets, which a larger package does
 * not grow), and the rest, the supply planes of the package and the die, is shared by VSS and VDD as in

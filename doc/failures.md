@@ -608,3 +608,11 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   copies read 4.7 ohm where one ten-finger device read 36 ohm (fix: the netlist is one finger a copy, as
   Magic extracts it, and char/decap_cv.sp takes the series resistance the same way). ngspice has no
   sum(): the C(V) deck's first run failed (fix: mean() times the count).
+- **`make cdm-dies` stopped once the CDM rows were met.** With cdm_vox and cdm_vrev off the pending
+  list, the target's check of each run (benches/sim_check.py, which passes a run whose binding misses
+  are all on the pending list) failed at 6.8 pF, where cdm_vrev misses (5.46 V): a miss at another die
+  is the table's result, not the sign-off's. Fix: the target writes its own list of the two rows
+  (build/cdm-dies/pending, "a result of make cdm-dies at another die or decoupling") and passes it to
+  the check; the sign-off's pending list is unchanged, and the target still fails on a run that did not
+  finish or printed no figure.
+
