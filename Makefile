@@ -79,11 +79,12 @@ merged: layout $(VENV)
 	for c in $(MERGED); do $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
 	for c in $(MERGED_BY_DEVICE); do $(PYTHON) layout/merge_fingers.py --schematic ip/$$c.sp build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
 
-# The line-segment inductors' area estimate on paper (layout/inductors.py, the kit's inductor2 PCell):
-# prints the datasheet's Area table; writes no file.
+# The line-segment inductors' geometry (layout/inductors.py, the kit's inductor2 PCell): prints the
+# datasheet's inductor table and writes the chosen geometries, models/inductors.sp (a generated file,
+# committed), which the macro's drawing, its netlist and the inductors' model read.
 .PHONY: inductors
 inductors:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/inductors.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/inductors.py -rd out=models/inductors.sp
 
 # The main job: size the ladder, draw the five cells, then every bench at tt, then the results table.
 all: size layout benches-tt
