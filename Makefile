@@ -86,6 +86,17 @@ merged: layout $(VENV)
 inductors:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/inductors.py -rd out=models/inductors.sp
 
+# The hard macro's own extraction, build/merged/genpadrx.spice, which signoff/genpadrx_macro.toml names as
+# the cell's `extracted` netlist (layout/macro_netlist.py): Magic cannot extract the kit's inductor2, so
+# `signoff extract` runs on the drawing without its inductors (build/layout/genpadrx_wiring.gds, drawn
+# with the macro by `make layout CELLS=genpadrx`; its configuration, signoff/extract/genpadrx_wiring.toml,
+# lies in a subfolder so that `make signoff` does not sign it off), its identical parallel fingers are
+# merged (merge_fingers.py; the macro's one row measures no mismatch) and the six inductor2 instances of
+# ip/genpadrx_macro.sp are added with models/inductors.sp's geometry. Fails when an input is missing.
+.PHONY: macro-netlist
+macro-netlist: $(VENV)
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) layout/macro_netlist.py
+
 # The main job: size the ladder, draw the five cells, then every bench at tt, then the results table.
 all: size layout benches-tt
 

@@ -1,0 +1,137 @@
+"""Writes the macro's own extraction, build/merged/genpadrx.spice, which signoff/genpadrx_macro.toml names
+as the cell genpadrx's `extracted` netlist.
+
+Magic cannot extract the kit's inductor2, so the macro is extracted without its six inductors and they
+are added back as ip/genpadrx_macro.sp places them:
+  1. `signoff extract signoff/extract/genpadrx_wiring.toml genpadrx_wiring`: Magic's capacitance-only
+     netlist of build/layout/genpadrx_wiring.gds (the drawing without its inductors, their lead nets
+     labelled as ports), matched against the schematic, in build/extracted/genpadrx_wiring.spice;
+  2. its identical parallel fingers merged into one device, m = count (layout/merge_fingers.py, plain
+     mode, as the ladder core, the rail clamp and the decoupling block are merged): copies made with m
+     share one mismatch draw, and the macro's one row (the return loss, signoff/genpadrx_macro.toml)
+     measures no mismatch, so merging takes nothing from it while it cuts thousands of finger lines
+     (the clamp's and the decoupling block's) to tens;
+  3. the merged genpadrx_wiring and a .subckt genpadrx with the instance lines of ip/genpadrx_macro.sp's
+     genpadrx as they stand (the wiring and the six inductor2), each {param} of the inductors'
+     geometry replaced by its number from models/inductors.sp (`make inductors`).
+
+    python layout/macro_netlist.py        (make macro-netlist; SIGNOFF names the signoff command)
+
+Exits 1 with one line saying why when an input is missing, the extraction fails or writes nothing, the
+merged ports differ from the schematic's, or a parameter has no number; the old output is removed first,
+so a failed run leaves none for signoff to read.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from merge_fingers import NetlistError, merge  # noqa: E402
+
+CONFIG = "signoff/extract/genpadrx_wiring.toml"
+GDS = "build/layout/genpadrx_wiring.gds"
+EXTRACTED = "build/extracted/genpadrx_wiring.spice"
+MACRO = "ip/genpadrx_macro.sp"
+GEOMETRY = "models/inductors.sp"
+OUT = "build/merged/genpadrx.spice"
+
+
+def fail(why):
+    print(f"macro_netlist: {why}", file=sys.stderr)
+    sys.exit(1)
+
+
+def lines_of(text):
+    """The lines with '+' continuations joined."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.rstrip())
+    return out
+
+
+def subckt(text, name):
+    """The .subckt NAME line and the lines up to its .ends, continuations joined."""
+    body, inside = [], False
+    for line in lines_of(text):
+        tok = line.split()
+        if tok[:1] and tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1] == name
+        if inside:
+            body.append(line)
+            if tok[:1] and tok[0].lower() == ".ends":
+                return body
+    fail(f"no .subckt {name} ... .ends in the text read")
+
+
+def top_cell(macro, geometry):
+    """The lines of the macro's .subckt genpadrx as ip/genpadrx_macro.sp writes it (its comments left
+    out), each {param} replaced by its number from the .param lines of models/inductors.sp."""
+    values = dict(re.findall(r"(\w+)=(\S+)", "\n".join(
+        l for l in geometry.splitlines() if l.lower().startswith(".param"))))
+    top = []
+    for line in subckt(macro, "genpadrx"):
+        if line.startswith("*"):
+            continue
+        for name in re.findall(r"\{([^}]*)\}", line):
+            if name not in values:
+                fail(f"{MACRO}: {{{name}}} has no number in {GEOMETRY}")
+            line = line.replace("{" + name + "}", values[name])
+        top.append(line)
+    if sum(" inductor2 " in l for l in top) != 6 or sum(" genpadrx_wiring" in l for l in top) != 1:
+        fail(f"{MACRO}'s genpadrx is not the wiring and six inductor2 instances")
+    return top
+
+
+def main():
+    os.chdir(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))  # the project's root
+    for path in (CONFIG, GDS, MACRO, GEOMETRY):
+        if not os.path.isfile(path):
+            fail(f"missing input {path}" + (" (the drawing script writes it: make layout CELLS=genpadrx)"
+                                            if path == GDS else ""))
+    if os.path.exists(OUT):
+        os.remove(OUT)
+
+    # 1. Magic's netlist of the drawing without its inductors
+    start = time.time()
+    cmd = [os.environ.get("SIGNOFF", "signoff"), "extract", CONFIG, "genpadrx_wiring"]
+    if subprocess.run(cmd).returncode != 0:
+        fail(f"'{' '.join(cmd)}' failed")
+    if not os.path.isfile(EXTRACTED) or os.path.getmtime(EXTRACTED) < start:
+        fail(f"'{' '.join(cmd)}' wrote no {EXTRACTED}")
+
+    # 2. identical parallel fingers merged (no row of the macro measures mismatch)
+    with open(EXTRACTED) as fh:
+        try:
+            wiring, before, after = merge(fh.read())
+        except NetlistError as err:
+            fail(f"{EXTRACTED}: {err}")
+    if before == 0:
+        fail(f"{EXTRACTED}: no device of the kit in the netlist")
+    with open(MACRO) as fh:
+        macro = fh.read()
+    ports = subckt(macro, "genpadrx_wiring")[0].split()[2:]
+    if subckt(wiring, "genpadrx_wiring")[0].split()[2:] != ports:
+        fail(f"the ports of {EXTRACTED}'s genpadrx_wiring are not {MACRO}'s: {' '.join(ports)}")
+
+    # 3. the macro: the wiring and the six inductors with their numeric geometry
+    with open(GEOMETRY) as fh:
+        top = top_cell(macro, fh.read())
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    with open(OUT + ".tmp", "w") as fh:
+        fh.write(f"* generated by layout/macro_netlist.py (make macro-netlist) from {GDS} ({EXTRACTED}, "
+                 f"merged by layout/merge_fingers.py: {before} devices into {after}), {MACRO} and "
+                 f"{GEOMETRY}; do not edit\n")
+        fh.write(wiring + "\n")
+        fh.write(f"* the macro as {MACRO} places its inductors, with the geometry of {GEOMETRY}\n")
+        fh.write("\n".join(top) + "\n")
+    os.replace(OUT + ".tmp", OUT)
+    print(f"macro_netlist: {before} devices into {after} and six inductor2 -> {OUT}")
+
+
+if __name__ == "__main__":
+    main()
