@@ -86,15 +86,23 @@ merged: layout $(VENV)
 inductors:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/inductors.py -rd out=models/inductors.sp
 
+# The hard macro (layout/genpadrx.py): the drawn leaf cells, the kit's bond pads and inductors, and the
+# straps, in build/layout/genpadrx.gds, and the same drawing without its inductors in
+# build/layout/genpadrx_wiring.gds (for the macro's own extraction, below). Never committed.
+.PHONY: macro-layout
+macro-layout: layout
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/genpadrx.py -rd out=build/layout
+
 # The hard macro's own extraction, build/merged/genpadrx.spice, which signoff/genpadrx_macro.toml names as
 # the cell's `extracted` netlist (layout/macro_netlist.py): Magic cannot extract the kit's inductor2, so
 # `signoff extract` runs on the drawing without its inductors (build/layout/genpadrx_wiring.gds, drawn
-# with the macro by `make layout CELLS=genpadrx`; its configuration, signoff/extract/genpadrx_wiring.toml,
+# with the macro by `make macro-layout`; its configuration, signoff/extract/genpadrx_wiring.toml,
 # lies in a subfolder so that `make signoff` does not sign it off), its identical parallel fingers are
 # merged (merge_fingers.py; the macro's one row measures no mismatch) and the six inductor2 instances of
 # ip/genpadrx_macro.sp are added with models/inductors.sp's geometry. Fails when an input is missing.
 .PHONY: macro-netlist
-macro-netlist: $(VENV)
+macro-netlist: macro-layout $(VENV)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) layout/macro_netlist.py
 
 # The main job: size the ladder, draw the five cells, then every bench at tt, then the results table.

@@ -496,6 +496,10 @@ def draw_rail_clamp(ly):
             rbb = ly.create_cell("rppd", "SG13_dev", prs).bbox()
             rx, ry = box.right + 2000, y_n + 2000
             c.pcell("rppd", prs, rx, ry)
+            # no thick oxide over the resistor: the kit's KLayout LVS deck takes no poly resistor
+            # under ThickGateOx (polyres_exclude), and the macro's LVS runs that deck
+            tgo_hole = pya.Box(rx + rbb.left - 600, ry + rbb.bottom - 600, rx + rbb.right + 600,
+                               ry + rbb.top + 600)
             head_top = ry + rbb.top - 480                        # upper head: top - 0.48 .. top - 0.18
             c.box("Metal2", box.right - 3000, y_n + 300, rx + rbb.right, y_n + h_n // 2 - 300)
             vias(c, "Via1", rx + 300, head_top + 40, rx + rbb.right - 500, head_top + 260, 190, 220)
@@ -636,6 +640,10 @@ def draw_rail_clamp(ly):
                 raise RuntimeError(f"draw.py: rail_clamp: the {n1} and {n2} lines meet at x {x1 / UM:.2f} um")
 
     _clamp_ratings(c, rows, cols, per, n_comb, stripes, dh, row_w, strap_cuts, x_hi - x_lo)
+    tgo = c.top.shapes(c.layer("ThickGateOx"))
+    cut = pya.Region(tgo) - pya.Region(tgo_hole)
+    tgo.clear()
+    tgo.insert(cut)
     c.label("TopMetal2", "VDD", (x_lo + x_hi) // 2, (vdd_bar[0] + vdd_bar[1]) // 2)
     c.label("TopMetal2", "VSS", (x_lo + x_hi) // 2, (vss_bar[0] + vss_bar[1]) // 2)
     return c.top
