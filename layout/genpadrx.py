@@ -187,7 +187,9 @@ def draw():
     for name, x in pad_x.items():
         m.pcell("bondpad", {"shape": "square", "diameter": f"{PAD:g}u", "topMetal": "TM2",
                             "bottomMetal": "TM1"}, pya.Trans(U(x), U(PAD / 2)))
-        m.label("TopMetal2", name, x, PAD / 2)
+        # the label on the pad's TopMetal2 ring outside the passivation opening (which Magic reads as
+        # glass, not metal): at the pad's top edge, 1 um in
+        m.label("TopMetal2", name, x, PAD - 1.0)
 
     # ---- leaf cells ----------------------------------------------------------------------------------
     m.place("esd_ladder_core", CL, YC)
@@ -218,8 +220,8 @@ def draw():
     m.box("TopMetal2", RISER_L[0], clamp_top - 6.6, clamp_x - 5, clamp_top + 12)
     m.strap(RISER_R[0], VDD_Y[0], RISER_R[1], decap_vdd[1], vertical=True)    # VDD riser
     m.box("TopMetal2", decap_x + 301.0, decap_vdd[0], RISER_R[1], decap_vdd[1])
-    m.label("TopMetal2", "VSS", (RISER_L[0] + RISER_L[1]) / 2, 250.0)
-    m.label("TopMetal2", "VDD", (RISER_R[0] + RISER_R[1]) / 2, 400.0)
+    m.label("TopMetal2", "VSS", RISER_L[0] + 5.0, 300.0)     # on each riser's outer stripe
+    m.label("TopMetal2", "VDD", RISER_R[1] - 5.0, 400.0)
 
     # ---- the legs ------------------------------------------------------------------------------------
     m.leads = {}
