@@ -12,14 +12,18 @@
 *      it (the kit's ihp-sg13g2-extract.tech: 3.233 aF/um2 of area, 31.175 aF/um of edge), over the
 *      spiral's length nr_r x 8 tan(22.5 deg) d_avg (the octagon's perimeter at its mean diameter), half
 *      at each lead. The underpass, the 30 um leads and the coupling between turns are left out.
-.subckt inductor2 LA LB SUB w=2u s=2.1u d=15.48u nr_r=1
+*   lfeed: the inductance of the drawn wires that join the two leads to their ladder nodes, in series
+*      (0 unless given; the macro's own netlist gives each instance its feeds' figure on paper, from
+*      layout/genpadrx.py): a capacitance-only extraction has no wire inductance. Its resistance and
+*      the coupling between feeds are left out.
+.subckt inductor2 LA LB SUB w=2u s=2.1u d=15.48u nr_r=1 lfeed=0
 .param dout = {d + 2*nr_r*w + 2*(nr_r - 1)*s}
 .param davg = {(dout + d) / 2}
 .param rho = {(dout - d) / (dout + d)}
 .param lw = {2.25 * 4e-7 * 3.14159265358979 * nr_r * nr_r * davg / (1 + 3.55 * rho)}
 .param len = {nr_r * 8 * 0.41421356 * davg}
 .param cs = {3.233e-6 * (w * 1e6) * (len * 1e6) * 1e-12 + 31.175e-6 * 2 * (len * 1e6) * 1e-12}
-L1 LA M {lw}
+L1 LA M {lw + lfeed}
 R1 M LB {2 * 3.14159265358979 * 8e9 * lw / 10}
 CA LA SUB {cs / 2}
 CB LB SUB {cs / 2}
