@@ -86,6 +86,38 @@ merged: layout $(VENV)
 inductors:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/inductors.py -rd out=models/inductors.sp
 
+# The macro's LEF abstract, which the `lef` key of its signoff configuration names: build/lef/CELL.lef
+# from the drawn build/layout/CELL.gds (draw it first), by Magic's `lef write` (layout/lef.tcl, which
+# says why each option), for each cell of CELLS: genpadrx unless CELLS is given (`make lef
+# CELLS=rx_term LEF_PINS_rx_term="INP:input ..."`). LEF_PINS_CELL lists the cell's pins as NAME:KIND
+# (input, output, inout, power, ground); genpadrx's are the datasheet's pin table. Magic exits 0 after a
+# Tcl error and when it cannot write a file, so the target fails on the script's own status and checks
+# and on a LEF with no END LIBRARY alike; a failed run leaves no LEF. Magic's log: build/lef/CELL.log.
+# About a minute for decap (304 x 316 um, 4,000 fingers), the largest cell tried.
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEF_PINS_genpadrx := PAD_P:input PAD_N:input OUT_P:output OUT_N:output VCM:input IREF:input \
+	TRIM2:input TRIM1:input TRIM0:input VDD:power VSS:ground
+comma := ,
+# CELLS ?= genpadrx for this target alone (CELLS above is the leaf cells' list for `make layout`).
+lef: CELLS := $(if $(filter environment command line,$(origin CELLS)),$(CELLS),genpadrx)
+.PHONY: lef
+lef:
+	@test -f $(MAGICRC) || { echo "lef: no Magic set-up at $(MAGICRC) (PDK_ROOT=$(PDK_ROOT))" >&2; exit 1; }
+	@mkdir -p build/lef
+	@for e in $(foreach c,$(subst $(comma), ,$(CELLS)),"$(c)|$(LEF_PINS_$(c))"); do \
+	  c=$${e%%|*}; pins=$${e#*|}; out=build/lef/$$c.lef; rm -f $$out; \
+	  test -n "$$pins" || { echo "lef: no LEF_PINS_$$c (each pin of $$c as NAME:KIND)" >&2; exit 1; }; \
+	  test -f build/layout/$$c.gds || { echo "lef: no build/layout/$$c.gds (make layout CELLS=$$c)" >&2; exit 1; }; \
+	  echo "== $(MAGIC) lef write $$out"; \
+	  LEF_GDS=build/layout/$$c.gds LEF_CELL=$$c LEF_OUT=$$out LEF_PINS="$$pins" \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > build/lef/$$c.log 2>&1 \
+	    || { tail -n 5 build/lef/$$c.log; echo "lef: Magic failed on $$c (build/lef/$$c.log)" >&2; rm -f $$out; exit 1; }; \
+	  grep -q '^END LIBRARY' $$out 2>/dev/null \
+	    || { tail -n 5 build/lef/$$c.log; echo "lef: Magic wrote no whole $$out (build/lef/$$c.log)" >&2; rm -f $$out; exit 1; }; \
+	  grep '^lef.tcl:' build/lef/$$c.log; \
+	done
+
 # The main job: size the ladder, draw the five cells, then every bench at tt, then the results table.
 all: size layout benches-tt
 

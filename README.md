@@ -234,7 +234,10 @@ tree a3e402c), HOME empty, 8 cores: exit 0 in 16 min 34 s (1084 s user, 26 s sys
   (doc/plots.py, after `make test`; it runs one HBM zap at tt for its waveforms, and renders the six
   layouts); `make cdm-dies` runs the CDM bench at tt on three dies (build/cdm-dies.md; `make cdm-dies
   CDM_CDEC=100p` at another decoupling); `make hbm-bare` runs the HBM bench without the junctions' high-current law (a recorded miss);
-  `make inductors` prints the line segments' area estimate (layout/inductors.py); `make model-corners`
+  `make inductors` prints the line segments' area estimate (layout/inductors.py); `make lef` writes the
+  macro's LEF abstract build/lef/genpadrx.lef from its drawn GDS with Magic (layout/lef.tcl, its pins
+  from LEF_PINS_genpadrx; `make lef CELLS=rx_term LEF_PINS_rx_term="INP:input ..."` for another cell);
+  `make model-corners`
   runs the model's bench at every corner into build/model-corners with MODEL_COMPARE=all, which compares
   the model with the transistors at every corner (the signoff run compares them at tt, where
   model_eye_error binds);
@@ -248,7 +251,7 @@ tree a3e402c), HOME empty, 8 cores: exit 0 in 16 min 34 s (1084 s user, 26 s sys
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every item that failed is on the pending
   list signoff/pending, which CI prints.
 - ngspice 45, KLayout 0.30 (`klayout -zz` for the layout scripts), Magic and Netgen (which signoff calls for
-  the extraction and LVS) and the IHP SG13G2 kit under $PDK_ROOT, all on the machine; Python 3.11 with
+  the extraction and LVS; Magic also writes the LEF abstract, `make lef`) and the IHP SG13G2 kit under $PDK_ROOT, all on the machine; Python 3.11 with
   numpy, scipy, pytest, matplotlib, klayout (the module, for layout/lu_distance.py and the plots) and
   scikit-rf (the Touchstone reader of tests/test_touchstone.py), which the Makefile installs into .venv; make, patch and Icarus Verilog (iverilog, vvp: the real-number model)
   from Debian, which `.ci/run` installs; GNU time (/usr/bin/time) for `make cost` only.
