@@ -137,8 +137,9 @@ lef:
 	  grep '^lef.tcl:' build/lef/$$c.log; \
 	done
 
-# The main job: size the ladder, draw the five cells, then every bench at tt, then the results table.
-all: size layout benches-tt
+# The main job: size the ladder, draw the six cells and the macro, then every bench at tt (the macro's
+# return loss among them, on its own netlist), then the results table.
+all: size layout benches-tt macro-tt
 
 size: $(VENV)
 	$(PYTHON) -m genpadrx.sizing $(SIZING_ARGS) --write models/ladder_values.sp
@@ -151,6 +152,12 @@ benches-tt: merged
 	  cat build/sim_$$b.log; $(PYTHON) benches/sim_check.py $(CONFIG) build/sim_$$b.log $$rc || exit 1; done
 	@echo "== results at tt (signoff sim, all six blocks extracted)"
 	@for b in $(BENCHES); do cat build/signoff/genpadrx.sim.$$b/spec/table.md 2>/dev/null; done
+
+# The macro's one bench at tt on its own netlist (make macro-netlist draws and extracts it first).
+.PHONY: macro-tt
+macro-tt: macro-netlist
+	$(SIGNOFF) sim signoff/genpadrx_macro.toml macro_sparam --corner tt --out build/signoff/genpadrx_macro.sim > build/sim_macro_sparam.log 2>&1; rc=$$?; \
+	  cat build/sim_macro_sparam.log; $(PYTHON) benches/sim_check.py signoff/genpadrx_macro.toml build/sim_macro_sparam.log $$rc
 
 # The README's test command: the Touchstone view (which tests/test_touchstone.py reads), the tool's tests,
 # then signoff on each configuration, then what is open.
@@ -166,7 +173,7 @@ pytest: $(VENV)
 # machine cost each run more CPU time (hbm_degraded at tt and ss_0c, 24 runs: 247 CPU s at -j 8, 213 s at
 # -j 4); on a machine with fewer cores, as many as it has.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
-signoff: merged
+signoff: merged macro-netlist lef
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c -j $(SIGNOFF_JOBS) || exit 1; done
 

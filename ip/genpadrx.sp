@@ -6,9 +6,9 @@
 .include ../models/bus.sp
 
 .subckt genpadrx PAD_P PAD_N OUT_P OUT_N VCM IREF TRIM2 TRIM1 TRIM0 VDD VSS
-* The supply straps from the VDD and VSS pads to each ladder core and to the clamp's node
-* (models/bus.sp, from the floorplan in doc/floorplan.md): each block sits on its own local rails.
-XBUS VDD VSS VDDC VSSC VDDP VSSP VDDN VSSN bus
+* The supply straps from the VDD and VSS pads to each ladder core, the clamp's node and the decoupling
+* block (models/bus.sp, from the drawn macro, doc/floorplan.md): each block sits on its own local rails.
+XBUS VDD VSS VDDC VSSC VDDP VSSP VDDN VSSN VDDD bus
 * P leg and N leg: the same cell (the N leg is drawn mirrored), each behind its own pad.
 XLP PAD_P RX_P GATE_P VDDP VSSP esd_ladder
 XLN PAD_N RX_N GATE_N VDDN VSSN esd_ladder
@@ -20,7 +20,8 @@ XB GATE_P GATE_N OUT_P OUT_N TAIL VDDC VSSC cml_buffer
 XM IREF TAIL VSSC tail_mirror
 * One rail clamp across VDD and VSS for both legs, behind the straps' midpoint.
 XC VDDC VSSC rail_clamp
-* The local decoupling on the clamp's node (design review E1): in a charged-device discharge the rail
-* takes the pad's current on this capacitance first, while the clamp's gate is still rising.
-XD VDDC VSSC decap
+* The local decoupling beside the clamp (design review E1): in a charged-device discharge the rail
+* takes the pad's current on this capacitance first, while the clamp's gate is still rising. Its VDD
+* reaches the clamp's node through the drawn riser (models/bus.sp, RVD); its VSS strap is the clamp's.
+XD VDDD VSSC decap
 .ends genpadrx

@@ -44,7 +44,7 @@ PAD, PITCH = 80.0, 100.0        # bond pads: size and pitch; centres at -150, -5
 CL, YC = -94.0, 147.0           # core P's origin (core N: mirrored about x = 0)
 MIR_Y = 93.1                    # the tail mirror's origin: its active 11.2 um from the pads (Pad.d1R)
 VSS_Y = (86.0, YC - 9.0)        # the VSS strap behind the pads (the cores' bottom straps sit on it)
-VDD_Y = (YC + 55.0, YC + 95.0)  # the VDD strap over the cores' tops
+VDD_Y = (YC + 55.0, YC + 115.0) # the VDD strap over the cores' tops
 X_COL = -262.0                  # the P leg's inductor column: the leads' edge
 INDUCTOR_Y0 = 86.0              # the column's bottom (L1, then L2, then L3 above, 5 um apart)
 # the P leg's feeds: each node's vertical in the bay between the column and the VSS riser (TopMetal1,
@@ -52,8 +52,8 @@ INDUCTOR_Y0 = 86.0              # the column's bottom (L1, then L2, then L3 abov
 FEED_W = 5.0
 BAY_X = {"PAD": -258.0, "N2": -251.0, "N3": -244.0, "RX": -237.0}
 ENTRY_Y = {"PAD": YC + 1.5, "N2": YC + 10.5, "N3": YC + 19.5, "RX": YC + 28.5}
-RISER_L = (-228.0, -156.0)      # the VSS riser (left) and the VDD riser (right), x spans
-RISER_R = (171.0, 228.0)
+RISER_L = (-228.0, -112.0)      # the VSS sheet (left) and the VDD riser (right), x spans
+RISER_R = (173.0, 228.0)
 CHANNEL = (154.0, 168.0)        # the pins' channel to the top edge
 SLIT_W, SLIT_GAP = 28.0, 3.0    # TopMetal2 straps: stripes at most 28 um wide, 3 um apart
 
@@ -97,9 +97,9 @@ class Macro:
             raise RuntimeError(f"genpadrx.py: no {via} cut fits in {x1:.2f},{y1:.2f} .. {x2:.2f},{y2:.2f}")
         return n
 
-    def strap(self, x1, y1, x2, y2, vertical=False):
-        """A TopMetal2 strap over the box as stripes along its length (x, or y if vertical), each at
-        most SLIT_W wide, SLIT_GAP apart, filling its width."""
+    def strap(self, x1, y1, x2, y2, vertical=False, layer="TopMetal2"):
+        """A strap (TopMetal2 unless given) over the box as stripes along its length (x, or y if
+        vertical), each at most SLIT_W wide, SLIT_GAP apart, filling its width."""
         lo, hi = (x1, x2) if vertical else (y1, y2)
         n = max(1, int(-(-(hi - lo + SLIT_GAP) // (SLIT_W + SLIT_GAP))))
         w = int((hi - lo - (n - 1) * SLIT_GAP) / n * 100) / 100     # on the 10 nm grid
@@ -107,9 +107,9 @@ class Macro:
             a = lo + k * (w + SLIT_GAP)
             b = a + w if k < n - 1 else hi
             if vertical:
-                self.box("TopMetal2", a, y1, b, y2)
+                self.box(layer, a, y1, b, y2)
             else:
-                self.box("TopMetal2", x1, a, x2, b)
+                self.box(layer, x1, a, x2, b)
 
     def cut(self, via, x, y, s=1):
         """One cut of a via level centred at (x, y) um."""
@@ -225,10 +225,23 @@ def draw():
     m.strap(-100.0, VDD_Y[0], RISER_R[1], VDD_Y[0] + 19.0)                     # VDD strap (the cores)
     m.strap(-100.0, VDD_Y[0] + 19.0 + SLIT_GAP, RISER_R[1], VDD_Y[1])          # and upper (the clamp)
     m.strap(114.0, PAD - 2, 190.0, VDD_Y[0] + 1, vertical=True)                # VDD pad riser
-    m.strap(RISER_L[0], VSS_Y[0], RISER_L[1], clamp_top + 12, vertical=True)  # VSS riser
-    m.box("TopMetal2", RISER_L[0], clamp_top - 6.6, clamp_x - 5, clamp_top + 12)
+    # the clamp's and the decoupling block's VSS (their straps abut at clamp_top) back to the VSS strap:
+    # a TopMetal2 sheet from the VSS strap up to their left ends, beside core P's feeds' gap (the N
+    # leg's feeds cross the right side on TopMetal1, so no return runs there)
+    m.strap(RISER_L[0], VSS_Y[0], RISER_L[1], clamp_top + 12, vertical=True)   # VSS sheet
+    m.box("TopMetal2", RISER_L[0], clamp_top - 6.6, clamp_x - 5 + 5, clamp_top + 12)
     m.strap(RISER_R[0], VDD_Y[0], RISER_R[1], decap_vdd[1], vertical=True)    # VDD riser
     m.box("TopMetal2", decap_x + 301.0, decap_vdd[0], RISER_R[1], decap_vdd[1])
+    # the riser widened beside the clamp (over the pins' channel, which runs on Metal5) and, over the
+    # decoupling block, TopMetal2 fingers from it down by TopVia2 onto the block's TopMetal1 VDD sheet
+    # (its MIMs' top plate, over the whole array; only its straps use TopMetal2): the block's VDD then
+    # enters along its whole height, not only by its top strap
+    m.strap(clamp_x + 216.0 + 4.0, VDD_Y[1] - 5.0, RISER_R[1], clamp_top - 2.0, vertical=True)
+    y = clamp_top + 16.0
+    while y + 20.0 <= decap_vdd[0] - 2.0:
+        m.box("TopMetal2", decap_x + 6.0, y, RISER_R[1], y + 20.0)
+        m.cuts("TopVia2", decap_x + 6.0, y, decap_x + 298.0, y + 20.0)
+        y += 28.0
     m.label("TopMetal2", "VSS", RISER_L[0] + 5.0, 300.0)     # on each riser's outer stripe
     m.label("TopMetal2", "VDD", RISER_R[1] - 5.0, 400.0)
 
