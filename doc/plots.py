@@ -1,5 +1,5 @@
 """Generator of doc/rl_tt.png, doc/eye_tt.png, doc/rl_corners.png, doc/eye_worst.png, doc/model_eye_tt.png,
-doc/hbm_zap.png, doc/layout_esd_ladder_core.png and doc/layout_rail_clamp.png: the README's and the
+doc/hbm_zap.png and doc/layout_CELL.png for the six drawn cells and the macro: the README's and the
 datasheet's plots.
 
 Inputs, each a fixed path (a missing one stops the script with its name):
@@ -16,9 +16,11 @@ Inputs, each a fixed path (a missing one stops the script with its name):
   benches/hbm.sp in the run
       signoff sim signoff/genpadrx.toml hbm --corner tt --at zap=1 --out build/plots_hbm
   (zap 1: +2 kV into PAD_P, VSS grounded, the IP unpowered; both drawn cells extracted);
-- the drawn cells, build/layout/esd_ladder_core.gds and build/layout/rail_clamp.gds (`make layout`),
-  rendered with the kit's layer properties ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp)
-  by the klayout module's LayoutView.
+- the drawn cells, build/layout/CELL.gds (`make layout`), and the hard macro, build/layout/genpadrx.gds
+  (`make macro-layout`), rendered with the kit's layer properties
+  ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp) by the klayout module's LayoutView, each
+  compared with the GDS that its configuration's last signoff run extracted (the macro's:
+  build/signoff/genpadrx_macro/).
 Run: make plots (after `make test` and the signoff sim above)
 """
 
@@ -256,7 +258,7 @@ def same_geometry(gds, flat):
     return all((a.get(key, kdb.Region()) ^ b.get(key, kdb.Region())).is_empty() for key in set(a) | set(b))
 
 
-def plot_layout(cell):
+def plot_layout(cell, run_dir=None, script="make layout (layout/draw.py)"):
     """doc/layout_CELL.png: the drawn cell rendered by KLayout's LayoutView with the kit's layer
     properties at LAYOUT_PX on its longer side, one pixel to a rendered pixel, under a legend of the
     layers shown (their fill colours) and a scale in um."""
@@ -296,7 +298,8 @@ def plot_layout(cell):
     pixels = view.get_pixels_with_options(px_w, px_h, 1, 1, 0, box)
     image = mpimg.imread(io.BytesIO(pixels.to_png_data()), format="png")
 
-    flat = need(SIGNOFF / "cells" / cell / "flat.gds", "run `make test` (or `signoff run signoff/genpadrx.toml`) first")
+    flat = need((run_dir or SIGNOFF) / "cells" / cell / "flat.gds",
+                "run `make test` (or `signoff run` on the cell's configuration) first")
     same = same_geometry(gds, flat)
     run = "the GDS that the signoff run extracted" if same else "not the GDS of the last signoff run"
     margin = 1.3  # inches for the title, the legend and the axis labels
@@ -307,7 +310,7 @@ def plot_layout(cell):
     ax.set_xlabel("x (um)", fontsize=9)
     ax.set_ylabel("y (um)", fontsize=9)
     ax.tick_params(labelsize=8)
-    fig.suptitle(f"{cell}, {box.width():.1f} x {box.height():.1f} um, make layout (layout/draw.py), {run}",
+    fig.suptitle(f"{cell}, {box.width():.1f} x {box.height():.1f} um, {script}, {run}",
                  fontsize=10, y=1 - 0.12 / (px_h / DPI + margin))
     layout = view.cellview(0).layout()
     drawn = {(layout.get_info(i).layer, layout.get_info(i).datatype) for i in layout.layer_indexes()
@@ -327,8 +330,11 @@ def main():
     model_mv, tran_mv = plot_model_eye()
     plot_hbm()
     sizes = {cell: plot_layout(cell) for cell in DRAWN}
+    # the hard macro, from its own configuration's run (signoff/genpadrx_macro.toml)
+    sizes["genpadrx"] = plot_layout("genpadrx", ROOT / "build" / "signoff" / "genpadrx_macro",
+                                    "make macro-layout (layout/genpadrx.py)")
     print(f"plots.py: wrote rl_tt, rl_corners, eye_tt, eye_worst ({worst}), model_eye_tt, hbm_zap, "
-          + ", ".join(f"layout_{cell}" for cell in DRAWN) + " (doc/*.png)")
+          + ", ".join(f"layout_{cell}" for cell in DRAWN + ("genpadrx",)) + " (doc/*.png)")
     print(f"plots.py: model bench, tt: eye {model_mv * 1000:.2f} mV (model), {tran_mv * 1000:.2f} mV (transistors)")
     for cell, (w, h, same) in sizes.items():
         print(f"plots.py: {cell} {w:.1f} x {h:.1f} um = {w * h:.0f} um2"

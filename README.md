@@ -9,7 +9,10 @@ loss at or below -10 dB to 8 GHz. It is hand-written SPICE at
 transistor level on sg13_lv and sg13_hv devices, rppd and cap_cmim; all six blocks (the ladder core, the
 rail clamp, the decoupling block, the termination, the buffer and its tail mirror) are drawn by klayout.db scripts
 (layout/draw.py and the scripts it calls), each DRC clean and LVS matched in its own configuration, and
-every bench simulates their capacitance-only extraction.
+every bench simulates their capacitance-only extraction. The hard macro genpadrx (layout/genpadrx.py) places
+them with the kit's four bond pads, its six line-segment inductors and the supply straps: DRC clean, LVS
+matched with the inductors as devices, its LEF abstract by Magic; its return loss at the drawn pads is not
+met (Layout, the hard macro).
 
 ## Block diagram (one leg; the N leg is the same cell)
 
@@ -26,12 +29,13 @@ rail_clamp: VDD -- R --+-- C -- VSS, hv inverter (40 ohm in its NMOS source), ga
 rail-level hold, 10 mm hv NMOS VDD->VSS.
 tail_mirror (hv): IREF 100 uA -> 1:15 -> TAIL (1.5 mA).
 decap: sg13_hv NMOS capacitance in inversion under a MIM a tile, 5 x 20 tiles, 315 pF, on the clamp's node.
-bus: the VDD and VSS straps from the supply pads to each core and the clamp (models/bus.sp, doc/floorplan.md).
+bus: the VDD and VSS straps of the drawn macro, pads to cores, clamp and decap (models/bus.sp, doc/floorplan.md).
 ```
 
 | cell (file) | ports |
 |---|---|
 | genpadrx (ip/genpadrx.sp, the top, .included by the decks) | PAD_P PAD_N OUT_P OUT_N VCM IREF TRIM2 TRIM1 TRIM0 VDD VSS |
+| genpadrx, the hard macro (ip/genpadrx_macro.sp as drawn by layout/genpadrx.py): **844.5 x 703.8 um = 0.594 mm2** | the same |
 | esd_ladder (ip/esd_ladder.sp, the level above the core) | PAD RX GATE VDD VSS |
 | esd_ladder_core (ip/esd_ladder_core.sp, leaf) | T1 T2 T3 T4 RX GATE GN GP GS GV VDD VSS |
 | rail_clamp (ip/rail_clamp.sp, leaf) | VDD VSS |
@@ -39,7 +43,7 @@ bus: the VDD and VSS straps from the supply pads to each core and the clamp (mod
 | cml_buffer (ip/cml_buffer.sp, leaf) | INP INN OUTP OUTN TAIL VDD VSS |
 | tail_mirror (ip/tail_mirror.sp, leaf) | IREF TAIL VSS |
 | decap (ip/decap.sp, leaf) | VDD VSS |
-| line_segment, diode_ron, esd_dn / esd_dp, pad, tap_wire, bus (models/) | models outside the drawn cells |
+| line_segment, diode_ron, esd_dn / esd_dp, pad, tap_wire, bus, inductor2 (models/) | models outside the drawn cells (inductor2: the kit's inductor on paper, for the macro) |
 
 The core has four ports beyond the plan's (GN, GP, GS, GV): the secondary stage's diodes get their own
 on-resistance and high-current models, as the primaries do (design review, S1). GV is a second
@@ -172,8 +176,31 @@ KLayout renders it with the kit's layer properties.
 | tail_mirror | 89.1 x 44.4 um = 3957 um2 | none given | mirror_out 1468.8 uA at ss_0c (1350 to 1650); lu_distance 9.20 um |
 | decap | 304.1 x 315.8 um = 96035 um2 | 0.12 mm2 | decap_c 314.6 pF at ss_0c (315.7 tt, 315.0 ff_105c; at least 300); lu_distance 10.8 um |
 
-The whole front end, with the line segments' inductors estimated and not drawn, is laid out in
-doc/floorplan.md; the supply straps between the cells are the bus model (models/bus.sp).
+### The hard macro
+
+layout/genpadrx.py (`make macro-layout`) draws the top cell genpadrx: the six cells as `make layout`
+draws them, the kit's bondpad for the four pads (VSS, PAD_P, PAD_N, VDD at 100 um pitch), the kit's
+inductor2 for L1 to L3 of each leg at `make inductors`' geometry (models/inductors.sp), and the VDD and
+VSS straps as TopMetal2 stripes, placed and wired by hand; doc/floorplan.md describes it and the
+datasheet's Integration section gives its pins and keep-outs. Its configuration, signoff/genpadrx_macro.toml
+(kind analog), holds one row, the differential return loss at the drawn pads (at least 10 dB to 8 GHz), on
+the macro's own netlist (`make macro-netlist`, layout/macro_netlist.py): Magic cannot extract the kit's
+inductor, so Magic extracts the drawing without its inductors and the six inductors are added back with
+their model (models/inductor2.sp: Wheeler L, Q = 10 at 8 GHz, the coil's capacitance on paper) and each
+segment's feeds as inductance on paper. signoff/genpadrx.toml keeps listing the leaf cells only.
+
+| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` (this machine, tree 0c1d7ac, the same as CI below) |
+|---|---|
+| drc | no violation in the kit's decks (no density or antenna rules) |
+| lvs | matched: the kit's KLayout deck (which signoff runs for a cell holding inductor2), the six inductors as devices of three terminals (their leads and the substrate) |
+| lef | the LEF abstract (`make lef`, Magic's `lef write` from the drawn GDS, layout/lef.tcl) true of the layout: 11 pins on their own nets' metal, every other metal an obstruction |
+| macro_return_loss | **1.36 dB at tt** (1.29 dB at ff_105c) against 10 dB: **missed, pending**. Each lead's feed to its tap is 183 to 519 um, 356, 747 and 1129 pH on the three segments of 679, 150 and 151 pH; without the feeds' inductance (a capacitance-only extraction has none) the netlist reads 11.47 dB. *Design failures*, section "The macro's line" |
+
+The straps' resistance from the drawing replaces the floorplan's estimate in the bus model
+(models/bus.sp): 9.6 squares on zap 1's path where the floorplan had 7, and the decoupling block's VDD
+now 4.0 squares from the clamp's node; the HBM and CDM rows above are from that model.
+
+![the hard macro](doc/layout_genpadrx.png)
 
 ### Sign-off time (design review D1, D2)
 

@@ -32,8 +32,9 @@ tail_mirror: IREF 100 uA -> 1:15 -> the buffer's tail (1.5 mA).
   form a lumped 50 ohm artificial line, sized over 0.1 to 8 GHz with 69.3 % of the diode capacitance at
   the pad node, the most that keeps 11.5 dB of return loss at the worst corner, so that a charged-device
   discharge meets the largest section first (design review E1; see "The lumped artificial line"). The diodes and the
-  secondary stage are one drawn cell, esd_ladder_core. The inductors are not drawn: each is
-  modelled as L with Q = 10 at 8 GHz (models/line_segment.sp).
+  secondary stage are one drawn cell, esd_ladder_core. The inductors are drawn in the hard macro only
+  (the kit's inductor2, see Integration); the benches of signoff/genpadrx.toml model each as L with
+  Q = 10 at 8 GHz (models/line_segment.sp).
 - **Secondary stage at each thin gate:** Rs, about 76 ohm of rppd, from RX to GATE; a small hv dual
   diode on GATE; and two strings of two P+/n-well diodes each, one from VDD to GATE and one from GATE
   to VSS. The VDD-to-GATE string's second diode has GATE as its n-well, so that well's junction to the
@@ -56,7 +57,9 @@ tail_mirror: IREF 100 uA -> 1:15 -> the buffer's tail (1.5 mA).
 
 The IP is delivered as hand-written SPICE at transistor level (ip/). layout/draw.py draws all six cells
 (`make layout`; rx_term, cml_buffer, tail_mirror and decap through layout/rx_term.py, layout/cml_buffer.py,
-layout/tail_mirror.py and layout/decap.py, which it calls). Only the ladder's inductors are not drawn (see Area). A real-number
+layout/tail_mirror.py and layout/decap.py, which it calls). layout/genpadrx.py draws the hard macro, the six
+cells placed with the kit's four bond pads, its six inductors and the supply straps (`make macro-layout`;
+see Integration). A real-number
 SystemVerilog model (model/) stands for the IP in system simulation (see "The real-number model").
 
 ## Pins
@@ -441,13 +444,15 @@ are. Drawn by layout/decap.py, checked in its own configuration and rendered as 
 | cml_buffer (one) | 23.3 x 13.1 um | 305 um2 | GDS bounding box (build/layout/cml_buffer.gds); signoff's figure 305.43 um2 |
 | tail_mirror (one) | 89.1 x 44.4 um | 3,957 um2 | GDS bounding box (build/layout/tail_mirror.gds); signoff's figure 3,956.9 um2 |
 | decap (one) | 304.1 x 315.8 um | 96,035 um2 | GDS bounding box (build/layout/decap.gds); signoff's figure 96,035 um2 (signoff run signoff/decap.toml) |
-| line segments, six inductors (three a leg) | see below | 137,813 um2 | estimated on paper with the kit's inductor2 PCell (`klayout -zz -r layout/inductors.py`); not drawn |
-| **whole front end** | | **about 0.278 mm2** (278,034 um2) | the sum; the four pads (80 x 80 um each; Floorplan and supply buses), the supply straps between the cells and any space between the cells are not counted (the IP has no drawn top level) |
+| line segments, six inductors (three a leg) | see below | 137,813 um2 | the kit's inductor2 PCell at the geometry of `make inductors` (layout/inductors.py, models/inductors.sp), drawn in the macro; IND boxes, keep-out included |
+| the parts together | | 278,034 um2 | the sum, without the pads, the straps and the space between the parts |
+| **the hard macro genpadrx** | **844.5 x 703.8 um** | **594,345 um2 (0.594 mm2)** | GDS bounding box (build/layout/genpadrx.gds, `make macro-layout`); signoff's figure 5.9435e+05 um2 (signoff run signoff/genpadrx_macro.toml); the parts, the four pads, the straps and the inductors' feeds |
 
 The six drawn cells take 140,221 um2 together, of which the decoupling block 96,035 um2; the inductors
-make up about half (50 %) of the total. Their figures come from
-`klayout -zz -r layout/inductors.py` (KLAYOUT_PATH set to the kit's klayout folder), which reads L1 to
-L3 from models/ladder_values.sp and writes no file. Each inductor is the kit's inductor2 PCell (SG13_dev
+make up about half (50 %) of the parts. Their figures come from `make inductors` (layout/inductors.py,
+KLAYOUT_PATH set to the kit's klayout folder), which reads L1 to L3 from models/ladder_values.sp and
+writes the geometry it chooses as .params to models/inductors.sp, which the macro's drawing, its netlist
+and the inductors' model read. Each inductor is the kit's inductor2 PCell (SG13_dev
 library in KLayout, TopMetal2 spiral with a TopMetal1 underpass) at the PCell's spacing, s = 2.1 um. The
 script places each candidate geometry in a layout in memory and reads its footprint there: the PCell's
 IND box, which includes a 30 um keep-out (no fill, no devices) around the spiral. Inductance comes from
@@ -477,9 +482,11 @@ the model's Q = 10 already at DC.
 One leg: 68,907 um2; two legs (six inductors): 137,813 um2 (`make inductors`). The ladder sized for
 12 GHz with 35 % at the pad node (L1 555, L2 167, L3 223 pH) took 150,257 um2.
 
-These are estimates, not drawn cells. Their Q (the model's 10 at 8 GHz; the screen above bounds only
-its DC part), self-resonance, coupling to each other and to the cores, and capacitance to the substrate
-were not simulated (no EM run).
+The macro draws these geometries. Their inductance and loss stay on paper: the macro's netlist models
+each (models/inductor2.sp) as the Wheeler L with Q = 10 at 8 GHz and its spiral's capacitance to the
+substrate from Magic's own TopMetal2 figures (46 fF for L1, 24 fF for L2 and L3, half at each lead). Their
+real Q (the screen above bounds only its DC part), self-resonance and coupling to each other and to the
+cores were not simulated (no EM run).
 
 ## The lumped artificial line
 
@@ -798,6 +805,54 @@ corner (the same deck on the same netlists).
 What the model leaves out: the pad's dynamics (its reflections), the common-mode path, the supply (the
 holds are taken powered, at the corner's VDD), the rail clamp and everything of an HBM zap (unpowered),
 mismatch and offset, noise, and the trim (code 100 only).
+
+## Integration: the hard macro
+
+genpadrx is delivered as a hard macro, top cell genpadrx (layout/genpadrx.py, `make macro-layout`;
+build/layout/genpadrx.gds, never committed), with its LEF abstract (`make lef`, build/lef/genpadrx.lef,
+written by Magic from the drawn GDS) and its LVS netlist ip/genpadrx_macro.sp. `signoff run
+signoff/genpadrx_macro.toml`: DRC clean in the kit's decks (no density or antenna rules), LVS matched
+with the six inductors as the kit's inductor2 devices (the kit's KLayout deck, which signoff runs for a
+cell holding inductor2), the LEF judged true of the layout, and the macro's one row open (below). The
+macro is 844.5 x 703.8 um, 0.594 mm2; doc/floorplan.md describes it and doc/layout_genpadrx.png shows it.
+Coordinates here are the macro's own, in um: x = 0 on its centre line (the LEF's ORIGIN is 422.24 0),
+y = 0 at the pads' outer edge, which faces the chip's edge.
+
+| pin | metal and place | use |
+|---|---|---|
+| PAD_P, PAD_N | the kit's bondpad, 80 x 80 um, TopMetal2 and TopMetal1, x -90 .. -10 and 10 .. 90, y 0 .. 80 | signal, the bond pads |
+| VSS, VDD | bondpads at x -190 .. -110 and 110 .. 190, y 0 .. 80; also the VSS and VDD straps (TopMetal2) | ground, supply (1.2 V) |
+| OUT_P, OUT_N, VCM, IREF, TRIM2, TRIM1, TRIM0 | Metal5, 1 um wide, at the top edge (y 703.8), at x 164.5, 166.5, 160.5, 154.5, 162.5, 158.5 and 156.5 | to the core side of the chip |
+
+- **Keep-outs.** Each of the six inductors keeps the kit's 30 um around its coil (its IND box: no fill,
+  no devices); their boxes lie in two columns at x -422 .. -262 and 262 .. 422, y 86 .. 550. The LEF
+  covers every metal of the macro, the inductors' no-fill areas on Metal1 to TopMetal2 included, as pins
+  or obstructions: nothing of the chip may be routed over the macro. The pads' passivation openings are
+  the kit bondpad's (2.1 um inside each pad).
+- **Decoupling.** The IP holds 315 pF from VDD to VSS (the decoupling block, 5 x 20 tiles of sg13_hv MOS
+  and MIM, on the clamp through the drawn straps). The CDM rows assume 10 pF more from the chip (the cdm
+  bench's cdec) and the HBM powered zap a 2 nH package; the chip's own decoupling beside the IP lowers
+  the 200 MHz ring of the block with the package (*Design failures*, section "CDM by design").
+- **ESD.** HBM 2 kV into either pad and pad to pad at every corner (the rows of Results); the rating on
+  the bench's twelve zaps is 2.375 kV at worst (stretch, pending). CDM: the rows met at TC 250 on the
+  bench's die (4 pF to the plate), and the rating as a current: **3.42 A** peak through a pin (Field-
+  induced CDM), which does not depend on the package. Both rest on the ladder junctions' high-current
+  model from the kit's ESD diode data and on the straps' resistance from the drawing (models/bus.sp,
+  doc/floorplan.md): the drawn clamp and decoupling block sit above the VDD strap, so cdm_vrev has less
+  margin than the floorplan gave (Results).
+- **What the inductors' figures rest on.** Each coil's inductance is the modified Wheeler expression for
+  its drawn geometry, its loss Q = 10 at 8 GHz, its capacitance to the substrate Magic's TopMetal2 figures
+  over its length (models/inductor2.sp); each lead's feed to its ladder node is a partial self-inductance
+  on paper (Grover), which the macro's netlist puts in series with its coil. No EM run stands behind any
+  of them, and the coupling between coils and feeds is left out.
+- **The return loss at the macro's pads is not met.** The macro's row (at least 10 dB to 8 GHz, on the
+  macro's own netlist: Magic's capacitance-only extraction of the drawing without its inductors, the six
+  inductors added with their feeds) reads 1.36 dB at tt (1.29 dB at ff_105c): the feeds, 183 to 519 um
+  from each coil to its tap, add 356, 747 and 1129 pH to segments of 679, 150 and 151 pH. Without the
+  feeds' inductance the same netlist reads 11.47 dB. The specification's return-loss row is met on the
+  ladder as sized (Results, 12.02 dB at worst), with each segment a coil alone; a macro that keeps it
+  needs the coils within about 40 um of the ladder's taps (*Design failures*, section "The macro's
+  line"). Pending.
 
 ## Layout checks
 

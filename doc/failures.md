@@ -616,3 +616,55 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
   the check; the sign-off's pending list is unchanged, and the target still fails on a run that did not
   finish or printed no figure.
 
+
+## The macro's line (architecture, Beyond the specification, item 2)
+
+The hard macro (layout/genpadrx.py) is drawn, DRC clean and LVS matched with its six inductors as
+devices, but its line does not hold the return loss: the macro's row reads 1.36 dB at tt (1.29 to 1.42
+dB over tt, ss_0c and ff_105c; `signoff run signoff/genpadrx_macro.toml`) against 10 dB. One attempt (the
+drawing as built); pending.
+
+- **Cause: the feeds.** The kit's inductor2 keeps 30 um free around its coil, so L1 takes 160 x 160 um and
+  L2 and L3 147 x 147 um each, all three with both leads at one edge. The ladder core is 65 x 70 um and
+  its taps are reached from its sides only (its TopMetal1 and TopMetal2 rails close its top and bottom).
+  Drawn as the floorplan before had it, with the supply pads one pitch from the signal pads and the straps
+  around the cores, the three coils of a leg stand in a column beside it and each lead runs 183 to 519 um
+  of TopMetal1 to its tap. On paper (Grover, a 5 um line) that is 356, 747 and 1129 pH of feed on L1, L2
+  and L3, against coils of 679, 150 and 151 pH: the line's last two segments are mostly wire. The macro's
+  own netlist carries each segment's feeds in series (models/inductor2.sp's lfeed); without them (a
+  capacitance-only extraction has no wire inductance) the same netlist read 11.47 dB at tt.
+- **Trials on the schematic model** (benches/sparam.sp at tt on the sign-off's netlists, series inductance
+  added to the line segments in a copy of ip/esd_ladder.sp, the coils' own capacitance on paper at the
+  nodes): 13.32 dB with no feed; 12.40 dB with 40 pH a segment, 60 pH from T4 to the termination and 80
+  pH from the pad to T1; 10.22 dB with 150, 60 and 60 pH, 100 and 120 pH; 9.82 dB with 100, 80 and 80 pH,
+  100 and 80 pH; 6.94 dB with 100, 200 and 200 pH. So each segment holds about 40 to 60 pH of feed, not
+  hundreds. Inductance between the pad and T1 helps (14.05 dB with 40 pH, 14.54 dB with 80 pH), so the
+  pad may sit away from the core.
+- **What would hold it, and why it is not drawn.** A star around each core (L1 beside T1, L2 and L3 above
+  and below the core's column, the termination beside the column) keeps every feed within about 40 um,
+  but it closes the core's sides, so the supplies must leave the core by long straps: with the pads in
+  the order VSS, PAD_P, PAD_N, VDD and the legs mirror images, one supply of each core lies on the far
+  side of the macro. The bus model at twice its resistance everywhere kept the HBM rows and read
+  cdm_vrev 4.88 V at ss_0c; at three times, 5.03 V (a miss). The star's straps came to two to three
+  times on paper (the star's floorplan estimated, not drawn). A core whose taps are reached from above and below (its rails on its sides), or feeds counted
+  in the line's sizing (the sizing tool taking each segment as coil plus feed, the coil then smaller),
+  are the two ways out; both are next work.
+- **The drawn straps cost CDM margin.** The clamp and the decoupling block sit above the VDD strap, so
+  their VSS returns to the VSS strap by a sheet down the left side (4.9 squares from the midpoint, the
+  floorplan had 1) and the block's VDD comes by a riser and fingers (4.0 squares; the floorplan had it on
+  the clamp's node). The bus model now holds the drawn squares (models/bus.sp); cdm_vrev reads 4.93 V at
+  ss_0c in a `signoff sim` of the cdm bench with them (4.74 V before). Two earlier drawings were worse, each
+  with its squares in the bus model and the same run:
+  the block's VDD by its top strap alone (8 squares) read 5.06 V, and the first VSS return (a 72 um riser
+  and a bar at the clamp's end, 12 squares) 5.06 V.
+- **Drawing failures on the way, each fixed.** The kit's KLayout LVS deck, which signoff runs on a cell
+  holding inductor2, took no device for the clamp's XRS (rppd 30 x 4.6 um), which Magic and netgen match in
+  the clamp's own LVS: the deck drops a poly resistor under ThickGateOx (its polyres_exclude), and the
+  clamp's thick-oxide box covered XRS (fix: layout/draw.py cuts the box around XRS; the clamp's own DRC
+  and LVS pass and the deck extracts it). The VDD riser on the right first overlapped the N leg's feed bay
+  (its TopMetal2 leads), shorting RX_N and N3_N to VDD (fix: the riser ends at x = 228 um). A pad's label at
+  its centre lay on glass for Magic, which made a floating port (fix: the label on the pad's TopMetal2
+  ring). A riser's label fell in a slit between stripes (fix: on a stripe). TopMetal2 straps wider than 30
+  um failed Slt.c.TM2 (fix: stripes); stripes of two straps that overlapped failed TM2.b, 2 um, where
+  their slits did not line up (fix: the same stripe boundaries). The tail mirror's active lay 0.1 um from the
+  pads (Pad.d1R asks 11.2 um; fix: the mirror moved up and the cores with it).

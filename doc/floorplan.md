@@ -1,39 +1,77 @@
-# Floorplan and supply buses
+# The drawn macro and its supply straps
 
-The IP has no drawn top level: the six drawn cells (esd_ladder_core, one a leg, rail_clamp, rx_term,
-cml_buffer, tail_mirror and decap) sit in this floorplan, which the bus model (models/bus.sp) and the tap-link estimate
-(models/tap_wire.sp) take their lengths from (design review C5, C4).
+The top cell genpadrx is drawn by layout/genpadrx.py (`make macro-layout`): the six drawn leaf cells as
+`make layout` draws them, the kit's bondpad PCell for the four pads and the kit's inductor2 PCell for
+the six line segments, placed and wired by hand (no router). Its LVS netlist is ip/genpadrx_macro.sp;
+its configuration signoff/genpadrx_macro.toml. The macro is 844.5 x 703.8 um (0.594 mm2). Its picture,
+drawn by KLayout with the kit's layer properties, is doc/layout_genpadrx.png. Coordinates below are
+in um, x = 0 on the centre line, y = 0 at the pads' outer edge; the N leg is the P leg's mirror image
+about x = 0.
 
 ```
- x (um):      0            100           200           300
- pads:     [ VSS ]      [ PAD_P ]     [ PAD_N ]     [ VDD ]      80 x 80 um pads, 100 um pitch
- straps:   ==VSS strap, TopMetal2, 40 um wide, x 0 .. 200=========
-                         ===========VDD strap, TopMetal2, 40 um wide, x 100 .. 300==
- cores:               core P (80 x 80)  core N (80 x 80, mirrored)
-                                    |  |   two 40 x 40 um TopMetal2 links at x 150
- clamp:                        [ rail_clamp ]  with rx_term, cml_buffer, tail_mirror beside it
- decap:                  [ decap, 304 x 316 um, behind the clamp on its node ]
- segments:  the three line segments of each leg beside its core (inductors, estimated on paper)
+ y
+ 684 |                         [ decap, 304 x 316 ]      VDD riser | pins' channel (Metal5)
+     |  [L3P]          VSS      [ rail_clamp upside down] | VDD     |            [L3N]
+ 408 |  [L2P]         sheet     ====== VDD strap (TopMetal2, 3 stripes, 54 um) ======     [L2N]
+ 202 |  [L1P] feeds ->  ||   [core P] [rx_term, buffer] [core N]    VDD pad riser        [L1N]
+ 137 |                  ||   ====== VSS strap (TopMetal2, 2 stripes, 49 um) ======
+  86 |                            [tail_mirror under the strap]
+   0 |               [ VSS ]  [ PAD_P ]  [ PAD_N ]  [ VDD ]     80 x 80 um, 100 um pitch
+ x:  -422   -262  -228  -112  -94   -29  29    94   114   228  262             422
 ```
 
-- The pads run VSS, PAD_P, PAD_N, VDD (ground, signal, signal, supply), so the two signal pads are
-  neighbours and each supply pad is one pitch from its nearer signal pad.
-- Each ladder core sits behind its own pad; the clamp sits behind the straps' midpoint, between the two
-  cores, so each leg's zap path through the clamp is the same length. The decoupling block (design
-  review E1) sits behind the clamp, on the clamp's node (VDDC, VSSC in models/bus.sp), its VDD and VSS
-  straps (TopMetal2, across its 304 um width) joined to the clamp's; the links between the two are
-  assumed short and are not in the bus model, which takes the block on the clamp's node.
-- The straps are TopMetal2 (the lowest sheet resistance, 7.5 to 14.5 mohm/sq, SG13G2 Process
-  Specification, Sheet Resistance), 40 um wide. The bus model takes the sheet at its maximum at every
-  corner.
+- The pads run VSS, PAD_P, PAD_N, VDD (ground, signal, signal, supply) at 100 um pitch, as the
+  floorplan before the drawing had them: each is the kit's bondpad, 80 um square, TopMetal2 and
+  TopMetal1 only (no lower metal under the pad, so no more capacitance on the pad node than the two top
+  metals make). Each pad's pin label sits on its TopMetal2 ring outside the passivation opening, which
+  Magic reads as glass and not as metal.
+- Each ladder core sits behind its pad on the VSS strap, its T1 side outward; the pad rises to T1 on
+  TopMetal1 under the strap (about 70 um, which adds series inductance between the pad and T1; the
+  sparam bench on the schematic model read more return loss with 40 and 80 pH there, 14.05 and 14.54 dB
+  against 13.32 at tt, *Design failures*, section "The macro's line").
+- The cores' secondary ports are joined in the macro on Metal3 (GN, GP and GV to GATE; GS to the core's
+  VDD strap), and T4 to the RX port: in ip/esd_ladder.sp each meets its node through an on-resistance
+  model, which is not a drawn device.
+- The termination and the buffer sit between the cores' columns, the tail mirror under the VSS strap
+  between the pads' tops and the cores (its active 11.2 um from the pads, the kit's recommended Pad.d1R).
+- The VDD strap lies over both cores' tops and joins the VDD pad by a riser beside core N. The rail clamp
+  sits upside down on it, its own VDD strap on the VDD strap across its whole 222 um. The decoupling block
+  sits on the clamp, their VSS straps abutting; the clamp's and the block's VSS go back to the VSS strap by
+  a TopMetal2 sheet down the left side (the N leg's feeds cross the right side on TopMetal1, so no return
+  runs there). The block's VDD comes from the VDD strap by a riser beside the clamp and by TopMetal2
+  fingers over the block, down by TopVia2 onto its TopMetal1 VDD sheet (its MIMs' top plate), so that it
+  enters along the block's whole height.
+- Every TopMetal2 strap is drawn as parallel stripes at most 28 um wide, 3 um apart (the kit's Slt.c.TM2:
+  no TopMetal2 wider than 30 um without a slit), and a stripe that meets a cell's strap is narrow enough
+  that the two stay under 30 um.
+- The three line segments of each leg stand in a column outside the VSS sheet (P) or the VDD riser (N),
+  L1 at the bottom, their leads facing the core. Each lead is fed on TopMetal1 (5 um) down a bay beside
+  the column and across to the core's gap, under the sheet; N2, N3 and RX rise there by TopVia2 to
+  TopMetal2 stripes over the ladder's taps and drop onto T2, T3 and T4. The feeds run 183 to 519 um from a
+  lead to its tap (layout/genpadrx.py prints each, with its inductance on paper). They are the macro's
+  weakness: *Design failures*, section "The macro's line".
+- The signal pins OUT_P, OUT_N, VCM, IREF and TRIM2..0 run on Metal5 from their cells to a run of Metal4
+  rows under the VDD strap, to a channel between the decoupling block and the VDD riser, and up it on
+  Metal5 to the top edge, where each is labelled.
 
-| path (zap) | squares | resistance at 14.5 mohm/sq | drop at 1.33 A |
+## The straps' resistance
+
+models/bus.sp holds the drawn straps' squares of TopMetal2, each at the sheet's maximum, 14.5 mohm/sq
+(SG13G2 Process Specification, Sheet Resistance), on the bus model's nodes (the pads, each core, the
+midpoint between the cores on each strap, the clamp's node and the decoupling block's VDD):
+
+| path | floorplan before the drawing | drawn | at 14.5 mohm/sq |
 |---|---|---|---|
-| zap 1, +PAD_P to VSS: core P VDD, clamp, VSS pad | 1.25 + 1 + 1 + 1.25 + 2.5 = 7 | 0.10 ohm | 0.135 V |
-| zap 4, -PAD_P to VDD: VDD pad, clamp, core P VSS | 2.5 + 1.25 + 1 + 1 + 1.25 = 7 | 0.10 ohm | 0.135 V |
-| zap 3, +PAD_P to VDD: core P VDD to the VDD pad | 1.25 + 1.25 + 2.5 = 5 | 0.073 ohm | 0.096 V |
-| zap 2, -PAD_P to VSS: the VSS pad to core P VSS | 2.5 | 0.036 ohm | 0.048 V |
+| VDD pad to core N (RV1) | 2.5 sq | 3.3 sq | 48 mohm |
+| core N to the midpoint, the midpoint to core P (RV2, RV3) | 1.25 sq each | 1.23 sq each | 18 mohm each |
+| the midpoint to the clamp's VDD (RVC) | 1 sq | 0.2 sq | 3 mohm |
+| the clamp's node to the decoupling block's VDD (RVD) | 0 (on the clamp's node) | 4.0 sq | 58 mohm |
+| VSS pad to core P (RS1) | 2.5 sq | 1.9 sq | 28 mohm |
+| core P to the midpoint, the midpoint to core N (RS2, RS3) | 1.25 sq each | 1.36 sq each | 20 mohm each |
+| the midpoint to the clamp's and the block's VSS (RSC) | 1 sq | 4.9 sq | 71 mohm |
 
-Design review C5 puts the whole thin-oxide margin of the first cut at 0.48 ohm at 1.33 A; the buses take
-0.10 ohm of it in the worst zaps. The straps inside the six drawn cells are extracted for capacitance only;
-their own widths are given with each cell's layout in the datasheet.
+So zap 1 (+PAD_P to the VSS pad: core P's VDD, the midpoint, the clamp, back by its VSS) meets 1.23 +
+0.2 + 4.9 + 1.36 + 1.9 = 9.6 sq, 0.14 ohm (the floorplan: 7 sq, 0.10 ohm); the cells' own straps are
+inside their extraction (capacitance only) and are not counted. The clamp and the block above the VDD
+strap make the VSS return and the block's VDD long; what that costs the CDM and HBM rows is in the
+README's results and *Design failures*, section "The macro's line".

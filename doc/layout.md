@@ -27,8 +27,13 @@ mirror as Magic writes them.
 
 Each cell is rendered by KLayout with the kit's layer properties in doc/layout_CELL.png (`make plots`).
 
-The three line segments of each leg are inductors outside the drawn core (models/line_segment.sp), and the
-supply straps between the cells are the bus model (models/bus.sp; doc/floorplan.md).
+The three line segments of each leg are inductors outside the drawn core (models/line_segment.sp in the
+benches of signoff/genpadrx.toml), drawn as the kit's inductor2 in the hard macro (layout/genpadrx.py), which
+places the six cells with the pads and the supply straps; doc/floorplan.md describes the macro and its straps,
+whose resistance is the bus model (models/bus.sp). Two changes to the cells came from the macro: the rail
+clamp's thick-oxide box is cut around its resistor XRS, since the kit's KLayout LVS deck, which signoff runs
+on a cell holding inductor2, takes no poly resistor under ThickGateOx (the clamp's own DRC and LVS pass as
+before); and no cell is changed for the pads' or the straps' sake.
 
 ## esd_ladder_core
 
