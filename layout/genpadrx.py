@@ -51,7 +51,8 @@ INDUCTOR_Y0 = 86.0              # the column's bottom (L1, then L2, then L3 abov
 # 5 um wide, 2 um apart, nested so that none crosses another), and its entry height into the core
 FEED_W = 5.0
 BAY_X = {"PAD": -258.0, "N2": -251.0, "N3": -244.0, "RX": -237.0}
-ENTRY_Y = {"PAD": YC + 1.5, "N2": YC + 10.5, "N3": YC + 19.5, "RX": YC + 28.5}
+ENTRY_Y = {"PAD": YC + 1.5, "N2": YC + 14.0, "N3": YC + 23.0, "RX": YC + 32.0}
+PAD_W = 10.0                    # the pad's riser to T1 (TopMetal1): 1.33 A at 150 mA/um asks 8.9 um
 RISER_L = (-228.0, -112.0)      # the VSS sheet (left) and the VDD riser (right), x spans
 RISER_R = (173.0, 228.0)
 CHANNEL = (154.0, 168.0)        # the pins' channel to the top edge
@@ -203,7 +204,7 @@ def draw():
     # ---- leaf cells ----------------------------------------------------------------------------------
     m.place("esd_ladder_core", CL, YC)
     m.place("esd_ladder_core", -CL, YC, mirror_x=True)
-    rx_y, buf_x, buf_y, mir_x, mir_y = YC + 9.0, -11.6, YC + 40.0, -43.0, MIR_Y
+    rx_y, buf_x, buf_y, mir_x, mir_y = YC + 13.0, -11.6, YC + 44.0, -43.0, MIR_Y
     m.place("rx_term", 0.0, rx_y)
     m.place("cml_buffer", buf_x, buf_y)
     m.place("tail_mirror", mir_x, mir_y)
@@ -244,6 +245,27 @@ def draw():
         y += 28.0
     m.label("TopMetal2", "VSS", RISER_L[0] + 5.0, 300.0)     # on each riser's outer stripe
     m.label("TopMetal2", "VDD", RISER_R[1] - 5.0, 400.0)
+
+    # ---- ratings: each wire of an HBM path against the peak, as the cells' scripts print theirs --------
+    def strap_w(lo, hi):
+        n = max(1, int(-(-(hi - lo + SLIT_GAP) // (SLIT_W + SLIT_GAP))))
+        return hi - lo - (n - 1) * SLIT_GAP
+    wires = [("VSS strap (TopMetal2, its stripes' height)", strap_w(VSS_Y[0], VSS_Y[1] - 21.0 - SLIT_GAP)
+              + 21.0, J_TM2),
+             ("VSS pad to the strap (TopMetal2, two tabs)", 2 * 26.0, J_TM2),
+             ("VDD strap (TopMetal2)", 19.0 + strap_w(VDD_Y[0] + 19.0 + SLIT_GAP, VDD_Y[1]), J_TM2),
+             ("VDD pad riser (TopMetal2)", strap_w(114.0, 190.0), J_TM2),
+             ("VSS sheet to the clamp and the block (TopMetal2)", strap_w(*RISER_L), J_TM2),
+             ("its join to the clamp's VSS strap (TopMetal2)", 18.6, J_TM2),
+             ("VDD riser to the block (TopMetal2)", strap_w(*RISER_R), J_TM2),
+             ("each pad's riser to T1 (TopMetal1)", PAD_W, J_TM1),
+             ("each line segment's feed (TopMetal1; the line's share only, not the pad's)", FEED_W, J_TM1)]
+    print("genpadrx: straps rated at ten times the kit's DC current density (layout/draw.py's pulse "
+          f"rule), against the HBM peak {I_HBM} A:")
+    for name, width, j in wires:
+        print(f"  {name}: {width:.1f} um, {width * j:.2f} A")
+        if width * j < I_HBM and "feed" not in name:
+            raise RuntimeError(f"genpadrx.py: {name} is rated {width * j:.2f} A, short of {I_HBM} A")
 
     # ---- the legs ------------------------------------------------------------------------------------
     m.leads = {}
@@ -336,8 +358,9 @@ def leg_wiring(m, s, leg, geo):
         return CL + x, YC + y
 
     # the pad rises to T1 on TopMetal1 (under the VSS strap) in the gap left of the pad
-    m.box("TopMetal1", -104.0, 74.0, -97.0, ENTRY_Y["PAD"] + FEED_W, s)
-    m.box("TopMetal1", -104.0, 74.0, -86.0, 80.0, s)
+    m.box("TopMetal1", -107.0, PAD - PAD_W, -107.0 + PAD_W, ENTRY_Y["PAD"] + PAD_W, s)
+    m.box("TopMetal1", -107.0, PAD - PAD_W, -86.0, PAD, s)
+    m.box("TopMetal1", -107.0, ENTRY_Y["PAD"], core(1.6, 0)[0], ENTRY_Y["PAD"] + PAD_W, s)
     # core joins: GN, GP, GV and GATE on Metal3 (the core's ports; in ip/esd_ladder.sp each meets GATE
     # through an on-resistance model), leaving the core at the right on Metal3 for the buffer; GS to
     # the core's VDD strap on Metal3; the RX port (Metal1) to TopMetal2 beside the core

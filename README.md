@@ -194,7 +194,7 @@ segment's feeds as inductance on paper. signoff/genpadrx.toml keeps listing the 
 | drc | no violation in the kit's decks (no density or antenna rules) |
 | lvs | matched: the kit's KLayout deck (which signoff runs for a cell holding inductor2), the six inductors as devices of three terminals (their leads and the substrate) |
 | lef | the LEF abstract (`make lef`, Magic's `lef write` from the drawn GDS, layout/lef.tcl) true of the layout: 11 pins on their own nets' metal, every other metal an obstruction |
-| macro_return_loss | **1.36 dB at tt** (1.29 dB at ff_105c) against 10 dB: **missed, pending**. Each lead's feed to its tap is 183 to 519 um, 356, 747 and 1129 pH on the three segments of 679, 150 and 151 pH; without the feeds' inductance (a capacitance-only extraction has none) the netlist reads 11.47 dB. *Design failures*, section "The macro's line" |
+| macro_return_loss | **1.37 dB at tt** (1.30 dB at ff_105c) against 10 dB: **missed, pending**. Each lead's feed to its tap is 183 to 516 um, 352, 739 and 1120 pH on the three segments of 679, 150 and 151 pH; without the feeds' inductance (a capacitance-only extraction has none) the netlist reads 11.26 dB. *Design failures*, section "The macro's line" |
 
 The straps' resistance from the drawing replaces the floorplan's estimate in the bus model
 (models/bus.sp): 9.6 squares on zap 1's path where the floorplan had 7, and the decoupling block's VDD

@@ -847,9 +847,9 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
   of them, and the coupling between coils and feeds is left out.
 - **The return loss at the macro's pads is not met.** The macro's row (at least 10 dB to 8 GHz, on the
   macro's own netlist: Magic's capacitance-only extraction of the drawing without its inductors, the six
-  inductors added with their feeds) reads 1.36 dB at tt (1.29 dB at ff_105c): the feeds, 183 to 519 um
-  from each coil to its tap, add 356, 747 and 1129 pH to segments of 679, 150 and 151 pH. Without the
-  feeds' inductance the same netlist reads 11.47 dB. The specification's return-loss row is met on the
+  inductors added with their feeds) reads 1.37 dB at tt (1.30 dB at ff_105c): the feeds, 183 to 516 um
+  from each coil to its tap, add 352, 739 and 1120 pH to segments of 679, 150 and 151 pH. Without the
+  feeds' inductance the same netlist reads 11.26 dB. The specification's return-loss row is met on the
   ladder as sized (Results, 12.02 dB at worst), with each segment a coil alone; a macro that keeps it
   needs the coils within about 40 um of the ladder's taps (*Design failures*, section "The macro's
   line"). Pending.

@@ -620,7 +620,7 @@ blocks extracted, before GATE's n-well was modelled and before the mirror was re
 ## The macro's line (architecture, Beyond the specification, item 2)
 
 The hard macro (layout/genpadrx.py) is drawn, DRC clean and LVS matched with its six inductors as
-devices, but its line does not hold the return loss: the macro's row reads 1.36 dB at tt (1.29 to 1.42
+devices, but its line does not hold the return loss: the macro's row reads 1.37 dB at tt (1.30 to 1.43
 dB over tt, ss_0c and ff_105c; `signoff run signoff/genpadrx_macro.toml`) against 10 dB. One attempt (the
 drawing as built); pending.
 
@@ -628,11 +628,11 @@ drawing as built); pending.
   L2 and L3 147 x 147 um each, all three with both leads at one edge. The ladder core is 65 x 70 um and
   its taps are reached from its sides only (its TopMetal1 and TopMetal2 rails close its top and bottom).
   Drawn as the floorplan before had it, with the supply pads one pitch from the signal pads and the straps
-  around the cores, the three coils of a leg stand in a column beside it and each lead runs 183 to 519 um
-  of TopMetal1 to its tap. On paper (Grover, a 5 um line) that is 356, 747 and 1129 pH of feed on L1, L2
+  around the cores, the three coils of a leg stand in a column beside it and each lead runs 183 to 516 um
+  of TopMetal1 to its tap. On paper (Grover, a 5 um line) that is 352, 739 and 1120 pH of feed on L1, L2
   and L3, against coils of 679, 150 and 151 pH: the line's last two segments are mostly wire. The macro's
   own netlist carries each segment's feeds in series (models/inductor2.sp's lfeed); without them (a
-  capacitance-only extraction has no wire inductance) the same netlist read 11.47 dB at tt.
+  capacitance-only extraction has no wire inductance) the same netlist read 11.26 dB at tt.
 - **Trials on the schematic model** (benches/sparam.sp at tt on the sign-off's netlists, series inductance
   added to the line segments in a copy of ip/esd_ladder.sp, the coils' own capacitance on paper at the
   nodes): 13.32 dB with no feed; 12.40 dB with 40 pH a segment, 60 pH from T4 to the termination and 80

@@ -26,7 +26,8 @@ about x = 0.
   metals make). Each pad's pin label sits on its TopMetal2 ring outside the passivation opening, which
   Magic reads as glass and not as metal.
 - Each ladder core sits behind its pad on the VSS strap, its T1 side outward; the pad rises to T1 on
-  TopMetal1 under the strap (about 70 um, which adds series inductance between the pad and T1; the
+  TopMetal1 under the strap, 10 um wide (1.5 A at the pulse rule, against 1.33 A; layout/genpadrx.py prints
+  each strap's rating) and about 70 um long ( which adds series inductance between the pad and T1; the
   sparam bench on the schematic model read more return loss with 40 and 80 pH there, 14.05 and 14.54 dB
   against 13.32 at tt, *Design failures*, section "The macro's line").
 - The cores' secondary ports are joined in the macro on Metal3 (GN, GP and GV to GATE; GS to the core's
@@ -47,7 +48,7 @@ about x = 0.
 - The three line segments of each leg stand in a column outside the VSS sheet (P) or the VDD riser (N),
   L1 at the bottom, their leads facing the core. Each lead is fed on TopMetal1 (5 um) down a bay beside
   the column and across to the core's gap, under the sheet; N2, N3 and RX rise there by TopVia2 to
-  TopMetal2 stripes over the ladder's taps and drop onto T2, T3 and T4. The feeds run 183 to 519 um from a
+  TopMetal2 stripes over the ladder's taps and drop onto T2, T3 and T4. The feeds run 183 to 516 um from a
   lead to its tap (layout/genpadrx.py prints each, with its inductance on paper). They are the macro's
   weakness: *Design failures*, section "The macro's line".
 - The signal pins OUT_P, OUT_N, VCM, IREF and TRIM2..0 run on Metal5 from their cells to a run of Metal4
