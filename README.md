@@ -53,7 +53,7 @@ a model of the kit's junction data (models/gate_well.sp, about 20 fF at the comm
 
 ## Results
 
-From `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c (`.ci/run`; Sign-off time
+From `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree NEWTREE (`.ci/run`; Sign-off time
 below; kind models; five corners: tt, ss_0c, ss_105c, ff_105c and the project's cross corner
 ss_105c_bcs): **SIGNOFF PASS**. Every row of the specification is met and both planted faults are
 caught; every binding row of the project is met, cdm_vox and cdm_vrev among them since the ladder was
@@ -72,32 +72,32 @@ specification binds the rows. Tag **model**: the real-number model. Worst is the
 | eye height, PRBS7 10 Gb/s, 100 mV | >= 150 mV | 191.4 mV (ss_105c_bcs) | 240.8 mV | met, extracted |
 | eye height held to 180 mV (project, stretch, design review D4) | >= 180 mV | 191.4 mV (ss_105c_bcs) | 240.8 mV | met, extracted |
 | eye width | >= 0.6 UI | 0.966 UI (ss_0c) | 0.975 UI | met, extracted |
-| HBM peak Vgs, four zaps | <= 3.0 V | 1.26 V (ss_0c, zap 1) | 1.20 V | met, extracted, on the ESD junction models |
+| HBM peak Vgs, four zaps | <= 3.0 V | 1.25 V (ss_0c, zap 1) | 1.20 V | met, extracted, on the ESD junction models |
 | leakage, 1.32 V, 105 C (the clamp, the decoupling block and both ladders) | <= 2 uA | 0.321 uA (ff_105c) | 0.140 uA | met, extracted |
 | clamp current in a 1 us ramp | <= 1 mA | 0.0884 mA (ss_0c) | 0.0718 mA | met, extracted |
 | offset sigma, 30 fixed seeds, tt | <= 5 mV | 2.87 mV | | met, extracted (each pair and load device's fingers one instance, design review E5; 2.01 mV with one instance a finger) |
 | power, tt | <= 6 mW | 1.88 mW | | met, extracted |
 | model eye error, tt | <= 15 % | 0.46 % (model 241.9 mV, transistors 240.8 mV) | | met, model against extracted |
 | model eye height, every corner (project; the model fault's row) | >= 150 mV | 191.7 mV (ss_105c_bcs) | 241.9 mV | met, model |
-| HBM thin-oxide stress, every sg13_lv device (project) | <= 3.0 V | 2.60 V (ss_105c_bcs, zap 4) | 2.52 V | met, extracted |
-| HBM reverse stress, ladder and clamp (project) | <= 5.0 V | 4.54 V (ss_105c_bcs, zap 4) | 4.22 V | met, extracted |
-| powered zap, thin-oxide stress (project, design review C1) | <= 3.0 V | 2.79 V (ss_0c, zap 1) | 2.79 V | met, extracted |
-| powered zap, reverse stress (project, C1) | <= 5.0 V | 4.95 V (ss_0c, zap 1) | 4.91 V | met, extracted (0.05 V of margin: *Design failures*, "CDM by design") |
+| HBM thin-oxide stress, every sg13_lv device (project) | <= 3.0 V | 2.64 V (ss_105c_bcs, zap 4) | 2.55 V | met, extracted |
+| HBM reverse stress, ladder and clamp (project) | <= 5.0 V | 4.59 V (ss_105c_bcs, zap 4) | 4.27 V | met, extracted |
+| powered zap, thin-oxide stress (project, design review C1) | <= 3.0 V | 2.78 V (ss_0c, zap 1) | 2.77 V | met, extracted |
+| powered zap, reverse stress (project, C1) | <= 5.0 V | 4.93 V (ss_0c, zap 1) | 4.89 V | met, extracted (0.07 V of margin: *Design failures*, "CDM by design") |
 | clamp release after a 10 ns power-up to 1.32 V (project) | <= 2 uA | 0.216 uA (ff_105c) | 0.0006 uA | met, extracted |
 | the same with an overshoot to 1.45 V (project, C2) | <= 2 uA | 0.216 uA (ff_105c) | 0.0006 uA | met, extracted |
 | highest supply that still lets go (project, C2, stretch) | >= 1.6 V | 1.641 V (ff_105c) | 1.894 V | met, extracted |
 | hold loop: excursions beyond +-10 mV after a current step, with the decoupling block (project, C3) | <= 2 | 2 (1 nF) | 1 (10 pF), 2 (1 nF) | met, extracted |
-| rail during a zap (project, stretch) | <= 2.5 V | 2.71 V (ss_105c_bcs, zap 1) | 2.34 V | missed, pending |
+| rail during a zap (project, stretch) | <= 2.5 V | 2.75 V (ss_105c_bcs, zap 1) | 2.38 V | missed, pending |
 | pair bias, tail current, clamp gate quiet, buffer gain and bandwidth (project) | see signoff/genpadrx.toml | buffer gain 8.16 dB (ss_105c_bcs) against 6.02 | 10.35 dB | met, extracted |
 | tail current with VCM at 0.75 V (project, design review E4) | 1350 to 1650 uA | 1354.1 uA (ss_0c) | 1440.3 uA | met, extracted |
-| HBM into PAD_N and pad to pad, thin-oxide stress (project, zaps 5 to 12) | <= 3.0 V | 2.63 V (ss_105c_bcs, zap 9) | 2.53 V | met, extracted |
-| HBM into PAD_N and pad to pad, reverse stress (project) | <= 5.0 V | 4.57 V (ss_105c_bcs, zap 8) | 4.24 V | met, extracted |
-| HBM rating, twelve zaps (project, stretch) | >= 4 kV | 2.375 kV (ss_105c_bcs) | 2.875 kV | missed, pending |
-| HBM with the junctions at half their current: thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 3.28 V (ss_105c_bcs, zap 4) / 5.39 V (ss_105c_bcs, zap 8) | 3.09 / 5.04 V | missed, pending |
-| CDM at TC 250, thin-oxide stress (project, design review D7, E1) | <= 3.0 V | 2.45 V (ss_0c, -250 V through PAD_N) | 2.43 V | met, extracted |
-| CDM at TC 250, reverse stress (project) | <= 5.0 V | 4.74 V (ss_0c, -250 V through PAD_P) | 4.72 V | met, extracted |
-| CDM at TC 500, thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 3.25 V (ss_0c) / 8.20 V (ss_105c_bcs) | 3.17 / 8.13 V | missed, pending |
-| CDM rating: the highest peak pin current that keeps both CDM rows (project, stretch, design review E2) | >= 6.4 A | 3.42 A at TC 265.6 V (3.4216 A at ss_0c to 3.4230 A, every corner the same TC) | 3.42 A | missed, pending |
+| HBM into PAD_N and pad to pad, thin-oxide stress (project, zaps 5 to 12) | <= 3.0 V | 2.66 V (ss_105c_bcs, zap 9) | 2.55 V | met, extracted |
+| HBM into PAD_N and pad to pad, reverse stress (project) | <= 5.0 V | 4.61 V (ss_105c_bcs, zap 8) | 4.29 V | met, extracted |
+| HBM rating, twelve zaps (project, stretch) | >= 4 kV | 2.375 kV (ss_105c, ss_105c_bcs) | 2.75 kV | missed, pending |
+| HBM with the junctions at half their current: thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 3.32 V (ss_105c_bcs, zap 4) / 5.43 V (ss_105c_bcs, zap 8) | 3.13 / 5.09 V | missed, pending |
+| CDM at TC 250, thin-oxide stress (project, design review D7, E1) | <= 3.0 V | 2.42 V (ss_0c, -250 V through PAD_N) | 2.40 V | met, extracted |
+| CDM at TC 250, reverse stress (project) | <= 5.0 V | 4.93 V (ss_0c, -250 V through PAD_P) | 4.91 V | met, extracted (0.07 V of margin with the drawn macro's straps: Layout, the hard macro) |
+| CDM at TC 500, thin-oxide / reverse (project, stretch) | <= 3.0 / 5.0 V | 3.35 V (ss_0c) / 8.54 V (ss_105c_bcs) | 3.27 / 8.47 V | missed, pending |
+| CDM rating: the highest peak pin current that keeps both CDM rows (project, stretch, design review E2) | >= 6.4 A | 3.22 A at TC 250 V (3.2182 A at ss_0c to 3.2193 A, every corner the same TC) | 3.22 A | missed, pending |
 | output noise, rms, 20 MHz to 20 GHz (project, design review E3) | <= 2.0 mV | 0.814 mV (ss_105c) | 0.769 mV | met, extracted |
 | power-off: where VDD settles (project, stretch) | <= 0.43 V | 0.713 V (ff_105c, 1 Mohm) | 0.581 V | missed, pending |
 | power-off: current from the partner's pads (project, binding since design review E3) | <= 1 mA | 0.496 mA (ff_105c, 1 kohm) | 0.405 mA | met, extracted |
@@ -123,7 +123,15 @@ block, the clamp's inverter PMOS at 120 um) cost and bought, against the last cl
 met); the CDM rating 1.18 to 3.42 A; the return loss to 8 GHz 13.47 to 12.02 dB and to 12 GHz 11.24 to
 4.27 dB (the stretch given up); the powered zap's reverse stress 4.69 to 4.95 V; the rail during a zap
 2.34 to 2.71 V; the HBM thin-oxide stress 2.39 to 2.60 V; the HBM gate stress 1.66 to 1.26 V; the eye
-189.4 to 191.4 mV at its worst corner. *Design failures*, section "CDM by design", has each cause.
+189.4 to 191.4 mV at its worst corner (tree a3e402c). *Design failures*, section "CDM by design", has each cause.
+
+What the drawn macro's straps cost (models/bus.sp from the drawing, against tree a3e402c's floorplan
+figures, the same benches): CDM at TC 250, vrev 4.74 to 4.93 V and vox 2.45 to 2.42 V; the CDM rating
+3.42 to 3.22 A; the HBM thin-oxide stress 2.60 to 2.64 V and the reverse stress 4.54 to 4.59 V; the
+powered zap's reverse stress 4.95 to 4.93 V; the rail during a zap 2.71 to 2.75 V; the HBM rating 2.375 kV
+at worst as before (2.875 to 2.75 kV at tt). The clamp and the decoupling block sit above the VDD strap,
+so their VSS and the block's VDD reach the cores by longer straps (doc/floorplan.md, The straps'
+resistance; *Design failures*, section "The macro's line").
 
 ![return loss at tt](doc/rl_tt.png) ![eye at tt](doc/eye_tt.png)
 
@@ -217,13 +225,17 @@ the mirror is not merged. The corners are five, as the specification allows: the
 dropped, being worst for no binding row (signoff/genpadrx.toml says so).
 
 The whole `.ci/run` on a clean clone (`git clone`, `HOME` empty, `CI=true`, `/usr/bin/time bash .ci/run`, 8
-cores), against a budget of 90 CPU-minutes (user plus sys), on this machine, where CI runs: tree a3e402c
-(the code of design review E1 to E5; the commits after it change documents only), alone on the machine:
-exit 0, **47.6 CPU-minutes (2775 s user, 78 s sys)**, 18 min 56 s of wall time; pytest 124 passed;
-SIGNOFF PASS on all seven configurations (genpadrx, its faults 2 of 2 caught, and the six cells'). Again
-on tree 2fa3c1c (the same code, documents changed): exit 0, 46.2 CPU-minutes (2697 s user, 75 s sys),
-18 min 21 s, the same verdicts and every genpadrx figure the same. Not
-run on two cores (at 47.6 CPU-minutes they need at least 24 of CI's 120 minutes). The earlier trees'
+cores), against a budget of 90 CPU-minutes (user plus sys), on this machine, where CI runs: tree NEWTREE
+(the drawn macro, its configuration and its LEF; the commits after it change documents only): CIRESULT.
+The first run with the macro, tree 3fdf67b (the same sign-off code but for the macro's drawing: the pad's
+riser to T1 was 7 um wide there, and no strap rating was printed): exit 0, 48.5 CPU-minutes (2843 s user,
+64 s sys), 20 min 0 s; SIGNOFF PASS on the seven configurations of before and SIGNOFF OPEN on
+genpadrx_macro (its return loss on the pending list), every genpadrx figure the same as NEWTREE's. The
+macro's configuration costs about 3.5 CPU-minutes of it (DRC, the KLayout deck's LVS, Magic's extraction
+for the capacitance check, the LEF check, the bench at three corners), `make macro-netlist` and `make lef`
+about 1.6 more. Before the macro: tree a3e402c, 47.6 CPU-minutes (2775 s user, 78 s sys), 18 min 56 s;
+tree 2fa3c1c, 46.2. Not run on two cores (at about 50 CPU-minutes they need at least 25 of CI's 120
+minutes). The earlier trees'
 figures were measured on another machine, which read the same tree (685bdc6) at 47.4 CPU-minutes on one
 8-core machine and 80.7 to 95.1 on another (design review E6): tree 978b55a read 92.8 there, tree
 2a766b9 80.7. What design review D7's benches cost and what was saved is in *Design failures*, section
@@ -242,7 +254,13 @@ tree a3e402c), HOME empty, 8 cores: exit 0 in 16 min 34 s (1084 s user, 26 s sys
 - `make` sizes the ladder (`python -m genpadrx.sizing`, writing models/ladder_values.sp: the band 0.1 to
   8 GHz, the largest pad-node share that holds the tool's --rl-min), draws the six cells, extracts and
   merges the ladder core, the clamp, the decoupling block and the buffer, and runs every bench at tt with
-  `signoff sim`, then prints the results table.
+  `signoff sim`, then prints the results table; then it draws and extracts the hard macro and runs its
+  return-loss bench at tt (a recorded miss, which the run's check passes as pending).
+- `make macro-layout` draws the hard macro (layout/genpadrx.py): build/layout/genpadrx.gds, the same
+  drawing without its inductors (genpadrx_wiring.gds) and each segment's feeds on paper
+  (genpadrx_feeds.sp); `make macro-netlist` extracts the macro (Magic, on the drawing without its
+  inductors) and writes its own netlist build/merged/genpadrx.spice; `make macro-tt` runs its return-loss
+  bench at tt; `make lef` writes its LEF abstract. `make` and `make test` run them.
 - `make layout` draws build/layout/CELL.gds for the six cells (`make layout CELLS=rail_clamp` one of them);
   `make merged` extracts the ladder core, the clamp, the decoupling block and the buffer (`signoff
   extract`) and merges their fingers into build/merged/ (the buffer device by device).
@@ -261,7 +279,8 @@ tree a3e402c), HOME empty, 8 cores: exit 0 in 16 min 34 s (1084 s user, 26 s sys
   (doc/plots.py, after `make test`; it runs one HBM zap at tt for its waveforms, and renders the six
   layouts); `make cdm-dies` runs the CDM bench at tt on three dies (build/cdm-dies.md; `make cdm-dies
   CDM_CDEC=100p` at another decoupling); `make hbm-bare` runs the HBM bench without the junctions' high-current law (a recorded miss);
-  `make inductors` prints the line segments' area estimate (layout/inductors.py); `make lef` writes the
+  `make inductors` chooses the line segments' kit geometry and prints their area (layout/inductors.py,
+  writing models/inductors.sp); `make lef` writes the
   macro's LEF abstract build/lef/genpadrx.lef from its drawn GDS with Magic (layout/lef.tcl, its pins
   from LEF_PINS_genpadrx; `make lef CELLS=rx_term LEF_PINS_rx_term="INP:input ..."` for another cell);
   `make model-corners`

@@ -12,7 +12,7 @@ genpadrx is the receive pad front end of a 10 Gb/s chip-to-chip link. It takes t
 DC-coupled differential line, protects a thin-oxide (sg13_lv) input to 2 kV HBM, terminates the line
 in a trimmed 100 ohm, and delivers the signal through a resistor-loaded CML buffer. It runs from one
 supply, VDD = 1.2 V (1.08 to 1.32 V), from 0 to 105 C. It holds field-induced CDM at TC 250 on the
-bench's die, and its CDM capability is 3.42 A of peak pin current (see "Field-induced CDM").
+bench's die, and its CDM capability is 3.22 A of peak pin current (see "Field-induced CDM").
 
 ```
         pad      T1        T2        T3        T4    RX (line end)
@@ -136,7 +136,9 @@ Corners: tt (1.2 V, 27 C); ss_0c (1.08 V, 0 C, wcs passives); ss_105c (1.08 V, 1
 most that the specification allows (design review D2 dropped the second cross corner, which was the
 worst for no binding row). A row runs at every corner unless its conditions say otherwise.
 "Worst" is the worst value over the corners and the row's conditions. The run for every row is
-`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c (README, Results) unless a note names another.
+`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree NEWTREE (README, Results) unless a note names another:
+the first run with the drawn macro's straps in the bus model (models/bus.sp). Against the run before it
+(tree a3e402c, the floorplan's straps), only the HBM and CDM rows and the clamp gate's quiet rows moved.
 
 ### Rows of the specification (binding)
 
@@ -174,11 +176,11 @@ also prints both eye widths: 0.981 UI (model), 0.975 UI (transistors).
 | row | what | limit | worst | where | tt | tag | bench, conditions |
 |---|---|---|---|---|---|---|---|
 | eye_height_margin (stretch) | the prbs bench's eye height, held 20 % over the specification's 150 mV (design review D4) | >= 180 mV | 191.4 mV, met | ss_105c_bcs | 240.8 mV | extracted | prbs |
-| hbm_vox | peak gate-to-any-terminal voltage, every sg13_lv device (pair, trim switches) | <= 3.0 V | 2.604 V | ss_105c_bcs, zap 4 | 2.519 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
-| hbm_vrev | peak reverse voltage, every ladder and clamp junction (hv BVDSS >= 5.3 V) | <= 5.0 V | 4.545 V | ss_105c_bcs, zap 4 | 4.217 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
-| hbm_vrail (stretch) | peak VDD - VSS across a block during a zap, late rise included | <= 2.5 V | 2.707 V, missed | ss_105c_bcs, zap 1 | 2.339 V (zap 1) | extracted | hbm |
-| hbm_pwr_vox | powered zap (VDD 1.32 V through 2 nH and 0.1 ohm, from the operating point), +-2 kV into PAD_P: as hbm_vox | <= 3.0 V | 2.793 V | ss_0c, zap 1 | 2.789 V (zap 1) | extracted | zap_powered, zaps 1 and 2, all 10 runs |
-| hbm_pwr_vrev | the same zap: as hbm_vrev | <= 5.0 V | 4.948 V | ss_0c, zap 1 | 4.913 V (zap 1) | extracted | zap_powered, all 10 runs |
+| hbm_vox | peak gate-to-any-terminal voltage, every sg13_lv device (pair, trim switches) | <= 3.0 V | 2.636 V | ss_105c_bcs, zap 4 | 2.550 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
+| hbm_vrev | peak reverse voltage, every ladder and clamp junction (hv BVDSS >= 5.3 V) | <= 5.0 V | 4.592 V | ss_105c_bcs, zap 4 | 4.265 V (zap 4) | extracted, on the ESD junction model | hbm, zaps 1 to 4 |
+| hbm_vrail (stretch) | peak VDD - VSS across a block during a zap, late rise included | <= 2.5 V | 2.752 V, missed | ss_105c_bcs, zap 1 | 2.382 V (zap 1) | extracted | hbm |
+| hbm_pwr_vox | powered zap (VDD 1.32 V through 2 nH and 0.1 ohm, from the operating point), +-2 kV into PAD_P: as hbm_vox | <= 3.0 V | 2.776 V | ss_0c, zap 1 | 2.771 V (zap 1) | extracted | zap_powered, zaps 1 and 2, all 10 runs |
+| hbm_pwr_vrev | the same zap: as hbm_vrev | <= 5.0 V | 4.925 V | ss_0c, zap 1 | 4.889 V (zap 1) | extracted | zap_powered, all 10 runs |
 | clamp_release | clamp current 5 us after a 10 ns power-up to 1.32 V | <= 2 uA | 0.216 uA | ff_105c | 0.000639 uA | extracted | release (clamp alone) |
 | clamp_release_overshoot | the same with an overshoot to 1.45 V that settles to 1.32 V over 100 ns | <= 2 uA | 0.216 uA | ff_105c | 0.000642 uA | extracted | release_os (clamp alone) |
 | clamp_release_max (stretch) | highest supply from which a 10 ns power-up still lets go (within 21 mV) | >= 1.6 V | 1.641 V, met | ff_105c | 1.894 V | extracted | release_search (clamp alone) |
@@ -186,31 +188,32 @@ also prints both eye widths: 0.981 UI (model), 0.975 UI (transistors).
 | pair_bias | each input transistor's drain current, pads at 0.8 V | 600 to 900 uA | 711.5 uA | ss_0c | 734.8 uA | extracted | sparam |
 | tail_current | the buffer's tail current, inputs at the common mode (15 IREF +-10 %) | 1350 to 1650 uA | 1423.9 uA | ss_0c | 1470.1 uA | extracted | prbs |
 | tail_current_vcm075 | the same, both inputs at 0.75 V, 50 mV below VCM (design review E4) | 1350 to 1650 uA | 1354.1 uA | ss_0c | 1440.3 uA | extracted | tail_vcm (buffer and mirror alone, one operating point; `signoff sim`, one corner a call) |
-| clamp_quiet_sparam | clamp gate at the sparam bench's operating point | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | sparam |
-| clamp_quiet_prbs | clamp gate's peak during the PRBS7 run | <= 50 mV | 0.112 mV | ff_105c | 0.109 mV | extracted | prbs |
-| clamp_quiet_power | clamp gate's peak in the power bench's window | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | power |
+| clamp_quiet_sparam | clamp gate at the sparam bench's operating point | <= 50 mV | 0.191 mV | ff_105c | 0.186 mV | extracted | sparam |
+| clamp_quiet_prbs | clamp gate's peak during the PRBS7 run | <= 50 mV | 0.193 mV | ff_105c | 0.188 mV | extracted | prbs |
+| clamp_quiet_power | clamp gate's peak in the power bench's window | <= 50 mV | 0.191 mV | ff_105c | 0.186 mV | extracted | power |
 | clamp_quiet_leak | clamp gate's peak in the leak bench | <= 50 mV | 0.000134 mV | ff_105c | 5.1e-05 mV | extracted | leak, 1.32 V, 105 C |
 | buffer_gain | buffer's low-frequency differential gain, 20 fF a side | >= 6.02 dB | 8.162 dB | ss_105c_bcs | 10.35 dB | extracted | buffer (buffer and mirror alone) |
 | buffer_bandwidth | buffer's -3 dB bandwidth, 20 fF a side | >= 5 GHz | 6.373 GHz | ss_0c | 6.908 GHz | extracted | buffer |
 | model_eye_height | eye height of the real-number model on the prbs bench's PRBS7, parameters from the corner's block runs | >= 150 mV | 191.7 mV | ss_105c_bcs | 241.9 mV | model | model, every corner |
 | noise_out_rms | differential output noise at OUT_P - OUT_N, rms over 20 MHz to 20 GHz (.noise), from one 100 ohm differential source; at most 2.0 mV, which closes an eye by 28 mV at a Gaussian BER of 1e-12 (2 x 7.03 sigma), the margin between eye_height_margin's 180 mV and eye_height's 150 mV (design review E3) | <= 2.0 mV | 0.814 mV | ss_105c | 0.769 mV | extracted | noise (see "Noise, beside the eye") |
-| clamp_quiet_noise | clamp gate at the noise bench's operating point | <= 50 mV | 0.111 mV | ff_105c | 0.108 mV | extracted | noise |
+| clamp_quiet_noise | clamp gate at the noise bench's operating point | <= 50 mV | 0.191 mV | ff_105c | 0.186 mV | extracted | noise |
 
-| hbm_pin_vox | 2 kV HBM into PAD_N (zaps 5 to 8) and pad to pad (9 to 12): as hbm_vox | <= 3.0 V | 2.634 V | ss_105c_bcs, zap 9 | 2.528 V (zap 9) | extracted, on the ESD junction model | hbm, zaps 5 to 12 |
-| hbm_pin_vrev | the same zaps: as hbm_vrev | <= 5.0 V | 4.567 V | ss_105c_bcs, zap 8 | 4.238 V (zap 8) | extracted, on the ESD junction model | hbm, zaps 5 to 12 |
-| hbm_rating (stretch) | the highest HBM level (125 V steps) at which all twelve zaps keep hbm_vox's and hbm_vrev's limits | >= 4 kV | 2.375 kV, missed | ss_105c_bcs | 2.875 kV | extracted, on the ESD junction model | hbm_rating (hbm.sp, rate = 1) |
-| hbm_degraded_vox (stretch) | the twelve zaps with every ladder junction at half its modelled current: as hbm_vox | <= 3.0 V | 3.282 V, missed | ss_105c_bcs, zap 4 | 3.090 V (zap 4) | extracted | hbm_degraded (esd_k = 0.5) |
-| hbm_degraded_vrev (stretch) | the same: as hbm_vrev | <= 5.0 V | 5.385 V, missed | ss_105c_bcs, zap 8 | 5.042 V (zap 8) | extracted | hbm_degraded (esd_k = 0.5) |
-| cdm_vox | field-induced CDM at TC 250 through either pad, both polarities: as hbm_vox | <= 3.0 V | 2.451 V | ss_0c, -250 V, PAD_N | 2.433 V (-250 V, PAD_N) | extracted | cdm |
-| cdm_vrev | the same: as hbm_vrev | <= 5.0 V | 4.744 V | ss_0c, -250 V, PAD_P | 4.721 V (-250 V, PAD_P) | extracted | cdm |
-| cdm500_vox (stretch) | as cdm_vox at TC 500 | <= 3.0 V | 3.253 V, missed | ss_0c, +500 V, PAD_N | 3.168 V (+500 V, PAD_N) | extracted | cdm |
-| cdm_rating (stretch) | the highest peak pin current (TC bisected in 15.625 V steps) at which all four CDM discharges keep vox at most 3.0 V and vrev at most 5.0 V (design review E2) | >= 6.4 A | 3.422 A, missed | ss_0c (TC 265.6 V at every corner) | 3.423 A | extracted | cdm_rating (cdm.sp, rate = 1) |
-| cdm500_vrev (stretch) | as cdm_vrev at TC 500 | <= 5.0 V | 8.200 V, missed | ss_105c_bcs, -500 V, PAD_P | 8.133 V (-500 V, PAD_P) | extracted | cdm |
+| hbm_pin_vox | 2 kV HBM into PAD_N (zaps 5 to 8) and pad to pad (9 to 12): as hbm_vox | <= 3.0 V | 2.658 V | ss_105c_bcs, zap 9 | 2.551 V (zap 9) | extracted, on the ESD junction model | hbm, zaps 5 to 12 |
+| hbm_pin_vrev | the same zaps: as hbm_vrev | <= 5.0 V | 4.613 V | ss_105c_bcs, zap 8 | 4.286 V (zap 8) | extracted, on the ESD junction model | hbm, zaps 5 to 12 |
+| hbm_rating (stretch) | the highest HBM level (125 V steps) at which all twelve zaps keep hbm_vox's and hbm_vrev's limits | >= 4 kV | 2.375 kV, missed | ss_105c and ss_105c_bcs | 2.75 kV | extracted, on the ESD junction model | hbm_rating (hbm.sp, rate = 1) |
+| hbm_degraded_vox (stretch) | the twelve zaps with every ladder junction at half its modelled current: as hbm_vox | <= 3.0 V | 3.323 V, missed | ss_105c_bcs, zap 4 | 3.131 V (zap 4) | extracted | hbm_degraded (esd_k = 0.5) |
+| hbm_degraded_vrev (stretch) | the same: as hbm_vrev | <= 5.0 V | 5.433 V, missed | ss_105c_bcs, zap 8 | 5.092 V (zap 8) | extracted | hbm_degraded (esd_k = 0.5) |
+| cdm_vox | field-induced CDM at TC 250 through either pad, both polarities: as hbm_vox | <= 3.0 V | 2.418 V | ss_0c, -250 V, PAD_N | 2.400 V (-250 V, PAD_N) | extracted | cdm |
+| cdm_vrev | the same: as hbm_vrev | <= 5.0 V | 4.933 V | ss_0c, -250 V, PAD_P | 4.907 V (-250 V, PAD_P) | extracted | cdm |
+| cdm500_vox (stretch) | as cdm_vox at TC 500 | <= 3.0 V | 3.353 V, missed | ss_0c, +500 V, PAD_N | 3.268 V (+500 V, PAD_N) | extracted | cdm |
+| cdm_rating (stretch) | the highest peak pin current (TC bisected in 15.625 V steps) at which all four CDM discharges keep vox at most 3.0 V and vrev at most 5.0 V (design review E2) | >= 6.4 A | 3.218 A, missed | ss_0c (TC 250 V at every corner) | 3.218 A | extracted | cdm_rating (cdm.sp, rate = 1) |
+| cdm500_vrev (stretch) | as cdm_vrev at TC 500 | <= 5.0 V | 8.539 V, missed | ss_105c_bcs, -500 V, PAD_P | 8.466 V (-500 V, PAD_P) | extracted | cdm |
 | poweroff_vdd (stretch) | where the unpowered VDD settles under the pattern | <= 0.43 V | 0.713 V, missed | ff_105c, 1 Mohm | 0.581 V (1 Mohm) | extracted | poweroff |
 | poweroff_ipad | mean current from the partner's two pads into the unpowered chip (binding since design review E3) | <= 1 mA | 0.496 mA | ff_105c, 1 kohm | 0.405 mA (1 kohm) | extracted | poweroff |
 The powered zap completed all 10 of its runs (five corners, zaps 1 and 2) in this run; its reverse
-stress, 4.95 V at ss_0c, is the binding row with the least margin (the decoupling block and the
-bench's 2 nH package ring at about 200 MHz: see "Field-induced CDM").
+stress, 4.93 V at ss_0c, and cdm_vrev, 4.93 V at ss_0c, are the binding rows with the least margin (the
+decoupling block and the bench's 2 nH package ring at about 200 MHz: see "Field-induced CDM"; the drawn
+macro's straps: Integration).
 
 Planted faults (report.json, check faults, this run): clamp_rc_long (the clamp's RC resistor ten times
 too long) was caught by ramp_current, 665.5 mA at ff_105c against 1 mA; every corner read outside the
@@ -566,7 +569,9 @@ only. VCM, IREF and the trim pins sit on their decoupling.
 
 Zaps 1 to 4 are judged by the specification's hbm_vgs and the project's hbm_vox and hbm_vrev, zaps 5
 to 12 by the project's hbm_pin_vox (<= 3.0 V) and hbm_pin_vrev (<= 5.0 V): every one is met at every
-corner (`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c, all six blocks extracted). In the pad-to-pad zaps the whole zap passes through the rails and both ladders, and the pair's
+corner (`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c, all six blocks extracted, the floorplan's
+straps in the bus model; with the drawn macro's straps, tree NEWTREE, each thin-oxide and reverse figure of
+this table reads 0.02 to 0.05 V higher and the rail up to 0.05 V higher: the rows above). In the pad-to-pad zaps the whole zap passes through the rails and both ladders, and the pair's
 two gates are held by their own secondary stages, one near each rail: its Vgs there, 2.48 V, is the
 largest Vgs of any zap (the specification's hbm_vgs names the four zaps into PAD_P, where it is
 1.26 V).
@@ -654,15 +659,15 @@ PAD_N. The head is fitted to the standard's small verification module (6.8 pF): 
 module on the same head and reads 2.87 A at test condition (TC) 250 through a 1 GHz oscilloscope
 model, against the standard's 2.9 A. Through a pad of this IP it gives 3.2 A with a 92 ps rise at TC
 250 (6.4 A at TC 500). The die's capacitance (cdie) and the chip's decoupling (cdec) are the deck's
-parameters, so that the bench stands for other packages (design review E2). Figures from `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c,
+parameters, so that the bench stands for other packages (design review E2). Figures from `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree NEWTREE,
 every corner, all six blocks extracted:
 
 | figure | TC 250, worst (where) | TC 250, tt | TC 500, worst | limit |
 |---|---|---|---|---|
 | peak current through the pad | 3.23 A | 3.23 A | 6.46 A | |
-| thin-oxide stress, every sg13_lv device (cdm_vox) | 2.45 V (ss_0c, -250 V, PAD_N) | 2.43 V | 3.25 V (ss_0c, +500 V, PAD_N) | <= 3.0 V |
-| reverse stress, ladder and clamp junctions (cdm_vrev) | 4.74 V (ss_0c, -250 V, PAD_P) | 4.72 V | 8.20 V (ss_105c_bcs, -500 V, PAD_P) | <= 5.0 V |
-| rail (VDD - VSS), -250 V through PAD_P | 2.11 V (ss_105c_bcs) | 1.97 V | | |
+| thin-oxide stress, every sg13_lv device (cdm_vox) | 2.42 V (ss_0c, -250 V, PAD_N) | 2.40 V | 3.35 V (ss_0c, +500 V, PAD_N) | <= 3.0 V |
+| reverse stress, ladder and clamp junctions (cdm_vrev) | 4.93 V (ss_0c, -250 V, PAD_P) | 4.91 V | 8.54 V (ss_105c_bcs, -500 V, PAD_P) | <= 5.0 V |
+| rail (VDD - VSS), -250 V through PAD_P | 2.13 V (ss_105c_bcs) | 2.00 V | | |
 
 **The IP meets its CDM rows at TC 250 at every corner**, by design (design review E1): the ladder is
 weighted to the pad, so the section that the discharge meets first has half the on-resistance it had,
@@ -671,14 +676,15 @@ for HBM's 100 ns, is still turning on. On the ladder alone the reverse stress re
 either, 8.72 V (9.20 V at worst). Seven attempts are recorded (*Design failures*, section "Field-induced
 CDM", and one record each in doc/attempts/).
 
-**CDM rating: 3.42 A.** The highest peak pin current at which all four discharges keep both rows
-(bench cdm_rating: a bisection over the TC in 15.625 V steps, at every corner) is 3.42 A, at TC 265.6 V
-on the bench's die, the same at every corner (3.4217 to 3.4230 A); the next step, 3.62 A, fails on the
+**CDM rating: 3.22 A.** The highest peak pin current at which all four discharges keep both rows
+(bench cdm_rating: a bisection over the TC in 15.625 V steps, at every corner) is 3.22 A, at TC 250 V
+on the bench's die, the same at every corner (3.2182 to 3.2193 A; 3.42 A at TC 265.6 V before the drawn
+macro's straps replaced the floorplan's in the bus model); the next step fails on the
 reverse stress of -TC through PAD_P. The rating is a current so that it does not depend on the
 package: on a larger die the same TC drives more current (3.61 A at TC 250 on JS-002's small module,
 6.8 pF; 4.60 A on its large one, 55 pF), and there the rows miss (vrev 5.46 and 7.90 V; `make cdm-dies`,
 tt; Characterisation, "Field-induced CDM over package sizes"). So the IP holds the TC at which its pin
-sees 3.42 A or less, resting on its own 315 pF of decoupling and the 10 pF of the chip's that the bench
+sees 3.22 A or less, resting on its own 315 pF of decoupling and the 10 pF of the chip's that the bench
 holds; more of the chip's decoupling next to the IP lowers the rail further. The stretch aim, 6.4 A
 (TC 500 on the bench's die), is missed and on the pending list. The reverse figure is a stress on the
 pad's junctions against the 5.0 V that the HBM rows hold; the bench models no breakdown or failure
@@ -835,7 +841,7 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
   the 200 MHz ring of the block with the package (*Design failures*, section "CDM by design").
 - **ESD.** HBM 2 kV into either pad and pad to pad at every corner (the rows of Results); the rating on
   the bench's twelve zaps is 2.375 kV at worst (stretch, pending). CDM: the rows met at TC 250 on the
-  bench's die (4 pF to the plate), and the rating as a current: **3.42 A** peak through a pin (Field-
+  bench's die (4 pF to the plate), and the rating as a current: **3.22 A** peak through a pin (Field-
   induced CDM), which does not depend on the package. Both rest on the ladder junctions' high-current
   model from the kit's ESD diode data and on the straps' resistance from the drawing (models/bus.sp,
   doc/floorplan.md): the drawn clamp and decoupling block sit above the VDD strap, so cdm_vrev has less
