@@ -18,11 +18,12 @@ mirror image about x = 0):
   the termination and the buffer between the cores, the tail mirror under the VSS strap;
   a VDD strap (TopMetal2) over the cores' tops, joined to the VDD pad by a riser beside core N;
   the rail clamp upside down on the VDD strap (its VDD strap on it), the decoupling block on the
-    clamp (their VSS straps abut), a VSS riser down the left side from them to the VSS strap and a
-    VDD riser up the right side to the decoupling block's VDD strap;
-  the three line segments of each leg in a column beside it, outside the risers, each lead fed to its
-    ladder node on TopMetal1 (under the risers) and into the core on TopMetal2 stripes over its taps;
-  the macro's signal pins (OUT_P OUT_N VCM IREF TRIM2..0) on Metal4 at the top edge, up a channel
+    clamp (their VSS straps abut), a VSS sheet down the left side from them to the VSS strap, and a
+    VDD riser up the right side with TopMetal2 fingers over the block onto its TopMetal1 VDD sheet;
+  the three line segments of each leg in a column beside it, outside the sheet or the riser, each lead
+    fed to its ladder node on TopMetal1 (under the sheet) and into the core on TopMetal2 stripes over
+    its taps;
+  the macro's signal pins (OUT_P OUT_N VCM IREF TRIM2..0) on Metal5 at the top edge, up a channel
     between the decoupling block and the VDD riser.
 Sizes come from the leaf cells as drawn, models/inductors.sp (`make inductors`) and the constants
 below; each wire's rating against the HBM peak is printed, as the cells' scripts print theirs.
@@ -47,7 +48,7 @@ VSS_Y = (86.0, YC - 9.0)        # the VSS strap behind the pads (the cores' bott
 VDD_Y = (YC + 55.0, YC + 115.0) # the VDD strap over the cores' tops
 X_COL = -262.0                  # the P leg's inductor column: the leads' edge
 INDUCTOR_Y0 = 86.0              # the column's bottom (L1, then L2, then L3 above, 5 um apart)
-# the P leg's feeds: each node's vertical in the bay between the column and the VSS riser (TopMetal1,
+# the P leg's feeds: each node's vertical in the bay between the column and the VSS sheet (TopMetal1,
 # 5 um wide, 2 um apart, nested so that none crosses another), and its entry height into the core
 FEED_W = 5.0
 BAY_X = {"PAD": -258.0, "N2": -251.0, "N3": -244.0, "RX": -237.0}
@@ -193,7 +194,7 @@ def draw():
            for k in (1, 2, 3)]
 
     # ---- pads --------------------------------------------------------------------------------------
-    pad_x = {"VSS": -150.0, "PAD_P": -50.0, "PAD_N": 50.0, "VDD": 150.0}
+    pad_x = {"VSS": -1.5 * PITCH, "PAD_P": -0.5 * PITCH, "PAD_N": 0.5 * PITCH, "VDD": 1.5 * PITCH}
     for name, x in pad_x.items():
         m.pcell("bondpad", {"shape": "square", "diameter": f"{PAD:g}u", "topMetal": "TM2",
                             "bottomMetal": "TM1"}, pya.Trans(U(x), U(PAD / 2)))
@@ -230,7 +231,7 @@ def draw():
     # a TopMetal2 sheet from the VSS strap up to their left ends, beside core P's feeds' gap (the N
     # leg's feeds cross the right side on TopMetal1, so no return runs there)
     m.strap(RISER_L[0], VSS_Y[0], RISER_L[1], clamp_top + 12, vertical=True)   # VSS sheet
-    m.box("TopMetal2", RISER_L[0], clamp_top - 6.6, clamp_x - 5 + 5, clamp_top + 12)
+    m.box("TopMetal2", RISER_L[0], clamp_top - 6.6, clamp_x, clamp_top + 12)   # over 5 um of the straps
     m.strap(RISER_R[0], VDD_Y[0], RISER_R[1], decap_vdd[1], vertical=True)    # VDD riser
     m.box("TopMetal2", decap_x + 301.0, decap_vdd[0], RISER_R[1], decap_vdd[1])
     # the riser widened beside the clamp (over the pins' channel, which runs on Metal5) and, over the
@@ -284,7 +285,7 @@ def centre_wiring(m, rx_y, bx, by, mx, my, top_y):
     """The termination, the buffer and the tail mirror: their supplies, the two gates, the tail, and
     the macro's signal pins up the channel to the top edge. Not mirrored: one instance each."""
     # the gates leave each core at its right on Metal3 (leg_wiring) at y = YC + 30.6 .. 31.4
-    gy1, gy2 = YC + 30.6, YC + 31.4
+    gy1 = YC + 30.6
     inp_y, inn_y = by + 9.58, by - 0.58          # cml_buffer's INP and INN bars (Metal2)
     # GATE_P up to the buffer's INP (over the buffer's Metal3, which ends at by + 7.98)
     m.box("Metal3", -28.3, gy1, -27.7, inp_y + 0.5)

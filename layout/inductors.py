@@ -1,8 +1,9 @@
-"""Area estimate of genpadrx's six line-segment inductors (L1, L2, L3 of each leg) as the kit's inductor2
-PCell (KLayout library SG13_dev: a TopMetal2 octagonal spiral with a TopMetal1 underpass).
+"""The geometry of genpadrx's six line-segment inductors (L1, L2, L3 of each leg) as the kit's inductor2
+PCell (KLayout library SG13_dev: a TopMetal2 octagonal spiral with a TopMetal1 underpass), and their area.
 
-An estimate on paper. The inductors are not drawn into the IP: the benches model each one as L with
-Q = 10 at 8 GHz (models/line_segment.sp). No EM run stands behind any figure here: the inductance is the
+Chosen on paper. The hard macro (layout/genpadrx.py) draws them at this geometry; the benches of
+signoff/genpadrx.toml model each as L with Q = 10 at 8 GHz (models/line_segment.sp), the macro's own
+netlist by models/inductor2.sp. No EM run stands behind any figure here: the inductance is the
 modified Wheeler expression (Mohan, del Mar Hershenson, Boyd and Lee, "Simple Accurate Expressions for
 Planar Spiral Inductances", IEEE JSSC, 1999, octagonal: K1 = 2.25, K2 = 3.55)
     L = K1 mu0 n^2 d_avg / (1 + K2 rho),  d_avg = (d_out + d_in) / 2,  rho = (d_out - d_in) / (d_out + d_in)
@@ -184,7 +185,7 @@ def main():
     l_estim = si(default["l_estim"])
     print("inductors.py: area estimate of the six line-segment inductors as the kit's inductor2 PCell")
     print("(SG13_dev); on paper: modified Wheeler L (Mohan et al., IEEE JSSC 1999, octagonal, K1 2.25,")
-    print("K2 3.55) and the DC resistance of the drawn metal; no EM run; not drawn into the IP.")
+    print("K2 3.55) and the DC resistance of the drawn metal; no EM run.")
     print(f"PCell default geometry ({geometry(default)}, s {spacing:g} um, spiral {default['d_out']:.2f} um "
           f"across): Wheeler {l_default * 1e12:.1f} pH, PCell lEstim {l_estim * 1e12:.1f} pH "
           f"({(l_default / l_estim - 1) * 100:+.1f} %); R_dc {default['r_dc']:.3f} ohm, PCell rEstim "

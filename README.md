@@ -197,7 +197,7 @@ inductor, so Magic extracts the drawing without its inductors and the six induct
 their model (models/inductor2.sp: Wheeler L, Q = 10 at 8 GHz, the coil's capacitance on paper) and each
 segment's feeds as inductance on paper. signoff/genpadrx.toml keeps listing the leaf cells only.
 
-| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` (this machine, tree 0c1d7ac, the same as CI below) |
+| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree NEWTREE (Sign-off time) |
 |---|---|
 | drc | no violation in the kit's decks (no density or antenna rules) |
 | lvs | matched: the kit's KLayout deck (which signoff runs for a cell holding inductor2), the six inductors as devices of three terminals (their leads and the substrate) |
