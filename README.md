@@ -53,7 +53,7 @@ a model of the kit's junction data (models/gate_well.sp, about 20 fF at the comm
 
 ## Results
 
-From `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree NEWTREE (`.ci/run`; Sign-off time
+From `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree e8baa4d (`.ci/run`; Sign-off time
 below; kind models; five corners: tt, ss_0c, ss_105c, ff_105c and the project's cross corner
 ss_105c_bcs): **SIGNOFF PASS**. Every row of the specification is met and both planted faults are
 caught; every binding row of the project is met, cdm_vox and cdm_vrev among them since the ladder was
@@ -197,7 +197,7 @@ inductor, so Magic extracts the drawing without its inductors and the six induct
 their model (models/inductor2.sp: Wheeler L, Q = 10 at 8 GHz, the coil's capacitance on paper) and each
 segment's feeds as inductance on paper. signoff/genpadrx.toml keeps listing the leaf cells only.
 
-| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree NEWTREE (Sign-off time) |
+| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree e8baa4d (Sign-off time) |
 |---|---|
 | drc | no violation in the kit's decks (no density or antenna rules) |
 | lvs | matched: the kit's KLayout deck (which signoff runs for a cell holding inductor2), the six inductors as devices of three terminals (their leads and the substrate) |
@@ -225,12 +225,12 @@ the mirror is not merged. The corners are five, as the specification allows: the
 dropped, being worst for no binding row (signoff/genpadrx.toml says so).
 
 The whole `.ci/run` on a clean clone (`git clone`, `HOME` empty, `CI=true`, `/usr/bin/time bash .ci/run`, 8
-cores), against a budget of 90 CPU-minutes (user plus sys), on this machine, where CI runs: tree NEWTREE
-(the drawn macro, its configuration and its LEF; the commits after it change documents only): CIRESULT.
+cores), against a budget of 90 CPU-minutes (user plus sys), on this machine, where CI runs: tree e8baa4d
+(the drawn macro, its configuration and its LEF; the commits after it change documents only): exit 0, 46.0 CPU-minutes (2693 s user, 65 s sys), 18 min 30 s; pytest 128 passed; SIGNOFF PASS on the seven configurations of before (genpadrx's faults 2 of 2 caught) and SIGNOFF OPEN on genpadrx_macro: DRC, LVS, pex and the LEF check pass, its one row misses (macro_return_loss 1.37 dB at tt, 1.30 to 1.43 dB over its three corners), which is on the pending list.
 The first run with the macro, tree 3fdf67b (the same sign-off code but for the macro's drawing: the pad's
 riser to T1 was 7 um wide there, and no strap rating was printed): exit 0, 48.5 CPU-minutes (2843 s user,
 64 s sys), 20 min 0 s; SIGNOFF PASS on the seven configurations of before and SIGNOFF OPEN on
-genpadrx_macro (its return loss on the pending list), every genpadrx figure the same as NEWTREE's. The
+genpadrx_macro (its return loss on the pending list). The documents' genpadrx figures come from that run; e8baa4d's report gave the same values for the 22 of them that were compared (return loss, HBM, CDM, ratings, clamp_quiet), and the macro's return loss read 1.37 dB at tt in both. The
 macro's configuration costs about 3.5 CPU-minutes of it (DRC, the KLayout deck's LVS, Magic's extraction
 for the capacitance check, the LEF check, the bench at three corners), `make macro-netlist` and `make lef`
 about 1.6 more. Before the macro: tree a3e402c, 47.6 CPU-minutes (2775 s user, 78 s sys), 18 min 56 s;

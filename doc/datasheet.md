@@ -136,7 +136,7 @@ Corners: tt (1.2 V, 27 C); ss_0c (1.08 V, 0 C, wcs passives); ss_105c (1.08 V, 1
 most that the specification allows (design review D2 dropped the second cross corner, which was the
 worst for no binding row). A row runs at every corner unless its conditions say otherwise.
 "Worst" is the worst value over the corners and the row's conditions. The run for every row is
-`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree NEWTREE (README, Results) unless a note names another:
+`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree e8baa4d (README, Results) unless a note names another:
 the first run with the drawn macro's straps in the bus model (models/bus.sp). Against the run before it
 (tree a3e402c, the floorplan's straps), only the HBM and CDM rows and the clamp gate's quiet rows moved.
 
@@ -570,7 +570,7 @@ only. VCM, IREF and the trim pins sit on their decoupling.
 Zaps 1 to 4 are judged by the specification's hbm_vgs and the project's hbm_vox and hbm_vrev, zaps 5
 to 12 by the project's hbm_pin_vox (<= 3.0 V) and hbm_pin_vrev (<= 5.0 V): every one is met at every
 corner (`signoff run signoff/genpadrx.toml` in the clean-clone CI of tree a3e402c, all six blocks extracted, the floorplan's
-straps in the bus model; with the drawn macro's straps, tree NEWTREE, each thin-oxide and reverse figure of
+straps in the bus model; with the drawn macro's straps, tree e8baa4d, each thin-oxide and reverse figure of
 this table reads 0.02 to 0.05 V higher and the rail up to 0.05 V higher: the rows above). In the pad-to-pad zaps the whole zap passes through the rails and both ladders, and the pair's
 two gates are held by their own secondary stages, one near each rail: its Vgs there, 2.48 V, is the
 largest Vgs of any zap (the specification's hbm_vgs names the four zaps into PAD_P, where it is
@@ -659,7 +659,7 @@ PAD_N. The head is fitted to the standard's small verification module (6.8 pF): 
 module on the same head and reads 2.87 A at test condition (TC) 250 through a 1 GHz oscilloscope
 model, against the standard's 2.9 A. Through a pad of this IP it gives 3.2 A with a 92 ps rise at TC
 250 (6.4 A at TC 500). The die's capacitance (cdie) and the chip's decoupling (cdec) are the deck's
-parameters, so that the bench stands for other packages (design review E2). Figures from `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree NEWTREE,
+parameters, so that the bench stands for other packages (design review E2). Figures from `signoff run signoff/genpadrx.toml` in the clean-clone CI of tree e8baa4d,
 every corner, all six blocks extracted:
 
 | figure | TC 250, worst (where) | TC 250, tt | TC 500, worst | limit |
