@@ -248,8 +248,10 @@ is in *Characterisation*, section "Sign-off time".
 
 On a fresh clone, `make` and `make test` each set up what they need first: the venv .venv with the
 project's Python packages (the Makefile's .venv/installed), the six layouts and the merged extraction.
-They need the tools below on PATH and PDK_ROOT set. `make` on a fresh clone of tree ff24abb (the code of
-tree a3e402c), HOME empty, 8 cores: exit 0 in 16 min 34 s (1084 s user, 26 s sys).
+They need the tools below on PATH and PDK_ROOT set. `make` on a fresh clone of tree 45608f1 (the code of
+tree e8baa4d: the macro drawn, its netlist and its bench at tt in the main job), HOME empty, 8 cores: exit
+0 in 16 min 55 s (1110 s user, 27 s sys), the macro's bench reading macro_return_loss 1.37 dB at tt (on the
+pending list). Before the macro, tree ff24abb: 16 min 34 s (1084 s user, 26 s sys).
 
 - `make` sizes the ladder (`python -m genpadrx.sizing`, writing models/ladder_values.sp: the band 0.1 to
   8 GHz, the largest pad-node share that holds the tool's --rl-min), draws the six cells, extracts and
