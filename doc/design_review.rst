@@ -212,7 +212,10 @@ outside CI.
      - Every net of rx_term, cml_buffer and tail_mirror carried an estimated wiring capacitor with its
        length and the kit's per-um figures until the three were drawn (see D1 to D6), when their
        extraction took its place; the links between the core's taps and the line segments are
-       models/tap_wire.sp; the drawn cells take their extraction; the sizing tool's --cfixed holds the
+       models/tap_wire.sp (20 to 30 um, the coils beside the core) in the benches of
+       signoff/genpadrx.toml; the drawn macro's feeds are longer (183 to 516 um), their capacitance in
+       the macro's own extraction and their inductance on paper in its row macro_return_loss (missed,
+       pending); the drawn cells take their extraction; the sizing tool's --cfixed holds the
        extracted tap capacitance (Makefile; *Characterisation*, section "The drawn core's wiring on the
        ladder nodes").
      - Every bench of signoff run (all five blocks extracted); the core as now drawn extracts
@@ -222,12 +225,15 @@ outside CI.
      - The HBM bench had no bus resistance: zap 1's vox was 2.36 V against 3.0 V, so 0.48 ohm of bus at
        1.33 A takes the whole margin.
      - high
-     - models/bus.sp: the VDD and VSS straps between the supply pads, each core and the clamp as
-       resistances from the floorplan (*Floorplan and supply buses*: TopMetal2, 40 um, 14.5 mohm/sq at
-       its maximum; 0.10 ohm on the worst zap path); the top cell puts each block on its local rails.
+     - models/bus.sp: the VDD and VSS straps between the supply pads, each core, the clamp and the
+       decoupling block as resistances, first from the floorplan (TopMetal2, 40 um, 0.10 ohm on the worst
+       zap path) and now from the drawn macro's TopMetal2 straps (layout/genpadrx.py; the floorplan
+       document, section "The straps' resistance": 9.6 squares, 0.14 ohm on zap 1's path, 14.5 mohm/sq
+       at its maximum); the top cell puts each block on its local rails.
      - hbm and the powered zap read every stress on the local rails (rows hbm_vgs, hbm_vox, hbm_vrev,
-       hbm_pwr_vox, hbm_pwr_vrev, signoff run). Worst: hbm_vox 2.39 V (ss_0c, zap 4), hbm_vrev 4.54 V
-       (ss_105c, zap 4), hbm_pwr_vox 2.66 V (ss_0c, zap 1).
+       hbm_pwr_vox, hbm_pwr_vrev; signoff run of signoff/genpadrx.toml in the clean-clone CI of tree
+       e8baa4d, the drawn straps). Worst: hbm_vox 2.64 V (ss_105c_bcs, zap 4), hbm_vrev 4.59 V
+       (ss_105c_bcs, zap 4), hbm_pwr_vox 2.78 V and hbm_pwr_vrev 4.93 V (ss_0c, zap 1).
    * - C6
      - The fast, hot, low-supply crossing (ff, 105 C, 1.08 V, bcs passives) was never run.
      - medium

@@ -1,4 +1,4 @@
-* genpadrx_macro: the IP as drawn, the hard macro (layout/genpadrx.py, `make layout CELLS=genpadrx`):
+* genpadrx_macro: the IP as drawn, the hard macro (layout/genpadrx.py, `make macro-layout`):
 * the netlist that the macro's LVS compares the drawing with (signoff/genpadrx_macro.toml). The benches
 * of signoff/genpadrx.toml simulate the top level ip/genpadrx.sp instead, with the ESD models (on-
 * resistance, junction laws), the bus model and the line segments; none of those is a drawn device,

@@ -28,7 +28,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from merge_fingers import NetlistError, merge  # noqa: E402
+from merge_fingers import NetlistError, _logical_lines, merge  # noqa: E402
 
 CONFIG = "signoff/extract/genpadrx_wiring.toml"
 GDS = "build/layout/genpadrx_wiring.gds"
@@ -45,14 +45,11 @@ def fail(why):
 
 
 def lines_of(text):
-    """The lines with '+' continuations joined."""
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.rstrip())
-    return out
+    """The lines with '+' continuations joined (merge_fingers.py's reader)."""
+    try:
+        return [line for _, line in _logical_lines(text)]
+    except NetlistError as err:
+        fail(str(err))
 
 
 def subckt(text, name):
@@ -110,7 +107,7 @@ def main():
     os.chdir(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))  # the project's root
     for path in (CONFIG, GDS, MACRO, GEOMETRY):
         if not os.path.isfile(path):
-            fail(f"missing input {path}" + (" (the drawing script writes it: make layout CELLS=genpadrx)"
+            fail(f"missing input {path}" + (" (the drawing script writes it: make macro-layout)"
                                             if path == GDS else ""))
     if os.path.exists(OUT):
         os.remove(OUT)

@@ -336,11 +336,12 @@ with the ladder sized for 12 GHz (82 user, 3 sys; the layouts and the merged ext
   the clamp, which draws 422 mA (ss_105c_bcs) to 695 mA (ff_105c) at its peak from the bench's stiff
   supply (645 mA at tt). With the 1.45 V overshoot it draws 560 to 885 mA. The clamp then lets go (the release rows
   above). A 1 us ramp draws at most 0.089 mA (ramp_current).
-- **Rail in the powered zap** (zap_powered.vrail_peak_v, zap 1, extracted): with VDD on at 1.32 V through
-  2 nH, VDD - VSS peaks at 3.15 V (ff_105c, the least) to 3.24 V (ss_105c_bcs), and settles to
+- **Rail in the powered zap** (zap_powered.vrail_peak_v, zap 1, extracted; tree e8baa4d, the drawn
+  macro's straps): with VDD on at 1.32 V through 2 nH, VDD - VSS peaks at 3.12 V (ff_105c, the least) to
+  3.21 V (ss_105c_bcs), and settles to
   1.35 to 1.37 V once the clamp lets go. The decoupling block and the 2 nH ring at about 200 MHz, and the
-  first overshoot, 1.8 ns into the zap, sets the row hbm_pwr_vrev (4.95 V at ss_0c; 4.42 V with the
-  block taken out of a copy, the same zap). No row judges it (hbm_vrail holds the unpowered zaps); the
+  first overshoot, 1.8 ns into the zap, sets the row hbm_pwr_vrev (4.93 V at ss_0c; with the
+  floorplan's straps, 4.95 V, and 4.42 V with the block taken out of a copy, the same zap). No row judges it (hbm_vrail holds the unpowered zaps); the
   devices across the rails are sg13_hv, and hbm_pwr_vox holds the thin oxide in that zap.
 
 ## Plots
@@ -578,21 +579,22 @@ largest Vgs of any zap (the specification's hbm_vgs names the four zaps into PAD
 
 **Rating and model tolerance.** The highest level at which all twelve zaps keep vox at most 3.0 V and
 the reverse stress at most 5.0 V (hbm_rating, a bisection in 125 V steps per corner, a stretch row with
-4 kV as its aim) is 2.375 kV at ss_105c_bcs, 2.5 kV at ss_105c, 2.75 kV at ss_0c and 2.875 kV at tt and
-ff_105c: **the protection is rated 2 kV HBM**, with 0.375 kV of margin at its worst corner. Above that the
+4 kV as its aim) is 2.375 kV at ss_105c and ss_105c_bcs, 2.625 kV at ss_0c and 2.75 kV at tt and
+ff_105c (tree e8baa4d, the drawn macro's straps; 2.375 to 2.875 kV with the floorplan's): **the
+protection is rated 2 kV HBM**, with 0.375 kV of margin at its worst corner. Above that the
 reverse stress of a zap whose current crosses the clamp is what fails (zaps 1 and 8 first: a pad's
 diodes in series with the clamp;
 the thin oxide still has 0.5 V in hand). The 4 kV aim is out of reach as drawn (signoff/pending,
 hbm_rating; three attempts in *Design failures*, section "The protection's rating"). With every ladder junction degraded to half its
 modelled current at any voltage (twice the on-resistance and half the forward law; hbm_degraded_*,
-stretch rows), the 2 kV zaps keep neither the thin oxide (vox 3.28 V at ss_105c_bcs, zap 4; 3.06 to
-3.09 V at tt) nor the reverse stress (5.39 V at ss_105c_bcs, zap 8; 4.96 to 5.04 V at tt in the zaps to
-VSS and pad to pad). The thin oxide held (2.92 V) before the clamp's inverter PMOS went to 120 um for the
+stretch rows), the 2 kV zaps keep neither the thin oxide (vox 3.32 V at ss_105c_bcs, zap 4; 3.02 to
+3.13 V at tt in the zaps through the clamp) nor the reverse stress (5.43 V at ss_105c_bcs, zap 8; 5.01 to
+5.09 V at tt in the same zaps; tree e8baa4d). The thin oxide held (2.92 V) before the clamp's inverter PMOS went to 120 um for the
 hold loop with the decoupling block on the rail (Design failures, section "CDM by design"). So the 2 kV
 figures tolerate a junction model that is optimistic by less than a factor of two in resistance; how
 far the kit's ESD diode data holds for the drawn junctions stays open (hbm_junction_model).
 
-The pair's Vgs in zap 1 reads 1.26 V at worst (ss_0c), against 1.66 V with the ladder sized for 12 GHz
+The pair's Vgs in zap 1 reads 1.26 V at worst (ss_0c; 1.25 V with the drawn macro's straps, tree e8baa4d), against 1.66 V with the ladder sized for 12 GHz
 at 35 % on the pad node (the clean-clone CI of tree 2a766b9); which of the weighting, the decoupling
 block and the clamp's inverter moved it was not isolated.
 
@@ -603,7 +605,7 @@ block and the clamp's inverter moved it was not isolated.
   drops below VDD in zap 4, where VSS is pulled below VDD by the rail voltage and the pair's drains
   sit on VDD. The string from GATE to VSS holds the gate to its bulk in zap 1, where the dual diode
   alone would let the gate ride one drop above a rail that is 2 to 3 V up. Every sg13_lv device is
-  held to 3.0 V gate-to-any-terminal (hbm_vox, worst 2.60 V). The trim switches' gates are driven
+  held to 3.0 V gate-to-any-terminal (hbm_vox, worst 2.64 V). The trim switches' gates are driven
   from VCM, never from VDD, so zap 4 cannot put the rail across them. GATE's own n-well (see "What it
   is") conducts only milliamperes forward in a negative zap, beside the secondary stage's N diode, and
   moved no HBM figure when it was checked (design review D5's work, the ladder then sized for 12 GHz:
@@ -613,30 +615,31 @@ block and the clamp's inverter moved it was not isolated.
   turns the 10 mm hv NMOS on within the zap's edge; the kick capacitor lifts its gate in the first
   nanosecond. The hold then keeps the clamp on while the rail is above its detector threshold, so the
   clamp regulates the rail near 2.1 to 2.4 V until the 100 pF has drained. A reverse junction sees
-  the rail plus the conducting diode's forward drop and its on-resistance: hbm_vrev is 4.55 V at worst,
+  the rail plus the conducting diode's forward drop and its on-resistance: hbm_vrev is 4.59 V at worst,
   against hv BVDSS of 5.3 V minimum. The decoupling block (315 pF) beside the clamp takes the zap's
   first nanoseconds; the clamp's inverter PMOS, 120 um so that the hold loop stays within two
   excursions with the block on the rail, lifts the gate later than at 240 um, and the rail's first peak
-  reads 2.71 V at ss_105c_bcs (stretch hbm_vrail, missed).
+  reads 2.75 V at ss_105c_bcs (stretch hbm_vrail, missed).
   An edge trigger makes the clamp fire when the IP is powered, too (hbm_pwr_*, VDD on at 1.32 V through
   2 nH). The clamp stays off in a 1 us power-up (0.089 mA at most). It lets go after a 10 ns power-up
   to 1.32 V, and to 1.45 V with overshoot (0.22 uA at 5 us). In the powered zap the block and the
-  bench's 2 nH package ring at about 200 MHz, and the first overshoot sets hbm_pwr_vrev at 4.95 V
-  (ss_0c), 0.05 V under its row (Design failures, section "CDM by design").
+  bench's 2 nH package ring at about 200 MHz, and the first overshoot sets hbm_pwr_vrev at 4.93 V
+  (ss_0c), 0.07 V under its row (Design failures, section "CDM by design").
 - **The pad node's share.** The architecture (Budgets, primary diodes) plans at least half of the
   diode edge in T1, where the zap enters, so that the pad side stays near its rail and the opposite
   junction within 5.0 V. T1 now holds 69.3 % (390 um NMOS and 557 um PMOS of 563 and 803 um a leg; see
-  "The lumped artificial line"), weighted to the pad for CDM (design review E1). hbm_vrev reads 4.55 V
-  at worst (ss_105c_bcs, zap 4; 4.54 V at ss_105c with 35 % in T1), 0.45 V under the row and 0.75 V
-  under the hv BVDSS minimum: in HBM's 150 ns the segments pass current to all four sections, so the
+  "The lumped artificial line"), weighted to the pad for CDM (design review E1). hbm_vrev reads 4.59 V
+  at worst (ss_105c_bcs, zap 4; 4.54 V at ss_105c with 35 % in T1 and the floorplan's straps), 0.41 V
+  under the row and 0.71 V under the hv BVDSS minimum: in HBM's 150 ns the segments pass current to all four sections, so the
   weighting moves the HBM figures less than the CDM ones. The powered zap reads more, hbm_pwr_vrev
-  4.95 V (ss_0c, zap 1). The thin-oxide figures stay inside 3.0 V (hbm_vox 2.60 V, hbm_vgs 1.26 V): the
+  4.93 V (ss_0c, zap 1). The thin-oxide figures stay inside 3.0 V (hbm_vox 2.64 V, hbm_vgs 1.25 V): the
   secondary stage holds the gate.
-- **Supply buses.** The figures include the VDD and VSS straps between the pads, the two cores and
-  the clamp as a resistance model: 0.10 ohm on the worst zap path, from the floorplan's TopMetal2
-  straps at their maximum sheet resistance (models/bus.sp; Floorplan and supply buses). The design
-  review (C5) counts every 0.1 ohm more between a core's rails and the clamp as 0.13 V off the thin-oxide
-  margin at 1.33 A. That margin is 0.40 V here (3.0 V less hbm_vox's 2.60 V).
+- **Supply buses.** The figures include the VDD and VSS straps between the pads, the two cores, the
+  clamp and the decoupling block as a resistance model: 0.14 ohm on zap 1's path (9.6 squares), from
+  the drawn macro's TopMetal2 straps at their maximum sheet resistance (models/bus.sp; the floorplan
+  document, section "The straps' resistance"; the floorplan before the drawing gave 0.10 ohm). The
+  design review (C5) counts every 0.1 ohm more between a core's rails and the clamp as 0.13 V off the
+  thin-oxide margin at 1.33 A. That margin is 0.36 V here (3.0 V less hbm_vox's 2.64 V).
 - **What the HBM figures rest on.** The kit's MOS cards give the ladder's drain junctions their
   capacitance and leakage, but not a forward law that can carry 1.33 A. PSP's JUNCAP2 turns linear
   above about 2 mA an instance, and the card's RF body network adds about 4 kohm um in series (the
@@ -831,7 +834,7 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
 | OUT_P, OUT_N, VCM, IREF, TRIM2, TRIM1, TRIM0 | Metal5, 1 um wide, at the top edge (y 703.8), at x 164.5, 166.5, 160.5, 154.5, 162.5, 158.5 and 156.5 | to the core side of the chip |
 
 - **Keep-outs.** Each of the six inductors keeps the kit's 30 um around its coil (its IND box: no fill,
-  no devices); their boxes lie in two columns at x -422 .. -262 and 262 .. 422, y 86 .. 550. The LEF
+  no devices); their boxes lie in two columns at x -422.2 .. -261 and 261 .. 422.2, y 86 .. 550. The LEF
   covers every metal of the macro, the inductors' no-fill areas on Metal1 to TopMetal2 included, as pins
   or obstructions: nothing of the chip may be routed over the macro. The pads' passivation openings are
   the kit bondpad's (2.1 um inside each pad).

@@ -8,17 +8,25 @@ drawn by KLayout with the kit's layer properties, is doc/layout_genpadrx.png. Co
 in um, x = 0 on the centre line, y = 0 at the pads' outer edge; the N leg is the P leg's mirror image
 about x = 0.
 
-```
- y
- 684 |                         [ decap, 304 x 316 ]      VDD riser | pins' channel (Metal5)
-     |  [L3P]          VSS      [ rail_clamp upside down] | VDD     |            [L3N]
- 408 |  [L2P]         sheet     ====== VDD strap (TopMetal2, 3 stripes, 54 um) ======     [L2N]
- 202 |  [L1P] feeds ->  ||   [core P] [rx_term, buffer] [core N]    VDD pad riser        [L1N]
- 137 |                  ||   ====== VSS strap (TopMetal2, 2 stripes, 49 um) ======
-  86 |                            [tail_mirror under the strap]
-   0 |               [ VSS ]  [ PAD_P ]  [ PAD_N ]  [ VDD ]     80 x 80 um, 100 um pitch
- x:  -422   -262  -228  -112  -94   -29  29    94   114   228  262             422
-```
+| part | x (um) | y (um) |
+|---|---|---|
+| bond pads VSS, PAD_P, PAD_N, VDD (80 x 80 um) | -190 .. -110, -90 .. -10, 10 .. 90, 110 .. 190 | 0 .. 80 |
+| VSS strap (TopMetal2, stripes of 28 and 21 um) | -228 .. 100 | 86 .. 138 |
+| tail_mirror (under the VSS strap) | -44.6 .. 44.6 | 91.2 .. 135.6 |
+| esd_ladder_core P and N (N mirrored) | -94.6 .. -29.4 and 29.4 .. 94.6 | 137.0 .. 207.5 |
+| rx_term, cml_buffer (between the cores) | -22.8 .. 22.8, -11.7 .. 11.6 | 150.6 .. 186.7, 188.9 .. 202.1 |
+| VDD strap (TopMetal2, stripes of 19, 17.5 and 17.5 um) | -100 .. 228 | 202 .. 262 |
+| VDD pad riser | 114 .. 190 | 78 .. 203 |
+| rail_clamp (upside down, its VDD strap on the VDD strap) | -111 .. 111 | 257 .. 388 |
+| decap (its VSS strap on the clamp's) | -152.1 .. 152.1 | 388 .. 703.8 |
+| VSS sheet (the clamp's and the block's VSS to the VSS strap) | -228 .. -112 | 86 .. 400 |
+| VDD riser (to the block's VDD) | 173 .. 228 | 202 .. 703.8 |
+| the pins' channel (Metal5) | 154 .. 168 | 210 .. 703.8 |
+| L1, L2, L3 of the P leg (IND boxes) | -422.2 .. -261 | 86 .. 246, 251 .. 398, 403 .. 550 |
+| L1, L2, L3 of the N leg | 261 .. 422.2 | the same |
+
+The boxes are the placed cells' bounding boxes in build/layout/genpadrx.gds (`make macro-layout`, tree
+e8baa4d's drawing, read with the klayout module); the straps' spans are layout/genpadrx.py's constants.
 
 - The pads run VSS, PAD_P, PAD_N, VDD (ground, signal, signal, supply) at 100 um pitch, as the
   floorplan before the drawing had them: each is the kit's bondpad, 80 um square, TopMetal2 and
@@ -27,7 +35,7 @@ about x = 0.
   Magic reads as glass and not as metal.
 - Each ladder core sits behind its pad on the VSS strap, its T1 side outward; the pad rises to T1 on
   TopMetal1 under the strap, 10 um wide (1.5 A at the pulse rule, against 1.33 A; layout/genpadrx.py prints
-  each strap's rating) and about 70 um long ( which adds series inductance between the pad and T1; the
+  each strap's rating) and about 70 um long (which adds series inductance between the pad and T1; the
   sparam bench on the schematic model read more return loss with 40 and 80 pH there, 14.05 and 14.54 dB
   against 13.32 at tt, *Design failures*, section "The macro's line").
 - The cores' secondary ports are joined in the macro on Metal3 (GN, GP and GV to GATE; GS to the core's
