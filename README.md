@@ -226,7 +226,7 @@ dropped, being worst for no binding row (signoff/genpadrx.toml says so).
 
 The whole `.ci/run` on a clean clone (`git clone`, `HOME` empty, `CI=true`, `/usr/bin/time bash .ci/run`, 8
 cores), against a budget of 90 CPU-minutes (user plus sys), on this machine, where CI runs: tree e8baa4d
-(the drawn macro, its configuration and its LEF; the commits after it change documents only): exit 0, 46.0 CPU-minutes (2693 s user, 65 s sys), 18 min 30 s; pytest 128 passed; SIGNOFF PASS on the seven configurations of before (genpadrx's faults 2 of 2 caught) and SIGNOFF OPEN on genpadrx_macro: DRC, LVS, pex and the LEF check pass, its one row misses (macro_return_loss 1.37 dB at tt, 1.30 to 1.43 dB over its three corners), which is on the pending list. Again on tree fe10185 (e8baa4d with its documents filled in): exit 0, 49.7 CPU-minutes (2911 s user, 71 s sys), 19 min 49 s, the same verdicts and the same figures (the macro's return loss and the seven genpadrx figures compared).
+(the drawn macro, its configuration and its LEF; the commits after it change documents only): exit 0, 46.0 CPU-minutes (2693 s user, 65 s sys), 18 min 30 s; pytest 128 passed; SIGNOFF PASS on the seven configurations of before (genpadrx's faults 2 of 2 caught) and SIGNOFF OPEN on genpadrx_macro: DRC, LVS, pex and the LEF check pass, its one row misses (macro_return_loss 1.37 dB at tt, 1.30 to 1.43 dB over its three corners), which is on the pending list. Again on tree fe10185 (e8baa4d with its documents filled in): exit 0, 49.7 CPU-minutes (2911 s user, 71 s sys), 19 min 49 s, the same verdicts and the same figures (the macro's return loss and the seven genpadrx figures compared). The last, after the review (the leaf cells' corners in one included file, signoff/corners/three.toml; documents): tree 3c7c073, `HOME=$(mktemp -d) bash -c 'time bash .ci/run'` on a clean clone: exit 0, **48.7 CPU-minutes (2846 s user, 74 s sys)**, 20 min 0 s, the same verdicts, the same seven genpadrx figures and the macro's return loss, and each leaf configuration on its three corners (tt, ss_0c, ff_105c) as before.
 The first run with the macro, tree 3fdf67b (the same sign-off code but for the macro's drawing: the pad's
 riser to T1 was 7 um wide there, and no strap rating was printed): exit 0, 48.5 CPU-minutes (2843 s user,
 64 s sys), 20 min 0 s; SIGNOFF PASS on the seven configurations of before and SIGNOFF OPEN on
