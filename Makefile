@@ -99,8 +99,9 @@ macro-layout: layout
 # `signoff extract` runs on the drawing without its inductors (build/layout/genpadrx_wiring.gds, drawn
 # with the macro by `make macro-layout`; its configuration, signoff/extract/genpadrx_wiring.toml,
 # lies in a subfolder so that `make signoff` does not sign it off), its identical parallel fingers are
-# merged (merge_fingers.py; the macro's one row measures no mismatch) and the six inductor2 instances of
-# ip/genpadrx_macro.sp are added with models/inductors.sp's geometry. Fails when an input is missing.
+# merged (merge_fingers.py; no row of the macro measures mismatch), and the wiring and the six inductor2
+# instances of ip/genpadrx_macro.sp, with models/inductors.sp's geometry, are written as one flat cell.
+# Fails when an input is missing.
 .PHONY: macro-netlist
 macro-netlist: macro-layout $(VENV)
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) layout/macro_netlist.py
@@ -138,7 +139,7 @@ lef:
 	done
 
 # The main job: size the ladder, draw the six cells and the macro, then every bench at tt (the macro's
-# return loss among them, on its own netlist), then the results table.
+# return loss and eye among them, on its own netlist), then the results table.
 all: size layout benches-tt macro-tt
 
 size: $(VENV)
@@ -153,11 +154,14 @@ benches-tt: merged
 	@echo "== results at tt (signoff sim, all six blocks extracted)"
 	@for b in $(BENCHES); do cat build/signoff/genpadrx.sim.$$b/spec/table.md 2>/dev/null; done
 
-# The macro's one bench at tt on its own netlist (make macro-netlist draws and extracts it first).
+# The macro's benches at tt on its own netlist (make macro-netlist draws and extracts it first): its return
+# loss and its eye at the output pins (each a recorded miss, which the run's check passes as pending).
+MACRO_BENCHES := macro_sparam macro_prbs
 .PHONY: macro-tt
 macro-tt: macro-netlist
-	$(SIGNOFF) sim signoff/genpadrx_macro.toml macro_sparam --corner tt --out build/signoff/genpadrx_macro.sim > build/sim_macro_sparam.log 2>&1; rc=$$?; \
-	  cat build/sim_macro_sparam.log; $(PYTHON) benches/sim_check.py signoff/genpadrx_macro.toml build/sim_macro_sparam.log $$rc
+	@for b in $(MACRO_BENCHES); do echo "== $$b at tt"; \
+	  $(SIGNOFF) sim signoff/genpadrx_macro.toml $$b --corner tt --out build/signoff/genpadrx_macro.sim.$$b > build/sim_$$b.log 2>&1; rc=$$?; \
+	  cat build/sim_$$b.log; $(PYTHON) benches/sim_check.py signoff/genpadrx_macro.toml build/sim_$$b.log $$rc || exit 1; done
 
 # The README's test command: the Touchstone view (which tests/test_touchstone.py reads), the tool's tests,
 # then signoff on each configuration, then what is open.

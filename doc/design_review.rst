@@ -6,7 +6,7 @@ in one line, its severity, the fix (or why there is none) and the test or run th
 from its review of the plan, C1 to C8 from its section "Review of the first cut (as built), before
 the core is drawn", D1 to D7 from its section "Review of the drawn and modelled IP (the
 specification built)", and E1 to E6 from its section "Review of the whole front end drawn (the stresses
-and views added)". S1 to S3 are three cases of a second reading of the plan and the specification,
+and views added)"; M1 is a fault of the drawn macro found after the review. S1 to S3 are three cases of a second reading of the plan and the specification,
 with nothing simulated, that held for the plan as written; this table is their only record.
 
 Severity: the first cut's and the drawn IP's reviews grade each case. The plan's review grades none, but each of its
@@ -420,4 +420,8 @@ outside CI.
      - The whole .ci/run on a clean clone of tree a3e402c, on this session's machine, where its CI runs:
        47.6 CPU-minutes (2775 s user, 78 s sys), exit 0, against 90; SIGNOFF PASS on all seven
        configurations. Not run on two cores.
-
+   * - M1
+     - The macro's output wiring (91.8 fF, OUT_P beside TRIM2) closed its eye to 43.33 mV.
+     - serious
+     - Outputs on their own path (59.5 fF); feeds spread apart.
+     - macro_eye_height: 104.23 mV at ss_105c_bcs, pending; the line limits it.

@@ -23,8 +23,9 @@ mirror image about x = 0):
   the three line segments of each leg in a column beside it, outside the sheet or the riser, each lead
     fed to its ladder node on TopMetal1 (under the sheet) and into the core on TopMetal2 stripes over
     its taps;
-  the macro's signal pins (OUT_P OUT_N VCM IREF TRIM2..0) on Metal5 at the top edge, up a channel
-    between the decoupling block and the VDD riser.
+  the macro's static pins (VCM IREF TRIM2..0) on Metal5 at the top edge, up a channel between the
+    decoupling block and the VDD riser, and the buffer's outputs (OUT_P OUT_N) on a path of their own up
+    the left, under slits of the VDD strap and the VSS sheet.
 Sizes come from the leaf cells as drawn, models/inductors.sp (`make inductors`) and the constants
 below; each wire's rating against the HBM peak is printed, as the cells' scripts print theirs.
 """
@@ -49,14 +50,19 @@ VDD_Y = (YC + 55.0, YC + 115.0) # the VDD strap over the cores' tops
 X_COL = -262.0                  # the P leg's inductor column: the leads' edge
 INDUCTOR_Y0 = 86.0              # the column's bottom (L1, then L2, then L3 above, 5 um apart)
 # the P leg's feeds: each node's vertical in the bay between the column and the VSS sheet (TopMetal1,
-# 5 um wide, 2 um apart, nested so that none crosses another), and its entry height into the core
+# 5 um wide, nested so that none crosses another), and its entry height into the core. Above the pad's
+# lead only N2, N3 and RX run on up the bay, so N2 and N3 step west there (a jog at JOG_Y onto UP_X) and
+# the three stand 7 and 11 um apart, not 2: side by side over 150 to 300 um, 2 um apart, they put 25 and
+# 36 fF from one ladder node to the next, across the line's segments
 FEED_W = 5.0
-BAY_X = {"PAD": -258.0, "N2": -251.0, "N3": -244.0, "RX": -237.0}
+BAY_X = {"PAD": -258.0, "N2": -251.0, "N3": -244.0, "RX": -235.0}
 ENTRY_Y = {"PAD": YC + 1.5, "N2": YC + 14.0, "N3": YC + 23.0, "RX": YC + 32.0}
+UP_X = {"PAD": BAY_X["PAD"], "N2": -263.0, "N3": -251.0, "RX": BAY_X["RX"]}
+JOG_Y = {"N2": YC + 29.0, "N3": YC + 37.0}
 PAD_W = 10.0                    # the pad's riser to T1 (TopMetal1): 1.33 A at 150 mA/um asks 8.9 um
 RISER_L = (-228.0, -112.0)      # the VSS sheet (left) and the VDD riser (right), x spans
 RISER_R = (173.0, 228.0)
-CHANNEL = (154.0, 168.0)        # the pins' channel to the top edge
+CHANNEL = (154.0, 168.0)        # the static pins' channel to the top edge
 SLIT_W, SLIT_GAP = 28.0, 3.0    # TopMetal2 straps: stripes at most 28 um wide, 3 um apart
 
 
@@ -102,12 +108,7 @@ class Macro:
     def strap(self, x1, y1, x2, y2, vertical=False, layer="TopMetal2"):
         """A strap (TopMetal2 unless given) over the box as stripes along its length (x, or y if
         vertical), each at most SLIT_W wide, SLIT_GAP apart, filling its width."""
-        lo, hi = (x1, x2) if vertical else (y1, y2)
-        n = max(1, int(-(-(hi - lo + SLIT_GAP) // (SLIT_W + SLIT_GAP))))
-        w = int((hi - lo - (n - 1) * SLIT_GAP) / n * 100) / 100     # on the 10 nm grid
-        for k in range(n):
-            a = lo + k * (w + SLIT_GAP)
-            b = a + w if k < n - 1 else hi
+        for a, b in stripes(*((x1, x2) if vertical else (y1, y2))):
             if vertical:
                 self.box(layer, a, y1, b, y2)
             else:
@@ -249,8 +250,7 @@ def draw():
 
     # ---- ratings: each wire of an HBM path against the peak, as the cells' scripts print theirs --------
     def strap_w(lo, hi):
-        n = max(1, int(-(-(hi - lo + SLIT_GAP) // (SLIT_W + SLIT_GAP))))
-        return hi - lo - (n - 1) * SLIT_GAP
+        return sum(b - a for a, b in stripes(lo, hi))
     wires = [("VSS strap (TopMetal2, its stripes' height)", strap_w(VSS_Y[0], VSS_Y[1] - 21.0 - SLIT_GAP)
               + 21.0, J_TM2),
              ("VSS pad to the strap (TopMetal2, two tabs)", 2 * 26.0, J_TM2),
@@ -324,33 +324,67 @@ def centre_wiring(m, rx_y, bx, by, mx, my, top_y):
     m.cut("Via3", 24.1, vy)
     m.stack("Metal4", "TopMetal2", 22.5, VDD_Y[0] - 6.0, 26.5, VDD_Y[0] - 0.5)
     m.box("TopMetal2", 22.5, VDD_Y[0] - 6.0, 26.5, VDD_Y[0] + 1.0)
-    # the signal pins: each from its cell up on Metal5 to its own row of the run (Metal4, over core N's
-    # top, under the VDD strap), along it to the channel, and up the channel on Metal5 to the top edge
+    # the bias and trim pins (static levels): each from its cell up on Metal5 to its own row of the run
+    # (Metal4, over core N's top, under the VDD strap), along it to the channel, and up the channel on
+    # Metal5 to the top edge
     pins = [("IREF", mx + 12.4, my + 40.5, "Metal2"),
             ("TRIM0", -4.98, rx_y - 8.6, "Metal2"), ("TRIM1", -1.48, rx_y - 8.6, "Metal2"),
-            ("VCM", 0.0, rx_y + 24.0, "Metal2"), ("TRIM2", 2.02, rx_y - 8.6, "Metal2"),
-            ("OUT_P", bx + 14.79, by + 2.5, "Metal3"), ("OUT_N", bx + 14.79, by + 6.5, "Metal3")]
+            ("VCM", 0.0, rx_y + 24.0, "Metal2"), ("TRIM2", 2.02, rx_y - 8.6, "Metal2")]
     order = ["Metal2", "Metal3", "Metal4", "Metal5"]
     for k, (name, x, y, layer) in enumerate(pins):
         run_y = VDD_Y[0] + 8.0 + 2.0 * k            # the run's rows, 1 um wide, 1 um apart
         cx = CHANNEL[0] + 0.5 + 2.0 * k             # the channel's columns
-        vx = x if name != "OUT_N" else x + 1.6      # OUT_N steps right of OUT_P on Metal4
         for lay in order[order.index(layer):3]:     # up to Metal4 at the pin
             m.box(lay, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         for via, lay in (("Via2", "Metal2"), ("Via3", "Metal3")):
             if order.index(lay) >= order.index(layer):
                 m.cut(via, x, y)
-        m.box("Metal4", min(x, vx) - 0.3, y - 0.3, max(x, vx) + 0.3, y + 0.3)
-        m.box("Metal5", vx - 0.3, y - 0.3, vx + 0.3, y + 0.3)
-        m.cut("Via4", vx, y)
-        m.box("Metal5", vx - 0.3, y - 0.2, vx + 0.3, run_y + 0.5)
-        m.box("Metal4", vx - 0.3, run_y - 0.5, cx + 0.5, run_y + 0.5)
-        m.box("Metal5", vx - 0.3, run_y - 0.5, vx + 0.3, run_y + 0.5)
-        m.cut("Via4", vx, run_y)
+        m.box("Metal5", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        m.cut("Via4", x, y)
+        m.box("Metal5", x - 0.3, y - 0.2, x + 0.3, run_y + 0.5)
+        m.box("Metal4", x - 0.3, run_y - 0.5, cx + 0.5, run_y + 0.5)
+        m.box("Metal5", x - 0.3, run_y - 0.5, x + 0.3, run_y + 0.5)
+        m.cut("Via4", x, run_y)
         m.box("Metal5", cx - 0.5, run_y - 0.5, cx + 0.5, top_y)
         m.box("Metal4", cx - 0.5, run_y - 0.5, cx + 0.5, run_y + 0.5)
         m.cut("Via4", cx, run_y)
         m.label("Metal5", name, cx, top_y - 1.0)
+    # the buffer's outputs: a pair of their own, apart from every other signal, each a 1 um Metal5 line
+    # (about 0.06 ohm a um, 45 ohm over its length, against the 560 ohm load) from the buffer's output bar
+    # (Metal3) up to a row of its own west under a slit of the VDD strap, then up under a slit of the VSS
+    # sheet to the top edge, where no TopMetal2 lies over it above the sheet (the block's VDD fingers and
+    # the riser beside the clamp cover the channel on the east): the least capacitance that the floorplan
+    # allows, the same path for both, and 20 to 30 um between them (the pins' old run of 1 um lines 1 um
+    # apart, OUT_P beside TRIM2, put 91.8 and 76.2 fF on them, 35 fF of it from one to the other)
+    rows = slits(VDD_Y[0] + 19.0 + SLIT_GAP, VDD_Y[1])          # the slits of the VDD strap's upper part
+    rows = [VDD_Y[0] + 19.0 + SLIT_GAP / 2] + rows                # and the one below it
+    cols = slits(RISER_L[0], RISER_L[1])                          # the VSS sheet's slits, west to east
+    outs = [("OUT_P", bx + 14.79, by + 2.5, 2.0, rows[0], cols[0]),
+            ("OUT_N", bx + 14.79, by + 6.5, 4.8, rows[1], cols[1])]
+    for name, x, y, step, row, col in outs:
+        vx = x + step                               # east of the pins of the run, on Metal4
+        m.box("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        m.cut("Via3", x, y)
+        m.box("Metal4", x - 0.3, y - 0.3, vx + 0.3, y + 0.3)
+        m.cut("Via4", vx, y)
+        m.box("Metal5", vx - 0.5, y - 0.5, vx + 0.5, row + 0.5)
+        m.box("Metal5", col - 0.5, row - 0.5, vx + 0.5, row + 0.5)
+        m.box("Metal5", col - 0.5, row - 0.5, col + 0.5, top_y)
+        m.label("Metal5", name, col, top_y - 1.0)
+
+
+def stripes(lo, hi):
+    """A strap's stripes across its width lo .. hi (um), as (start, end): as few as keep each at most
+    SLIT_W wide, SLIT_GAP apart, filling the width (the last one takes the 10 nm grid's remainder)."""
+    n = max(1, int(-(-(hi - lo + SLIT_GAP) // (SLIT_W + SLIT_GAP))))
+    w = int((hi - lo - (n - 1) * SLIT_GAP) / n * 100) / 100     # on the 10 nm grid
+    return [(lo + k * (w + SLIT_GAP), lo + k * (w + SLIT_GAP) + w if k < n - 1 else hi) for k in range(n)]
+
+
+def slits(lo, hi):
+    """The centres of the slits (um) between the stripes of a strap from lo to hi across its width."""
+    edges = stripes(lo, hi)
+    return [(b + a2) / 2 for (_, b), (a2, _) in zip(edges, edges[1:])]
 
 
 def leg_wiring(m, s, leg, geo):
@@ -433,21 +467,30 @@ def leg_wiring(m, s, leg, geo):
         print("genpadrx: each lead's feed to its ladder node's tap, its length along the drawn wires "
               "and its partial self-inductance on paper (Grover, a 5 um TopMetal1 line; not extracted):")
     for net, ends in nets.items():
-        bx = BAY_X[net]
+        bx, ux = BAY_X[net], UP_X[net]
         top = max(leads[e][1] for e in ends)
+        jog = JOG_Y.get(net, top)                   # the vertical's step from bx to ux (none: bx == ux)
         for e in ends:
-            length = (bx - X_COL) + abs((leads[e][0] + leads[e][1]) / 2 - ENTRY_Y[net]) + (taps[net] - bx)
+            mid = (leads[e][0] + leads[e][1]) / 2
+            join = bx if mid < jog else ux          # the lead meets the vertical below or above its step
+            length = abs(join - X_COL) + abs(mid - ENTRY_Y[net]) + abs(bx - join) + (taps[net] - bx)
             m.feeds[(leg, e)] = grover(length, FEED_W)
             if s == 1:
                 print(f"  {leg} {e[:2]}.{'LA' if e[2] == 'A' else 'LB'} to {net}: {length:.0f} um, "
                       f"{grover(length, FEED_W) * 1e12:.0f} pH")
-        m.box("TopMetal1", bx, ENTRY_Y[net], bx + FEED_W, top, s)      # the bay vertical
+        if ux == bx:
+            m.box("TopMetal1", bx, ENTRY_Y[net], bx + FEED_W, top, s)      # the bay vertical
+        else:
+            m.box("TopMetal1", bx, ENTRY_Y[net], bx + FEED_W, jog + FEED_W, s)
+            m.box("TopMetal1", min(bx, ux), jog, max(bx, ux) + FEED_W, jog + FEED_W, s)
+            m.box("TopMetal1", ux, jog, ux + FEED_W, top, s)
         for e in ends:          # lead to the vertical (a TopMetal2 lead drops by TopVia2 onto it)
             y1, y2, layer = leads[e]
-            m.box(layer, X_COL - 1.0, y1, bx + FEED_W, y2, s)
+            x = bx if (y1 + y2) / 2 < jog else ux
+            m.box(layer, X_COL - 1.0, y1, x + FEED_W, y2, s)
             if layer == "TopMetal2":
-                m.box("TopMetal1", bx, y1, bx + FEED_W, y2, s)
-                m.cuts("TopVia2", bx, y1, bx + FEED_W, y2, s)
+                m.box("TopMetal1", x, y1, x + FEED_W, y2, s)
+                m.cuts("TopVia2", x, y1, x + FEED_W, y2, s)
     return leads
 
 

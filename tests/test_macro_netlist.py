@@ -43,3 +43,27 @@ def test_each_inductor_takes_its_own_feed():
 def test_a_missing_feed_stops():
     with pytest.raises(SystemExit):
         macro_netlist.with_feeds(macro_netlist.top_cell(macro(), GEOMETRY), FEEDS.replace("feed_l2n", "x"))
+
+
+WIRING = """.subckt genpadrx_wiring PAD_P PAD_N OUT_P OUT_N VCM IREF TRIM2 TRIM1 TRIM0 VDD VSS N2_P N3_P RX_P N2_N N3_N RX_N
+X1 VDD xc_cg VSS VSS sg13_hv_nmos w=10u l=0.45u m=40
+X2 OUT_P gate_n tail VSS sg13_lv_nmos w=9u l=0.2u m=4
+Cw0 OUT_N OUT_P 3.5e-14
+Rfloat0 net_1 0 1e15
+.ends genpadrx_wiring
+"""
+
+
+def test_flatten_inlines_the_wiring_with_its_own_nets_prefixed():
+    flat = macro_netlist.flatten(WIRING, macro_netlist.top_cell(macro(), GEOMETRY))
+    assert flat[0].split()[:2] == [".subckt", "genpadrx"] and flat[-1].split()[0] == ".ends"
+    assert not any(l.split()[-1] == "genpadrx_wiring" for l in flat)
+    assert "X1 VDD xw_xc_cg VSS VSS sg13_hv_nmos w=10u l=0.45u m=40" in flat
+    assert "X2 OUT_P xw_gate_n xw_tail VSS sg13_lv_nmos w=9u l=0.2u m=4" in flat
+    assert "Cw0 OUT_N OUT_P 3.5e-14" in flat and "Rfloat0 xw_net_1 0 1e15" in flat
+    assert sum(" inductor2 " in l for l in flat) == 6
+
+
+def test_flatten_stops_on_a_line_it_cannot_read():
+    with pytest.raises(SystemExit):
+        macro_netlist.flatten(WIRING.replace("Cw0", "L0"), macro_netlist.top_cell(macro(), GEOMETRY))

@@ -11,8 +11,8 @@ rail clamp, the decoupling block, the termination, the buffer and its tail mirro
 (layout/draw.py and the scripts it calls), each DRC clean and LVS matched in its own configuration, and
 every bench simulates their capacitance-only extraction. The hard macro genpadrx (layout/genpadrx.py) places
 them with the kit's four bond pads, its six line-segment inductors and the supply straps: DRC clean, LVS
-matched with the inductors as devices, its LEF abstract by Magic; its return loss at the drawn pads is not
-met (Layout, the hard macro).
+matched with the inductors as devices, its LEF abstract by Magic; its return loss at the drawn pads and the
+buffer's eye at its output pins are not met (Layout, the hard macro).
 
 ## Block diagram (one leg; the N leg is the same cell)
 
@@ -191,18 +191,29 @@ draws them, the kit's bondpad for the four pads (VSS, PAD_P, PAD_N, VDD at 100 u
 inductor2 for L1 to L3 of each leg at `make inductors`' geometry (models/inductors.sp), and the VDD and
 VSS straps as TopMetal2 stripes, placed and wired by hand; doc/floorplan.md describes it and the
 datasheet's Integration section gives its pins and keep-outs. Its configuration, signoff/genpadrx_macro.toml
-(kind analog), holds one row, the differential return loss at the drawn pads (at least 10 dB to 8 GHz), on
-the macro's own netlist (`make macro-netlist`, layout/macro_netlist.py): Magic cannot extract the kit's
-inductor, so Magic extracts the drawing without its inductors and the six inductors are added back with
-their model (models/inductor2.sp: Wheeler L, Q = 10 at 8 GHz, the coil's capacitance on paper) and each
-segment's feeds as inductance on paper. signoff/genpadrx.toml keeps listing the leaf cells only.
+(kind analog, the five corners of signoff/genpadrx.toml), holds the rows on the macro alone: the
+differential return loss at the drawn pads (at least 10 dB to 8 GHz) and the buffer's eye at the drawn
+output pins (the prbs bench's sources and PRBS7 at the pads, 20 fF on each pin: at least 150 mV and 0.6
+UI, and the clamp's gate quiet), on the macro's own netlist (`make macro-netlist`,
+layout/macro_netlist.py): Magic cannot extract the kit's inductor, so Magic extracts the drawing without
+its inductors and the six inductors are added back with their model (models/inductor2.sp: Wheeler L, Q
+= 10 at 8 GHz, the coil's capacitance on paper) and each segment's feeds as inductance on paper, all in
+one flat cell. signoff/genpadrx.toml keeps listing the leaf cells only.
 
-| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree e8baa4d (Sign-off time) |
+| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree @TREE@ (Sign-off time) |
 |---|---|
 | drc | no violation in the kit's decks (no density or antenna rules) |
 | lvs | matched: the kit's KLayout deck (which signoff runs for a cell holding inductor2), the six inductors as devices of three terminals (their leads and the substrate) |
 | lef | the LEF abstract (`make lef`, Magic's `lef write` from the drawn GDS, layout/lef.tcl) true of the layout: 11 pins on their own nets' metal, every other metal an obstruction |
-| macro_return_loss | **1.37 dB at tt** (1.30 dB at ff_105c) against 10 dB: **missed, pending**. Each lead's feed to its tap is 183 to 516 um, 352, 739 and 1120 pH on the three segments of 679, 150 and 151 pH; without the feeds' inductance (a capacitance-only extraction has none) the netlist reads 11.26 dB. *Design failures*, section "The macro's line" |
+| macro_return_loss | **1.47 dB at tt**, 1.38 dB at worst (ss_105c_bcs) against 10 dB: **missed, pending**. Each lead's feed to its tap is 183 to 516 um, 352, 741 and 1120 pH on the three segments of 679, 150 and 151 pH; without the feeds' inductance (a capacitance-only extraction has none) the netlist as first drawn read 11.26 dB. *Design failures*, section "The macro's line" |
+| macro_eye_height | **127.97 mV at tt**, 104.23 mV at worst (ss_105c_bcs) against 150 mV: **missed, pending** (as first drawn, 43.33 to 58.67 mV). The outputs run alone to the pins now (59.5 and 57.4 fF, from 91.8 and 76.2), the feeds stand apart; the line's feeds and the outputs' 700 um still hold it down. *Design failures*, section "The macro's eye" |
+| macro_eye_width | 0.8416 UI at worst (ss_0c), 0.8723 UI at tt, against 0.6 UI: met |
+| macro_clamp_quiet | at most 0.00013 mV (ff_105c) against 50 mV: met |
+
+The eye rows of Results are on ip/genpadrx.sp, whose outputs carry the buffer cell's extraction and the
+benches' 20 fF; at the macro's output pins the eye is the row above. The real-number model (its poles from
+ip/genpadrx.sp) reads 241.87 mV at tt against the macro's 127.97 mV, 89 % (pending as
+macro_model_eye_error).
 
 The straps' resistance from the drawing replaces the floorplan's estimate in the bus model
 (models/bus.sp): 9.6 squares on zap 1's path where the floorplan had 7, and the decoupling block's VDD
@@ -257,12 +268,12 @@ pending list). Before the macro, tree ff24abb: 16 min 34 s (1084 s user, 26 s sy
   8 GHz, the largest pad-node share that holds the tool's --rl-min), draws the six cells, extracts and
   merges the ladder core, the clamp, the decoupling block and the buffer, and runs every bench at tt with
   `signoff sim`, then prints the results table; then it draws and extracts the hard macro and runs its
-  return-loss bench at tt (a recorded miss, which the run's check passes as pending).
+  return-loss and eye benches at tt (recorded misses, which the run's check passes as pending).
 - `make macro-layout` draws the hard macro (layout/genpadrx.py): build/layout/genpadrx.gds, the same
   drawing without its inductors (genpadrx_wiring.gds) and each segment's feeds on paper
   (genpadrx_feeds.sp); `make macro-netlist` extracts the macro (Magic, on the drawing without its
   inductors) and writes its own netlist build/merged/genpadrx.spice; `make macro-tt` runs its return-loss
-  bench at tt; `make lef` writes its LEF abstract. `make` and `make test` run them.
+  and eye benches at tt; `make lef` writes its LEF abstract. `make` and `make test` run them.
 - `make layout` draws build/layout/CELL.gds for the six cells (`make layout CELLS=rail_clamp` one of them);
   `make merged` extracts the ladder core, the clamp, the decoupling block and the buffer (`signoff
   extract`) and merges their fingers into build/merged/ (the buffer device by device).

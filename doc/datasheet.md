@@ -822,7 +822,8 @@ build/layout/genpadrx.gds, never committed), with its LEF abstract (`make lef`, 
 written by Magic from the drawn GDS) and its LVS netlist ip/genpadrx_macro.sp. `signoff run
 signoff/genpadrx_macro.toml`: DRC clean in the kit's decks (no density or antenna rules), LVS matched
 with the six inductors as the kit's inductor2 devices (the kit's KLayout deck, which signoff runs for a
-cell holding inductor2), the LEF judged true of the layout, and the macro's one row open (below). The
+cell holding inductor2), the LEF judged true of the layout, and the macro's own rows at the five corners
+of Results: the return loss and the eye height open, the eye width met (below). The
 macro is 844.5 x 703.8 um, 0.594 mm2; doc/floorplan.md describes it and doc/layout_genpadrx.png shows it.
 Coordinates here are the macro's own, in um: x = 0 on its centre line (the LEF's ORIGIN is 422.24 0),
 y = 0 at the pads' outer edge, which faces the chip's edge.
@@ -831,7 +832,8 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
 |---|---|---|
 | PAD_P, PAD_N | the kit's bondpad, 80 x 80 um, TopMetal2 and TopMetal1, x -90 .. -10 and 10 .. 90, y 0 .. 80 | signal, the bond pads |
 | VSS, VDD | bondpads at x -190 .. -110 and 110 .. 190, y 0 .. 80; also the VSS and VDD straps (TopMetal2) | ground, supply (1.2 V) |
-| OUT_P, OUT_N, VCM, IREF, TRIM2, TRIM1, TRIM0 | Metal5, 1 um wide, at the top edge (y 703.8), at x 164.5, 166.5, 160.5, 154.5, 162.5, 158.5 and 156.5 | to the core side of the chip |
+| OUT_P, OUT_N | Metal5, 1 um wide, at the top edge (y 703.8), at x -199.75 and -170.0, each about 700 um of its own line from the buffer (59.5 and 57.4 fF, 1.4 fF between them) | the buffer's outputs, to the core side of the chip |
+| VCM, IREF, TRIM2, TRIM1, TRIM0 | Metal5, 1 um wide, at the top edge (y 703.8), at x 160.5, 154.5, 162.5, 158.5 and 156.5 | static levels, to the core side of the chip |
 
 - **Keep-outs.** Each of the six inductors keeps the kit's 30 um around its coil (its IND box: no fill,
   no devices); their boxes lie in two columns at x -422.2 .. -261 and 261 .. 422.2, y 86 .. 550. The LEF
@@ -856,12 +858,20 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
   of them, and the coupling between coils and feeds is left out.
 - **The return loss at the macro's pads is not met.** The macro's row (at least 10 dB to 8 GHz, on the
   macro's own netlist: Magic's capacitance-only extraction of the drawing without its inductors, the six
-  inductors added with their feeds) reads 1.37 dB at tt (1.30 dB at ff_105c): the feeds, 183 to 516 um
-  from each coil to its tap, add 352, 739 and 1120 pH to segments of 679, 150 and 151 pH. Without the
-  feeds' inductance the same netlist reads 11.26 dB. The specification's return-loss row is met on the
-  ladder as sized (Results, 12.02 dB at worst), with each segment a coil alone; a macro that keeps it
-  needs the coils within about 40 um of the ladder's taps (*Design failures*, section "The macro's
-  line"). Pending.
+  inductors added with their feeds) reads 1.47 dB at tt and 1.38 dB at worst (ss_105c_bcs; 1.38 to 1.53 dB
+  over the five corners): the feeds, 183 to 516 um from each coil to its tap, add 352, 741 and 1120 pH to
+  segments of 679, 150 and 151 pH. Without the feeds' inductance the netlist as first drawn read 11.26 dB.
+  The specification's return-loss row is met on the ladder as sized (Results, 12.02 dB at worst), with each
+  segment a coil alone; a macro that keeps it needs the coils within about 40 um of the ladder's taps
+  (*Design failures*, section "The macro's line"). Pending.
+- **The eye at the macro's output pins is not met.** The macro's eye row (the prbs bench's sources and
+  PRBS7 at the drawn pads, 20 fF on each output pin, at least 150 mV) reads 127.97 mV at tt and 104.23 mV
+  at worst (ss_105c_bcs; 104.23 to 131.99 mV over the five corners; 105.94 mV at ss, 1.32 V, 105 C with
+  worst-case passives); its width, 0.84 to 0.90 UI, is met. The eye figures of Results are on
+  ip/genpadrx.sp, whose outputs carry the buffer cell alone and 20 fF. The macro's output wiring (about
+  58 fF a pin) and its line's feeds take the rest; the real-number model, whose poles come from
+  ip/genpadrx.sp, reads 241.87 mV at tt, 89 % above the macro's transistors (*Design failures*, section
+  "The macro's eye"). Pending.
 
 ## Layout checks
 

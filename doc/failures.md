@@ -668,3 +668,49 @@ drawing as built); pending.
   um failed Slt.c.TM2 (fix: stripes); stripes of two straps that overlapped failed TM2.b, 2 um, where
   their slits did not line up (fix: the same stripe boundaries). The tail mirror's active lay 0.1 um from the
   pads (Pad.d1R asks 11.2 um; fix: the mirror moved up and the cores with it).
+
+## The macro's eye
+
+The macro's own eye row (macro_eye_height, at least 150 mV at every corner: the prbs bench's sources
+and PRBS7 at the drawn pads, 20 fF on each output pin, benches/macro_prbs.sp on the macro's own netlist)
+failed as first drawn: 43.33 mV at ss_105c to 58.67 mV at tt, and the width 0.586 and 0.590 UI at
+ss_0c and ss_105c (`signoff sim signoff/genpadrx_macro.toml macro_prbs` at the five corners, on tree 5355dce's drawing).
+Every eye of Results is on ip/genpadrx.sp, whose outputs carry the buffer cell's extraction and the
+benches' 20 fF; no bench had simulated the pins' wiring. Three attempts; the height is still missed,
+pending.
+
+- **Cause: the outputs' run.** OUT_P and OUT_N left the buffer on a run of seven 1 um Metal5 lines 1 um
+  apart, about 650 um under the VDD strap, the riser beside the clamp and the block's VDD fingers, OUT_P
+  beside TRIM2. The extraction put 91.8 fF on OUT_P (35.8 fF of it to TRIM2, 35.2 fF to OUT_N) and 76.2
+  fF on OUT_N; the 35 fF between the outputs counts twice in the differential load of each 560 ohm load.
+- **Attempt 1: the outputs alone.** The five static pins keep the channel; OUT_P and OUT_N run on a path of
+  their own, 1 um Metal5, under a slit of the VDD strap each, then up under two slits of the VSS sheet to
+  the top edge, 20 to 30 um apart, with no TopMetal2 over them above the sheet. 59.5 and 57.4 fF (1.4 fF
+  between them). Eye 101.33 mV at ss_105c_bcs to 128.28 mV at ss_0c (124.32 at tt); the width 0.848 to
+  0.904 UI, met. The macro's return loss at tt read 1.366 dB against 1.374 (the buffer's input sees less
+  of its output load).
+- **Attempt 2: the feeds apart.** The N2, N3 and RX feeds ran up their bay 2 um apart over 150 to 300 um:
+  25.2 fF from N2 to N3 and 36.2 fF from N3 to RX, across the segments. N2 and N3 step west above the
+  pad's lead, so the three stand 7 and 11 um apart (17.8 and 15.2 fF), each feed as long as before within 2
+  um. Eye 104.23 mV at ss_105c_bcs to 131.99 mV at ss_0c (127.97 at tt); the return loss 1.47 dB at tt,
+  1.38 to 1.53 dB over the five corners (`signoff run signoff/genpadrx_macro.toml`).
+- **Attempt 3: the buffer at the pins (a trial on attempt 2's netlist).** The buffer moved to the top
+  edge, its outputs at the pins (the cell's own 6 fF and the pins' 20 fF alone) and each gate carrying the
+  58 fF that attempt 1's path puts on a line: 186.08 mV at tt, but 149.96 mV at ff_105c and 144.05 mV
+  at ss_105c_bcs. Not drawn: it misses too, and it would set the pair's thin gates 700 um from the
+  secondary stage that holds them, a path that no HBM or CDM bench models.
+- **What limits it: the line.** Trials on the netlist as first drawn, at ss_105c_bcs, each output's
+  wiring cut to the cell's 6 fF: 148.65 mV; with the coupling between ladder nodes removed as well,
+  166.22 mV; with the feeds' inductance removed instead, 177.06 mV. Each femtofarad more on an output
+  costs 0.8 to 1.0 mV there. So the eye needs the buffer within about 15 fF of its pins and the feeds'
+  coupling and inductance cut far below what attempt 2 reached: the macro's line (section above) limits
+  it as much as the outputs' wiring, and both ask a new floorplan.
+- **The model no longer agrees with the macro.** The real-number model takes its poles from block runs
+  on ip/genpadrx.sp: 241.87 mV at tt (`signoff sim signoff/genpadrx.toml model --corner tt`), against
+  127.97 mV at the macro's pins, 89 %. It has no part for the feeds or the output wiring.
+- **On the way.** The macro's netlist was written as genpadrx holding the wiring as one instance; signoff
+  reads a probe of the schematic's path (xdut.xw.tail) as a flat cell's net (xdut.xw_tail), so the
+  return-loss bench's hint on the tail had been ignored and the new bench could not read the clamp's gate.
+  layout/macro_netlist.py now writes one flat cell, the wiring's own nets as xw_NET (the return loss read
+  the same 1.37 dB). At a 2 ps step ngspice stopped on the macro's netlist with 'timestep too small' at
+  15.6 ns (tt, KLU and Sparse 1.3 alike); the macro's bench holds the step to 1 ps.

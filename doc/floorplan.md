@@ -21,12 +21,14 @@ about x = 0.
 | decap (its VSS strap on the clamp's) | -152.1 .. 152.1 | 388 .. 703.8 |
 | VSS sheet (the clamp's and the block's VSS to the VSS strap) | -228 .. -112 | 86 .. 400 |
 | VDD riser (to the block's VDD) | 173 .. 228 | 202 .. 703.8 |
-| the pins' channel (Metal5) | 154 .. 168 | 210 .. 703.8 |
+| the static pins' channel (Metal5) | 154 .. 168 | 210 .. 703.8 |
+| the outputs' rows (Metal5, under the VDD strap's slits) and columns (under the VSS sheet's slits) | -200.25 .. 8.49 | 222 .. 223 and 242.5 .. 243.5; columns at -199.75 and -170.0 up to 703.8 |
 | L1, L2, L3 of the P leg (IND boxes) | -422.2 .. -261 | 86 .. 246, 251 .. 398, 403 .. 550 |
 | L1, L2, L3 of the N leg | 261 .. 422.2 | the same |
 
 The boxes are the placed cells' bounding boxes in build/layout/genpadrx.gds (`make macro-layout`, tree
-e8baa4d's drawing, read with the klayout module); the straps' spans are layout/genpadrx.py's constants.
+e8baa4d's drawing, read with the klayout module; no cell has moved since); the straps' spans and the
+pins' paths are layout/genpadrx.py's constants.
 
 - The pads run VSS, PAD_P, PAD_N, VDD (ground, signal, signal, supply) at 100 um pitch, as the
   floorplan before the drawing had them: each is the kit's bondpad, 80 um square, TopMetal2 and
@@ -55,13 +57,18 @@ e8baa4d's drawing, read with the klayout module); the straps' spans are layout/g
   that the two stay under 30 um.
 - The three line segments of each leg stand in a column outside the VSS sheet (P) or the VDD riser (N),
   L1 at the bottom, their leads facing the core. Each lead is fed on TopMetal1 (5 um) down a bay beside
-  the column and across to the core's gap, under the sheet; N2, N3 and RX rise there by TopVia2 to
+  the column (N2, N3 and RX 7 and 11 um apart above the pad's lead) and across to the core's gap, under
+  the sheet; N2, N3 and RX rise there by TopVia2 to
   TopMetal2 stripes over the ladder's taps and drop onto T2, T3 and T4. The feeds run 183 to 516 um from a
   lead to its tap (layout/genpadrx.py prints each, with its inductance on paper). They are the macro's
   weakness: *Design failures*, section "The macro's line".
-- The signal pins OUT_P, OUT_N, VCM, IREF and TRIM2..0 run on Metal5 from their cells to a run of Metal4
-  rows under the VDD strap, to a channel between the decoupling block and the VDD riser, and up it on
-  Metal5 to the top edge, where each is labelled.
+- The static pins VCM, IREF and TRIM2..0 run on Metal5 from their cells to a run of Metal4 rows under the
+  VDD strap, to a channel between the decoupling block and the VDD riser, and up it on Metal5 to the top
+  edge, where each is labelled. The buffer's outputs OUT_P and OUT_N run apart from them, each a 1 um
+  Metal5 line of its own: up from the buffer, west under a slit of the VDD strap, and up under a slit of
+  the VSS sheet and on beside the decoupling block, with no TopMetal2 over it, to the top edge; 20 to 30
+  um from each other (59.5 and 57.4 fF each in the extraction, 1.4 fF between them). They are still about
+  700 um long, which the macro's eye does not allow (*Design failures*, section "The macro's eye").
 
 ## The straps' resistance
 
