@@ -68,11 +68,14 @@ layout:
 # The buffer's (design review E5): each device of ip/cml_buffer.sp with its own fingers merged into one
 # instance and nothing else merged (merge_fingers.py --schematic), so that each pair device and each load
 # draws its mismatch once, as the kit draws one device; Magic writes a finger an instance, which
-# averages the kit's dL and dW draws over the fingers. The tail mirror is not merged.
+# averages the kit's dL and dW draws over the fingers. The tail mirror's the same way: its 128 fingers and
+# 16 dummies (Magic's one instance a finger, more than half of the IP's MOS instances) into its two devices
+# and the dummies, which halved the prbs bench's time at tt with the same eye, tail current and tail node
+# to the printed digit (134.6 s against 65.3 s of ngspice, one run each on the machine where CI runs).
 # Magic's netlist comes from each cell's own configuration (signoff/CELL.toml), which simulates it as
 # extracted: the models configuration names the merged file, so its own `signoff extract` would read it.
 MERGED := esd_ladder_core rail_clamp decap
-MERGED_BY_DEVICE := cml_buffer
+MERGED_BY_DEVICE := cml_buffer tail_mirror
 merged: layout $(VENV)
 	for c in $(MERGED) $(MERGED_BY_DEVICE); do $(SIGNOFF) extract signoff/$$c.toml $$c || exit 1; done
 	mkdir -p build/merged

@@ -125,7 +125,9 @@ def _number(text):
 def _nets(pins, model):
     """A device's nets as the schematic and the extraction both write them: a MOS's drain and source
     either way round, with its gate and bulk; a resistor's or capacitor's two ends either way round,
-    with the rest of its pins."""
+    with the rest of its pins. Names are compared in lower case, as SPICE reads them (Magic writes a
+    cell's inner nets in lower case: the mirror's NREF is nref)."""
+    pins = [p.lower() for p in pins]
     if model in MOS:
         d, g, s, b = pins
         return (model, frozenset((d, s)), g, b)

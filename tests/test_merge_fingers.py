@@ -214,6 +214,29 @@ def test_schematic_mode_keeps_the_dummies_and_every_other_line():
         assert line in out.splitlines()
 
 
+MIRROR_SCH = """* a mirror with an inner net, as ip/tail_mirror.sp writes it
+.subckt mir IREF TAIL VSS
+XRS IREF NREF VSS rppd w=1u l=19u
+XMR NREF IREF VSS VSS sg13_hv_nmos w=16u l=2u ng=2
+XMT TAIL IREF VSS VSS sg13_hv_nmos w=16u l=2u ng=2 m=2
+.ends mir
+"""
+H = "ad=1.52p pd=8.38u as=1.52p ps=8.38u w=8u l=2u"
+
+
+def test_schematic_mode_matches_nets_in_any_case():
+    """Magic writes a cell's inner nets in lower case (NREF as nref): the same net to SPICE."""
+    text = (".subckt mir IREF TAIL VSS\n"
+            f"X0 VSS IREF nref VSS sg13_hv_nmos {H}\nX1 nref IREF VSS VSS sg13_hv_nmos {H}\n"
+            + "".join(f"X{k} TAIL IREF VSS VSS sg13_hv_nmos {H}\n" for k in range(2, 6))
+            + "X6 VSS VSS VSS VSS sg13_hv_nmos ad=1.52p pd=8.38u as=0 ps=0 w=8u l=2u\n"
+            "X7 IREF nref VSS rppd l=19u w=1u b=0\nC0 nref VSS 2f\n.ends mir\n")
+    out, before, after = merge_fingers.merge(text, MIRROR_SCH)
+    assert (before, after) == (8, 4)
+    assert sorted(m_of(d) for d in devices(out) if d[5] == "sg13_hv_nmos") == [1, 2, 4]
+    assert "X7 IREF nref VSS rppd l=19u w=1u b=0" in out.splitlines() and "C0 nref VSS 2f" in out.splitlines()
+
+
 def test_schematic_devices_on_the_same_nets_stop_the_script():
     sch = PAIR_SCH.replace("XM2 OUTP INN TAIL VSS", "XM2 TAIL INP OUTN VSS")
     with pytest.raises(merge_fingers.NetlistError, match="share their model and nets"):

@@ -60,8 +60,8 @@ caught; every binding row of the project is met, cdm_vox and cdm_vrev among them
 weighted to the pad and the decoupling block came (design review E1). Stretch rows gate nothing; the
 nine that miss are each on the pending list with its best figure. Tag **extracted**: every bench simulates the
 capacitance-only extraction of all six drawn blocks (the ladder core, the rail clamp and the decoupling
-block with each group of identical parallel fingers merged, m = count; the buffer with each device's
-own fingers merged into one instance; the termination and the mirror as Magic writes them), as the
+block with each group of identical parallel fingers merged, m = count; the buffer and the tail mirror
+with each device's own fingers merged into one instance; the termination as Magic writes it), as the
 specification binds the rows. Tag **model**: the real-number model. Worst is the worst over the corners
 (and zaps or conditions).
 
@@ -232,7 +232,9 @@ and the ramp bench at tt the same 0.0718151 mA in 9.5 s against 26.6 s (doc/fail
 extraction's fingers merged). The buffer's extraction is merged device by device (`merge_fingers.py
 --schematic`: each device's own fingers into one instance, never two devices), so that the offset row
 draws each pair device's and each load's mismatch once, as the kit draws one device (design review E5);
-the mirror is not merged. The corners are five, as the specification allows: the cross corner ff_0c_wcs was
+the tail mirror's the same way since the macro's eye row came (its 144 fingers, more than half of the IP's
+MOS instances, into its two devices and 16 dummies: the prbs bench at tt read the same eye, tail current
+and tail node in 65.3 s of ngspice against 134.6 s, one run each on the machine where CI runs). The corners are five, as the specification allows: the cross corner ff_0c_wcs was
 dropped, being worst for no binding row (signoff/genpadrx.toml says so).
 
 The whole `.ci/run` on a clean clone (`git clone`, `HOME` empty, `CI=true`, `/usr/bin/time bash .ci/run`, 8

@@ -13,8 +13,8 @@ Each cell has a configuration of kind analog (signoff/CELL.toml): DRC in the kit
 netlist, the capacitance-only extraction, one row on the block alone and the latch-up distance below. The
 models configuration (signoff/genpadrx.toml) takes all six layouts, so every bench of the IP simulates
 their extraction: the ladder core, the clamp and the decoupling block with each group of identical parallel fingers merged
-(below), the buffer with each device's own fingers merged into one instance, the termination and the
-mirror as Magic writes them.
+(below), the buffer and the tail mirror with each device's own fingers merged into one instance, the
+termination as Magic writes it.
 
 | cell | size (make layout) | budget (architecture, Budgets) | row on the block alone |
 |---|---|---|---|
