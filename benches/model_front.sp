@@ -8,6 +8,10 @@ model_front: the real-number model's block runs on the whole IP, pads to gates (
 * - .dc, the P source swept from -2.5 to 4.5 V with the N source at 0.8 V: how the ladder holds the
 *   pad and the secondary stage holds the gate beyond the rails (model_front_dc.txt: source, pad, gate).
 .include powered_ip.inc
+* More Newton iterations at an operating point and more gmin steps: with the tail mirror merged device by
+* device, the .dc sweep's first point (the P source at -2.5 V) met 'singular matrix' at IREF in gmin
+* stepping at ss_0c; with these none at any corner, and the ac and dc tables within 0.5 uV of before.
+.options itl1=400 gminsteps=20
 
 VSRCP SRCP 0 dc 0.8 ac 0.5
 VSRCN SRCN 0 dc 0.8 ac 0.5 180
