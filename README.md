@@ -200,7 +200,7 @@ its inductors and the six inductors are added back with their model (models/indu
 = 10 at 8 GHz, the coil's capacitance on paper) and each segment's feeds as inductance on paper, all in
 one flat cell. signoff/genpadrx.toml keeps listing the leaf cells only.
 
-| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree @TREE@ (Sign-off time) |
+| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree f20768c (Sign-off time) |
 |---|---|
 | drc | no violation in the kit's decks (no density or antenna rules) |
 | lvs | matched: the kit's KLayout deck (which signoff runs for a cell holding inductor2), the six inductors as devices of three terminals (their leads and the substrate) |
@@ -238,20 +238,23 @@ and tail node in 65.3 s of ngspice against 134.6 s, one run each on the machine 
 dropped, being worst for no binding row (signoff/genpadrx.toml says so).
 
 The whole `.ci/run` on a clean clone (`git clone`, `HOME` empty, `CI=true`, `/usr/bin/time bash .ci/run`, 8
-cores), against a budget of 90 CPU-minutes (user plus sys), on this machine, where CI runs: tree e8baa4d
-(the drawn macro, its configuration and its LEF; the commits after it change documents only): exit 0, 46.0 CPU-minutes (2693 s user, 65 s sys), 18 min 30 s; pytest 128 passed; SIGNOFF PASS on the seven configurations of before (genpadrx's faults 2 of 2 caught) and SIGNOFF OPEN on genpadrx_macro: DRC, LVS, pex and the LEF check pass, its one row misses (macro_return_loss 1.37 dB at tt, 1.30 to 1.43 dB over its three corners), which is on the pending list. Again on tree fe10185 (e8baa4d with its documents filled in): exit 0, 49.7 CPU-minutes (2911 s user, 71 s sys), 19 min 49 s, the same verdicts and the same figures (the macro's return loss and the seven genpadrx figures compared). The last, after the review (the leaf cells' corners in one included file, signoff/corners/three.toml; documents): tree 3c7c073, `HOME=$(mktemp -d) bash -c 'time bash .ci/run'` on a clean clone: exit 0, **48.7 CPU-minutes (2846 s user, 74 s sys)**, 20 min 0 s, the same verdicts, the same seven genpadrx figures and the macro's return loss, and each leaf configuration on its three corners (tt, ss_0c, ff_105c) as before.
-The first run with the macro, tree 3fdf67b (the same sign-off code but for the macro's drawing: the pad's
-riser to T1 was 7 um wide there, and no strap rating was printed): exit 0, 48.5 CPU-minutes (2843 s user,
-64 s sys), 20 min 0 s; SIGNOFF PASS on the seven configurations of before and SIGNOFF OPEN on
-genpadrx_macro (its return loss on the pending list). The documents' genpadrx figures come from that run; e8baa4d's report gave the same values for the 22 of them that were compared (return loss, HBM, CDM, ratings, clamp_quiet), and the macro's return loss read 1.37 dB at tt in both. The
-macro's configuration costs about 3.5 CPU-minutes of it (DRC, the KLayout deck's LVS, Magic's extraction
-for the capacitance check, the LEF check, the bench at three corners), `make macro-netlist` and `make lef`
-about 1.6 more. Before the macro: tree a3e402c, 47.6 CPU-minutes (2775 s user, 78 s sys), 18 min 56 s;
-tree 2fa3c1c, 46.2. Not run on two cores (at about 50 CPU-minutes they need at least 25 of CI's 120
-minutes). The earlier trees'
-figures were measured on another machine, which read the same tree (685bdc6) at 47.4 CPU-minutes on one
-8-core machine and 80.7 to 95.1 on another (design review E6): tree 978b55a read 92.8 there, tree
-2a766b9 80.7. What design review D7's benches cost and what was saved is in *Design failures*, section
+cores), against a budget of 90 CPU-minutes (user plus sys), on this machine, where CI runs: tree f20768c
+(the macro's eye rows, the outputs rerouted, the feeds apart, the tail mirror merged device by device):
+exit 0, **48.0 CPU-minutes (2803 s user, 76 s sys)**, 21 min 43 s; pytest 131 passed; SIGNOFF PASS on the
+seven configurations of before (genpadrx's faults 2 of 2 caught: ramp_current 665.5 mA at ff_105c,
+model_eye_height 125.7 mV at ss_105c_bcs) and SIGNOFF OPEN on genpadrx_macro: DRC, LVS, pex and the LEF check
+pass, macro_eye_width and macro_clamp_quiet are met, macro_return_loss and macro_eye_height miss, both on
+the pending list. The CPU time is the machine's: this machine read tree 5355dce (before the macro's eye
+bench) at 88.3 CPU-minutes (5191 s user, 104 s sys), 35 min 49 s, where another had read the same code (tree
+3c7c073) at 48.7, and tree 46b695e (the eye bench, the mirror not yet merged) at 100.2, over the budget (*Design
+failures*, section "The macro's eye"). The mirror's merge moved 157 of the genpadrx run's 533 figures by at
+most 0.085 % and no row's worst figure at three digits; the documents' genpadrx figures come from the runs
+they name (trees e8baa4d, 3fdf67b and a3e402c, run on an earlier session's machine). The macro's configuration costs the
+macro's DRC, LVS, extraction and LEF check and its benches at five corners (macro_prbs about 47 s a corner
+at a 1 ps step, from its folder's files); `make macro-netlist` and `make lef` run before it. Not run on two cores (at 48
+CPU-minutes they need at least 24 of CI's 120 minutes). The earlier trees' figures (design review E6):
+tree 978b55a read 92.8 on one machine, tree 2a766b9 80.7, tree 685bdc6 47.4 on one and 80.7 to 95.1 on
+another. What design review D7's benches cost and what was saved is in *Design failures*, section
 "Sign-off time with design review D7's benches": the model bench compares with the transistors at tt
 only, the HBM rating bisects on the two zaps that fail first, the CDM deck has no XSPICE block, and
 `signoff run` runs at most four simulations at once (the Makefile's SIGNOFF_JOBS). Each bench's share
@@ -261,10 +264,11 @@ is in *Characterisation*, section "Sign-off time".
 
 On a fresh clone, `make` and `make test` each set up what they need first: the venv .venv with the
 project's Python packages (the Makefile's .venv/installed), the six layouts and the merged extraction.
-They need the tools below on PATH and PDK_ROOT set. `make` on a fresh clone of tree 45608f1 (the code of
-tree e8baa4d: the macro drawn, its netlist and its bench at tt in the main job), HOME empty, 8 cores: exit
-0 in 16 min 55 s (1110 s user, 27 s sys), the macro's bench reading macro_return_loss 1.37 dB at tt (on the
-pending list). Before the macro, tree ff24abb: 16 min 34 s (1084 s user, 26 s sys).
+They need the tools below on PATH and PDK_ROOT set. `make` on a fresh clone of tree f20768c, HOME empty,
+8 cores, on the machine where CI runs: exit 0 in 21 min 43 s (1375 s user, 33 s sys), the macro's benches
+reading macro_return_loss 1.47 dB and macro_eye_height 127.97 mV at tt (both on the pending list). On an
+earlier session's machine: tree 45608f1 16 min 55 s (1110 s user, 27 s sys), tree ff24abb (before the
+macro) 16 min 34 s.
 
 - `make` sizes the ladder (`python -m genpadrx.sizing`, writing models/ladder_values.sp: the band 0.1 to
   8 GHz, the largest pad-node share that holds the tool's --rl-min), draws the six cells, extracts and

@@ -122,10 +122,11 @@ Tags:
 
 - **extracted:** the bench simulates the capacitance-only extraction of every drawn cell that it holds:
   esd_ladder_core, rail_clamp and decap with each group of identical parallel fingers merged into one device
-  (m = count; layout/merge_fingers.py, `make merged`); cml_buffer with each device's own fingers merged
-  into one instance (m = count, never two devices: each pair device and each load draws the kit's dL and
-  dW mismatch once, as one device; design review E5); rx_term and tail_mirror as Magic extracts them
-  (never merged: the tail row draws the mirror's mismatch). All six blocks
+  (m = count; layout/merge_fingers.py, `make merged`); cml_buffer and tail_mirror with each device's own
+  fingers merged into one instance (m = count, never two devices: each pair device, each load and each
+  mirror device draws the kit's dL and dW mismatch once, as one device; design review E5; the mirror since
+  the clean-clone CI of tree f20768c, which moved no row's worst figure at three digits); rx_term as Magic
+  extracts it. All six blocks
   are drawn, so every transistor bench carries this tag. This is how the specification binds the rows
   (the specification, The IP).
 - **model:** the real-number model (model/genpadrx_rnm.sv), its parameters from the model bench's block
@@ -859,7 +860,7 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
 - **The return loss at the macro's pads is not met.** The macro's row (at least 10 dB to 8 GHz, on the
   macro's own netlist: Magic's capacitance-only extraction of the drawing without its inductors, the six
   inductors added with their feeds) reads 1.47 dB at tt and 1.38 dB at worst (ss_105c_bcs; 1.38 to 1.53 dB
-  over the five corners): the feeds, 183 to 516 um from each coil to its tap, add 352, 741 and 1120 pH to
+  over the five corners; `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree f20768c): the feeds, 183 to 516 um from each coil to its tap, add 352, 741 and 1120 pH to
   segments of 679, 150 and 151 pH. Without the feeds' inductance the netlist as first drawn read 11.26 dB.
   The specification's return-loss row is met on the ladder as sized (Results, 12.02 dB at worst), with each
   segment a coil alone; a macro that keeps it needs the coils within about 40 um of the ladder's taps
@@ -867,7 +868,8 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
 - **The eye at the macro's output pins is not met.** The macro's eye row (the prbs bench's sources and
   PRBS7 at the drawn pads, 20 fF on each output pin, at least 150 mV) reads 127.97 mV at tt and 104.23 mV
   at worst (ss_105c_bcs; 104.23 to 131.99 mV over the five corners; 105.94 mV at ss, 1.32 V, 105 C with
-  worst-case passives); its width, 0.84 to 0.90 UI, is met. The eye figures of Results are on
+  worst-case passives, `signoff sim` once outside CI); its width, 0.84 to 0.90 UI, is met (the same run as
+  the return loss's). The eye figures of Results are on
   ip/genpadrx.sp, whose outputs carry the buffer cell alone and 20 fF. The macro's output wiring (about
   58 fF a pin) and its line's feeds take the rest; the real-number model, whose poles come from
   ip/genpadrx.sp, reads 241.87 mV at tt, 89 % above the macro's transistors (*Design failures*, section

@@ -693,7 +693,8 @@ pending.
   25.2 fF from N2 to N3 and 36.2 fF from N3 to RX, across the segments. N2 and N3 step west above the
   pad's lead, so the three stand 7 and 11 um apart (17.8 and 15.2 fF), each feed as long as before within 2
   um. Eye 104.23 mV at ss_105c_bcs to 131.99 mV at ss_0c (127.97 at tt); the return loss 1.47 dB at tt,
-  1.38 to 1.53 dB over the five corners (`signoff run signoff/genpadrx_macro.toml`).
+  1.38 to 1.53 dB over the five corners (`signoff run signoff/genpadrx_macro.toml`; the same figures in the
+  clean-clone CI of tree f20768c).
 - **Attempt 3: the buffer at the pins (a trial on attempt 2's netlist).** The buffer moved to the top
   edge, its outputs at the pins (the cell's own 6 fF and the pins' 20 fF alone) and each gate carrying the
   58 fF that attempt 1's path puts on a line: 186.08 mV at tt, but 149.96 mV at ff_105c and 144.05 mV
@@ -714,3 +715,14 @@ pending.
   layout/macro_netlist.py now writes one flat cell, the wiring's own nets as xw_NET (the return loss read
   the same 1.37 dB). At a 2 ps step ngspice stopped on the macro's netlist with 'timestep too small' at
   15.6 ns (tt, KLU and Sparse 1.3 alike); the macro's bench holds the step to 1 ps.
+- **The bench over the CI budget, and the mirror merged.** On the machine where CI runs now, the clean-clone
+  `.ci/run` of tree 5355dce (before this bench) took 88.3 CPU-minutes (5191 s user, 104 s sys) against the
+  budget of 90, where another machine had read 48.7 for the same code (tree 3c7c073); with the macro's eye bench (tree
+  46b695e) 100.2 (5897 s user, 113 s sys): over. The tail mirror's extraction was simulated one instance a
+  finger, 144 of the IP's 257 MOS instances. Merged device by device as the buffer is (its two devices
+  each one instance, the dummies kept; merge_fingers.py now matches Magic's lower-case inner nets), the
+  prbs bench at tt ran 65.3 s of ngspice against 134.6 s with the same eye, tail current and tail node.
+  The model bench's front-end .dc then met 'singular matrix' at IREF at ss_0c; more Newton iterations and
+  gmin steps in that deck cleared it with its tables within 0.5 uV. Tree f20768c: 48.0 CPU-minutes (2803 s
+  user, 76 s sys); of the genpadrx run's 533 figures 157 moved, by at most 0.085 % (hbm_degraded_vrev at
+  ss_0c, zap 7, 2.84364 to 2.84121 V), and no row's worst figure moved at three digits.
