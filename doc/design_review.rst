@@ -6,8 +6,8 @@ in one line, its severity, the fix (or why there is none) and the test or run th
 from its review of the plan, C1 to C8 from its section "Review of the first cut (as built), before
 the core is drawn", D1 to D7 from its section "Review of the drawn and modelled IP (the
 specification built)", and E1 to E6 from its section "Review of the whole front end drawn (the stresses
-and views added)"; M1 is a fault of the drawn macro found after the review. S1 to S3 are three cases of a second reading of the plan and the specification,
-with nothing simulated, that held for the plan as written; this table is their only record.
+and views added)"; M1 is a fault of the drawn macro found after the review. S1 to S3 are three cases of a
+second reading of the plan and the specification, with nothing simulated, that held for the plan as written; this table is their only record.
 
 Severity: the first cut's and the drawn IP's reviews grade each case. The plan's review grades none, but each of its
 three readings stopped at five serious faults, so R1 to R12 read "serious" with the reading that found

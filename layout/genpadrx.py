@@ -350,19 +350,21 @@ def centre_wiring(m, rx_y, bx, by, mx, my, top_y):
         m.cut("Via4", cx, run_y)
         m.label("Metal5", name, cx, top_y - 1.0)
     # the buffer's outputs: a pair of their own, apart from every other signal, each a 1 um Metal5 line
-    # (about 0.06 ohm a um, 45 ohm over its length, against the 560 ohm load) from the buffer's output bar
-    # (Metal3) up to a row of its own west under a slit of the VDD strap, then up under a slit of the VSS
-    # sheet to the top edge, where no TopMetal2 lies over it above the sheet (the block's VDD fingers and
-    # the riser beside the clamp cover the channel on the east): the least capacitance that the floorplan
-    # allows, the same path for both, and 20 to 30 um between them (the pins' old run of 1 um lines 1 um
-    # apart, OUT_P beside TRIM2, put 91.8 and 76.2 fF on them, 35 fF of it from one to the other)
+    # (Magic's 88 mohm a square: about 61 and 63 ohm over its 689 and 717 um, against the 560 ohm load,
+    # which the capacitance-only extraction leaves out; narrower lines save little, the edges' fringe being
+    # most of the capacitance) from the buffer's output bar (Metal3) up to a row of its own west under a
+    # slit of the VDD strap, then up under a slit of the VSS sheet to the top edge, where no TopMetal2 lies
+    # over it above the sheet (the block's VDD fingers and the riser beside the clamp cover the channel on
+    # the east): the least capacitance that the floorplan allows, two paths alike, 20 to 30 um between
+    # them (the pins' old run of 1 um lines 1 um apart, OUT_P beside TRIM2, put 91.8 and 76.2 fF on them,
+    # 35 fF of it from one to the other)
     rows = slits(VDD_Y[0] + 19.0 + SLIT_GAP, VDD_Y[1])          # the slits of the VDD strap's upper part
     rows = [VDD_Y[0] + 19.0 + SLIT_GAP / 2] + rows                # and the one below it
     cols = slits(RISER_L[0], RISER_L[1])                          # the VSS sheet's slits, west to east
     outs = [("OUT_P", bx + 14.79, by + 2.5, 2.0, rows[0], cols[0]),
             ("OUT_N", bx + 14.79, by + 6.5, 4.8, rows[1], cols[1])]
     for name, x, y, step, row, col in outs:
-        vx = x + step                               # east of the pins of the run, on Metal4
+        vx = x + step                               # stepped east on Metal4, clear of TRIM2's riser
         m.box("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         m.cut("Via3", x, y)
         m.box("Metal4", x - 0.3, y - 0.3, vx + 0.3, y + 0.3)

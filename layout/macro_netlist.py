@@ -22,8 +22,8 @@ are added back as ip/genpadrx_macro.sp places them:
 
 Exits 1 with one line saying why when an input is missing, the extraction fails or writes nothing, the
 merged ports differ from the schematic's, a parameter has no number, or a line of the wiring is none of
-the elements that step 3 reads; the old output is removed first,
-so a failed run leaves none for signoff to read.
+the elements that step 3 reads; the old output is removed first, so a failed run leaves none for signoff
+to read.
 """
 import os
 import re

@@ -212,8 +212,8 @@ one flat cell. signoff/genpadrx.toml keeps listing the leaf cells only.
 
 The eye rows of Results are on ip/genpadrx.sp, whose outputs carry the buffer cell's extraction and the
 benches' 20 fF; at the macro's output pins the eye is the row above. The real-number model (its poles from
-ip/genpadrx.sp) reads 241.87 mV at tt against the macro's 127.97 mV, 89 % (pending as
-macro_model_eye_error).
+ip/genpadrx.sp) reads 241.87 mV at tt (`signoff sim signoff/genpadrx.toml model --corner tt` on tree 46b695e's netlists) against the macro's 127.97 mV, 89 % (pending
+as macro_model_eye_error).
 
 The straps' resistance from the drawing replaces the floorplan's estimate in the bus model
 (models/bus.sp): 9.6 squares on zap 1's path where the floorplan had 7, and the decoupling block's VDD
@@ -273,7 +273,7 @@ macro) 16 min 34 s.
 
 - `make` sizes the ladder (`python -m genpadrx.sizing`, writing models/ladder_values.sp: the band 0.1 to
   8 GHz, the largest pad-node share that holds the tool's --rl-min), draws the six cells, extracts and
-  merges the ladder core, the clamp, the decoupling block and the buffer, and runs every bench at tt with
+  merges the ladder core, the clamp, the decoupling block, the buffer and the tail mirror, and runs every bench at tt with
   `signoff sim`, then prints the results table; then it draws and extracts the hard macro and runs its
   return-loss and eye benches at tt (recorded misses, which the run's check passes as pending).
 - `make macro-layout` draws the hard macro (layout/genpadrx.py): build/layout/genpadrx.gds, the same
@@ -282,8 +282,9 @@ macro) 16 min 34 s.
   inductors) and writes its own netlist build/merged/genpadrx.spice; `make macro-tt` runs its return-loss
   and eye benches at tt; `make lef` writes its LEF abstract. `make` and `make test` run them.
 - `make layout` draws build/layout/CELL.gds for the six cells (`make layout CELLS=rail_clamp` one of them);
-  `make merged` extracts the ladder core, the clamp, the decoupling block and the buffer (`signoff
-  extract`) and merges their fingers into build/merged/ (the buffer device by device).
+  `make merged` extracts the ladder core, the clamp, the decoupling block, the buffer and the tail mirror
+  (`signoff extract`) and merges their fingers into build/merged/ (the buffer and the mirror device by
+  device).
 - `make test` is the test command: the layouts and the merged extraction, then the Touchstone view
   (`make touchstone`), then pytest (the sizing tool, the latch-up measurement, the merge of the fingers,
   the eye and PRBS7 scripts, the model's pole and hold fits, the model's testbench in Icarus, the

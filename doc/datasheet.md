@@ -833,7 +833,7 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
 |---|---|---|
 | PAD_P, PAD_N | the kit's bondpad, 80 x 80 um, TopMetal2 and TopMetal1, x -90 .. -10 and 10 .. 90, y 0 .. 80 | signal, the bond pads |
 | VSS, VDD | bondpads at x -190 .. -110 and 110 .. 190, y 0 .. 80; also the VSS and VDD straps (TopMetal2) | ground, supply (1.2 V) |
-| OUT_P, OUT_N | Metal5, 1 um wide, at the top edge (y 703.8), at x -199.75 and -170.0, each about 700 um of its own line from the buffer (59.5 and 57.4 fF, 1.4 fF between them) | the buffer's outputs, to the core side of the chip |
+| OUT_P, OUT_N | Metal5, 1 um wide, at the top edge (y 703.8), at x -199.75 and -170.0, each about 700 um of its own line from the buffer (59.5 and 57.4 fF, 1.4 fF between them, in the macro's extraction, `make macro-netlist`) | the buffer's outputs, to the core side of the chip |
 | VCM, IREF, TRIM2, TRIM1, TRIM0 | Metal5, 1 um wide, at the top edge (y 703.8), at x 160.5, 154.5, 162.5, 158.5 and 156.5 | static levels, to the core side of the chip |
 
 - **Keep-outs.** Each of the six inductors keeps the kit's 30 um around its coil (its IND box: no fill,
@@ -868,11 +868,11 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
 - **The eye at the macro's output pins is not met.** The macro's eye row (the prbs bench's sources and
   PRBS7 at the drawn pads, 20 fF on each output pin, at least 150 mV) reads 127.97 mV at tt and 104.23 mV
   at worst (ss_105c_bcs; 104.23 to 131.99 mV over the five corners; 105.94 mV at ss, 1.32 V, 105 C with
-  worst-case passives, `signoff sim` once outside CI); its width, 0.84 to 0.90 UI, is met (the same run as
+  worst-case passives, `signoff sim signoff/genpadrx_macro.toml macro_prbs --corner ss_105c --at vdd=1.32`, once outside CI, on tree 46b695e's drawing); its width, 0.84 to 0.90 UI, is met (the same run as
   the return loss's). The eye figures of Results are on
   ip/genpadrx.sp, whose outputs carry the buffer cell alone and 20 fF. The macro's output wiring (about
   58 fF a pin) and its line's feeds take the rest; the real-number model, whose poles come from
-  ip/genpadrx.sp, reads 241.87 mV at tt, 89 % above the macro's transistors (*Design failures*, section
+  ip/genpadrx.sp, reads 241.87 mV at tt (`signoff sim signoff/genpadrx.toml model --corner tt` on tree 46b695e's netlists), 89 % above the macro's transistors (*Design failures*, section
   "The macro's eye"). Pending.
 
 ## Layout checks

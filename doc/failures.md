@@ -679,9 +679,9 @@ Every eye of Results is on ip/genpadrx.sp, whose outputs carry the buffer cell's
 benches' 20 fF; no bench had simulated the pins' wiring. Three attempts; the height is still missed,
 pending.
 
-- **Cause: the outputs' run.** OUT_P and OUT_N left the buffer on a run of seven 1 um Metal5 lines 1 um
-  apart, about 650 um under the VDD strap, the riser beside the clamp and the block's VDD fingers, OUT_P
-  beside TRIM2. The extraction put 91.8 fF on OUT_P (35.8 fF of it to TRIM2, 35.2 fF to OUT_N) and 76.2
+- **Cause: the outputs' run.** OUT_P and OUT_N left the buffer on a run of seven 1 um lines 1 um apart
+  (Metal4 rows under the VDD strap, then Metal5 up the channel), about 650 um under the VDD strap, the
+  riser beside the clamp and the block's VDD fingers, OUT_P beside TRIM2. The extraction put 91.8 fF on OUT_P (35.8 fF of it to TRIM2, 35.2 fF to OUT_N) and 76.2
   fF on OUT_N; the 35 fF between the outputs counts twice in the differential load of each 560 ohm load.
 - **Attempt 1: the outputs alone.** The five static pins keep the channel; OUT_P and OUT_N run on a path of
   their own, 1 um Metal5, under a slit of the VDD strap each, then up under two slits of the VSS sheet to
@@ -707,7 +707,7 @@ pending.
   coupling and inductance cut far below what attempt 2 reached: the macro's line (section above) limits
   it as much as the outputs' wiring, and both ask a new floorplan.
 - **The model no longer agrees with the macro.** The real-number model takes its poles from block runs
-  on ip/genpadrx.sp: 241.87 mV at tt (`signoff sim signoff/genpadrx.toml model --corner tt`), against
+  on ip/genpadrx.sp: 241.87 mV at tt (`signoff sim signoff/genpadrx.toml model --corner tt` on tree 46b695e's netlists), against
   127.97 mV at the macro's pins, 89 %. It has no part for the feeds or the output wiring.
 - **On the way.** The macro's netlist was written as genpadrx holding the wiring as one instance; signoff
   reads a probe of the schematic's path (xdut.xw.tail) as a flat cell's net (xdut.xw_tail), so the
@@ -715,6 +715,9 @@ pending.
   layout/macro_netlist.py now writes one flat cell, the wiring's own nets as xw_NET (the return loss read
   the same 1.37 dB). At a 2 ps step ngspice stopped on the macro's netlist with 'timestep too small' at
   15.6 ns (tt, KLU and Sparse 1.3 alike); the macro's bench holds the step to 1 ps.
+- **Not in the figures.** The extraction is capacitance only, so each output line's resistance (about 61
+  and 63 ohm on paper, Magic's 88 mohm a square of Metal5) is not in the eye; it would lower the eye
+  further.
 - **The bench over the CI budget, and the mirror merged.** On the machine where CI runs now, the clean-clone
   `.ci/run` of tree 5355dce (before this bench) took 88.3 CPU-minutes (5191 s user, 104 s sys) against the
   budget of 90, where another machine had read 48.7 for the same code (tree 3c7c073); with the macro's eye bench (tree

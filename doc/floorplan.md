@@ -66,7 +66,7 @@ pins' paths are layout/genpadrx.py's constants.
   VDD strap, to a channel between the decoupling block and the VDD riser, and up it on Metal5 to the top
   edge, where each is labelled. The buffer's outputs OUT_P and OUT_N run apart from them, each a 1 um
   Metal5 line of its own: up from the buffer, west under a slit of the VDD strap, and up under a slit of
-  the VSS sheet and on beside the decoupling block, with no TopMetal2 over it, to the top edge; 20 to 30
+  the VSS sheet and on beside the decoupling block, with no TopMetal2 over it above the sheet, to the top edge; 20 to 30
   um from each other (59.5 and 57.4 fF each in the extraction, 1.4 fF between them). They are still about
   700 um long, which the macro's eye does not allow (*Design failures*, section "The macro's eye").
 
