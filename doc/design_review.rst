@@ -425,3 +425,8 @@ outside CI.
      - serious
      - Outputs on their own path (59.5 fF); feeds spread apart.
      - macro_eye_height: 104.23 mV at ss_105c_bcs, pending; the line limits it.
+   * - M2
+     - The eye row's "100 mV" did not say whether open circuit or at the pads.
+     - low
+     - Datasheet and README: 100 mV pp at the pads, 200 mV pp open circuit.
+     - Documents only; no bench run.

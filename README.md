@@ -69,7 +69,7 @@ specification binds the rows. Tag **model**: the real-number model. Worst is the
 |---|---|---|---|---|
 | return loss, 0.1 to 8 GHz | >= 10 dB | 12.02 dB (ss_105c) | 12.92 dB | met, extracted |
 | return loss to 12 GHz (stretch) | >= 10 dB | 4.27 dB (ss_105c_bcs) | 4.63 dB | missed, given up for CDM (design review E1), pending |
-| eye height, PRBS7 10 Gb/s, 100 mV | >= 150 mV | 191.4 mV (ss_105c_bcs) | 240.8 mV | met, extracted |
+| eye height, PRBS7 10 Gb/s, 100 mV pp at the pads | >= 150 mV | 191.4 mV (ss_105c_bcs) | 240.8 mV | met, extracted |
 | eye height held to 180 mV (project, stretch, design review D4) | >= 180 mV | 191.4 mV (ss_105c_bcs) | 240.8 mV | met, extracted |
 | eye width | >= 0.6 UI | 0.966 UI (ss_0c) | 0.975 UI | met, extracted |
 | HBM peak Vgs, four zaps | <= 3.0 V | 1.25 V (ss_0c, zap 1) | 1.20 V | met, extracted, on the ESD junction models |

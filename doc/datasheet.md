@@ -146,7 +146,7 @@ the first run with the drawn macro's straps in the bus model (models/bus.sp). Ag
 | row | what | limit | worst | where | tt | tag | bench, conditions |
 |---|---|---|---|---|---|---|---|
 | return_loss | differential return loss at the pads, least over 0.1 to 8 GHz (.sp) | >= 10 dB | 12.02 dB | ss_105c | 12.92 dB | extracted | sparam |
-| eye_height | buffer output eye, PRBS7 at 10 Gb/s, 100 mV pp differential from 50 ohm, 25 ps edges | >= 150 mV | 191.4 mV | ss_105c_bcs | 240.8 mV | extracted | prbs (eye by benches/eye.py) |
+| eye_height | buffer output eye, PRBS7 at 10 Gb/s, 100 mV pp differential into the matched 100 ohm (200 mV pp open circuit from two 50 ohm sources), 25 ps edges | >= 150 mV | 191.4 mV | ss_105c_bcs | 240.8 mV | extracted | prbs (eye by benches/eye.py) |
 | eye_width | the same pattern | >= 0.6 UI | 0.966 UI | ss_0c | 0.975 UI | extracted | prbs |
 | hbm_vgs | peak \|Vgs\| of the buffer's input pair, 2 kV HBM (100 pF, 1.5 kohm), four zaps | <= 3.0 V | 1.259 V | ss_0c, zap 1 | 1.201 V (zap 1) | extracted, on the ESD junction model | hbm, zaps 1 to 4, unpowered |
 | leakage | clamp, decoupling block, ladders and secondary, from the supply and the pads at 0.8 V | <= 2 uA | 0.321 uA | ff_105c | 0.14 uA | extracted | leak, at 1.32 V and 105 C at each corner's process and passives |
@@ -359,15 +359,15 @@ curve alone, is kept for the README.*
 
 ![eye at the worst corner](eye_worst.png)
 
-*Buffer output, OUT_P - OUT_N, for the last of three PRBS7 periods at 10 Gb/s, 100 mV pp in, folded
-at two UI. The corner is ss_105c_bcs, where the prbs bench's eye height is least (189.39 mV, 0.982 UI).
+*Buffer output, OUT_P - OUT_N, for the last of three PRBS7 periods at 10 Gb/s, 100 mV pp at the
+pads (200 mV pp open circuit from two 50 ohm sources), folded at two UI. The corner is ss_105c_bcs, where the prbs bench's eye height is least (189.39 mV, 0.982 UI).
 The script picks the corner as the least eye_height in spec/values.csv. Source: the prbs bench of the
 signoff run, all five blocks extracted. doc/eye_tt.png shows the same at tt.*
 
 ![model against transistors at tt](model_eye_tt.png)
 
 *OUT_P - OUT_N of the transistors (blue) and of the real-number model (orange) on the same PRBS7, 10 Gb/s,
-100 mV pp in, folded at two UI, with each eye height by benches/eye.py in the legend. Source: the model
+100 mV pp at the pads (200 mV pp open circuit), folded at two UI, with each eye height by benches/eye.py in the legend. Source: the model
 bench of the signoff run at tt, all five blocks extracted, drawn by doc/plots.py from
 build/signoff/genpadrx/spec/model/tt/ (242.23 mV model, 239.87 mV transistors, 0.99 %).*
 

@@ -729,3 +729,20 @@ pending.
   gmin steps in that deck cleared it with its tables within 0.5 uV. Tree f20768c: 48.0 CPU-minutes (2803 s
   user, 76 s sys); of the genpadrx run's 533 figures 157 moved, by at most 0.085 % (hbm_degraded_vrev at
   ss_0c, zap 7, 2.84364 to 2.84121 V), and no row's worst figure moved at three digits.
+
+## The eye row's input amplitude
+
+The datasheet's eye_height row (Results, Rows of the specification) gave its drive as "100 mV pp
+differential from 50 ohm", and the README's results table as "100 mV", without saying where the 100 mV
+is taken. The noise section and the real-number model refer their inputs to the sources' open-circuit
+voltage, so a user could read it as 100 mV open circuit: half the prbs bench's amplitude at the pads, and
+an eye well under 150 mV.
+
+- **Cause.** The row repeated the specification's words and left out the specification's reading of
+  them (Reading of the rows: the swing that a matched 100 ohm load would see). The benches were right:
+  the prbs and macro_prbs benches drive 200 mV pp open circuit from two 50 ohm sources, 100 mV pp into
+  the matched 100 ohm.
+- **Fix (documents only, no bench run).** The row now reads "100 mV pp differential into the matched
+  100 ohm (200 mV pp open circuit from two 50 ohm sources)"; the README's row and the two eye plots'
+  captions say "100 mV pp at the pads". The plots' own titles (doc/plots.py) still read "100 mV in":
+  they are drawn from a signoff run's waveforms and were not redrawn.
