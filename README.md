@@ -135,7 +135,10 @@ resistance; *Design failures*, section "The macro's line").
 
 ![return loss at tt](doc/rl_tt.png) ![eye at tt](doc/eye_tt.png)
 
-The two plots are drawn by doc/plots.py (`make plots`) from the tt runs of that sign-off run.
+The two plots are drawn by doc/plots.py (`make plots`) for commit 566ea78, from the tt runs of a sign-off
+run with all six blocks extracted and the drawn macro's straps in the bus model (the run's tree is not
+recorded); the eye's title (240.8 mV, 0.975 UI) equals the table's tt figures at its digits.
+The eye's "100 mV in" is 100 mV pp at the pads.
 
 ### How HBM is judged
 

@@ -349,39 +349,44 @@ with the ladder sized for 12 GHz (82 user, 3 sys; the layouts and the merged ext
 
 ![return loss at every corner](rl_corners.png)
 
-*Differential return loss, -|Sdd11|, 0.1 to 12 GHz, one curve per corner. Source: the sparam bench
-of the signoff run, all five blocks extracted, trim code 100. The dashed line is the 10 dB limit;
-the dotted lines mark 8 GHz (the binding band) and 12 GHz (the stretch). Every corner has its least
-value below 8 GHz near 4.5 to 4.7 GHz (13.5 dB at ss_105c to 16.0 dB at ff_105c), peaks near 8.4 to
-9.4 GHz and falls to 11.2 dB (ff_105c) to 12.9 dB (ss_0c) at the top of the band, its least there. Drawn
-by doc/plots.py from build/signoff/genpadrx/spec/sparam/CORNER/sparam_rl.txt. doc/rl_tt.png, the tt
-curve alone, is kept for the README.*
+*Differential return loss, -|Sdd11|, 0.1 to 12 GHz, one curve per corner, trim code 100. The dashed
+line is the 10 dB limit; the dotted lines mark 8 GHz (the binding band) and 12 GHz (the stretch). Each
+curve falls with frequency, with a shoulder near 5 to 6 GHz, and is least in the band at 8 GHz: the
+legend's figures, 12.0 dB (ss_105c) to 13.5 dB (ff_105c), those of the table "By corner". Every corner
+crosses 10 dB between 8 and 12 GHz and reads 4.27 (ss_105c_bcs) to 4.75 dB (ss_0c) at 12 GHz (the
+stretch row). Source: the sparam bench of a signoff run with all six blocks extracted, drawn by
+doc/plots.py from build/signoff/genpadrx/spec/sparam/CORNER/sparam_rl.txt for commit 566ea78 (the drawn
+macro's straps in the bus model; the run's tree is not recorded); its legend's figures equal, to their one
+decimal, those of the run that Results names. doc/rl_tt.png, the tt curve alone, is kept for the README.*
 
 ![eye at the worst corner](eye_worst.png)
 
-*Buffer output, OUT_P - OUT_N, for the last of three PRBS7 periods at 10 Gb/s, 100 mV pp at the
-pads (200 mV pp open circuit from two 50 ohm sources), folded at two UI. The corner is ss_105c_bcs, where the prbs bench's eye height is least (189.39 mV, 0.982 UI).
-The script picks the corner as the least eye_height in spec/values.csv. Source: the prbs bench of the
-signoff run, all five blocks extracted. doc/eye_tt.png shows the same at tt.*
+*Buffer output, OUT_P - OUT_N, for the last of three PRBS7 periods at 10 Gb/s, 100 mV pp at the pads
+(200 mV pp open circuit from two 50 ohm sources), folded at two UI. The corner is ss_105c_bcs, where
+the prbs bench's eye height is least (191.4 mV, 0.982 UI, in the title; the table "By corner"
+reads 191.39 mV, 0.9822 UI). The script picks the corner as the least eye_height in spec/values.csv.
+Source: the prbs bench of the same signoff run as the return-loss plot, all six blocks extracted.
+doc/eye_tt.png shows the same at tt.*
 
 ![model against transistors at tt](model_eye_tt.png)
 
-*OUT_P - OUT_N of the transistors (blue) and of the real-number model (orange) on the same PRBS7, 10 Gb/s,
-100 mV pp at the pads (200 mV pp open circuit), folded at two UI, with each eye height by benches/eye.py in the legend. Source: the model
-bench of the signoff run at tt, all five blocks extracted, drawn by doc/plots.py from
-build/signoff/genpadrx/spec/model/tt/ (242.23 mV model, 239.87 mV transistors, 0.99 %).*
+*OUT_P - OUT_N of the transistors (blue) and of the real-number model (orange) on the same PRBS7, 10
+Gb/s, 100 mV pp at the pads (200 mV pp open circuit), folded at two UI, with each eye height by
+benches/eye.py in the legend: 241.9 mV model, 240.8 mV transistors, 0.46 % (the row model_eye_error).
+Source: the model bench at tt of the same signoff run as the return-loss plot, all six blocks
+extracted, drawn by doc/plots.py from build/signoff/genpadrx/spec/model/tt/.*
 
 ![one HBM zap](hbm_zap.png)
 
 *Zap 1 (+2 kV into PAD_P, VSS grounded, the IP unpowered) at tt. The curves are PAD_P; the buffer's
-P gate to its bulk (the hbm_vox term that peaks here, 2.32 V); the pair's Vgs (hbm_vgs, 1.59 V, at
-0.17 ns); the P ladder core's local rail VDD - VSS; and the clamp gate. The time axis is logarithmic,
-from 10 ps to the 1 us end of the run. The pad peaks at 4.35 V at 2.6 ns. The rail peaks late, at
-2.19 V near 600 ns: as the clamp gate comes down, the hold regulates the rail until the 100 pF has
-drained. Source: `signoff sim signoff/genpadrx.toml hbm --corner tt --at zap=1 --out build/plots_hbm`,
-all five blocks extracted, from the wrdata line of benches/hbm.sp (the peaks above read from its
-hbm_wave.txt). Its printed figures (vgs 1.587 V, vox 2.3195 V, vrail 2.1901 V) equal the signoff
-run's at tt, zap 1, to 4 digits.*
+P gate to its bulk (the hbm_vox term); the pair's Vgs (hbm_vgs); the P ladder core's local rail VDD -
+VSS; and the clamp gate. The time axis is logarithmic, from 10 ps to the 1 us end of the run. Read off
+the plot: the pair's Vgs peaks at about 1.2 V near 0.6 ns, the rail at about 2.4 V and the pad at
+about 4.3 V near 2 ns, and the rail rises again near 500 ns as the clamp gate comes down. The rows
+at tt, zap 1 (Results, on the run that Results names): hbm_vgs 1.201 V (both input transistors),
+hbm_vrail 2.382 V (every block's rail). Source: `signoff sim signoff/genpadrx.toml hbm
+--corner tt --at zap=1 --out build/plots_hbm`, all six blocks extracted, from the wrdata line of
+benches/hbm.sp, drawn for commit 566ea78.*
 
 ![esd_ladder_core layout](layout_esd_ladder_core.png)
 

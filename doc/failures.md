@@ -746,3 +746,12 @@ an eye well under 150 mV.
   100 ohm (200 mV pp open circuit from two 50 ohm sources)"; the README's row and the two eye plots'
   captions say "100 mV pp at the pads". The plots' own titles (doc/plots.py) still read "100 mV in":
   they are drawn from a signoff run's waveforms and were not redrawn.
+
+## The plots' captions
+
+Read at the review of the amplitude's fix: the datasheet's captions of the return-loss, eye, model and
+HBM plots gave figures of an earlier run with five blocks extracted (the eye 189.39 mV, the model
+0.99 %, the zap's Vgs 1.59 V), while the plots, redrawn for commit 566ea78, show a run with all six
+(191.4 mV, 0.46 %, about 1.2 V). Cause: the plots were redrawn and their captions not read again. Fix:
+each caption gives the figures its plot shows, with the rows they equal, and names the commit the plots
+were drawn for; the README's note on its two plots the same. Documents only, no run.
