@@ -249,7 +249,9 @@ model_eye_height 125.7 mV at ss_105c_bcs) and SIGNOFF OPEN on genpadrx_macro: DR
 pass, macro_eye_width and macro_clamp_quiet are met, macro_return_loss and macro_eye_height miss, both on
 the pending list. Again on tree 33622a9 (f20768c with its documents filled in): exit 0, 49.3 CPU-minutes
 (2880 s user, 78 s sys), 21 min 42 s, the same verdicts; and on tree e1718a2 (the eye row's input amplitude
-stated in the documents): exit 0, 46.5 CPU-minutes (2718 s user, 72 s sys), 20 min 29 s, the same verdicts. The CPU time is the machine's: this machine read tree 5355dce (before the macro's eye
+stated in the documents): exit 0, 46.5 CPU-minutes (2718 s user, 72 s sys), 20 min 29 s, the same verdicts; and on tree f58c7d0 (the
+plots' captions mended; documents only), `HOME=$(mktemp -d)`, exit 0, 55.6 CPU-minutes (3253 s user, 84 s
+sys), 24 min 15 s, the same verdicts and the macro's two misses at the same figures. The CPU time is the machine's: this machine read tree 5355dce (before the macro's eye
 bench) at 88.3 CPU-minutes (5191 s user, 104 s sys), 35 min 49 s, where another had read the same code (tree
 3c7c073) at 48.7, and tree 46b695e (the eye bench, the mirror not yet merged) at 100.2, over the budget (*Design
 failures*, section "The macro's eye"). The mirror's merge moved 157 of the genpadrx run's 533 figures by at
