@@ -64,6 +64,10 @@ RISER_L = (-228.0, -112.0)      # the VSS sheet (left) and the VDD riser (right)
 RISER_R = (173.0, 228.0)
 CHANNEL = (154.0, 168.0)        # the static pins' channel to the top edge
 SLIT_W, SLIT_GAP = 28.0, 3.0    # TopMetal2 straps: stripes at most 28 um wide, 3 um apart
+# and each slit closed by a 3 um bridge at least every 45 um: the kit's recommended TM2.bR asks 5 um
+# beside a TopMetal2 line wider than 5 um over a parallel run of more than 50 um (the kit's deck, as
+# signoff runs it, does not see a slit inside one merged TopMetal2 shape, which every strap here is)
+SLIT_RUN, BRIDGE = 45.0, 3.0
 
 
 def U(x):
@@ -113,6 +117,19 @@ class Macro:
                 self.box(layer, a, y1, b, y2)
             else:
                 self.box(layer, x1, a, x2, b)
+
+    def bridges(self, lo, hi, a, b, vertical=False, layer="TopMetal2"):
+        """Bridges BRIDGE long across the slit a .. b (y, or x if vertical) where it lies open from lo
+        to hi along its length, evenly spaced on the 10 nm grid so that no stretch of it is longer than
+        SLIT_RUN."""
+        n = max(1, int(-(-(hi - lo + BRIDGE) // (SLIT_RUN + BRIDGE))))   # the slit's stretches
+        run = int((hi - lo - (n - 1) * BRIDGE) / n * 100) / 100
+        for k in range(1, n):
+            c = round(lo + k * run + (k - 1) * BRIDGE, 2)
+            if vertical:
+                self.box(layer, a, c, b, c + BRIDGE)
+            else:
+                self.box(layer, c, a, c + BRIDGE, b)
 
     def cut(self, via, x, y, s=1):
         """One cut of a via level centred at (x, y) um."""
@@ -240,11 +257,30 @@ def draw():
     # (its MIMs' top plate, over the whole array; only its straps use TopMetal2): the block's VDD then
     # enters along its whole height, not only by its top strap
     m.strap(clamp_x + 216.0 + 4.0, VDD_Y[1] - 5.0, RISER_R[1], clamp_top - 2.0, vertical=True)
-    y = clamp_top + 16.0
-    while y + 20.0 <= decap_vdd[0] - 2.0:
+    finger_y = clamp_top + 12.0 + 5.0   # 5 um from the block's VSS strap (TopMetal2 to clamp_top + 12): TM2.bR
+    y = finger_y
+    while y + 20.0 <= decap_vdd[0] - 5.0:
         m.box("TopMetal2", decap_x + 6.0, y, RISER_R[1], y + 20.0)
         m.cuts("TopVia2", decap_x + 6.0, y, decap_x + 298.0, y + 20.0)
         y += 28.0
+    # each slit bridged over the stretch where it lies open (TM2.bR), and only there, so that no bridge
+    # ends within 2 um of metal that already crosses it (TM2.b): the VSS strap's slit east of the sheet;
+    # the VDD strap's slits west of the riser; the pad riser's between the pad and the VDD strap; the
+    # sheet's between the VSS strap and the join to the clamp; the VDD riser's from the VDD strap to the
+    # first finger (the fingers and the join to the block's strap cross it above) and the widened
+    # riser's other two slits, which end at its top
+    m.bridges(RISER_L[1], 100.0, VSS_Y[1] - 21.0 - SLIT_GAP, VSS_Y[1] - 21.0)
+    for c in [VDD_Y[0] + 19.0 + SLIT_GAP / 2] + slits(VDD_Y[0] + 19.0 + SLIT_GAP, VDD_Y[1]):
+        m.bridges(-100.0, RISER_R[0], c - SLIT_GAP / 2, c + SLIT_GAP / 2)
+    for c in slits(114.0, 190.0):
+        m.bridges(PAD, VDD_Y[0], c - SLIT_GAP / 2, c + SLIT_GAP / 2, vertical=True)
+    for c in slits(*RISER_L):
+        m.bridges(VSS_Y[1], clamp_top - 6.6, c - SLIT_GAP / 2, c + SLIT_GAP / 2, vertical=True)
+    for c in slits(*RISER_R):
+        m.bridges(VDD_Y[1], finger_y, c - SLIT_GAP / 2, c + SLIT_GAP / 2, vertical=True)
+    for c in slits(clamp_x + 216.0 + 4.0, RISER_R[1]):
+        if c < RISER_R[0]:
+            m.bridges(VDD_Y[1], clamp_top - 2.0, c - SLIT_GAP / 2, c + SLIT_GAP / 2, vertical=True)
     m.label("TopMetal2", "VSS", RISER_L[0] + 5.0, 300.0)     # on each riser's outer stripe
     m.label("TopMetal2", "VDD", RISER_R[1] - 5.0, 400.0)
 
