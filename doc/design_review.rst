@@ -6,7 +6,8 @@ in one line, its severity, the fix (or why there is none) and the test or run th
 from its review of the plan, C1 to C8 from its section "Review of the first cut (as built), before
 the core is drawn", D1 to D7 from its section "Review of the drawn and modelled IP (the
 specification built)", and E1 to E6 from its section "Review of the whole front end drawn (the stresses
-and views added)"; M1 is a fault of the drawn macro found after the review. S1 to S3 are three cases of a
+and views added)"; M1 and M3 are faults of the drawn macro found after the review, M2 one of the
+datasheet's wording. S1 to S3 are three cases of a
 second reading of the plan and the specification, with nothing simulated, that held for the plan as written; this table is their only record.
 
 Severity: the first cut's and the drawn IP's reviews grade each case. The plan's review grades none, but each of its
@@ -423,10 +424,15 @@ outside CI.
    * - M1
      - The macro's output wiring (91.8 fF, OUT_P beside TRIM2) closed its eye to 43.33 mV.
      - serious
-     - Outputs on their own path (59.5 fF); feeds spread apart.
-     - macro_eye_height: 104.23 mV at ss_105c_bcs, pending; the line limits it.
+     - Outputs on their own path (59.79 fF); feeds spread apart.
+     - macro_eye_height: 103.99 mV at ss_105c_bcs (CI of tree ec65480), pending; the line limits it.
    * - M2
      - The eye row's "100 mV" did not say whether open circuit or at the pads.
      - low
      - Datasheet and README: 100 mV pp at the pads, 200 mV pp open circuit.
      - Documents only; no bench run.
+   * - M3
+     - TopMetal2 slits of 3 um (122 to 273 um long) and one 4 um gap (296 um) beside wide straps: TM2.bR asks 5 um.
+     - serious
+     - Slits bridged every 45 um at most; own measurement layout/wide_space.py; fault tm2_slit_unbridged.
+     - tm2_wide_run: 43.00 um, at most 50 (CI of tree ec65480); tests/test_wide_space.py.

@@ -3,8 +3,9 @@
 * block, as resistances (design review C5). Each is the drawing's squares of TopMetal2 along the path,
 * taken at the sheet's maximum, 14.5 mohm/sq (SG13G2 Process Specification, Sheet Resistance: RSTM2
 * 7.5 / 11 / 14.5 mohm), at every corner. The straps are drawn as parallel stripes at most 28 um wide
-* (the kit's slit rule); a strap's squares count the stripes' summed width. Cells' own straps are inside
-* their extraction (capacitance only) and are not here. The drawing, bottom up:
+* (the kit's slit rule); a strap's squares count the stripes' summed width. The 3 um bridges across the
+* slits (at least every 45 um, the kit's TM2.bR) run across the strap and are not counted. Cells' own
+* straps are inside their extraction (capacitance only) and are not here. The drawing, bottom up:
 *   pads at 100 um pitch, VSS PAD_P PAD_N VDD, centres x = -150, -50, 50, 150 um;
 *   the VSS strap behind the pads (stripes of 28 and 21 um, 49 um together), joined to the VSS pad,
 *     which both cores sit on (their centres at x = -66.6 and 66.6 um; the midpoint at 0);

@@ -201,21 +201,23 @@ UI, and the clamp's gate quiet), on the macro's own netlist (`make macro-netlist
 layout/macro_netlist.py): Magic cannot extract the kit's inductor, so Magic extracts the drawing without
 its inductors and the six inductors are added back with their model (models/inductor2.sp: Wheeler L, Q
 = 10 at 8 GHz, the coil's capacitance on paper) and each segment's feeds as inductance on paper, all in
-one flat cell. signoff/genpadrx.toml keeps listing the leaf cells only.
+one flat cell. It also runs the project's own measurement of the drawn TopMetal2 spaces (layout/wide_space.py,
+the row tm2_wide_run below). signoff/genpadrx.toml keeps listing the leaf cells only.
 
-| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree f20768c (Sign-off time) |
+| 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree ec65480 (Sign-off time) |
 |---|---|
 | drc | no violation in the kit's decks (no density or antenna rules) |
+| tm2_wide_run | 43.00 um against 50 um: met. The project's own measurement (layout/wide_space.py) of the longest run of a TopMetal2 space under 5 um beside a line wider than 5 um, the kit's recommended TM2.bR, which the kit's deck as signoff runs it does not report inside one merged shape (doc/layout.md, "Wide-line spacing"; the tool item wide_space_merged); the straps' slits are bridged at least every 45 um. Its planted fault, tm2_slit_unbridged (one slit left open, 212 um), is caught |
 | lvs | matched: the kit's KLayout deck (which signoff runs for a cell holding inductor2), the six inductors as devices of three terminals (their leads and the substrate) |
 | lef | the LEF abstract (`make lef`, Magic's `lef write` from the drawn GDS, layout/lef.tcl) true of the layout: 11 pins on their own nets' metal, every other metal an obstruction |
 | macro_return_loss | **1.47 dB at tt**, 1.38 dB at worst (ss_105c_bcs) against 10 dB: **missed, pending**. Each lead's feed to its tap is 183 to 516 um, 352, 741 and 1120 pH on the three segments of 679, 150 and 151 pH; without the feeds' inductance (a capacitance-only extraction has none) the netlist as first drawn read 11.26 dB. *Design failures*, section "The macro's line" |
-| macro_eye_height | **127.97 mV at tt**, 104.23 mV at worst (ss_105c_bcs) against 150 mV: **missed, pending** (as first drawn, 43.33 to 58.67 mV). The outputs run alone to the pins now (59.5 and 57.4 fF, from 91.8 and 76.2), the feeds stand apart; the line's feeds and the outputs' 700 um still hold it down. *Design failures*, section "The macro's eye" |
-| macro_eye_width | 0.8416 UI at worst (ss_0c), 0.8723 UI at tt, against 0.6 UI: met |
+| macro_eye_height | **127.63 mV at tt**, 103.99 mV at worst (ss_105c_bcs) against 150 mV: **missed, pending** (as first drawn, 43.33 to 58.67 mV). The outputs run alone to the pins now (59.79 and 57.65 fF, from 91.8 and 76.2), the feeds stand apart; the line's feeds and the outputs' 700 um still hold it down. *Design failures*, section "The macro's eye" |
+| macro_eye_width | 0.8408 UI at worst (ss_0c), 0.8716 UI at tt, against 0.6 UI: met |
 | macro_clamp_quiet | at most 0.00013 mV (ff_105c) against 50 mV: met |
 
 The eye rows of Results are on ip/genpadrx.sp, whose outputs carry the buffer cell's extraction and the
 benches' 20 fF; at the macro's output pins the eye is the row above. The real-number model (its poles from
-ip/genpadrx.sp) reads 241.87 mV at tt (`signoff sim signoff/genpadrx.toml model --corner tt` on tree 46b695e's netlists) against the macro's 127.97 mV, 89 % (pending
+ip/genpadrx.sp) reads 241.87 mV at tt (`signoff sim signoff/genpadrx.toml model --corner tt` on tree 46b695e's netlists) against the macro's 127.63 mV, 89.5 % (pending
 as macro_model_eye_error).
 
 The straps' resistance from the drawing replaces the floorplan's estimate in the bus model
@@ -251,14 +253,19 @@ the pending list. Again on tree 33622a9 (f20768c with its documents filled in): 
 (2880 s user, 78 s sys), 21 min 42 s, the same verdicts; and on tree e1718a2 (the eye row's input amplitude
 stated in the documents): exit 0, 46.5 CPU-minutes (2718 s user, 72 s sys), 20 min 29 s, the same verdicts; and on tree f58c7d0 (the
 plots' captions mended; documents only), `HOME=$(mktemp -d)`, exit 0, 55.6 CPU-minutes (3253 s user, 84 s
-sys), 24 min 15 s, the same verdicts and the macro's two misses at the same figures. The CPU time is the machine's: this machine read tree 5355dce (before the macro's eye
+sys), 24 min 15 s, the same verdicts and the macro's two misses at the same figures; and on tree ec65480 (the
+TopMetal2 straps' slits bridged, the row tm2_wide_run and its fault tm2_slit_unbridged), `HOME=$(mktemp -d)`,
+exit 0, **50.0 CPU-minutes (2924 s user, 78 s sys)**, 22 min 54 s; pytest 143 passed; the same verdicts
+(genpadrx_macro's faults 1 of 1 caught: tm2_wide_run 212 um; tm2_wide_run 43.00 um met; macro_return_loss
+1.38 dB and macro_eye_height 103.99 mV at worst, both on the pending list). The CPU time is the machine's: this machine read tree 5355dce (before the macro's eye
 bench) at 88.3 CPU-minutes (5191 s user, 104 s sys), 35 min 49 s, where another had read the same code (tree
 3c7c073) at 48.7, and tree 46b695e (the eye bench, the mirror not yet merged) at 100.2, over the budget (*Design
 failures*, section "The macro's eye"). The mirror's merge moved 157 of the genpadrx run's 533 figures by at
 most 0.085 % and no row's worst figure at three digits; the documents' genpadrx figures come from the runs
 they name (trees e8baa4d, 3fdf67b and a3e402c, run on an earlier session's machine). The macro's configuration costs the
-macro's DRC, LVS, extraction and LEF check and its benches at five corners (macro_prbs about 47 s a corner
-at a 1 ps step, from its folder's files); `make macro-netlist` and `make lef` run before it. Not run on two cores (at 48
+macro's DRC, LVS, extraction and LEF check, its benches at five corners (macro_prbs about 47 s a corner
+at a 1 ps step, from its folder's files) and its planted fault (77 s in the run of tree ec65480: the
+copy's macro redrawn, extracted and measured); `make macro-netlist` and `make lef` run before it. Not run on two cores (at 48
 CPU-minutes they need at least 24 of CI's 120 minutes). The earlier trees' figures (design review E6):
 tree 978b55a read 92.8 on one machine, tree 2a766b9 80.7, tree 685bdc6 47.4 on one and 80.7 to 95.1 on
 another. What design review D7's benches cost and what was saved is in *Design failures*, section
@@ -325,7 +332,7 @@ macro) 16 min 34 s.
   list signoff/pending, which CI prints.
 - ngspice 45, KLayout 0.30 (`klayout -zz` for the layout scripts), Magic and Netgen (which signoff calls for
   the extraction and LVS; Magic also writes the LEF abstract, `make lef`) and the IHP SG13G2 kit under $PDK_ROOT, all on the machine; Python 3.11 with
-  numpy, scipy, pytest, matplotlib, klayout (the module, for layout/lu_distance.py and the plots) and
+  numpy, scipy, pytest, matplotlib, klayout (the module, for layout/lu_distance.py, layout/wide_space.py and the plots) and
   scikit-rf (the Touchstone reader of tests/test_touchstone.py), which the Makefile installs into .venv; make, patch and Icarus Verilog (iverilog, vvp: the real-number model)
   from Debian, which `.ci/run` installs; GNU time (/usr/bin/time) for `make cost` only.
 

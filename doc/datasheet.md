@@ -229,7 +229,9 @@ clamp_release_max, eye_height_margin. Missed, each on the pending list with its 
 return_loss_12g (given up for CDM), hbm_vrail, hbm_rating, hbm_degraded_vox, hbm_degraded_vrev,
 cdm500_vox and cdm500_vrev, cdm_rating, poweroff_vdd. Also open: hbm_junction_model (see "What the HBM
 figures rest on") and lu_b_halo, a limit of the kit's LU.b as signoff runs it, which the row lu_distance
-of each drawn cell covers (see "Layout checks").
+of each drawn cell covers (see "Layout checks"); and wide_space_merged, a limit of the kit's wide-line
+spacing rules as signoff runs them, which the row tm2_wide_run of the macro covers for TopMetal2 (see
+"Integration: the hard macro").
 
 ### By corner (signoff run; every column extracted)
 
@@ -826,7 +828,10 @@ mismatch and offset, noise, and the trim (code 100 only).
 genpadrx is delivered as a hard macro, top cell genpadrx (layout/genpadrx.py, `make macro-layout`;
 build/layout/genpadrx.gds, never committed), with its LEF abstract (`make lef`, build/lef/genpadrx.lef,
 written by Magic from the drawn GDS) and its LVS netlist ip/genpadrx_macro.sp. `signoff run
-signoff/genpadrx_macro.toml`: DRC clean in the kit's decks (no density or antenna rules), LVS matched
+signoff/genpadrx_macro.toml`: DRC clean in the kit's decks (no density or antenna rules), its TopMetal2
+spaces within the kit's recommended TM2.bR by the project's own measurement (row tm2_wide_run: 43.00 um
+of parallel run at most, against 50 um, in the clean-clone CI of tree ec65480; the layout document,
+section "Wide-line spacing"), LVS matched
 with the six inductors as the kit's inductor2 devices (the kit's KLayout deck, which signoff runs for a
 cell holding inductor2), the LEF judged true of the layout, and the macro's own rows at the five corners
 of Results: the return loss and the eye height open, the eye width met (below). The
@@ -838,7 +843,7 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
 |---|---|---|
 | PAD_P, PAD_N | the kit's bondpad, 80 x 80 um, TopMetal2 and TopMetal1, x -90 .. -10 and 10 .. 90, y 0 .. 80 | signal, the bond pads |
 | VSS, VDD | bondpads at x -190 .. -110 and 110 .. 190, y 0 .. 80; also the VSS and VDD straps (TopMetal2) | ground, supply (1.2 V) |
-| OUT_P, OUT_N | Metal5, 1 um wide, at the top edge (y 703.8), at x -199.75 and -170.0, each about 700 um of its own line from the buffer (59.5 and 57.4 fF, 1.4 fF between them, in the macro's extraction, `make macro-netlist`) | the buffer's outputs, to the core side of the chip |
+| OUT_P, OUT_N | Metal5, 1 um wide, at the top edge (y 703.8), at x -199.75 and -170.0, each about 700 um of its own line from the buffer (59.79 and 57.65 fF, 1.4 fF between them, in the macro's extraction, `make macro-netlist` on tree ec65480) | the buffer's outputs, to the core side of the chip |
 | VCM, IREF, TRIM2, TRIM1, TRIM0 | Metal5, 1 um wide, at the top edge (y 703.8), at x 160.5, 154.5, 162.5, 158.5 and 156.5 | static levels, to the core side of the chip |
 
 - **Keep-outs.** Each of the six inductors keeps the kit's 30 um around its coil (its IND box: no fill,
@@ -865,19 +870,19 @@ y = 0 at the pads' outer edge, which faces the chip's edge.
 - **The return loss at the macro's pads is not met.** The macro's row (at least 10 dB to 8 GHz, on the
   macro's own netlist: Magic's capacitance-only extraction of the drawing without its inductors, the six
   inductors added with their feeds) reads 1.47 dB at tt and 1.38 dB at worst (ss_105c_bcs; 1.38 to 1.53 dB
-  over the five corners; `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree f20768c): the feeds, 183 to 516 um from each coil to its tap, add 352, 741 and 1120 pH to
+  over the five corners; `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree ec65480): the feeds, 183 to 516 um from each coil to its tap, add 352, 741 and 1120 pH to
   segments of 679, 150 and 151 pH. Without the feeds' inductance the netlist as first drawn read 11.26 dB.
   The specification's return-loss row is met on the ladder as sized (Results, 12.02 dB at worst), with each
   segment a coil alone; a macro that keeps it needs the coils within about 40 um of the ladder's taps
   (*Design failures*, section "The macro's line"). Pending.
 - **The eye at the macro's output pins is not met.** The macro's eye row (the prbs bench's sources and
-  PRBS7 at the drawn pads, 20 fF on each output pin, at least 150 mV) reads 127.97 mV at tt and 104.23 mV
-  at worst (ss_105c_bcs; 104.23 to 131.99 mV over the five corners; 105.94 mV at ss, 1.32 V, 105 C with
+  PRBS7 at the drawn pads, 20 fF on each output pin, at least 150 mV) reads 127.63 mV at tt and 103.99 mV
+  at worst (ss_105c_bcs; 103.99 to 131.6 mV over the five corners; 105.94 mV at ss, 1.32 V, 105 C with
   worst-case passives, `signoff sim signoff/genpadrx_macro.toml macro_prbs --corner ss_105c --at vdd=1.32`, once outside CI, on tree 46b695e's drawing); its width, 0.84 to 0.90 UI, is met (the same run as
   the return loss's). The eye figures of Results are on
   ip/genpadrx.sp, whose outputs carry the buffer cell alone and 20 fF. The macro's output wiring (about
   58 fF a pin) and its line's feeds take the rest; the real-number model, whose poles come from
-  ip/genpadrx.sp, reads 241.87 mV at tt (`signoff sim signoff/genpadrx.toml model --corner tt` on tree 46b695e's netlists), 89 % above the macro's transistors (*Design failures*, section
+  ip/genpadrx.sp, reads 241.87 mV at tt (`signoff sim signoff/genpadrx.toml model --corner tt` on tree 46b695e's netlists), 89.5 % above the macro's transistors (*Design failures*, section
   "The macro's eye"). Pending.
 
 ## Layout checks

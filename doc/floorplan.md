@@ -54,7 +54,10 @@ pins' paths are layout/genpadrx.py's constants.
   enters along the block's whole height.
 - Every TopMetal2 strap is drawn as parallel stripes at most 28 um wide, 3 um apart (the kit's Slt.c.TM2:
   no TopMetal2 wider than 30 um without a slit), and a stripe that meets a cell's strap is narrow enough
-  that the two stay under 30 um.
+  that the two stay under 30 um. Each slit is closed by a 3 um bridge at least every 45 um where it lies
+  open (the kit's recommended TM2.bR: 5 um of space beside a line wider than 5 um over a run of more than
+  50 um), and the decoupling block's TopMetal2 fingers start 5 um above its VSS strap (the layout document,
+  section "Wide-line spacing").
 - The three line segments of each leg stand in a column outside the VSS sheet (P) or the VDD riser (N),
   L1 at the bottom, their leads facing the core. Each lead is fed on TopMetal1 (5 um) down a bay beside
   the column (N2, N3 and RX 7 and 11 um apart above the pad's lead) and across to the core's gap, under
@@ -66,8 +69,10 @@ pins' paths are layout/genpadrx.py's constants.
   VDD strap, to a channel between the decoupling block and the VDD riser, and up it on Metal5 to the top
   edge, where each is labelled. The buffer's outputs OUT_P and OUT_N run apart from them, each a 1 um
   Metal5 line of its own: up from the buffer, west under a slit of the VDD strap, and up under a slit of
-  the VSS sheet and on beside the decoupling block, with no TopMetal2 over it above the sheet, to the top edge; 20 to 30
-  um from each other (59.5 and 57.4 fF each in the extraction, 1.4 fF between them). They are still about
+  the VSS sheet (the slits' bridges cross over them) and on beside the decoupling block, with no TopMetal2
+  over it above the sheet, to the top edge; 20 to 30 um from each other (59.79 and 57.65 fF each, 1.4 fF
+  between them: each net's capacitors summed in build/merged/genpadrx.spice, `make macro-netlist` on tree
+  ec65480). They are still about
   700 um long, which the macro's eye does not allow (*Design failures*, section "The macro's eye").
 
 ## The straps' resistance

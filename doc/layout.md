@@ -159,7 +159,23 @@ clean-clone CI of tree a3e402c, SIGNOFF PASS). The row 'lu_b_halo' of signoff/pe
 
 The wide-line spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.bR) run in the kit's main deck as signoff calls it
 (the back-end part, recommended rules on): the log of `signoff run signoff/esd_ladder_core.toml` lists each
-of them as executed. They read right there, so the project adds no check of its own for them.
+of them as executed. Each, as the deck's back-end rule files are written, checks the layer against its own
+wide part (the layer sized down and up by half the rule's width) with a two-layer separation check, which
+does not report a space inside one merged shape: a slit between two stripes that meet at an end, or a
+notch (for TM2.bR also run here, with the kit's run_drc.py, on a drawing with such slits).
+
+The macro's TopMetal2 straps are such shapes: stripes at most 28 um wide, 3 um apart, that meet at their
+ends. TM2.bR asks 5 um of space beside a TopMetal2 line wider than 5 um over a parallel run of more than
+50 um, so layout/genpadrx.py closes each slit with a 3 um bridge at least every 45 um where the slit lies
+open, and starts the decoupling block's TopMetal2 fingers 5 um above its VSS strap. The project measures
+TopMetal2 on the drawn macro itself: layout/wide_space.py takes every space under 5 um along a line wider
+than 5 um outside the inductors' IND areas, slits and notches included, and prints the longest run
+(tests/test_wide_space.py draws its own cases with known answers). signoff/genpadrx_macro.toml runs it as a
+command bench with the row tm2_wide_run <= 50 um: 43.00 um as drawn, and 212 um with its planted fault
+tm2_slit_unbridged (the VSS strap's slit left open), which fails the row (`signoff run
+signoff/genpadrx_macro.toml` in the clean-clone CI of tree ec65480). The other layers' wide-line rules are
+not measured by the project; the row 'wide_space_merged' of signoff/pending keeps the kit's rules open as a
+tool item.
 
 ## What the extraction does not hold
 
