@@ -25,31 +25,18 @@ prints `lu_max_um = N` (and where the worst point lies, on stderr) and exits non
 a missing or unreadable file, no single top cell, no N+ active, no substrate tie, or a netlist
 given that does not define the cell.
 """
-import argparse
 import math
-import os
-import re
 import sys
 
 import klayout.db as db
 
+from gds_measure import Measure, region
+
 ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK = (1, 0), (7, 21), (14, 0), (31, 0), (46, 21)
 SIDES = 256
 TOL_UM = 0.005
-
-
-def fail(msg):
-    print(f"lu_distance: {msg}", file=sys.stderr)
-    sys.exit(2)
-
-
-def region(ly, top, ld):
-    idx = ly.find_layer(*ld)
-    if idx is None:
-        return db.Region()
-    reg = db.Region(top.begin_shapes_rec(idx))
-    reg.merge()
-    return reg
+MEASURE = Measure("lu_distance", __doc__)
+fail = MEASURE.fail
 
 
 def disk(r_dbu):
@@ -59,24 +46,8 @@ def disk(r_dbu):
     return db.Polygon(pts)
 
 
-def layers(path, cell=None):
-    """(N+ active in p-well, substrate ties, dbu) of the top cell of a GDS, flattened."""
-    if not os.path.isfile(path):
-        fail(f"no such file: {path}")
-    ly = db.Layout()
-    try:
-        ly.read(path)
-    except Exception as exc:  # klayout raises RuntimeError on a garbled stream
-        fail(f"cannot read {path}: {exc}")
-    if cell:
-        top = ly.cell(cell)
-        if top is None:
-            fail(f"{path} has no cell {cell}")
-    else:
-        tops = ly.top_cells()
-        if len(tops) != 1:
-            fail(f"{path} has {len(tops)} top cells; name one with --cell")
-        top = tops[0]
+def layers(ly, top, path):
+    """(N+ active in p-well, substrate ties, dbu, top cell name) of a GDS's top cell, flattened."""
     activ = region(ly, top, ACTIV)
     psd = region(ly, top, PSD)
     nwell = region(ly, top, NWELL)
@@ -112,26 +83,12 @@ def farthest(nact, ptap, dbu):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("gds")
-    ap.add_argument("--cell", help="the top cell (default: the file's one top cell)")
-    ap.add_argument("--netlist", help="a netlist that must define the measured cell as a .subckt "
-                    "(signoff's $SIGNOFF_NETLIST: the figure is then tied to the circuit judged)")
-    args = ap.parse_args(argv)
-    nact, ptap, dbu, name = layers(args.gds, args.cell)
-    if args.netlist is not None:
-        try:
-            with open(args.netlist) as fh:
-                text = fh.read()
-        except OSError as exc:
-            fail(f"cannot read the netlist {args.netlist}: {exc}")
-        if not re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b", text, re.I | re.M):
-            fail(f"the netlist {args.netlist} defines no .subckt {name}")
+    ly, top = MEASURE.read(argv)
+    nact, ptap, dbu, name = layers(ly, top, MEASURE.path)
+    MEASURE.check_netlist(name)
     dist, (x, y) = farthest(nact, ptap, dbu)
-    print(f"lu_distance: {name}: {nact.count()} N+ areas, {ptap.count()} ties; worst point near "
-          f"({x:.2f}, {y:.2f}) um", file=sys.stderr)
-    print(f"lu_max_um = {dist:.2f}")
-    return 0
+    return MEASURE.report(f"{name}: {nact.count()} N+ areas, {ptap.count()} ties; worst point near "
+                          f"({x:.2f}, {y:.2f}) um", "lu_max_um", dist)
 
 
 if __name__ == "__main__":

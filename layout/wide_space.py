@@ -21,53 +21,15 @@ prints `tm2_wide_run_um = N` (0 when no such space lies beside a wide line; each
 the longest, on stderr) and exits non-zero on any error: a missing or unreadable file, no single top
 cell, no TopMetal2, or a netlist given that does not define the cell.
 """
-import argparse
-import os
-import re
 import sys
 
 import klayout.db as db
 
+from gds_measure import Measure, region
+
 TOPMETAL2, IND = (134, 0), (27, 0)
 WIDE_UM, SPACE_UM, RUN_UM = 5.0, 5.0, 50.0
-
-
-def fail(msg):
-    print(f"wide_space: {msg}", file=sys.stderr)
-    sys.exit(2)
-
-
-def region(ly, top, ld):
-    idx = ly.find_layer(*ld)
-    if idx is None:
-        return db.Region()
-    reg = db.Region(top.begin_shapes_rec(idx))
-    reg.merge()
-    return reg
-
-
-def load(path, cell=None):
-    """(TopMetal2, IND, dbu, top cell name) of a GDS, flattened and merged."""
-    if not os.path.isfile(path):
-        fail(f"no such file: {path}")
-    ly = db.Layout()
-    try:
-        ly.read(path)
-    except Exception as exc:  # klayout raises RuntimeError on a garbled stream
-        fail(f"cannot read {path}: {exc}")
-    if cell:
-        top = ly.cell(cell)
-        if top is None:
-            fail(f"{path} has no cell {cell}")
-    else:
-        tops = ly.top_cells()
-        if len(tops) != 1:
-            fail(f"{path} has {len(tops)} top cells; name one with --cell")
-        top = tops[0]
-    tm2 = region(ly, top, TOPMETAL2)
-    if tm2.is_empty():
-        fail(f"{path}: no TopMetal2 in {top.name}")
-    return tm2, region(ly, top, IND), ly.dbu, top.name
+MEASURE = Measure("wide_space", __doc__)
 
 
 def runs(tm2, ind, dbu):
@@ -90,32 +52,21 @@ def runs(tm2, ind, dbu):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("gds")
-    ap.add_argument("--cell", help="the top cell (default: the file's one top cell)")
-    ap.add_argument("--netlist", help="a netlist that must define the measured cell as a .subckt "
-                    "(signoff's $SIGNOFF_NETLIST: the figure is then tied to the circuit judged)")
-    args = ap.parse_args(argv)
-    tm2, ind, dbu, name = load(args.gds, args.cell)
-    if args.netlist is not None:
-        try:
-            with open(args.netlist) as fh:
-                text = fh.read()
-        except OSError as exc:
-            fail(f"cannot read the netlist {args.netlist}: {exc}")
-        if not re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b", text, re.I | re.M):
-            fail(f"the netlist {args.netlist} defines no .subckt {name}")
-    found = sorted(runs(tm2, ind, dbu), reverse=True)
+    ly, top = MEASURE.read(argv)
+    tm2, ind, name = region(ly, top, TOPMETAL2), region(ly, top, IND), top.name
+    if tm2.is_empty():
+        MEASURE.fail(f"{MEASURE.path}: no TopMetal2 in {name}")
+    MEASURE.check_netlist(name)
+    found = sorted(runs(tm2, ind, ly.dbu), reverse=True)
     for run, (x1, y1, x2, y2) in found:
         if run > RUN_UM:
             print(f"wide_space: {name}: a space under {SPACE_UM:g} um beside a wide line runs {run:.2f} um "
                   f"at {x1:.2f},{y1:.2f} .. {x2:.2f},{y2:.2f}", file=sys.stderr)
     worst = found[0][0] if found else 0.0
     where = " at {:.2f},{:.2f} .. {:.2f},{:.2f}".format(*found[0][1]) if found else ""
-    print(f"wide_space: {name}: {len(found)} TopMetal2 spaces under {SPACE_UM:g} um beside a line wider "
-          f"than {WIDE_UM:g} um; the longest runs {worst:.2f} um{where}", file=sys.stderr)
-    print(f"tm2_wide_run_um = {worst:.2f}")
-    return 0
+    return MEASURE.report(f"{name}: {len(found)} TopMetal2 spaces under {SPACE_UM:g} um beside a line "
+                          f"wider than {WIDE_UM:g} um; the longest runs {worst:.2f} um{where}",
+                          "tm2_wide_run_um", worst)
 
 
 if __name__ == "__main__":

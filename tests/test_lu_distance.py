@@ -2,30 +2,21 @@
 that the tests draw themselves with klayout.db: a known answer, the worst of two bars in both
 orders, N+ in an n-well left out, and the errors that must fail."""
 
-import re
-import subprocess
-import sys
-from pathlib import Path
+import functools
 
 import pytest
 
 import klayout.db as db  # from PyPI (.ci/run installs it); a missing module fails, never skips
 
-ROOT = Path(__file__).resolve().parents[1]
+from measure_cli import ROOT, figure_of, fails_with_no_figure, garbled_files, netlists, run_script
+
 SCRIPT = ROOT / "layout" / "lu_distance.py"
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+FIGURE = "lu_max_um"
 
 
-def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True)
-
-
-def figure(res):
-    assert res.returncode == 0, res.stderr
-    found = re.findall(r"^lu_max_um = ([0-9.]+)$", res.stdout, re.M)
-    assert len(found) == 1, res.stdout
-    return float(found[0])
+run = functools.partial(run_script, SCRIPT)
+figure = functools.partial(figure_of, name=FIGURE)
 
 
 def um(x):
@@ -98,22 +89,13 @@ def test_nplus_in_nwell_is_not_counted(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    res = run(tmp_path / "nothing.gds")
-    assert res.returncode != 0
-    assert "lu_max_um" not in res.stdout
+    fails_with_no_figure(run(tmp_path / "nothing.gds"), FIGURE)
 
 
 def test_garbled_gds_fails(tmp_path):
     """A GDS cut short after its header, and one of text: both fail, with no figure."""
-    good = write(tmp_path / "bar.gds", [(-3, 0, -1, 2)], [(0, 0, 29, 2)]).read_bytes()
-    cut = tmp_path / "cut.gds"
-    cut.write_bytes(good[: len(good) // 2])
-    text = tmp_path / "text.gds"
-    text.write_text("this is not a GDS stream\n")
-    for path in (cut, text):
-        res = run(path)
-        assert res.returncode != 0, path
-        assert "lu_max_um" not in res.stdout
+    for path in garbled_files(tmp_path, write(tmp_path / "bar.gds", [(-3, 0, -1, 2)], [(0, 0, 29, 2)])):
+        fails_with_no_figure(run(path), FIGURE)
 
 
 def test_no_tie_fails(tmp_path):
@@ -131,11 +113,7 @@ def test_no_nplus_fails(tmp_path):
 def test_netlist_must_define_the_cell(tmp_path):
     """With --netlist (signoff's $SIGNOFF_NETLIST), the measured top cell must be a .subckt there."""
     gds = write(tmp_path / "bar.gds", [(-3, 0, -1, 2)], [(0, 0, 29, 2)])
-    good = tmp_path / "good.spice"
-    good.write_text(".subckt TOP A B\nR1 A B 1k\n.ends\n")
-    other = tmp_path / "other.spice"
-    other.write_text(".subckt rail_clamp VDD VSS\n.ends\n")
+    good, bad = netlists(tmp_path)
     assert figure(run(gds, "--netlist", good)) == pytest.approx(30.0, abs=0.02)
-    for bad in (other, tmp_path / "missing.spice"):
-        res = run(gds, "--netlist", bad)
-        assert res.returncode != 0 and "lu_max_um" not in res.stdout
+    for netlist in bad:
+        fails_with_no_figure(run(gds, "--netlist", netlist), FIGURE)

@@ -3,30 +3,21 @@ tests draw themselves with klayout.db: a slit inside one merged shape, the same 
 5 um, narrow lines, a space inside an IND area, a space beside a line that is wide for part of its
 length, and the errors that must fail."""
 
-import re
-import subprocess
-import sys
-from pathlib import Path
+import functools
 
 import pytest
 
 import klayout.db as db  # from PyPI (.ci/run installs it); a missing module fails, never skips
 
-ROOT = Path(__file__).resolve().parents[1]
+from measure_cli import ROOT, figure_of, fails_with_no_figure, garbled_files, netlists, run_script
+
 SCRIPT = ROOT / "layout" / "wide_space.py"
 TOPMETAL2, IND = (134, 0), (27, 0)
+FIGURE = "tm2_wide_run_um"
 
 
-def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True)
-
-
-def figure(res):
-    assert res.returncode == 0, res.stderr
-    found = re.findall(r"^tm2_wide_run_um = ([0-9.]+)$", res.stdout, re.M)
-    assert len(found) == 1, res.stdout
-    return float(found[0])
+run = functools.partial(run_script, SCRIPT)
+figure = functools.partial(figure_of, name=FIGURE)
 
 
 def um(x):
@@ -109,22 +100,13 @@ def test_inside_ind_is_not_counted(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    res = run(tmp_path / "nothing.gds")
-    assert res.returncode != 0
-    assert "tm2_wide_run_um" not in res.stdout
+    fails_with_no_figure(run(tmp_path / "nothing.gds"), FIGURE)
 
 
 def test_garbled_gds_fails(tmp_path):
     """A GDS cut short after its header, and one of text: both fail, with no figure."""
-    good = write(tmp_path / "slit.gds", STRIPES).read_bytes()
-    cut = tmp_path / "cut.gds"
-    cut.write_bytes(good[: len(good) // 2])
-    text = tmp_path / "text.gds"
-    text.write_text("this is not a GDS stream\n")
-    for path in (cut, text):
-        res = run(path)
-        assert res.returncode != 0, path
-        assert "tm2_wide_run_um" not in res.stdout
+    for path in garbled_files(tmp_path, write(tmp_path / "slit.gds", STRIPES)):
+        fails_with_no_figure(run(path), FIGURE)
 
 
 def test_no_topmetal2_fails(tmp_path):
@@ -136,12 +118,7 @@ def test_no_topmetal2_fails(tmp_path):
 def test_netlist_must_define_the_cell(tmp_path):
     """With --netlist (signoff's $SIGNOFF_NETLIST), the measured top cell must be a .subckt there."""
     gds = write(tmp_path / "slit.gds", STRIPES)
-    good = tmp_path / "good.spice"
-    good.write_text(".subckt TOP A B\nR1 A B 1k\n.ends\n")
-    other = tmp_path / "other.spice"
-    other.write_text(".subckt rail_clamp VDD VSS\n.ends\n")
+    good, bad = netlists(tmp_path)
     assert figure(run(gds, "--netlist", good)) == pytest.approx(110.0, abs=0.01)
-    for bad in (other, tmp_path / "missing.spice"):
-        res = run(gds, "--netlist", bad)
-        assert res.returncode != 0, bad
-        assert "tm2_wide_run_um" not in res.stdout
+    for netlist in bad:
+        fails_with_no_figure(run(gds, "--netlist", netlist), FIGURE)
