@@ -257,7 +257,7 @@ def draw():
     # (its MIMs' top plate, over the whole array; only its straps use TopMetal2): the block's VDD then
     # enters along its whole height, not only by its top strap
     m.strap(clamp_x + 216.0 + 4.0, VDD_Y[1] - 5.0, RISER_R[1], clamp_top - 2.0, vertical=True)
-    finger_y = clamp_top + 12.0 + 5.0   # 5 um from the block's VSS strap (TopMetal2 to clamp_top + 12): TM2.bR
+    finger_y = clamp_top + 12.0 + 5.0   # 5 um above the block's VSS strap (TopMetal2 to clamp_top + 12)
     y = finger_y
     while y + 20.0 <= decap_vdd[0] - 5.0:
         m.box("TopMetal2", decap_x + 6.0, y, RISER_R[1], y + 20.0)
