@@ -207,7 +207,7 @@ the row tm2_wide_run below). signoff/genpadrx.toml keeps listing the leaf cells 
 | 844.5 x 703.8 um = 594,345 um2 | `signoff run signoff/genpadrx_macro.toml` in the clean-clone CI of tree ec65480 (Sign-off time) |
 |---|---|
 | drc | no violation in the kit's decks (no density or antenna rules) |
-| tm2_wide_run | 43.00 um against 50 um: met. The project's own measurement (layout/wide_space.py) of the longest run of a TopMetal2 space under 5 um beside a line wider than 5 um, the kit's recommended TM2.bR, which the kit's deck as signoff runs it does not report inside one merged shape (doc/layout.md, "Wide-line spacing"; the tool item wide_space_merged); the straps' slits are bridged at least every 45 um. Its planted fault, tm2_slit_unbridged (one slit left open, 212 um), is caught |
+| tm2_wide_run | 43.00 um against 50 um: met. The project's own measurement (layout/wide_space.py) of the longest run of a TopMetal2 space under 5 um beside a line wider than 5 um, the kit's recommended TM2.bR, which the kit's deck as signoff runs it does not report inside one merged shape (*Layout: the six drawn cells*, section "Wide-line spacing"; the tool item wide_space_merged); the straps' slits are bridged at least every 45 um. Its planted fault, tm2_slit_unbridged (one slit left open, 212 um), is caught |
 | lvs | matched: the kit's KLayout deck (which signoff runs for a cell holding inductor2), the six inductors as devices of three terminals (their leads and the substrate) |
 | lef | the LEF abstract (`make lef`, Magic's `lef write` from the drawn GDS, layout/lef.tcl) true of the layout: 11 pins on their own nets' metal, every other metal an obstruction |
 | macro_return_loss | **1.47 dB at tt**, 1.38 dB at worst (ss_105c_bcs) against 10 dB: **missed, pending**. Each lead's feed to its tap is 183 to 516 um, 352, 741 and 1120 pH on the three segments of 679, 150 and 151 pH; without the feeds' inductance (a capacitance-only extraction has none) the netlist as first drawn read 11.26 dB. *Design failures*, section "The macro's line" |
@@ -257,7 +257,10 @@ sys), 24 min 15 s, the same verdicts and the macro's two misses at the same figu
 TopMetal2 straps' slits bridged, the row tm2_wide_run and its fault tm2_slit_unbridged), `HOME=$(mktemp -d)`,
 exit 0, **50.0 CPU-minutes (2924 s user, 78 s sys)**, 22 min 54 s; pytest 143 passed; the same verdicts
 (genpadrx_macro's faults 1 of 1 caught: tm2_wide_run 212 um; tm2_wide_run 43.00 um met; macro_return_loss
-1.38 dB and macro_eye_height 103.99 mV at worst, both on the pending list). The CPU time is the machine's: this machine read tree 5355dce (before the macro's eye
+1.38 dB and macro_eye_height 103.99 mV at worst, both on the pending list); and on tree dbdd79b (ec65480
+with its documents, the two layout measurements' shared code in layout/gds_measure.py), `HOME=$(mktemp -d)`,
+exit 0, **47.9 CPU-minutes (2801 s user, 72 s sys)**, 21 min 36 s; pytest 143 passed; the same verdicts and
+figures (lu_distance of the six cells as before). The CPU time is the machine's: this machine read tree 5355dce (before the macro's eye
 bench) at 88.3 CPU-minutes (5191 s user, 104 s sys), 35 min 49 s, where another had read the same code (tree
 3c7c073) at 48.7, and tree 46b695e (the eye bench, the mirror not yet merged) at 100.2, over the budget (*Design
 failures*, section "The macro's eye"). The mirror's merge moved 157 of the genpadrx run's 533 figures by at
@@ -344,10 +347,10 @@ macro) 16 min 34 s.
   the sizing tool takes; the fast, hot, low-supply crossing; GATE's n-well; CDM over package sizes and
   the CDM rating; each bench's share of the sign-off's CPU time.
 - doc/layout.md: the six drawn cells, their matching, the strap rule and each path's rating, the latch-up
-  distance; doc/layout_CELL.png, each cell rendered.
+  distance, the wide-line spacing; doc/layout_CELL.png, each cell rendered.
 - doc/floorplan.md: where the cells and pads sit, and the supply buses' resistance.
 - doc/design_review.rst: the review table: every finding of the design review (R1 to R12, S1 to S3, the
-  first cut's C1 to C8, the drawn IP's D1 to D7 and the whole front end's E1 to E6), each with its failing
-  case, severity, fix and the run or test that covers it.
+  first cut's C1 to C8, the drawn IP's D1 to D7 and the whole front end's E1 to E6) and M1 to M3, found
+  after it, each with its failing case, severity, fix and the run or test that covers it.
 - doc/failures.md: each design failure met, with its cause and fix; doc/attempts/: one record an attempt
   at a CDM row (attempts 1 to 7).

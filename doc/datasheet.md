@@ -830,8 +830,8 @@ build/layout/genpadrx.gds, never committed), with its LEF abstract (`make lef`, 
 written by Magic from the drawn GDS) and its LVS netlist ip/genpadrx_macro.sp. `signoff run
 signoff/genpadrx_macro.toml`: DRC clean in the kit's decks (no density or antenna rules), its TopMetal2
 spaces within the kit's recommended TM2.bR by the project's own measurement (row tm2_wide_run: 43.00 um
-of parallel run at most, against 50 um, in the clean-clone CI of tree ec65480; the layout document,
-section "Wide-line spacing"), LVS matched
+of parallel run at most, against 50 um, in the clean-clone CI of tree ec65480; *Layout: the six drawn
+cells*, section "Wide-line spacing"), LVS matched
 with the six inductors as the kit's inductor2 devices (the kit's KLayout deck, which signoff runs for a
 cell holding inductor2), the LEF judged true of the layout, and the macro's own rows at the five corners
 of Results: the return loss and the eye height open, the eye width met (below). The

@@ -56,8 +56,8 @@ pins' paths are layout/genpadrx.py's constants.
   no TopMetal2 wider than 30 um without a slit), and a stripe that meets a cell's strap is narrow enough
   that the two stay under 30 um. Each slit is closed by a 3 um bridge at least every 45 um where it lies
   open (the kit's recommended TM2.bR: 5 um of space beside a line wider than 5 um over a run of more than
-  50 um), and the decoupling block's TopMetal2 fingers start 5 um above its VSS strap (the layout document,
-  section "Wide-line spacing").
+  50 um), and the decoupling block's TopMetal2 fingers start 5 um above its VSS strap (*Layout: the six drawn
+  cells*, section "Wide-line spacing").
 - The three line segments of each leg stand in a column outside the VSS sheet (P) or the VDD riser (N),
   L1 at the bottom, their leads facing the core. Each lead is fed on TopMetal1 (5 um) down a bay beside
   the column (N2, N3 and RX 7 and 11 um apart above the pad's lead) and across to the core's gap, under
